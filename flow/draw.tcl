@@ -10,6 +10,13 @@ proc r {type x1 y1 x2 y2} {
     paint $type
 }
 
+# a transistor channel: clear what poly over diffusion made, then paint the standard-cell device type
+proc channel {type x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    erase nfet,pfet
+    paint $type
+}
+
 # port label covering a whole rectangle on a layer
 proc pin {name layer x1 y1 x2 y2 idx class use} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -75,6 +82,7 @@ proc append_hints {magfile} {
 
 proc start_cell {name} {
     set ::maskhints {}
+    tech unlock *
     drc off
     cellname rename (UNNAMED) $name
 }

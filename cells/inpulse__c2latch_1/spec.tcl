@@ -1,0 +1,16 @@
+# Lab 1 reference: clocked-inverter (C2MOS) latch, transparent while GATE is high.
+dict set spec cell inpulse__c2latch_1
+dict set spec lab 01
+dict set spec inputs {D GATE}
+dict set spec outputs {Q}
+# inputs driven as pulses (1 in a step = one pulse of the corner's width in that step)
+dict set spec pulse_inputs {}
+# nearest kit cell and its width in sites
+dict set spec kit_ref {sky130_fd_sc_hd__dlxtp_1 12}
+# each step sets some inputs (the rest keep their value); outputs are compared at the step's end
+dict set spec vectors {
+    {GATE 1 D 0} {D 1} {D 0} {D 1} {GATE 0} {D 0} {D 1} {D 0} {GATE 1} {GATE 0}
+    {D 1} {GATE 1} {D 0} {GATE 0} {D 1} {D 0} {GATE 1} {D 1} {GATE 0} {D 0}
+    {GATE 1} {GATE 0} {D 1} {GATE 1} {GATE 0} {D 0} {D 1} {GATE 1} {D 0} {D 1}
+    {GATE 0} {D 0} {GATE 1} {D 1} {GATE 0} {D 0} {GATE 1} {GATE 0}
+}

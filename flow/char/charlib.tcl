@@ -1,0 +1,189 @@
+# Shared procedures of the characterization flow (flow/char/char.tcl, resim.tcl, bench.tcl).
+# All times in ns and capacitances in pF inside Tcl; decks are written in seconds / farads.
+
+set ::char_dir [file dirname [file normalize [info script]]]
+set ::repo_dir [file dirname [file dirname $::char_dir]]
+
+# ---------------------------------------------------------------- corners
+# corner name -> {model section, temperature C, supply V, speed factor for time windows}
+set ::corners {
+    tt_025C_1v80 {tt 25 1.80 1.0}
+    ss_100C_1v60 {ss 100 1.60 2.2}
+    ff_n40C_1v95 {ff -40 1.95 0.8}
+}
+# Model library: libs.tech/ngspice/sky130.lib.spice (not libs.tech/combined): its ss corner agrees
+# with the kit Liberty within 5 % on extracted kit flops (shared/notes/tools.md); it loads in
+# about 15 s, once per cell and corner.
+proc model_lib {} {
+    return [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
+}
+proc spinit_file {} {
+    return [file join $::env(PDK_ROOT) sky130A libs.tech combined spinit]
+}
+
+# ---------------------------------------------------------------- default indices (ns, pF)
+# kit hd Liberty (dlxtp_1) spans input slew 0.01..1.5 ns and load 0.0005..0.16 pF
+set ::slew_index  {0.0100 0.0500 0.1500 0.5000 1.5000}
+set ::load_index  {0.0005 0.0030 0.0120 0.0450 0.1600}
+set ::cons_index  {0.0100 0.5000 1.5000}
+set ::mpw_index   {0.0100 0.5000 1.5000}
+# load used for constraint and pulse-width runs (pF)
+set ::cons_load 0.0050
+# bisection resolution (ns)
+set ::bisect_res 0.004
+
+# ---------------------------------------------------------------- inputs
+proc read_spec {cell} {
+    if {[info exists ::env(CHAR_SPEC)]} {
+        set f $::env(CHAR_SPEC)
+    } else {
+        set f [file join $::repo_dir cells $cell spec.tcl]
+    }
+    set ip [interp create]
+    $ip eval {set spec [dict create]}
+    $ip eval [list source $f]
+    set spec [$ip eval {set spec}]
+    interp delete $ip
+    return $spec
+}
+
+proc pex_file {cell} {
+    if {[info exists ::env(CHAR_PEX)]} { return [file normalize $::env(CHAR_PEX)] }
+    return [file join $::repo_dir build $cell $cell.pex.spice]
+}
+
+# area in um^2 from the FIXED_BBOX of the cell's .mag (5 nm units)
+proc cell_area {cell} {
+    if {[info exists ::env(CHAR_MAG)]} {
+        set m $::env(CHAR_MAG)
+    } else {
+        set m [file join $::repo_dir cells $cell $cell.mag]
+    }
+    if {![file exists $m]} { return 0.0 }
+    set f [open $m r]; set text [read $f]; close $f
+    if {![regexp {FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $text -> x0 y0 x1 y1]} {
+        return 0.0
+    }
+    return [expr {($x1-$x0)*0.005*($y1-$y0)*0.005}]
+}
+
+proc subckt_ports {pex cell} {
+    set f [open $pex r]; set text [read $f]; close $f
+    set text [regsub -all {\n\+} $text " "]
+    foreach line [split $text \n] {
+        if {[string match -nocase ".subckt *" $line] && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "no .subckt $cell in $pex"
+}
+
+# char settings with defaults inferred from the spec
+proc char_settings {spec corner} {
+    set c [dict create]
+    if {[dict exists $spec char]} { set c [dict get $spec char] }
+    set inputs [dict get $spec inputs]
+    if {![dict exists $c type]} {
+        if {"GATE" in $inputs} {
+            dict set c type latch
+        } elseif {"CLK" in $inputs} {
+            dict set c type ff
+        } elseif {"CKP" in $inputs} {
+            dict set c type plat
+        } else {
+            error "spec has no char type and no GATE/CLK/CKP input"
+        }
+    }
+    set type [dict get $c type]
+    if {![dict exists $c clock]} {
+        dict set c clock [dict get {latch GATE ff CLK plat CKP} $type]
+    }
+    if {![dict exists $c data]} { dict set c data D }
+    if {![dict exists $c data_bar]} {
+        set db {}
+        if {"DB" in $inputs} { set db DB }
+        dict set c data_bar $db
+    }
+    if {![dict exists $c outputs]} {
+        set o {}
+        foreach p [dict get $spec outputs] {
+            if {[regexp {(B|_N|N)$} $p] && $p ne "Q"} { lappend o $p 0 } else { lappend o $p 1 }
+        }
+        dict set c outputs $o
+    }
+    if {![dict exists $c data_arc]} { dict set c data_arc [expr {$type eq "latch"}] }
+    if {![dict exists $c pulse_width]} { dict set c pulse_width 0.5 }
+    set pw [dict get $c pulse_width]
+    if {[llength $pw] > 1} { set pw [dict get $pw [lindex [split $corner _] 0]] }
+    dict set c pw $pw
+    foreach k {slew_index load_index cons_index mpw_index} {
+        if {![dict exists $c $k]} { dict set c $k [set ::$k] }
+    }
+    return $c
+}
+
+# ---------------------------------------------------------------- number formatting
+proc s {ns} { return [format %.6e [expr {$ns*1e-9}]] }
+proc fmt {v} {
+    set r [format %.4f $v]
+    if {$r eq "-0.0000"} { set r 0.0000 }
+    return $r
+}
+proc fmt6 {v} {
+    set r [format %.6f $v]
+    if {$r eq "-0.000000"} { set r 0.000000 }
+    return $r
+}
+
+# ---------------------------------------------------------------- logic model
+# state: dict pin -> 0/1 plus key Q:<out> not needed: one stored bit "S"
+proc next_state {c prev cur S} {
+    set type [dict get $c type]
+    set ck [dict get $c clock]
+    set d [dict get $cur [dict get $c data]]
+    if {$type eq "ff"} {
+        if {[dict get $prev $ck] == 0 && [dict get $cur $ck] == 1} { return $d }
+        return $S
+    }
+    if {[dict get $cur $ck] == 1} { return $d }
+    return $S
+}
+
+# ---------------------------------------------------------------- PWL
+# edges: list of {start_ns value}; value 0/1; full ramp time tr ns; returns spice pwl list text (s)
+proc pwl_text {v0 edges tr vdd} {
+    set pts [list 0 [expr {$v0*$vdd}]]
+    set v $v0
+    foreach e $edges {
+        lassign $e t nv
+        if {$nv == $v} continue
+        lappend pts [s $t] [expr {$v*$vdd}] [s [expr {$t+$tr}]] [expr {$nv*$vdd}]
+        set v $nv
+    }
+    return $pts
+}
+
+proc run_ngspice {dir deck log} {
+    file copy -force [spinit_file] [file join $dir .spiceinit]
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $deck > $log 2>@1} msg]
+    cd $here
+    if {$rc} {
+        # ngspice exits non-zero on some warnings; results are validated by the parser
+        puts stderr "ngspice: [string range $msg 0 200]"
+    }
+}
+
+# parse "RES key v1 v2 ..." lines
+proc parse_results {log} {
+    set f [open $log r]; set text [read $f]; close $f
+    set res [dict create]
+    foreach line [split $text \n] {
+        if {[string match "RES *" $line]} {
+            set key [lindex $line 1]
+            dict set res $key [lrange $line 2 end]
+        }
+    }
+    return $res
+}

@@ -1,0 +1,20 @@
+# netgen LVS of an extracted netlist against a hand-written CDL.
+# usage: tclsh flow/lvs.tcl LAYOUT_SPICE REF_CDL CELL REPORT
+# exit 0 only when netgen reports "Circuits match uniquely" with no property errors.
+proc run_lvs {layout ref cell report} {
+    set setup [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
+    file delete $report
+    catch {exec timeout 300 netgen -batch lvs "$layout $cell" "$ref $cell" $setup $report >& $report.log}
+    if {![file exists $report]} { return "no report" }
+    set f [open $report r]; set text [read $f]; close $f
+    if {[regexp {Netlists do not match} $text] || ![regexp {Circuits match uniquely} $text]} {
+        return "circuits do not match"
+    }
+    if {[regexp {Property errors were found} $text]} { return "property errors" }
+    return ok
+}
+if {[info script] eq $argv0} {
+    set r [run_lvs {*}$argv]
+    puts "lvs [lindex $argv 2]: $r"
+    exit [expr {$r ne "ok"}]
+}
