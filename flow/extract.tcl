@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] magic_common.tcl]
 set out [file normalize $env(OUTDIR)]
 file mkdir $out
 set top [load_top]
+cd $out
 extract path $out
 extract do local
 extract all
