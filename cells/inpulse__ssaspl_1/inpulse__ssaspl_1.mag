@@ -1,48 +1,45 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388340
+timestamp 1797388403
 << nwell >>
 rect -38 261 682 582
 << pwell >>
 rect 20 -20 60 20
 << scnmos >>
-rect 112 50 142 184
-rect 223 50 253 184
-rect 309 50 339 184
-rect 420 50 450 184
-rect 506 50 536 184
+rect 112 50 142 180
+rect 223 50 253 180
+rect 309 50 339 180
+rect 420 50 450 180
+rect 506 50 536 180
 << scpmoshvt >>
 rect 223 410 253 494
 rect 309 410 339 494
 << ndiff >>
-rect 59 92 112 184
-rect 59 58 67 92
-rect 101 58 112 92
-rect 59 50 112 58
-rect 142 166 223 184
-rect 142 132 153 166
-rect 187 132 223 166
-rect 142 50 223 132
-rect 253 166 309 184
-rect 253 132 264 166
-rect 298 132 309 166
-rect 253 50 309 132
-rect 339 166 420 184
-rect 339 132 375 166
-rect 409 132 420 166
-rect 339 50 420 132
-rect 450 92 506 184
-rect 450 58 461 92
-rect 495 58 506 92
-rect 450 50 506 58
-rect 536 166 589 184
-rect 536 132 547 166
-rect 581 132 589 166
-rect 536 92 589 132
+rect 55 116 112 180
+rect 55 82 67 116
+rect 101 82 112 116
+rect 55 50 112 82
+rect 142 172 223 180
+rect 142 138 153 172
+rect 187 138 223 172
+rect 142 50 223 138
+rect 253 92 309 180
+rect 253 58 264 92
+rect 298 58 309 92
+rect 253 50 309 58
+rect 339 172 420 180
+rect 339 138 375 172
+rect 409 138 420 172
+rect 339 50 420 138
+rect 450 116 506 180
+rect 450 82 461 116
+rect 495 82 506 116
+rect 450 50 506 82
+rect 536 92 593 180
 rect 536 58 547 92
-rect 581 58 589 92
-rect 536 50 589 58
+rect 581 58 593 92
+rect 536 50 593 58
 << pdiff >>
 rect 145 469 223 494
 rect 145 435 153 469
@@ -57,12 +54,11 @@ rect 339 435 375 469
 rect 409 435 417 469
 rect 339 410 417 435
 << ndiffc >>
-rect 67 58 101 92
-rect 153 132 187 166
-rect 264 132 298 166
-rect 375 132 409 166
-rect 461 58 495 92
-rect 547 132 581 166
+rect 67 82 101 116
+rect 153 138 187 172
+rect 264 58 298 92
+rect 375 138 409 172
+rect 461 82 495 116
 rect 547 58 581 92
 << pdiffc >>
 rect 153 435 187 469
@@ -71,44 +67,44 @@ rect 375 435 409 469
 << poly >>
 rect 223 494 253 520
 rect 309 494 339 520
-rect 223 272 253 410
-rect 309 380 339 410
-rect 297 364 351 380
-rect 297 330 307 364
-rect 341 330 351 364
-rect 297 314 351 330
-rect 420 366 487 382
-rect 420 332 443 366
-rect 477 332 487 366
-rect 420 316 487 332
-rect 75 256 142 272
-rect 75 222 85 256
-rect 119 222 142 256
-rect 75 206 142 222
-rect 211 256 265 272
-rect 211 222 221 256
-rect 255 222 265 256
-rect 211 206 265 222
-rect 112 184 142 206
-rect 223 184 253 206
-rect 309 184 339 314
-rect 420 184 450 316
-rect 500 256 554 272
-rect 500 222 510 256
-rect 544 222 554 256
-rect 500 206 554 222
-rect 506 184 536 206
+rect 223 268 253 410
+rect 309 376 339 410
+rect 297 360 351 376
+rect 297 326 307 360
+rect 341 326 351 360
+rect 297 310 351 326
+rect 420 360 487 376
+rect 420 326 443 360
+rect 477 326 487 360
+rect 420 310 487 326
+rect 75 252 142 268
+rect 75 218 85 252
+rect 119 218 142 252
+rect 75 202 142 218
+rect 211 252 265 268
+rect 211 218 221 252
+rect 255 218 265 252
+rect 211 202 265 218
+rect 112 180 142 202
+rect 223 180 253 202
+rect 309 180 339 310
+rect 420 180 450 310
+rect 500 252 554 268
+rect 500 218 510 252
+rect 544 218 554 252
+rect 500 202 554 218
+rect 506 180 536 202
 rect 112 24 142 50
 rect 223 24 253 50
 rect 309 24 339 50
 rect 420 24 450 50
 rect 506 24 536 50
 << polycont >>
-rect 307 330 341 364
-rect 443 332 477 366
-rect 85 222 119 256
-rect 221 222 255 256
-rect 510 222 544 256
+rect 307 326 341 360
+rect 443 326 477 360
+rect 85 218 119 252
+rect 221 218 255 252
+rect 510 218 544 252
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -118,29 +114,38 @@ rect 339 527 397 561
 rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 644 561
+rect 153 469 187 485
+rect 153 360 187 435
 rect 264 469 298 527
-rect 153 364 187 435
-rect 153 330 307 364
-rect 85 221 119 222
-rect 153 166 187 330
+rect 264 419 298 435
+rect 375 469 409 485
+rect 307 360 341 376
+rect 153 326 307 360
+rect 85 252 119 268
+rect 85 202 119 218
+rect 153 172 187 326
+rect 307 310 341 326
+rect 221 256 255 268
 rect 375 256 409 435
-rect 443 366 527 391
-rect 477 357 527 366
-rect 255 222 409 256
-rect 221 221 409 222
-rect 493 222 510 256
-rect 493 221 544 222
-rect 153 126 187 132
-rect 264 172 298 182
-rect 264 126 298 132
-rect 375 166 409 221
-rect 375 126 409 132
-rect 547 166 581 172
-rect 547 92 581 132
-rect 51 58 67 92
-rect 101 58 461 92
-rect 495 58 511 92
-rect 51 51 511 58
+rect 443 360 527 391
+rect 477 357 527 360
+rect 443 310 477 326
+rect 221 252 409 256
+rect 255 218 409 252
+rect 221 202 255 218
+rect 67 116 101 132
+rect 153 122 187 138
+rect 375 172 409 218
+rect 493 252 544 268
+rect 493 218 510 252
+rect 493 202 544 218
+rect 375 122 409 138
+rect 461 116 495 132
+rect 67 66 101 82
+rect 264 92 298 108
+rect 461 66 495 82
+rect 547 92 581 108
+rect 264 17 298 58
 rect 547 17 581 58
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -158,8 +163,8 @@ rect 305 527 339 561
 rect 397 527 431 561
 rect 489 527 523 561
 rect 581 527 615 561
-rect 264 166 298 172
-rect 264 138 298 166
+rect 67 82 101 116
+rect 461 82 495 116
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -178,10 +183,11 @@ rect 431 527 489 561
 rect 523 527 581 561
 rect 615 527 644 561
 rect 0 496 644 527
-rect 258 172 304 184
-rect 258 138 264 172
-rect 298 138 304 172
-rect 258 48 304 138
+rect 55 116 507 122
+rect 55 82 67 116
+rect 101 82 461 116
+rect 495 82 507 116
+rect 55 76 507 82
 rect 0 17 644 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -193,13 +199,13 @@ rect 523 -17 581 17
 rect 615 -17 644 17
 rect 0 -48 644 -17
 << labels >>
-flabel locali 85 221 119 256 0 FreeSans 320 0 0 0 D
+flabel locali 85 202 119 268 0 FreeSans 320 0 0 0 D
 port 5 nsew signal input
 flabel locali 443 357 527 391 0 FreeSans 320 0 0 0 DB
 port 6 nsew signal input
-flabel locali 493 221 544 256 0 FreeSans 320 0 0 0 CKP
+flabel locali 493 202 544 268 0 FreeSans 320 0 0 0 CKP
 port 7 nsew clock input
-flabel locali 221 221 409 256 0 FreeSans 320 0 0 0 Q
+flabel locali 221 218 409 256 0 FreeSans 320 0 0 0 Q
 port 8 nsew signal output
 flabel locali 153 330 187 469 0 FreeSans 320 0 0 0 QB
 port 9 nsew signal output

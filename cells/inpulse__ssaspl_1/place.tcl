@@ -2,12 +2,11 @@
 # While CKP is high, D pulls QB low (or DB pulls Q low) through the shared foot X;
 # two cross-coupled inverters hold Q/QB while CKP is low.
 #
-# nmos strip (left to right), W = 0.67 for every nfet:
+# nmos strip (left to right), W = 0.65 for every nfet:
 #   X | D | QB | (Q) | VGND | (QB) | Q | DB | X | CKP | VGND
 # pmos strip above the two inverter gates, W = 0.42 (pfet_01v8_hvt):
 #   QB | (Q) | VPWR | (QB) | Q
-# The two X diffusions are joined by li1 running over the bottom of the nmos strip; the
-# VGND contact between them reaches the rail through a short met1 stub.
+# The two X diffusions are joined by a met1 strap over the nmos strip.
 # Gate cross-coupling: li1 track low in the gap joins gate (Q) to the Q column,
 # li1 track high in the gap joins gate (QB) to the QB column.
 source [file join [file dirname [info script]] .. .. flow draw.tcl]
@@ -17,29 +16,28 @@ start_cell $name
 rails $w
 wells $w
 
-# ---- nmos strip
-r ndiffusion 0.295 0.25 2.945 0.92
+# ---- nmos strip (W = 0.65)
+r ndiffusion 0.275 0.25 2.965 0.90
 # gates: D, Q(N4), QB(N3), DB, CKP
 set gates {0.56 1.115 1.545 2.10 2.53}
 # ---- poly: lines (nmos-only gates end in the gap, inverter gates run into the pmos)
-r poly 0.56 0.12 0.71 1.36
+r poly 0.56 0.12 0.71 1.34
 r poly 1.115 0.12 1.265 2.60
 r poly 1.545 0.12 1.695 2.60
-r poly 2.10 0.12 2.25 1.91
-r poly 2.53 0.12 2.68 1.36
+r poly 2.10 0.12 2.25 1.88
+r poly 2.53 0.12 2.68 1.34
 foreach x $gates {
-    r scnfet $x 0.25 [expr {$x+0.15}] 0.92
+    r scnfet $x 0.25 [expr {$x+0.15}] 0.90
 }
 # nmos diffusion contacts
-r ndiffc 0.335 0.29 0.505 0.46 ;# X
-r ndiffc 0.765 0.66 0.935 0.83 ;# QB
-r ndiffc 1.32 0.66 1.49 0.83   ;# VGND
-r ndiffc 1.875 0.66 2.045 0.83 ;# Q
-r ndiffc 2.305 0.29 2.475 0.46 ;# X
+r ndiffc 0.335 0.41 0.505 0.58 ;# X
+r ndiffc 0.765 0.69 0.935 0.86 ;# QB
+r ndiffc 1.32 0.29 1.49 0.46   ;# VGND
+r ndiffc 1.875 0.69 2.045 0.86 ;# Q
+r ndiffc 2.305 0.41 2.475 0.58 ;# X
 r ndiffc 2.735 0.29 2.905 0.46 ;# VGND
-r ndiffc 2.735 0.66 2.905 0.83 ;# VGND
 
-# ---- pmos strip
+# ---- pmos strip (W = 0.42)
 r pdiffusion 0.725 2.05 2.085 2.47
 r scpfethvt 1.115 2.05 1.265 2.47
 r scpfethvt 1.545 2.05 1.695 2.47
@@ -48,39 +46,43 @@ r pdiffc 1.32 2.175 1.49 2.345  ;# VPWR
 r pdiffc 1.875 2.175 2.045 2.345 ;# Q
 
 # ---- poly contacts
-r poly 0.375 1.03 0.71 1.36       ;# D
-r polycont 0.425 1.11 0.595 1.28
-r poly 1.055 1.03 1.325 1.36      ;# gate Q (N4, P2)
-r polycont 1.105 1.11 1.275 1.28
-r poly 1.485 1.57 1.755 1.90      ;# gate QB (N3, P1)
-r polycont 1.535 1.65 1.705 1.82
-r poly 2.10 1.58 2.435 1.91       ;# DB
-r polycont 2.215 1.66 2.385 1.83
-r poly 2.50 1.03 2.77 1.36        ;# CKP
-r polycont 2.55 1.11 2.72 1.28
+r poly 0.375 1.01 0.71 1.34       ;# D
+r polycont 0.425 1.09 0.595 1.26
+r poly 1.055 1.01 1.325 1.34      ;# gate Q (N4, P2)
+r polycont 1.105 1.09 1.275 1.26
+r poly 1.485 1.55 1.755 1.88      ;# gate QB (N3, P1)
+r polycont 1.535 1.63 1.705 1.80
+r poly 2.10 1.55 2.435 1.88       ;# DB
+r polycont 2.215 1.63 2.385 1.80
+r poly 2.50 1.01 2.77 1.34        ;# CKP
+r polycont 2.55 1.09 2.72 1.26
 
 # ---- li1
-r locali 0.255 0.255 2.555 0.46   ;# X, over the bottom of the nmos strip
-r locali 0.765 0.63 0.935 2.345   ;# QB column
-r locali 0.765 1.65 1.705 1.82    ;# QB track to gate QB
-r locali 1.875 0.63 2.045 2.345   ;# Q column
-r locali 1.105 1.105 2.045 1.28   ;# Q track to gate Q
-r locali 1.32 0.63 1.49 0.91      ;# VGND (middle)
-r locali 2.735 -0.085 2.905 0.86  ;# VGND (right)
-r locali 1.32 2.175 1.49 2.805    ;# VPWR
-r locali 0.425 1.105 0.595 1.28   ;# D
-r locali 2.215 1.66 2.385 1.955   ;# DB
+r locali 0.335 0.33 0.505 0.66    ;# X (left)
+r locali 2.305 0.33 2.475 0.66    ;# X (right)
+r locali 0.765 0.61 0.935 2.425   ;# QB column
+r locali 1.535 1.55 1.705 1.88    ;# QB track to gate QB
+r locali 0.765 1.63 1.705 1.80
+r locali 1.875 0.61 2.045 2.425   ;# Q column
+r locali 1.105 1.01 1.275 1.34    ;# Q track to gate Q
+r locali 1.105 1.09 2.045 1.28
+r locali 1.32 -0.085 1.49 0.54    ;# VGND (middle)
+r locali 2.735 -0.085 2.905 0.54  ;# VGND (right)
+r locali 1.32 2.095 1.49 2.805    ;# VPWR
+r locali 0.425 1.01 0.595 1.34    ;# D
+r locali 2.215 1.55 2.385 1.88    ;# DB
 r locali 2.215 1.785 2.635 1.955
-r locali 2.465 1.105 2.72 1.28    ;# CKP
-# middle VGND contact to the met1 rail
-r viali 1.32 0.69 1.49 0.86
-r metal1 1.29 -0.24 1.52 0.92
+r locali 2.465 1.01 2.72 1.34     ;# CKP
+# the two X diffusions joined in met1 (crosses the QB and Q li1 columns)
+r viali 0.335 0.41 0.505 0.58
+r viali 2.305 0.41 2.475 0.58
+r metal1 0.275 0.38 2.535 0.61
 
 # ---- pins (li1, each covering a met1 track crossing)
-pin D locali 0.425 1.105 0.595 1.28 5 input signal
+pin D locali 0.425 1.01 0.595 1.34 5 input signal
 pin DB locali 2.215 1.785 2.635 1.955 6 input signal
-pin CKP locali 2.465 1.105 2.72 1.28 7 input clock
-pin Q locali 1.105 1.105 2.045 1.28 8 output signal
+pin CKP locali 2.465 1.01 2.72 1.34 7 input clock
+pin Q locali 1.105 1.09 2.045 1.28 8 output signal
 pin QB locali 0.765 1.65 0.935 2.345 9 output signal
 power_pins $w
 std_props $w
