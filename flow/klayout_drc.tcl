@@ -4,9 +4,14 @@
 proc lyrdb_counts {lyrdb} {
     set f [open $lyrdb r]; set text [read $f]; close $f
     set counts [dict create]
-    foreach {- cat} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>'?([^<']*)'?</category>} $text] {
+    set items [regexp -all {<item>} $text]
+    foreach {- cat} [regexp -all -inline {<item>\s*(?:<tags/>|<tags>[^<]*</tags>)\s*<category>'?([^<']*)'?</category>} $text] {
         dict incr counts $cat
     }
+    # every item must have been read into a category
+    set n 0
+    dict for {c k} $counts { incr n $k }
+    if {$n != $items} { dict set counts unparsed_items [expr {$items - $n}] }
     return $counts
 }
 

@@ -14,3 +14,5 @@ dict set spec vectors {
     {GATE 1} {GATE 0} {D 1} {GATE 1} {GATE 0} {D 0} {D 1} {GATE 1} {D 0} {D 1}
     {GATE 0} {D 0} {GATE 1} {D 1} {GATE 0} {D 0} {GATE 1} {GATE 0}
 }
+# damage harness: the inner node cut removes the li1 strap from X to the output inverter's gate
+dict set spec inner_cut {{locali 0.80 1.265 1.90 1.435}}

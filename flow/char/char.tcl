@@ -172,11 +172,12 @@ proc alter_loads {c val} {
     return $t
 }
 
-proc tstep_for {tstop} {
-    # output step: fine enough for 50 % interpolation, coarse enough to stay fast
+proc tstep_for {tstop {lo 0.005} {hi 0.02}} {
+    # output step (also the largest time step): fine enough for 50 % interpolation in the
+    # tables, coarser in the bisections where only pass/fail matters
     set st [expr {$tstop/2000.0}]
-    if {$st < 0.005} { set st 0.005 }
-    if {$st > 0.02} { set st 0.02 }
+    if {$st < $lo} { set st $lo }
+    if {$st > $hi} { set st $hi }
     return $st
 }
 
@@ -362,7 +363,7 @@ proc emit_bisect {c corner tag b} {
     set hi [dict get $b hi]
     set n [expr {max(1, int(ceil(log(($hi-$lo)/$::bisect_res)/log(2))))}]
     set tend [dict get $b tend]
-    set tran "tran [format %.4fp [expr {1000*[tstep_for $tend]}]] [s $tend]\n"
+    set tran "tran [format %.4fp [expr {1000*[tstep_for $tend $::bisect_step $::bisect_step]}]] [s $tend]\n"
     set alt ""
     lassign [dict get $b clk] v0 edges
     append alt [alter_expr $ck $v0 $edges [dict get $b trc] $vdd pc]
@@ -403,6 +404,9 @@ proc check_pushout {o lv h tend} {
     return $t
 }
 
+# half width of the setup/hold search interval (ns); a result at the bound is an error
+proc cons_bound {K sc sd} { return [expr {0.5*$K + 0.5*($sc + $sd)}] }
+
 proc deck_constraints {c corner} {
     lassign [dict get $::corners $corner] sec temp vdd K
     set type [dict get $c type]
@@ -417,7 +421,7 @@ proc deck_constraints {c corner} {
         set di 0
         foreach sd [dict get $c cons_index] {
             set trd [expr {$sd/0.6}]
-            set R [expr {0.8*$K + 0.6*($trc + $trd)}]
+            set R [cons_bound $K $sc $sd]
             set Wi [expr {1.0*$K + 1.5*max($trc, $trd)}]
             foreach kind {setup hold} {
                 foreach dir {rise fall} {
@@ -700,7 +704,7 @@ proc liberty {cell corner c r area ports} {
                         for {set b 0} {$b < $nc} {incr b} {
                             lassign [need $r B.$kind.$dir.$a.$b] hi lo
                             set v [expr {$hi*1e9}]
-                            set R [expr {0.8*$K + 0.6*(([lindex [dict get $c cons_index] $a] + [lindex [dict get $c cons_index] $b])/0.6)}]
+                            set R [cons_bound $K [lindex [dict get $c cons_index] $a] [lindex [dict get $c cons_index] $b]]
                             if {abs($v - $R) < 2*$::bisect_res || abs($v + $R) < 2*$::bisect_res} {
                                 error "$kind $dir ($a,$b) = $v ns sits at the bisection bound $R"
                             }

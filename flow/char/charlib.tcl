@@ -31,6 +31,8 @@ set ::mpw_index   {0.0100 0.5000 1.5000}
 set ::cons_load 0.0050
 # bisection resolution (ns)
 set ::bisect_res 0.004
+# output / largest time step of the bisection runs (ns)
+set ::bisect_step 0.02
 
 # ---------------------------------------------------------------- inputs
 proc read_spec {cell} {

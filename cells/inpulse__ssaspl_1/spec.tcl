@@ -1,0 +1,32 @@
+# Lab 3 reference: 7-transistor SSASPL pulsed latch. While the pulse CKP is high, Q takes D
+# and QB takes DB (D and DB are complementary, e.g. Q/QB of the previous stage); it holds while
+# CKP is low.
+dict set spec cell inpulse__ssaspl_1
+dict set spec lab 03
+dict set spec inputs {CKP D DB}
+dict set spec outputs {Q QB}
+# inputs driven as pulses (1 in a step = one pulse of the corner's width in that step)
+dict set spec pulse_inputs {CKP}
+# pulse width (ns) per corner, inside the 300-500 ps range the lab uses
+dict set spec pulse_width {tt 0.4 ss 0.4 ff 0.4 sf 0.4 fs 0.4}
+# nearest kit cell and its width in sites
+dict set spec kit_ref {sky130_fd_sc_hd__dlxtp_1 12}
+# Output swing requirement. The latch's pull-down only has to win against the pfet; once CKP
+# falls the cross-coupled inverters must restore full levels. Each value is the largest
+# allowed distance from the rail as a fraction of VDD: at the sample point of every step
+# (the step's end, at least 1 ns after the pulse's falling edge at every corner) an output
+# expected 1 must be >= (1-0.1)*VDD and an output expected 0 must be <= 0.1*VDD.
+dict set spec swing {Q 0.1 QB 0.1}
+# each step sets some inputs (the rest keep their value); outputs are compared at the step's end.
+# CKP is written in every step; D and DB are always complementary.
+dict set spec vectors {
+    {CKP 1 D 1 DB 0} {CKP 0 D 0 DB 1} {CKP 1 D 0 DB 1} {CKP 0 D 1 DB 0}
+    {CKP 0 D 0 DB 1} {CKP 1 D 1 DB 0} {CKP 1 D 1 DB 0} {CKP 1 D 0 DB 1}
+    {CKP 1 D 0 DB 1} {CKP 0 D 1 DB 0} {CKP 1 D 1 DB 0} {CKP 0 D 0 DB 1}
+    {CKP 0 D 1 DB 0} {CKP 1 D 0 DB 1} {CKP 0 D 1 DB 0} {CKP 1 D 1 DB 0}
+    {CKP 1 D 0 DB 1} {CKP 1 D 1 DB 0} {CKP 1 D 0 DB 1} {CKP 0 D 0 DB 1}
+    {CKP 0 D 1 DB 0} {CKP 0 D 0 DB 1} {CKP 1 D 1 DB 0} {CKP 0 D 1 DB 0}
+    {CKP 1 D 0 DB 1} {CKP 0 D 0 DB 1} {CKP 1 D 1 DB 0} {CKP 0 D 0 DB 1}
+    {CKP 1 D 0 DB 1} {CKP 1 D 1 DB 0} {CKP 0 D 0 DB 1} {CKP 1 D 0 DB 1}
+    {CKP 0 D 1 DB 0} {CKP 1 D 1 DB 0} {CKP 0 D 0 DB 1} {CKP 1 D 0 DB 1}
+}

@@ -1,0 +1,36 @@
+# All per-cell checks for one library cell; writes build/<cell>/checks.txt, one line per check:
+#   <check> ok|FAIL <detail>
+# usage: tclsh flow/check_cell.tcl CELL
+source [file join [file dirname [info script]] checks.tcl]
+source [file join [file dirname [info script]] func.tcl]
+
+proc run_cell_checks {cell} {
+    set mag [file join $::repo cells $cell $cell.mag]
+    set dir [file join $::repo build $cell]
+    file mkdir $dir
+    make_arrangements $mag $dir
+    set results {}
+    foreach which {taps array} {
+        lappend results drc_$which [check_magic_drc $mag $dir $which]
+        lappend results klayout_$which [check_klayout_drc $mag $dir $which]
+    }
+    extract_cell $mag $dir
+    lappend results lvs [check_lvs $mag $dir [file join $::repo cells $cell $cell.cdl] $cell]
+    foreach corner {tt ss} {
+        lappend results func_$corner [check_function $cell $corner [file join $dir $cell.pex.spice]]
+    }
+    set committed [file join $::repo lib lef $cell.lef]
+    lappend results lef [check_lef $mag $dir $committed]
+    lappend results lef_size [check_lef_size [file join $dir $cell.lef]]
+    return $results
+}
+
+if {[info script] eq $argv0} {
+    set cell [lindex $argv 0]
+    cd $::repo
+    set results [run_cell_checks $cell]
+    set f [open [file join build $cell checks.txt] w]
+    foreach {name r} $results { puts $f "$name [lindex $r 0] [lindex $r 1]" }
+    close $f
+    foreach {name r} $results { puts "$cell $name [lindex $r 0] [lindex $r 1]" }
+}
