@@ -21,6 +21,7 @@ proc run_cell_checks {cell} {
     }
     set committed [file join $::repo lib lef $cell.lef]
     lappend results lef [check_lef $mag $dir $committed]
+    lappend results lef_equal [check_file_equal [file join $dir $cell.lef] $committed "LEF"]
     lappend results lef_size [check_lef_size [file join $dir $cell.lef]]
     return $results
 }
@@ -28,9 +29,5 @@ proc run_cell_checks {cell} {
 if {[info script] eq $argv0} {
     set cell [lindex $argv 0]
     cd $::repo
-    set results [run_cell_checks $cell]
-    set f [open [file join build $cell checks.txt] w]
-    foreach {name r} $results { puts $f "$name [lindex $r 0] [lindex $r 1]" }
-    close $f
-    foreach {name r} $results { puts "$cell $name [lindex $r 0] [lindex $r 1]" }
+    write_results [file join build $cell checks.txt] $cell [run_cell_checks $cell]
 }

@@ -148,3 +148,18 @@ proc check_lef_size {lef} {
 proc cell_sites {mag} {
     return [expr {[mag_width $mag] / 92.0}]
 }
+
+# the committed LEF must equal the regenerated one, byte for byte
+proc check_file_equal {fresh committed what} {
+    if {![file exists $fresh] || ![file exists $committed]} { return [list FAIL "$what: missing file"] }
+    set f [open $fresh r]; set a [read $f]; close $f
+    set f [open $committed r]; set b [read $f]; close $f
+    return [list [expr {$a eq $b ? "ok" : "FAIL"}] "$what: [file tail $committed] [expr {$a eq $b ? "equals" : "differs from"}] the regenerated file"]
+}
+
+proc write_results {path cell results} {
+    set f [open $path w]
+    foreach {name r} $results { puts $f "$name [lindex $r 0] [lindex $r 1]" }
+    close $f
+    foreach {name r} $results { puts "$cell $name [lindex $r 0] [lindex $r 1]" }
+}

@@ -1,29 +1,29 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388476
+timestamp 1797388602
 << nwell >>
 rect -38 261 1234 582
 << pwell >>
 rect 20 -20 60 20
 << scnmos >>
 rect 87 47 117 131
-rect 334 47 364 131
-rect 433 47 463 131
-rect 541 47 571 131
-rect 637 47 667 131
-rect 745 47 775 131
-rect 853 47 883 131
-rect 961 47 991 131
-rect 1057 47 1087 131
+rect 327 47 357 131
+rect 438 47 468 131
+rect 522 47 552 131
+rect 618 47 648 131
+rect 742 47 772 131
+rect 866 47 896 131
+rect 974 47 1004 131
+rect 1070 47 1100 131
 << scpmoshvt >>
 rect 87 410 117 494
-rect 433 410 463 494
-rect 541 410 571 494
-rect 637 410 667 494
-rect 853 410 883 494
-rect 961 410 991 494
-rect 1057 410 1087 494
+rect 327 410 357 494
+rect 522 410 552 494
+rect 618 410 648 494
+rect 742 410 772 494
+rect 974 410 1004 494
+rect 1070 410 1100 494
 << ndiff >>
 rect 34 106 87 131
 rect 34 72 42 106
@@ -33,36 +33,36 @@ rect 117 106 195 131
 rect 117 72 153 106
 rect 187 72 195 106
 rect 117 47 195 72
-rect 281 106 334 131
-rect 281 72 289 106
-rect 323 72 334 106
-rect 281 47 334 72
-rect 364 106 433 131
-rect 364 72 375 106
-rect 409 72 433 106
-rect 364 47 433 72
-rect 463 47 541 131
-rect 571 106 637 131
-rect 571 72 587 106
-rect 621 72 637 106
-rect 571 47 637 72
-rect 667 106 745 131
-rect 667 72 691 106
-rect 725 72 745 106
-rect 667 47 745 72
-rect 775 106 853 131
-rect 775 72 795 106
-rect 829 72 853 106
-rect 775 47 853 72
-rect 883 47 961 131
-rect 991 106 1057 131
-rect 991 72 1007 106
-rect 1041 72 1057 106
-rect 991 47 1057 72
-rect 1087 106 1153 131
-rect 1087 72 1111 106
-rect 1145 72 1153 106
-rect 1087 47 1153 72
+rect 249 106 327 131
+rect 249 72 257 106
+rect 291 72 327 106
+rect 249 47 327 72
+rect 357 106 438 131
+rect 357 72 393 106
+rect 427 72 438 106
+rect 357 47 438 72
+rect 468 47 522 131
+rect 552 106 618 131
+rect 552 72 568 106
+rect 602 72 618 106
+rect 552 47 618 72
+rect 648 106 742 131
+rect 648 72 672 106
+rect 706 72 742 106
+rect 648 47 742 72
+rect 772 106 866 131
+rect 772 72 808 106
+rect 842 72 866 106
+rect 772 47 866 72
+rect 896 47 974 131
+rect 1004 106 1070 131
+rect 1004 72 1020 106
+rect 1054 72 1070 106
+rect 1004 47 1070 72
+rect 1100 106 1166 131
+rect 1100 72 1124 106
+rect 1158 72 1166 106
+rect 1100 47 1166 72
 << pdiff >>
 rect 34 469 87 494
 rect 34 435 42 469
@@ -72,140 +72,137 @@ rect 117 469 195 494
 rect 117 435 153 469
 rect 187 435 195 469
 rect 117 410 195 435
-rect 367 469 433 494
-rect 367 435 375 469
-rect 409 435 433 469
-rect 367 410 433 435
-rect 463 410 541 494
-rect 571 469 637 494
-rect 571 435 587 469
-rect 621 435 637 469
-rect 571 410 637 435
-rect 667 469 733 494
-rect 667 435 691 469
-rect 725 435 733 469
-rect 667 410 733 435
-rect 787 469 853 494
-rect 787 435 795 469
-rect 829 435 853 469
-rect 787 410 853 435
-rect 883 410 961 494
-rect 991 469 1057 494
-rect 991 435 1007 469
-rect 1041 435 1057 469
-rect 991 410 1057 435
-rect 1087 469 1153 494
-rect 1087 435 1111 469
-rect 1145 435 1153 469
-rect 1087 410 1153 435
+rect 249 469 327 494
+rect 249 435 257 469
+rect 291 435 327 469
+rect 249 410 327 435
+rect 357 469 522 494
+rect 357 435 393 469
+rect 427 435 522 469
+rect 357 410 522 435
+rect 552 469 618 494
+rect 552 435 568 469
+rect 602 435 618 469
+rect 552 410 618 435
+rect 648 469 742 494
+rect 648 435 672 469
+rect 706 435 742 469
+rect 648 410 742 435
+rect 772 469 974 494
+rect 772 435 808 469
+rect 842 435 974 469
+rect 772 410 974 435
+rect 1004 469 1070 494
+rect 1004 435 1020 469
+rect 1054 435 1070 469
+rect 1004 410 1070 435
+rect 1100 469 1166 494
+rect 1100 435 1124 469
+rect 1158 435 1166 469
+rect 1100 410 1166 435
 << ndiffc >>
 rect 42 72 76 106
 rect 153 72 187 106
-rect 289 72 323 106
-rect 375 72 409 106
-rect 587 72 621 106
-rect 691 72 725 106
-rect 795 72 829 106
-rect 1007 72 1041 106
-rect 1111 72 1145 106
+rect 257 72 291 106
+rect 393 72 427 106
+rect 568 72 602 106
+rect 672 72 706 106
+rect 808 72 842 106
+rect 1020 72 1054 106
+rect 1124 72 1158 106
 << pdiffc >>
 rect 42 435 76 469
 rect 153 435 187 469
-rect 375 435 409 469
-rect 587 435 621 469
-rect 691 435 725 469
-rect 795 435 829 469
-rect 1007 435 1041 469
-rect 1111 435 1145 469
+rect 257 435 291 469
+rect 393 435 427 469
+rect 568 435 602 469
+rect 672 435 706 469
+rect 808 435 842 469
+rect 1020 435 1054 469
+rect 1124 435 1158 469
 << poly >>
 rect 87 494 117 520
-rect 433 494 463 520
-rect 541 494 571 520
-rect 637 494 667 520
-rect 853 494 883 520
-rect 961 494 991 520
-rect 1057 494 1087 520
-rect 87 377 117 410
-rect 75 361 129 377
-rect 75 327 85 361
-rect 119 327 129 361
-rect 75 311 129 327
-rect 433 353 463 410
-rect 433 337 487 353
-rect 87 219 117 311
-rect 433 303 443 337
-rect 477 303 487 337
-rect 433 292 487 303
-rect 334 287 487 292
-rect 334 262 463 287
+rect 327 494 357 520
+rect 522 494 552 520
+rect 618 494 648 520
+rect 742 494 772 520
+rect 974 494 1004 520
+rect 1070 494 1100 520
+rect 87 219 117 410
+rect 327 353 357 410
+rect 315 337 369 353
+rect 315 303 325 337
+rect 359 303 369 337
+rect 315 292 369 303
+rect 315 287 468 292
+rect 327 262 468 287
 rect 75 203 129 219
 rect 75 169 85 203
 rect 119 169 129 203
 rect 75 153 129 169
+rect 315 203 369 219
+rect 315 169 325 203
+rect 359 169 369 203
+rect 315 153 369 169
 rect 87 131 117 153
-rect 334 131 364 262
-rect 541 219 571 410
-rect 637 353 667 410
-rect 613 337 667 353
-rect 613 303 623 337
-rect 657 303 667 337
-rect 613 287 667 303
-rect 853 353 883 410
-rect 853 337 907 353
-rect 853 303 863 337
-rect 897 303 907 337
-rect 853 292 907 303
-rect 433 203 487 219
-rect 433 169 443 203
-rect 477 169 487 203
-rect 433 153 487 169
-rect 529 203 583 219
-rect 529 169 539 203
-rect 573 169 583 203
-rect 529 153 583 169
-rect 433 131 463 153
-rect 541 131 571 153
-rect 637 131 667 287
-rect 745 287 907 292
-rect 745 262 883 287
-rect 745 131 775 262
-rect 961 219 991 410
-rect 1057 353 1087 410
-rect 1033 337 1087 353
-rect 1033 303 1043 337
-rect 1077 303 1087 337
-rect 1033 287 1087 303
-rect 853 203 907 219
-rect 853 169 863 203
-rect 897 169 907 203
-rect 853 153 907 169
-rect 949 203 1003 219
-rect 949 169 959 203
-rect 993 169 1003 203
-rect 949 153 1003 169
-rect 853 131 883 153
-rect 961 131 991 153
-rect 1057 131 1087 287
+rect 327 131 357 153
+rect 438 131 468 262
+rect 522 219 552 410
+rect 618 353 648 410
+rect 594 337 648 353
+rect 594 303 604 337
+rect 638 303 648 337
+rect 594 287 648 303
+rect 510 203 564 219
+rect 510 169 520 203
+rect 554 169 564 203
+rect 510 153 564 169
+rect 522 131 552 153
+rect 618 131 648 287
+rect 742 292 772 410
+rect 742 262 896 292
+rect 866 219 896 262
+rect 974 219 1004 410
+rect 1070 353 1100 410
+rect 1046 337 1100 353
+rect 1046 303 1056 337
+rect 1090 303 1100 337
+rect 1046 287 1100 303
+rect 730 203 784 219
+rect 730 169 740 203
+rect 774 169 784 203
+rect 730 153 784 169
+rect 866 203 920 219
+rect 866 169 876 203
+rect 910 169 920 203
+rect 866 153 920 169
+rect 962 203 1016 219
+rect 962 169 972 203
+rect 1006 169 1016 203
+rect 962 153 1016 169
+rect 742 131 772 153
+rect 866 131 896 153
+rect 974 131 1004 153
+rect 1070 131 1100 287
 rect 87 21 117 47
-rect 334 21 364 47
-rect 433 21 463 47
-rect 541 21 571 47
-rect 637 21 667 47
-rect 745 21 775 47
-rect 853 21 883 47
-rect 961 21 991 47
-rect 1057 21 1087 47
+rect 327 21 357 47
+rect 438 21 468 47
+rect 522 21 552 47
+rect 618 21 648 47
+rect 742 21 772 47
+rect 866 21 896 47
+rect 974 21 1004 47
+rect 1070 21 1100 47
 << polycont >>
-rect 85 327 119 361
-rect 443 303 477 337
+rect 325 303 359 337
 rect 85 169 119 203
-rect 623 303 657 337
-rect 863 303 897 337
-rect 443 169 477 203
-rect 539 169 573 203
-rect 1043 303 1077 337
-rect 863 169 897 203
-rect 959 169 993 203
+rect 325 169 359 203
+rect 604 303 638 337
+rect 520 169 554 203
+rect 1056 303 1090 337
+rect 740 169 774 203
+rect 876 169 910 203
+rect 972 169 1006 203
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -224,63 +221,65 @@ rect 1167 527 1196 561
 rect 42 469 76 527
 rect 42 419 76 435
 rect 153 469 187 485
-rect 85 361 119 377
-rect 85 311 119 327
-rect 153 287 187 435
-rect 375 469 409 485
-rect 85 203 119 219
-rect 85 153 119 156
-rect 153 116 187 253
+rect 85 287 119 323
+rect 85 203 119 253
+rect 85 153 119 169
+rect 153 190 187 435
+rect 257 469 291 485
+rect 257 391 291 435
+rect 221 357 291 391
+rect 153 106 187 156
 rect 26 72 42 106
 rect 76 72 92 106
 rect 42 17 76 72
 rect 153 56 187 72
-rect 289 106 323 391
-rect 289 56 323 72
-rect 375 377 409 435
-rect 587 469 621 527
-rect 587 419 621 435
-rect 691 469 725 485
-rect 375 106 409 343
-rect 443 337 477 353
-rect 443 287 477 303
-rect 623 337 657 343
-rect 623 287 657 303
-rect 443 203 477 219
-rect 539 203 573 219
-rect 691 203 725 435
-rect 523 169 539 203
-rect 573 169 725 203
-rect 443 153 477 156
-rect 539 153 573 169
-rect 375 56 409 72
-rect 587 106 621 122
-rect 587 17 621 72
-rect 691 106 725 169
-rect 691 56 725 72
-rect 795 469 829 485
-rect 1007 469 1041 527
-rect 795 377 829 435
-rect 795 106 829 343
-rect 863 337 897 428
-rect 1007 419 1041 435
-rect 1111 469 1145 485
-rect 863 287 897 303
-rect 1043 337 1077 343
-rect 1043 287 1077 303
-rect 863 203 897 219
-rect 959 203 993 219
-rect 1111 203 1145 435
-rect 943 169 959 203
-rect 993 169 1145 203
-rect 863 116 897 169
-rect 959 153 993 169
-rect 1105 153 1145 169
-rect 1007 106 1041 122
-rect 795 56 829 72
-rect 1007 17 1041 72
-rect 1111 106 1145 153
-rect 1111 56 1145 72
+rect 257 106 291 357
+rect 393 469 427 485
+rect 393 377 427 435
+rect 568 469 602 527
+rect 568 419 602 435
+rect 672 469 706 485
+rect 325 337 359 353
+rect 325 287 359 303
+rect 325 203 359 219
+rect 325 153 359 156
+rect 257 56 291 72
+rect 393 106 427 343
+rect 604 337 638 343
+rect 604 287 638 303
+rect 520 203 554 219
+rect 672 203 706 435
+rect 808 469 842 485
+rect 808 377 842 435
+rect 1020 469 1054 527
+rect 1020 419 1054 435
+rect 1124 469 1158 485
+rect 504 169 520 203
+rect 554 169 706 203
+rect 520 153 554 169
+rect 393 56 427 72
+rect 568 106 602 122
+rect 568 17 602 72
+rect 672 106 706 169
+rect 740 203 774 253
+rect 740 153 774 169
+rect 672 56 706 72
+rect 808 106 842 343
+rect 1056 337 1090 343
+rect 1056 287 1090 303
+rect 876 203 910 219
+rect 972 203 1006 219
+rect 1124 203 1158 435
+rect 956 169 972 203
+rect 1006 169 1158 203
+rect 876 153 910 156
+rect 972 153 1006 169
+rect 1105 153 1158 169
+rect 808 56 842 72
+rect 1020 106 1054 122
+rect 1020 17 1054 72
+rect 1124 106 1158 153
+rect 1124 56 1158 72
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -309,21 +308,18 @@ rect 857 527 891 561
 rect 949 527 983 561
 rect 1041 527 1075 561
 rect 1133 527 1167 561
-rect 85 327 119 361
-rect 153 253 187 287
-rect 85 169 119 190
-rect 85 156 119 169
-rect 153 106 187 116
-rect 153 82 187 106
-rect 375 343 409 377
-rect 623 343 657 377
-rect 443 253 477 287
-rect 443 169 477 190
-rect 443 156 477 169
-rect 795 343 829 377
-rect 863 428 897 462
-rect 1043 343 1077 377
-rect 863 82 897 116
+rect 85 253 119 287
+rect 153 156 187 190
+rect 325 253 359 287
+rect 393 343 427 377
+rect 325 169 359 190
+rect 325 156 359 169
+rect 604 343 638 377
+rect 808 343 842 377
+rect 740 253 774 287
+rect 1056 343 1090 377
+rect 876 169 910 190
+rect 876 156 910 169
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -354,40 +350,28 @@ rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1196 561
 rect 0 496 1196 527
-rect 73 462 909 468
-rect 73 440 863 462
-rect 73 361 131 440
-rect 851 428 863 440
-rect 897 428 909 462
-rect 851 422 909 428
-rect 73 327 85 361
-rect 119 327 131 361
-rect 363 377 669 383
-rect 363 343 375 377
-rect 409 343 623 377
-rect 657 343 669 377
-rect 363 337 669 343
-rect 783 377 1089 383
-rect 783 343 795 377
-rect 829 343 1043 377
-rect 1077 343 1089 377
-rect 783 337 1089 343
-rect 73 321 131 327
-rect 141 287 489 293
-rect 141 253 153 287
-rect 187 253 443 287
-rect 477 253 489 287
-rect 141 247 489 253
-rect 73 190 489 196
-rect 73 156 85 190
-rect 119 156 443 190
-rect 477 156 489 190
-rect 73 150 489 156
-rect 141 116 909 122
-rect 141 82 153 116
-rect 187 82 863 116
-rect 897 82 909 116
-rect 141 76 909 82
+rect 381 377 650 383
+rect 381 343 393 377
+rect 427 343 604 377
+rect 638 343 650 377
+rect 381 337 650 343
+rect 796 377 1102 383
+rect 796 343 808 377
+rect 842 343 1056 377
+rect 1090 343 1102 377
+rect 796 337 1102 343
+rect 73 287 786 293
+rect 73 253 85 287
+rect 119 253 325 287
+rect 359 253 740 287
+rect 774 253 786 287
+rect 73 247 786 253
+rect 141 190 922 196
+rect 141 156 153 190
+rect 187 156 325 190
+rect 359 156 876 190
+rect 910 156 922 190
+rect 141 150 922 156
 rect 0 17 1196 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -405,11 +389,11 @@ rect 1075 -17 1133 17
 rect 1167 -17 1196 17
 rect 0 -48 1196 -17
 << labels >>
-flabel locali 85 153 119 156 0 FreeSans 320 0 0 0 CLK
+flabel locali 85 153 119 323 0 FreeSans 320 0 0 0 CLK
 port 5 nsew signal input
-flabel locali 289 56 323 72 0 FreeSans 320 0 0 0 D
+flabel locali 257 56 291 485 0 FreeSans 320 0 0 0 D
 port 6 nsew signal input
-flabel locali 1111 56 1145 72 0 FreeSans 320 0 0 0 Q
+flabel locali 1124 56 1158 485 0 FreeSans 320 0 0 0 Q
 port 7 nsew signal output
 flabel metal1 0 -48 1196 48 0 FreeSans 320 0 0 0 VGND
 port 1 nsew ground bidirectional

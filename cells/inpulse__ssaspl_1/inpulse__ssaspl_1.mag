@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388403
+timestamp 1797388595
 << nwell >>
 rect -38 261 682 582
 << pwell >>
@@ -16,27 +16,45 @@ rect 506 50 536 180
 rect 223 410 253 494
 rect 309 410 339 494
 << ndiff >>
-rect 55 116 112 180
-rect 55 82 67 116
-rect 101 82 112 116
-rect 55 50 112 82
+rect 55 160 112 180
+rect 55 126 67 160
+rect 101 126 112 160
+rect 55 92 112 126
+rect 55 58 67 92
+rect 101 58 112 92
+rect 55 50 112 58
 rect 142 172 223 180
 rect 142 138 153 172
 rect 187 138 223 172
-rect 142 50 223 138
-rect 253 92 309 180
+rect 142 101 223 138
+rect 142 67 153 101
+rect 187 67 223 101
+rect 142 50 223 67
+rect 253 160 309 180
+rect 253 126 264 160
+rect 298 126 309 160
+rect 253 92 309 126
 rect 253 58 264 92
 rect 298 58 309 92
 rect 253 50 309 58
 rect 339 172 420 180
 rect 339 138 375 172
 rect 409 138 420 172
-rect 339 50 420 138
-rect 450 116 506 180
-rect 450 82 461 116
-rect 495 82 506 116
-rect 450 50 506 82
-rect 536 92 593 180
+rect 339 101 420 138
+rect 339 67 375 101
+rect 409 67 420 101
+rect 339 50 420 67
+rect 450 160 506 180
+rect 450 126 461 160
+rect 495 126 506 160
+rect 450 92 506 126
+rect 450 58 461 92
+rect 495 58 506 92
+rect 450 50 506 58
+rect 536 160 593 180
+rect 536 126 547 160
+rect 581 126 593 160
+rect 536 92 593 126
 rect 536 58 547 92
 rect 581 58 593 92
 rect 536 50 593 58
@@ -54,11 +72,17 @@ rect 339 435 375 469
 rect 409 435 417 469
 rect 339 410 417 435
 << ndiffc >>
-rect 67 82 101 116
+rect 67 126 101 160
+rect 67 58 101 92
 rect 153 138 187 172
+rect 153 67 187 101
+rect 264 126 298 160
 rect 264 58 298 92
 rect 375 138 409 172
-rect 461 82 495 116
+rect 375 67 409 101
+rect 461 126 495 160
+rect 461 58 495 92
+rect 547 126 581 160
 rect 547 58 581 92
 << pdiffc >>
 rect 153 435 187 469
@@ -89,11 +113,11 @@ rect 112 180 142 202
 rect 223 180 253 202
 rect 309 180 339 310
 rect 420 180 450 310
-rect 500 252 554 268
-rect 500 218 510 252
-rect 544 218 554 252
-rect 500 202 554 218
-rect 506 180 536 202
+rect 494 255 560 265
+rect 494 221 510 255
+rect 544 221 560 255
+rect 494 211 560 221
+rect 506 180 536 211
 rect 112 24 142 50
 rect 223 24 253 50
 rect 309 24 339 50
@@ -104,7 +128,7 @@ rect 307 326 341 360
 rect 443 326 477 360
 rect 85 218 119 252
 rect 221 218 255 252
-rect 510 218 544 252
+rect 510 221 544 255
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -132,20 +156,37 @@ rect 477 357 527 360
 rect 443 310 477 326
 rect 221 252 409 256
 rect 255 218 409 252
+rect 493 221 510 255
+rect 544 221 560 255
 rect 221 202 255 218
-rect 67 116 101 132
-rect 153 122 187 138
+rect 51 160 117 168
+rect 51 126 67 160
+rect 101 126 117 160
+rect 51 116 117 126
+rect 51 58 67 116
+rect 101 58 117 116
+rect 51 51 117 58
 rect 375 172 409 218
-rect 493 252 544 268
-rect 493 218 510 252
-rect 493 202 544 218
-rect 375 122 409 138
-rect 461 116 495 132
-rect 67 66 101 82
-rect 264 92 298 108
-rect 461 66 495 82
-rect 547 92 581 108
-rect 264 17 298 58
+rect 153 101 187 138
+rect 153 51 187 67
+rect 248 126 264 160
+rect 298 126 314 160
+rect 248 92 314 126
+rect 248 58 264 92
+rect 298 58 314 92
+rect 248 51 314 58
+rect 375 101 409 138
+rect 375 51 409 67
+rect 445 160 511 168
+rect 445 126 461 160
+rect 495 126 511 160
+rect 445 116 511 126
+rect 445 58 461 116
+rect 495 58 511 116
+rect 445 51 511 58
+rect 547 160 581 176
+rect 547 92 581 126
+rect 264 17 298 51
 rect 547 17 581 58
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -163,8 +204,10 @@ rect 305 527 339 561
 rect 397 527 431 561
 rect 489 527 523 561
 rect 581 527 615 561
-rect 67 82 101 116
-rect 461 82 495 116
+rect 67 92 101 116
+rect 67 82 101 92
+rect 461 92 495 116
+rect 461 82 495 92
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -203,7 +246,7 @@ flabel locali 85 202 119 268 0 FreeSans 320 0 0 0 D
 port 5 nsew signal input
 flabel locali 443 357 527 391 0 FreeSans 320 0 0 0 DB
 port 6 nsew signal input
-flabel locali 493 202 544 268 0 FreeSans 320 0 0 0 CKP
+flabel locali 493 221 560 255 0 FreeSans 320 0 0 0 CKP
 port 7 nsew clock input
 flabel locali 221 218 409 256 0 FreeSans 320 0 0 0 Q
 port 8 nsew signal output

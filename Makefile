@@ -1,0 +1,64 @@
+# inpulse: make (views, lib/, docs/), make check (what CI runs), make lab LAB=01, make block
+SHELL := /bin/bash
+CELLS := $(notdir $(wildcard cells/*))
+FAULT_KINDS := spacing.magic spacing.klayout contact.lvs swap.lvs swap.func inner.lvs inner.func lef.lef
+CHECKS := $(CELLS:%=build/%/checks.txt) build/tap/checks.txt
+FAULTS := $(foreach c,$(CELLS),$(FAULT_KINDS:%=build/faults/$(c)/%.txt))
+FLOW := $(wildcard flow/*.tcl)
+
+.PHONY: all check checks faults lib lef refs lab block clean
+.DELETE_ON_ERROR:
+
+all: lib refs
+
+# --- per-cell checks (independent: make -j runs them side by side) ---
+checks: $(CHECKS)
+define cell_rules
+build/$(1)/checks.txt: $(wildcard cells/$(1)/*) $(FLOW)
+	@mkdir -p build/$(1)
+	@tclsh flow/check_cell.tcl $(1) > build/$(1)/checks.log 2>&1 || true
+	@test -f $$@ || echo "checks FAIL check_cell.tcl crashed, see build/$(1)/checks.log" > $$@
+lib/lef/$(1).lef: cells/$(1)/$(1).mag flow/lef.tcl
+	@mkdir -p lib/lef build/$(1)
+	@MAG=$$< MAGPATH="tech cells/$(1)" OUT=$$@ magic -dnull -noconsole \
+	  -rcfile $$$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/lef.tcl > build/$(1)/lef.log 2>&1
+endef
+$(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
+
+build/tap/checks.txt: tech/inpulse__tap_1.mag $(FLOW)
+	@mkdir -p build/tap
+	@tclsh flow/check_tap.tcl > build/tap/checks.log 2>&1 || true
+	@test -f $@ || echo "checks FAIL check_tap.tcl crashed, see build/tap/checks.log" > $@
+
+# --- damaged copies that the checks must catch ---
+faults: $(FAULTS)
+build/faults/%.txt: $(FLOW) tests/faults/damage.tcl
+	@mkdir -p $(dir $@)
+	@c=$$(basename $$(dirname $@)); k=$$(basename $@ .txt); \
+	 tclsh tests/faults/damage.tcl $$c $${k%.*} $${k#*.} > $@.log 2>&1 || true
+	@test -f $@ || echo "$@ MISSED damage run crashed, see $@.log" > $@
+
+# --- committed views regenerated ---
+lib: lef
+lef: $(CELLS:%=lib/lef/%.lef) lib/lef/inpulse__tap_1.lef
+lib/lef/inpulse__tap_1.lef: tech/inpulse__tap_1.mag flow/lef.tcl
+	@mkdir -p lib/lef build/tap
+	@MAG=$< MAGPATH="tech" OUT=$@ magic -dnull -noconsole \
+	  -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/lef.tcl > build/tap/lef.log 2>&1
+
+# reference documents, copied by command (nothing retyped)
+refs:
+	@mkdir -p docs/references
+	@cp ../shared/references/*.txt ../shared/references/INDEX.md docs/references/
+
+check:
+	@start=$$(date +%s); \
+	 $(MAKE) --no-print-directory -k -j$${JOBS:-2} checks faults; \
+	 echo "stage checks+faults: $$(( $$(date +%s) - start )) s" > build/stage_times.txt; \
+	 tclsh tests/run.tcl
+
+lab:
+	@tclsh labs/$(LAB)_*/check.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+# The test runner (tcltest): asserts what `make check` built in build/.
+# Ends with "N passed, N failed"; exits non-zero on any failure.
+package require tcltest
+namespace import ::tcltest::*
+configure -verbose {}
+set repo [file dirname [file dirname [file normalize [info script]]]]
+cd $repo
+
+proc read_lines {path} {
+    if {![file exists $path]} { return {} }
+    set f [open $path r]; set t [read $f]; close $f
+    return [split [string trim $t] \n]
+}
+proc cells {} { lsort [lmap d [glob -nocomplain -type d cells/*] {file tail $d}] }
+set fault_kinds {spacing.magic spacing.klayout contact.lvs swap.lvs swap.func inner.lvs inner.func lef.lef}
+set required_checks {drc_taps klayout_taps drc_array klayout_array lvs func_tt func_ss lef lef_equal lef_size}
+set tap_checks {drc_taps klayout_taps drc_array klayout_array dc_ties lef lef_equal lef_size}
+
+set ::passed 0; set ::failed 0
+proc outcome {name ok detail} {
+    test $name $detail -body { set ok } -result 1
+    if {$ok} { incr ::passed } else { incr ::failed; puts "FAILED $name: $detail" }
+}
+
+# per-cell checks: every required check present and ok
+foreach {cell file req} [concat [join [lmap c [cells] {list $c build/$c/checks.txt $required_checks}]] \
+                             [list inpulse__tap_1 build/tap/checks.txt $tap_checks]] {
+    set seen [dict create]
+    foreach line [read_lines $file] {
+        if {[regexp {^(\S+) (ok|FAIL) (.*)$} $line -> name status detail]} {
+            dict set seen $name [list $status $detail]
+        }
+    }
+    foreach name $req {
+        if {[dict exists $seen $name]} {
+            lassign [dict get $seen $name] status detail
+            outcome $cell.$name [expr {$status eq "ok"}] $detail
+        } else {
+            outcome $cell.$name 0 "check did not run (no line in $file)"
+        }
+    }
+}
+
+# damaged copies: every damage of every cell caught
+foreach cell [cells] {
+    foreach k $::fault_kinds {
+        set line [lindex [read_lines build/faults/$cell/$k.txt] 0]
+        outcome $cell.fault.$k [regexp { caught } $line] [expr {$line eq "" ? "damage run missing" : $line}]
+    }
+}
+
+# reference documents: the committed copies are listed in their index
+foreach f [glob -nocomplain docs/references/*.txt] {
+    set idx [join [read_lines docs/references/INDEX.md] \n]
+    outcome refs.[file tail $f] [string match *[file tail $f]* $idx] "listed in docs/references/INDEX.md"
+}
+
+foreach line [read_lines build/stage_times.txt] { puts $line }
+cleanupTests
+puts "$::passed passed, $::failed failed"
+exit [expr {$::failed > 0}]
