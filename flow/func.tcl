@@ -163,9 +163,9 @@ proc compare_function {spec expected vals corner} {
 
 proc func_test {cell corner {netlist ""}} {
     set spec [load_spec $cell]
-    set dir [file join build $cell func]
-    file mkdir $dir
     if {$netlist eq ""} { set netlist [file join build $cell $cell.pex.spice] }
+    set dir [file join [file dirname $netlist] func]
+    file mkdir $dir
     set steps [expand_steps $spec]
     set expected [verilog_expected $spec $steps $dir]
     if {[llength $expected] != [llength $steps]} { error "Verilog model gave [llength $expected] of [llength $steps] steps" }

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388595
+timestamp 1797388688
 << nwell >>
 rect -38 261 682 582
 << pwell >>

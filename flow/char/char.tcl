@@ -303,7 +303,7 @@ proc deck_leakage {c corner} {
     set d [dict get $c data]
     lassign [leak_states $c] steps order
     set tr [expr {0.05/0.6}]
-    set H [expr {2.0*$K}]
+    set H [expr {$::leak_hold*$K}]
     set init [expr {[dict get $c type] eq "ff" ? [dict create $ck 0 $d 0] : [dict create $ck 1 $d 0]}]
     set src [dict create $ck [list [dict get $init $ck] {}] $d [list [dict get $init $d] {}]]
     set i 0

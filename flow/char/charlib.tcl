@@ -189,3 +189,5 @@ proc parse_results {log} {
     }
     return $res
 }
+# time each state is held before its supply current is averaged (ns, times the corner factor)
+set ::leak_hold 10.0

@@ -30,18 +30,26 @@ proc overlaps {r s} {
 }
 proc bloat {r d} { lassign $r a b c e; list [expr {$a-$d}] [expr {$b-$d}] [expr {$c+$d}] [expr {$e+$d}] }
 
-# a 0.17 um li1 square 0.10 um above the VGND li rail, where nothing else is within 0.17 um
+# a square placed 0.10 um from a rail, below the layer's spacing rule (li1 0.17, met1 0.14),
+# where nothing else of that layer is within the rule: tried on li1 and met1 near both rails
 proc spacing_cut_ops {mag} {
-    set li [mag_rects $mag locali]
     set w [mag_width $mag]
-    for {set x 20} {$x + 34 <= $w - 20} {incr x 2} {
-        set sq [list $x 37 [expr {$x+34}] 71]
-        set clear 1
-        foreach r $li {
-            if {[lindex $r 3] <= 17} continue
-            if {[overlaps [bloat $sq 34] $r]} { set clear 0; break }
+    # layer, square size, spacing rule (internal units), square y range near VGND / VPWR
+    foreach {layer size rule ylo yhi} {
+        locali 34 34 37 71   locali 34 34 473 507
+        metal1 34 28 68 102  metal1 34 28 442 476
+    } {
+        set rects [mag_rects $mag $layer]
+        for {set x 20} {$x + $size <= $w - 20} {incr x 2} {
+            set sq [list $x $ylo [expr {$x+$size}] $yhi]
+            set clear 1
+            foreach r $rects {
+                # the rails themselves are the neighbours the cut is meant to violate
+                if {[lindex $r 3] <= 48 || [lindex $r 1] >= 496} continue
+                if {[overlaps [bloat $sq $rule] $r]} { set clear 0; break }
+            }
+            if {$clear} { return [list [list paint $layer {*}$sq]] }
         }
-        if {$clear} { return [list [list paint locali {*}$sq]] }
     }
     error "no free place for a spacing cut in $mag"
 }

@@ -1,0 +1,95 @@
+# Lab grading, shared by labs/*/check.tcl. A lab config dict names the reference cell, the
+# margin to measure and its pass band. Every item is scored on its own; a broken input gives a
+# clear message and a zero for that item, never a crash. All work happens in a fresh folder
+# under build/grades/; the grade is printed and written there as grade.json.
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
+source [file join $::flowdir func.tcl]
+
+proc json_str {s} {
+    return "\"[string map {\\ \\\\ \" \\\" \n \\n \t \\t} $s]\""
+}
+
+proc grade_items_json {items total max} {
+    set parts {}
+    foreach {name pts maxp msg} $items {
+        lappend parts "    {\"item\": [json_str $name], \"points\": $pts, \"max\": $maxp, \"message\": [json_str $msg]}"
+    }
+    return "{\n  \"score\": $total,\n  \"max\": $max,\n  \"items\": \[\n[join $parts ",\n"]\n  \]\n}\n"
+}
+
+# a usable layout: exists, parses as a Magic file, has geometry
+proc layout_problem {mag} {
+    if {![file exists $mag]} { return "file not found: $mag" }
+    if {[catch {open $mag r} f]} { return "cannot read $mag" }
+    set text [read $f]; close $f
+    if {![string match "magic*" $text] || ![regexp {<< end >>} $text]} { return "not a Magic .mag file (garbled or truncated)" }
+    if {![regexp {\nrect } $text]} { return "the layout is empty" }
+    if {![regexp {FIXED_BBOX} $text]} { return "no FIXED_BBOX property (the skeleton's cell boundary was removed)" }
+    return ""
+}
+
+proc points {result max} { expr {[lindex $result 0] eq "ok" ? $max : 0} }
+
+proc grade_lab {config mag} {
+    set ref [dict get $config cell]
+    set work [file join $::repo build grades [dict get $config lab].[pid]]
+    file delete -force $work
+    file mkdir $work
+    set items {}
+    set problem [layout_problem $mag]
+    set m [file join $work $ref.mag]
+    if {$problem eq ""} { file copy -force $mag $m }
+    # DRC, both decks, both arrangements
+    foreach which {taps array} {
+        foreach {deck proc} {magic check_magic_drc klayout check_klayout_drc} {
+            if {$problem ne ""} { lappend items drc_${deck}_$which 0 1 $problem; continue }
+            if {$which eq "taps"} { make_arrangements $m $work }
+            set r [$proc $m $work $which]
+            lappend items drc_${deck}_$which [points $r 1] 1 [lindex $r 1]
+        }
+    }
+    # LVS against the reference schematic
+    if {$problem eq ""} {
+        extract_cell $m $work
+        set r [check_lvs $m $work [file join $::repo cells $ref $ref.cdl] $ref]
+        lappend items lvs [points $r 2] 2 [lindex $r 1]
+    } else { lappend items lvs 0 2 $problem }
+    set pex [file join $work $ref.pex.spice]
+    foreach corner {tt ss} {
+        if {$problem ne ""} { lappend items function_$corner 0 2 $problem; continue }
+        set r [check_function $ref $corner $pex]
+        lappend items function_$corner [points $r 2] 2 [lindex $r 1]
+    }
+    # margin
+    set mname [dict get $config margin_name]
+    if {$problem ne ""} {
+        lappend items $mname 0 2 $problem
+    } elseif {[catch {[dict get $config margin_proc] $ref $pex $work} v]} {
+        lappend items $mname 0 2 "$mname not measurable: $v"
+    } else {
+        lassign [dict get $config margin_band] lo hi
+        set ok [expr {$v >= $lo && $v <= $hi}]
+        lappend items $mname [expr {$ok ? 2 : 0}] 2 [format "%s = %.3f %s, pass band %s..%s" $mname $v [dict get $config margin_unit] $lo $hi]
+    }
+    # area against the nearest kit cell
+    lassign [dict get $config kit_ref] kit kitsites
+    if {$problem ne ""} {
+        lappend items area 0 1 $problem
+    } else {
+        set sites [cell_sites $m]
+        lappend items area [expr {$sites <= $kitsites}] 1 [format "%.0f sites against %s %d sites" $sites $kit $kitsites]
+    }
+    set total 0; set max 0
+    foreach {n p mx msg} $items { incr total $p; incr max $mx }
+    set json [grade_items_json $items $total $max]
+    set f [open [file join $work grade.json] w]; puts -nonewline $f $json; close $f
+    return [list $total $max $items [file join $work grade.json]]
+}
+
+proc print_grade {result} {
+    lassign $result total max items json
+    foreach {n p mx msg} $items {
+        puts [format "%-20s %d/%d  %s" $n $p $mx [expr {$p == $mx ? $msg : "FAIL: $msg"}]]
+    }
+    puts "grade: $total/$max  ($json)"
+}
