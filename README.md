@@ -1,0 +1,46 @@
+# inpulse
+
+A SKY130 (sky130A) standard-cell library that is also a set of graded layout labs: a clocked-inverter
+latch, a PPCFF-style flop, the 7-transistor SSASPL pulsed latch, pulse generators, a pulsed-latch
+shift register, mux-scan and enable flops. Every cell is hand-placed in Magic, checked in DRC (Magic
+and the kit's KLayout deck) and LVS (netgen, against a hand-written CDL), and simulated after
+extraction against its Verilog model.
+
+## Set-up (a fresh machine of this kind: PDK_ROOT set, tools on PATH)
+
+    make          # regenerate lib/ (LEF) and the reference copies in docs/references/
+    make check    # the full check that CI runs (bash .ci/run calls it)
+
+## Targets
+
+| target | what it does |
+|---|---|
+| `make` | regenerates `lib/lef/*.lef` from the .mag sources and copies `../shared/references` into `docs/references/` |
+| `make check` | per cell, in parallel (`JOBS=2`): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed` |
+| `make lab LAB=01` | grades the lab's reference cell (`tclsh labs/01_*/check.tcl [layout.mag]` grades any layout) |
+
+## Layout
+
+- `tech/` our tap cell `inpulse__tap_1` and its placement script; the row template is in `docs/template.md`.
+- `cells/<name>/` `place.tcl` (hand-chosen coordinates, Magic Tcl, writes the .mag), `<name>.mag`, hand-written `<name>.cdl`, `<name>.v` (function and specify), `spec.tcl` (pins, vectors, damage locations).
+- `flow/` one Magic batch script per view (`magic_drc.tcl`, `extract.tcl`, `lef.tcl`, `gds.tcl`), `lvs.tcl`, `klayout_drc.tcl`, `func.tcl`, `margin.tcl`, `checks.tcl` (the checks, written once), `grade.tcl` (lab grading), `char/` (Liberty).
+- `labs/NN_<topic>/` handout, `skeleton.mag`, `check.tcl`.
+- `tests/` `run.tcl` (the runner), `faults/damage.tcl` (damaged copies made at check time, never committed), `cases/`, `fixtures/`.
+
+## Choices, and why
+
+- Model library: `libs.tech/ngspice/sky130.lib.spice` (its ss corner agrees with the kit's Liberty;
+  the faster-loading `combined` library's ss is 8-18 % fast). Each bench loads it once per session.
+- Magic 8.3.629's `property` command reads `MASKHINTS_*` values in lambda and saves them empty, so
+  `flow/draw.tcl` appends the implant-edge hints to the saved .mag text in internal units.
+- The sc device types (`scnfet`, `scpfethvt`) are locked in the sky130A tech; `tech unlock *`
+  before painting them, or Magic silently falls back to generic `nfet`/`pfet` and LVS sees `pfet_01v8`.
+- The KLayout report counter counts every `<item>` and fails if any item was not attributed to a rule
+  (an earlier regex missed items with `<tags/>`, which would have read 0 errors).
+- The tap cell has no devices, so it gets no LVS; its stated DC test checks, on the extraction of
+  tap | latch | tap, that the latch's VPB and VNB are the VPWR and VGND nets.
+
+## Tool versions used
+
+Magic 8.3.629, Netgen 1.5.321, ngspice 45, KLayout 0.30.8, OpenROAD 26Q2, OpenSTA 3.1.0,
+Yosys 0.69, Icarus Verilog 13.0, Tcl 8.6.16. No package was replaced.
