@@ -1,5 +1,6 @@
 // inpulse__ppcff_1: PPCFF-style master-slave flip-flop, positive-edge triggered.
-// Delays and checks: tt_025C_1v80, from the project's ngspice runs on the extracted cell (ns).
+// Delays and checks: tt_025C_1v80 (ns), ngspice on the extracted cell, 0.1 ns slew, 5 fF:
+// clk-to-Q and setup/hold from labs/02_ppcff/setup_hold.tcl; $width values not yet measured.
 `timescale 1ns/1ps
 module inpulse__ppcff_1 (CLK, D, Q);
   input CLK, D;
@@ -8,9 +9,9 @@ module inpulse__ppcff_1 (CLK, D, Q);
   assign Q = q;
   always @(posedge CLK) q <= D;
   specify
-    (posedge CLK => (Q +: D)) = (0.25, 0.25);
-    $setup(D, posedge CLK, 0.10);
-    $hold(posedge CLK, D, 0.05);
+    (posedge CLK => (Q +: D)) = (0.29, 0.22);
+    $setup(D, posedge CLK, 0.14);
+    $hold(posedge CLK, D, 0.01);
     $width(posedge CLK, 0.30);
     $width(negedge CLK, 0.30);
   endspecify
