@@ -18,8 +18,7 @@ CLK-to-D time (negative: D may change before the edge). Times in ps, 50 % to 50 
 | fs 25C 1.80V | 441 | 238 | 93 | 112 | -63 | -19 |
 
 "D rise"/"D fall" is D's own transition (setup: the new value captured; hold: the value after the
-edge, the old one must be kept). Spread: setup 62-252 ps (worst: D falling at ss and sf, where the
-0 must pass the master transmission gate against the pmos keeper and the slow nmos chain);
-hold -63..+34 ps (worst: D rising at sf, because the master pass nmos is opened by CLKB, one
-inverter delay after CLK, and a slow pmos side of the gate does not hide that window).
+edge, the old one must be kept). Spread: setup 62-252 ps, worst for D falling at ss and sf; hold -63..+34 ps, worst for D
+rising at sf. (Not yet analysed device by device; a likely contributor to the positive hold is that
+the master pass nmos is closed by CLKB, one inverter delay after CLK.)
 Clk-to-Q rise is the slow direction at every corner (minimum-width hvt pmos in the output inverter).
