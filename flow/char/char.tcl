@@ -303,7 +303,7 @@ proc deck_leakage {c corner} {
     set d [dict get $c data]
     lassign [leak_states $c] steps order
     set tr [expr {0.05/0.6}]
-    set H [expr {$::leak_hold*$K}]
+    set H $::leak_hold
     set init [expr {[dict get $c type] eq "ff" ? [dict create $ck 0 $d 0] : [dict create $ck 1 $d 0]}]
     set src [dict create $ck [list [dict get $init $ck] {}] $d [list [dict get $init $d] {}]]
     set i 0
@@ -320,11 +320,12 @@ proc deck_leakage {c corner} {
     }
     set tend [expr {([llength $steps]+1)*$H}]
     set t "* ---- leakage\n[alter_sources $src $tr $vdd][alter_loads $c 1e-15]"
-    append t "tran 20p [s $tend]\n"
+    # gear integration: the supply current relaxes slowly (about 1/t) to its DC value
+    append t "option method=gear\ntran 2n [s $tend]\n"
     foreach o $order {
         lassign $o n key
         set te [expr {($n+1)*$H}]
-        append t "meas tran m_l avg i(vdd) from=[s [expr {$te-0.3*$H}]] to=[s $te]\n"
+        append t "meas tran m_l avg i(vdd) from=[s [expr {$te-0.1*$H}]] to=[s $te]\n"
         append t "let m_p = -m_l*$vdd*1e9\n"
         append t "echo RES L.[join $key .] \$&m_p\n"
     }
@@ -531,7 +532,7 @@ proc deck_mpw {c corner} {
     return $t
 }
 
-proc write_deck {cell corner c ports pex path {parts {tables leakage constraints mpw}}} {
+proc write_deck {cell corner c ports pex path {parts {tables constraints mpw leakage}}} {
     lassign [deck_header $cell $corner $c $ports $pex] head save
     set t $head
     append t ".control\nset noaskquit\nsetplot const\n"
@@ -784,7 +785,7 @@ proc liberty {cell corner c r area ports} {
 
 proc lseq {a b} { set l {}; for {set i $a} {$i <= $b} {incr i} { lappend l $i }; return $l }
 
-proc characterize {cell corner out {parts {tables leakage constraints mpw}}} {
+proc characterize {cell corner out {parts {tables constraints mpw leakage}}} {
     if {![dict exists $::corners $corner]} { error "unknown corner $corner" }
     set spec [read_spec $cell]
     set c [char_settings $spec $corner]

@@ -189,5 +189,6 @@ proc parse_results {log} {
     }
     return $res
 }
-# time each state is held before its supply current is averaged (ns, times the corner factor)
-set ::leak_hold 10.0
+# time each state is held before its supply current is averaged over the last 10 % (ns);
+# with gear integration the current is then within about 10 % of its DC value
+set ::leak_hold 3000.0
