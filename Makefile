@@ -5,8 +5,10 @@ FAULT_KINDS := spacing.magic spacing.klayout contact.lvs swap.lvs swap.func inne
 CHECKS := $(CELLS:%=build/%/checks.txt) build/tap/checks.txt
 FAULTS := $(foreach c,$(CELLS),$(FAULT_KINDS:%=build/faults/$(c)/%.txt))
 FLOW := $(wildcard flow/*.tcl)
+LABS := $(notdir $(wildcard labs/[0-9]*))
+LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt)
 
-.PHONY: all check checks faults lib lef refs lab block clean
+.PHONY: all check checks faults labs xor lib lef refs lab block clean
 .DELETE_ON_ERROR:
 
 all: lib refs
@@ -38,6 +40,27 @@ build/faults/%.txt: $(FLOW) tests/faults/damage.tcl
 	 tclsh tests/faults/damage.tcl $$c $${k%.*} $${k#*.} > $@.log 2>&1 || true
 	@test -f $@ || echo "$@ MISSED damage run crashed, see $@.log" > $@
 
+# --- lab graders: the reference must score full marks, the skeleton must fail item by item ---
+labs: $(LABRUNS)
+build/labs/%.ref.txt: $(FLOW) $(wildcard labs/*/*)
+	@mkdir -p build/labs
+	@tclsh labs/$*/check.tcl > $@.tmp 2>&1; echo "exit $$?" >> $@.tmp; mv $@.tmp $@
+build/labs/%.skel.txt: $(FLOW) $(wildcard labs/*/*)
+	@mkdir -p build/labs
+	@tclsh labs/$*/check.tcl labs/$*/skeleton.mag > $@.tmp 2>&1; echo "exit $$?" >> $@.tmp; mv $@.tmp $@
+
+# --- no cell equals a kit cell: KLayout XOR of diff, poly, li1, met1 (needs the GDS from checks) ---
+KITGDS = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+xor: build/xor.txt build/xor_selftest.txt
+build/xor.txt: $(CHECKS) flow/xor_kit.py
+	@klayout -b -r flow/xor_kit.py -rd kit=$(KITGDS) -rd report=$@ \
+	  -rd ours="$(foreach c,$(CELLS),build/$(c)/$(c)_taps.gds:$(c)) build/tap/inpulse__tap_1_taps.gds:inpulse__tap_1" > $@.log 2>&1 || true
+# test of the test: a kit cell compared with the kit must give an XOR of zero
+build/xor_selftest.txt: flow/xor_kit.py
+	@mkdir -p build
+	@klayout -b -r flow/xor_kit.py -rd kit=$(KITGDS) -rd report=$@ \
+	  -rd ours="$(KITGDS):sky130_fd_sc_hd__dlxtp_1" > $@.log 2>&1 || true
+
 # --- committed views regenerated ---
 lib: lef
 lef: $(CELLS:%=lib/lef/%.lef) lib/lef/inpulse__tap_1.lef
@@ -53,8 +76,8 @@ refs:
 
 check:
 	@start=$$(date +%s); \
-	 $(MAKE) --no-print-directory -k -j$${JOBS:-2} checks faults; \
-	 echo "stage checks+faults: $$(( $$(date +%s) - start )) s" > build/stage_times.txt; \
+	 $(MAKE) --no-print-directory -k -j$${JOBS:-2} checks faults labs xor; \
+	 echo "stage checks+faults+labs: $$(( $$(date +%s) - start )) s" > build/stage_times.txt; \
 	 tclsh tests/run.tcl
 
 lab:

@@ -15,6 +15,7 @@ proc run_cell_checks {cell} {
         lappend results klayout_$which [check_klayout_drc $mag $dir $which]
     }
     extract_cell $mag $dir
+    lappend results devices [check_devices [file join $dir $cell.lvs.spice]]
     lappend results lvs [check_lvs $mag $dir [file join $::repo cells $cell $cell.cdl] $cell]
     foreach corner {tt ss} {
         lappend results func_$corner [check_function $cell $corner [file join $dir $cell.pex.spice]]

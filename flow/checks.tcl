@@ -163,3 +163,14 @@ proc write_results {path cell results} {
     close $f
     foreach {name r} $results { puts "$cell $name [lindex $r 0] [lindex $r 1]" }
 }
+
+# only nfet_01v8 and pfet_01v8_hvt devices in the extraction
+proc check_devices {netlist} {
+    if {![file exists $netlist]} { return [list FAIL "devices: no extracted netlist"] }
+    set f [open $netlist r]; set text [read $f]; close $f
+    set models [lsort -unique [regexp -all -inline {sky130_fd_pr__\w+} $text]]
+    set bad [lsearch -all -inline -not -regexp $models {^sky130_fd_pr__(nfet_01v8|pfet_01v8_hvt)$}]
+    set n [regexp -all -line {^X\S+ .*sky130_fd_pr__} $text]
+    if {[llength $bad]} { return [list FAIL "devices: not allowed: $bad"] }
+    return [list ok "devices: $n transistors, models $models"]
+}

@@ -13,7 +13,7 @@ proc read_lines {path} {
 }
 proc cells {} { lsort [lmap d [glob -nocomplain -type d cells/*] {file tail $d}] }
 set fault_kinds {spacing.magic spacing.klayout contact.lvs swap.lvs swap.func inner.lvs inner.func lef.lef}
-set required_checks {drc_taps klayout_taps drc_array klayout_array lvs func_tt func_ss lef lef_equal lef_size}
+set required_checks {drc_taps klayout_taps drc_array klayout_array devices lvs func_tt func_ss lef lef_equal lef_size}
 set tap_checks {drc_taps klayout_taps drc_array klayout_array dc_ties lef lef_equal lef_size}
 
 set ::passed 0; set ::failed 0
@@ -48,6 +48,29 @@ foreach cell [cells] {
         outcome $cell.fault.$k [regexp { caught } $line] [expr {$line eq "" ? "damage run missing" : $line}]
     }
 }
+
+# lab graders: the reference scores full marks; the skeleton fails with one message per failing item
+foreach lab [lsort [lmap d [glob -nocomplain -type d labs/\[0-9\]*] {file tail $d}]] {
+    set ref [join [read_lines build/labs/$lab.ref.txt] \n]
+    set full [regexp {grade: (\d+)/(\d+)} $ref -> got max]
+    outcome lab.$lab.reference [expr {$full && $got == $max && [regexp {exit 0} $ref]}] \
+        "reference layout: [expr {$full ? "$got/$max" : "no grade printed"}]"
+    set skel [read_lines build/labs/$lab.skel.txt]
+    set fails [llength [lsearch -all -regexp $skel {^\S+\s+0/\d+\s+FAIL: \S}]]
+    set graded [regexp {grade: (\d+)/(\d+)} [join $skel \n] -> sgot smax]
+    outcome lab.$lab.skeleton [expr {$graded && $sgot < $smax && $fails > 0 && [lsearch $skel "exit 1"] >= 0}] \
+        "skeleton: [expr {$graded ? "$sgot/$smax, $fails failing items each with a message" : "no grade printed"}]"
+}
+
+# no cell equals a kit cell (KLayout XOR of diff, poly, li1, met1, four orientations)
+set xor [read_lines build/xor.txt]
+foreach cell [concat [cells] inpulse__tap_1] {
+    set line [lsearch -inline $xor "$cell *"]
+    set ok [expr {[regexp {xor_min_um2 (none|[0-9.]+)} $line -> a] && ($a eq "none" || $a > 0)}]
+    outcome xor.$cell $ok [expr {$line eq "" ? "not compared" : $line}]
+}
+set self [lindex [read_lines build/xor_selftest.txt] 0]
+outcome xor.selftest [regexp {xor_min_um2 0\.0000 \(sky130_fd_sc_hd__dlxtp_1 R0\)} $self] "kit dlxtp_1 against the kit finds itself: $self"
 
 # reference documents: the committed copies are listed in their index
 foreach f [glob -nocomplain docs/references/*.txt] {

@@ -740,7 +740,7 @@ proc liberty {cell corner c r area ports} {
         append t "        pin (\"$o\") {\n            direction : \"output\";\n"
         append t "            function : \"[expr {$pol ? "IQ" : "IQ_N"}]\";\n"
         append t "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
-        append t "            max_capacitance : [fmt6 [lindex $li end]];\n            max_transition : 1.5;\n"
+        append t "            max_capacitance : [fmt6 [lindex $li end]];\n"
         foreach pin [list $ck $d] {
             if {![dict exists $arcs $pin $o]} continue
             # internal power (whole event) is reported on the first output only
