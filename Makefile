@@ -8,7 +8,7 @@ FLOW := $(wildcard flow/*.tcl)
 LABS := $(notdir $(wildcard labs/[0-9]*))
 LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt)
 
-.PHONY: all check checks faults labs xor lib lef refs lab block clean
+.PHONY: all check checks faults labs xor robust lib lef refs lab block clean
 .DELETE_ON_ERROR:
 
 all: lib refs
@@ -49,6 +49,13 @@ build/labs/%.skel.txt: $(FLOW) $(wildcard labs/*/*)
 	@mkdir -p build/labs
 	@tclsh labs/$*/check.tcl labs/$*/skeleton.mag > $@.tmp 2>&1; echo "exit $$?" >> $@.tmp; mv $@.tmp $@
 
+# --- grader robustness on bad inputs (tests/cases/robust.tcl) ---
+ROBUST := missing empty garbled wrongtop labels nonconverge
+robust: $(ROBUST:%=build/robust/%.txt)
+build/robust/%.txt: tests/cases/robust.tcl $(FLOW)
+	@mkdir -p build/robust
+	@tclsh tests/cases/robust.tcl $* > $@.tmp 2>&1; mv $@.tmp $@
+
 # --- no cell equals a kit cell: KLayout XOR of diff, poly, li1, met1 (needs the GDS from checks) ---
 KITGDS = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 xor: build/xor.txt build/xor_selftest.txt
@@ -76,7 +83,7 @@ refs:
 
 check:
 	@start=$$(date +%s); \
-	 $(MAKE) --no-print-directory -k -j$${JOBS:-2} checks faults labs xor; \
+	 $(MAKE) --no-print-directory -k -j$${JOBS:-2} checks faults labs xor robust; \
 	 echo "stage checks+faults+labs: $$(( $$(date +%s) - start )) s" > build/stage_times.txt; \
 	 tclsh tests/run.tcl
 

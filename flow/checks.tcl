@@ -83,9 +83,9 @@ proc check_lvs {mag dir cdl cell} {
     return [list [expr {$r eq "ok" ? "ok" : "FAIL"}] "LVS against [file tail $cdl]: $r"]
 }
 
-proc check_function {cell corner netlist} {
+proc check_function {cell corner netlist {workdir ""}} {
     if {![file exists $netlist]} { return [list FAIL "function $corner: no extracted netlist"] }
-    if {[catch {func_test $cell $corner $netlist} errors]} {
+    if {[catch {func_test $cell $corner $netlist $workdir} errors]} {
         return [list FAIL "function $corner: $errors"]
     }
     if {[llength $errors]} {

@@ -127,6 +127,11 @@ proc spice_levels {spec steps corner netlist dir} {
     foreach {- name val} [regexp -all -inline {(s\d+_\w+)\s*=\s*(\S+)} $text] {
         dict set vals [string tolower $name] $val
     }
+    if {[dict size $vals] == 0} {
+        set why "no measurements"
+        regexp -nocase -line {^.*(error|singular|abort|timestep too small).*$} $text why
+        error "ngspice did not complete the transient: [string trim $why] (see $mf)"
+    }
     return $vals
 }
 
@@ -161,10 +166,10 @@ proc compare_function {spec expected vals corner} {
     return $errors
 }
 
-proc func_test {cell corner {netlist ""}} {
+proc func_test {cell corner {netlist ""} {dir ""}} {
     set spec [load_spec $cell]
     if {$netlist eq ""} { set netlist [file join build $cell $cell.pex.spice] }
-    set dir [file join [file dirname $netlist] func]
+    if {$dir eq ""} { set dir [file join [file dirname $netlist] func] }
     file mkdir $dir
     set steps [expand_steps $spec]
     set expected [verilog_expected $spec $steps $dir]

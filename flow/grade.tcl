@@ -23,6 +23,7 @@ proc layout_problem {mag} {
     if {[catch {open $mag r} f]} { return "cannot read $mag" }
     set text [read $f]; close $f
     if {![string match "magic*" $text] || ![regexp {<< end >>} $text]} { return "not a Magic .mag file (garbled or truncated)" }
+    if {[regexp {\nuse } $text]} { return "the layout must be one flat cell named after the skeleton; it instantiates subcells" }
     if {![regexp {\nrect } $text]} { return "the layout is empty" }
     if {![regexp {FIXED_BBOX} $text]} { return "no FIXED_BBOX property (the skeleton's cell boundary was removed)" }
     return ""

@@ -72,6 +72,12 @@ foreach cell [concat [cells] inpulse__tap_1] {
 set self [lindex [read_lines build/xor_selftest.txt] 0]
 outcome xor.selftest [regexp {xor_min_um2 0\.0000 \(sky130_fd_sc_hd__dlxtp_1 R0\)} $self] "kit dlxtp_1 against the kit finds itself: $self"
 
+# grader robustness: clear message and a zero, never a crash
+foreach case {missing empty garbled wrongtop labels nonconverge} {
+    set line [lindex [read_lines build/robust/$case.txt] end]
+    outcome robust.$case [regexp "^robust $case ok " $line] [expr {$line eq "" ? "case did not run" : $line}]
+}
+
 # reference documents: the committed copies are listed in their index
 foreach f [glob -nocomplain docs/references/*.txt] {
     set idx [join [read_lines docs/references/INDEX.md] \n]
