@@ -2,7 +2,9 @@
 // While CKP is high, Q <= D and QB <= DB (D and DB complementary); holds while CKP is low.
 // D == DB during the pulse: both 0 leaves Q/QB unchanged (no pull-down is on);
 // both 1 pulls Q and QB low together, so the model gives x on both.
-// Delays: rough tt_025C_1v80 values (ns) from the extracted netlist, 5 fF load.
+// Delays: tt_025C_1v80 (ns), extracted netlist, 5 fF load, 50 ps input ramps, measured from CKP
+// at 50 %: a falling output ~0.07, a rising output ~0.33 (it rises through the hvt pfet once
+// the other side has fallen). $width: minimum pulse at tt (0.17 ns, labs/03_ssaspl/margins.tcl).
 `timescale 1ns/1ps
 module inpulse__ssaspl_1 (CKP, D, DB, Q, QB);
   input CKP, D, DB;
@@ -21,10 +23,10 @@ module inpulse__ssaspl_1 (CKP, D, DB, Q, QB);
       if (!(D === q && DB === qb)) begin q = 1'bx; qb = 1'bx; end
     end
   specify
-    (posedge CKP => (Q +: D)) = (0.10, 0.10);
-    (posedge CKP => (QB +: DB)) = (0.10, 0.10);
-    (D => Q) = (0.10, 0.10);
-    (DB => QB) = (0.10, 0.10);
-    $width(posedge CKP, 0.15);
+    (posedge CKP => (Q +: D)) = (0.33, 0.07);
+    (posedge CKP => (QB +: DB)) = (0.33, 0.07);
+    (D => Q) = (0.33, 0.07);
+    (DB => QB) = (0.33, 0.07);
+    $width(posedge CKP, 0.17);
   endspecify
 endmodule

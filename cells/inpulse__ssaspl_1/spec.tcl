@@ -7,8 +7,11 @@ dict set spec inputs {CKP D DB}
 dict set spec outputs {Q QB}
 # inputs driven as pulses (1 in a step = one pulse of the corner's width in that step)
 dict set spec pulse_inputs {CKP}
-# pulse width (ns) per corner, inside the 300-500 ps range the lab uses
-dict set spec pulse_width {tt 0.4 ss 0.4 ff 0.4 sf 0.4 fs 0.4}
+# pulse width (ns) per corner, inside the 300-500 ps range the lab uses. The extracted cell's
+# minimum is about 0.37 ns at ss (labs/03_ssaspl/margins.tcl), so ss gets 0.5 ns.
+dict set spec pulse_width {tt 0.4 ss 0.5 ff 0.4 sf 0.4 fs 0.4}
+# step period (ns); 36 steps of 2.5 ns keep the ss run under 100 ns
+dict set spec period {tt 2 ss 2.5}
 # nearest kit cell and its width in sites
 dict set spec kit_ref {sky130_fd_sc_hd__dlxtp_1 12}
 # Output swing requirement. The latch's pull-down only has to win against the pfet; once CKP
