@@ -1,14 +1,19 @@
 # inpulse: make (views, lib/, docs/), make check (what CI runs), make lab LAB=01, make block
 SHELL := /bin/bash
+# ngspice would otherwise spread each session over several threads; make -j does the parallelism
+export OMP_NUM_THREADS := 1
 CELLS := $(notdir $(wildcard cells/*))
 FAULT_KINDS := spacing.magic spacing.klayout contact.lvs swap.lvs swap.func inner.lvs inner.func lef.lef
 CHECKS := $(CELLS:%=build/%/checks.txt) build/tap/checks.txt
 FAULTS := $(foreach c,$(CELLS),$(FAULT_KINDS:%=build/faults/$(c)/%.txt))
 FLOW := $(wildcard flow/*.tcl)
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+LIBCELLS := $(CELLS)
+FRESHLIBS := $(foreach c,$(LIBCELLS),$(foreach k,$(CORNERS),build/liberty/$(c)__$(k).lib))
 LABS := $(notdir $(wildcard labs/[0-9]*))
 LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt)
 
-.PHONY: all check checks faults labs xor robust lib lef refs lab block clean
+.PHONY: all check checks faults labs xor robust liberty libchecks lib lef refs lab block clean
 .DELETE_ON_ERROR:
 
 all: lib refs
@@ -26,6 +31,38 @@ lib/lef/$(1).lef: cells/$(1)/$(1).mag flow/lef.tcl
 	  -rcfile $$$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/lef.tcl > build/$(1)/lef.log 2>&1
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
+
+# --- Liberty from our own ngspice runs (flow/char), one session per cell and corner ---
+# the characterization extracts into its own folder so it never races the checks
+define char_rules
+build/char/$(1)/ext/$(1).pex.spice: cells/$(1)/$(1).mag flow/extract.tcl
+	@mkdir -p build/char/$(1)/ext
+	@MAG=$$< MAGPATH="tech cells/$(1)" OUTDIR=build/char/$(1)/ext magic -dnull -noconsole \
+	  -rcfile $$$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/extract.tcl > build/char/$(1)/ext/log 2>&1
+build/liberty/$(1)__%.lib: build/char/$(1)/ext/$(1).pex.spice cells/$(1)/spec.tcl $(wildcard flow/char/*.tcl)
+	@mkdir -p build/liberty
+	@CHAR_PEX=$$< tclsh flow/char/char.tcl $(1) $$* $$@ > $$@.log 2>&1 || rm -f $$@
+endef
+$(foreach c,$(LIBCELLS),$(eval $(call char_rules,$(c))))
+liberty: $(FRESHLIBS)
+
+# --- Liberty checks: committed == regenerated, OpenSTA and yosys read it, one arc re-simulated,
+#     and a copy with that delay halved must fail the re-simulation ---
+LIBCHECKS := $(foreach c,$(LIBCELLS),build/libcheck/$(c).txt)
+libchecks: $(LIBCHECKS)
+build/libcheck/%.txt: $(FRESHLIBS)
+	@mkdir -p build/libcheck
+	@{ for k in $(CORNERS); do \
+	     if cmp -s build/liberty/$*__$$k.lib lib/liberty/$*__$$k.lib; then echo "equal_$$k ok"; \
+	     else echo "equal_$$k FAIL lib/liberty/$*__$$k.lib differs from the regenerated file (or is missing)"; fi; \
+	     if tclsh flow/char/sta_check.tcl lib/liberty/$*__$$k.lib > $@.sta_$$k.log 2>&1; then echo "sta_$$k ok"; \
+	     else echo "sta_$$k FAIL $$(tail -1 $@.sta_$$k.log)"; fi; \
+	   done; \
+	   if CHAR_PEX=build/char/$*/ext/$*.pex.spice tclsh flow/char/resim.tcl $* lib/liberty/$*__tt_025C_1v80.lib > $@.resim.log 2>&1; \
+	   then echo "resim ok $$(tail -1 $@.resim.log)"; else echo "resim FAIL $$(tail -1 $@.resim.log)"; fi; \
+	   if CHAR_PEX=build/char/$*/ext/$*.pex.spice tclsh flow/char/fault_halve.tcl $* lib/liberty/$*__tt_025C_1v80.lib > $@.halve.log 2>&1; \
+	   then echo "halved_delay_caught ok $$(tail -1 $@.halve.log)"; else echo "halved_delay_caught FAIL $$(tail -1 $@.halve.log)"; fi; \
+	 } > $@.tmp; mv $@.tmp $@
 
 build/tap/checks.txt: tech/inpulse__tap_1.mag $(FLOW)
 	@mkdir -p build/tap
@@ -69,7 +106,9 @@ build/xor_selftest.txt: flow/xor_kit.py
 	  -rd ours="$(KITGDS):sky130_fd_sc_hd__dlxtp_1" > $@.log 2>&1 || true
 
 # --- committed views regenerated ---
-lib: lef
+lib: lef liberty
+	@mkdir -p lib/liberty
+	@for f in $(FRESHLIBS); do test -f $$f && cp $$f lib/liberty/; done
 lef: $(CELLS:%=lib/lef/%.lef) lib/lef/inpulse__tap_1.lef
 lib/lef/inpulse__tap_1.lef: tech/inpulse__tap_1.mag flow/lef.tcl
 	@mkdir -p lib/lef build/tap
@@ -83,7 +122,7 @@ refs:
 
 check:
 	@start=$$(date +%s); \
-	 $(MAKE) --no-print-directory -k -j$${JOBS:-2} checks faults labs xor robust; \
+	 $(MAKE) --no-print-directory -k -j$${JOBS:-2} checks faults labs xor robust libchecks; \
 	 echo "stage checks+faults+labs: $$(( $$(date +%s) - start )) s" > build/stage_times.txt; \
 	 tclsh tests/run.tcl
 

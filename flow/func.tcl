@@ -78,7 +78,7 @@ proc pwl_for {name steps period vdd slew pulsed pw} {
         incr k
     }
     set txt {}
-    foreach {t v} $pts { append txt " [format %.4gn $t] [format %.3g $v]" }
+    foreach {t v} $pts { append txt " [format %.6gn $t] [format %.4g $v]" }
     return "V$name $name 0 PWL($txt)"
 }
 

@@ -16,3 +16,6 @@ dict set spec vectors {
 }
 # damage harness: the inner node cut removes the li1 strap from X to the output inverter's gate
 dict set spec inner_cut {{locali 0.80 1.265 1.90 1.435}}
+# characterization: a level latch on GATE; minimum-size devices make it slower than the kit's
+# latches (no window stretch needed)
+dict set spec char {type latch clock GATE data D}

@@ -6,7 +6,7 @@ set ::repo_dir [file dirname [file dirname $::char_dir]]
 
 # ---------------------------------------------------------------- corners
 # corner name -> {model section, temperature C, supply V, speed factor for time windows}
-set ::corners {
+set ::char_corners {
     tt_025C_1v80 {tt 25 1.80 1.0}
     ss_100C_1v60 {ss 100 1.60 2.2}
     ff_n40C_1v95 {ff -40 1.95 0.8}
@@ -81,6 +81,12 @@ proc subckt_ports {pex cell} {
 }
 
 # char settings with defaults inferred from the spec
+# corner parameters with the cell's time scale applied to K
+proc corner_of {c corner} {
+    lassign [dict get $::char_corners $corner] sec temp vdd K
+    return [list $sec $temp $vdd [expr {$K * [dict get $c time_scale]}]]
+}
+
 proc char_settings {spec corner} {
     set c [dict create]
     if {[dict exists $spec char]} { set c [dict get $spec char] }
@@ -115,6 +121,8 @@ proc char_settings {spec corner} {
     }
     if {![dict exists $c data_arc]} { dict set c data_arc [expr {$type eq "latch"}] }
     if {![dict exists $c pulse_width]} { dict set c pulse_width 0.5 }
+    # time_scale stretches every window and search bound for a slow cell (default 1)
+    if {![dict exists $c time_scale]} { dict set c time_scale 1 }
     set pw [dict get $c pulse_width]
     if {[llength $pw] > 1} { set pw [dict get $pw [lindex [split $corner _] 0]] }
     dict set c pw $pw
