@@ -33,3 +33,9 @@ dict set spec vectors {
     {CKP 1 D 0 DB 1} {CKP 1 D 1 DB 0} {CKP 0 D 0 DB 1} {CKP 1 D 0 DB 1}
     {CKP 0 D 1 DB 0} {CKP 1 D 1 DB 0} {CKP 0 D 0 DB 1} {CKP 1 D 0 DB 1}
 }
+# damage harness and the lab's planted fault: cut the met1 strap that joins the two halves of the
+# shared pull-down (foot) node X; one data pull-down then floats.
+dict set spec inner_cut {{metal1 1.0 0.30 1.5 0.70}}
+# characterization: a pulsed latch (Liberty latch() enabled by CKP); D and DB are driven as a
+# complementary pair; Q follows D and QB its complement. Pulse widths as in the function test.
+dict set spec char {type plat clock CKP data D data_bar DB outputs {Q 1 QB 0} pulse_width {tt 0.4 ss 0.5 ff 0.4}}
