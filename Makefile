@@ -11,7 +11,8 @@ CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBCELLS := $(CELLS)
 FRESHLIBS := $(foreach c,$(LIBCELLS),$(foreach k,$(CORNERS),build/liberty/$(c)__$(k).lib))
 LABS := $(notdir $(wildcard labs/[0-9]*))
-LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt)
+LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt) \
+           $(foreach l,$(LABS),$(if $(wildcard labs/$(l)/planted.tcl),build/labs/$(l).planted.txt))
 
 .PHONY: all check checks faults labs xor robust liberty libchecks lib lef refs lab block clean
 .DELETE_ON_ERROR:
@@ -104,6 +105,10 @@ build/xor_selftest.txt: flow/xor_kit.py
 	@mkdir -p build
 	@klayout -b -r flow/xor_kit.py -rd kit=$(KITGDS) -rd report=$@ \
 	  -rd ours="$(KITGDS):sky130_fd_sc_hd__dlxtp_1" > $@.log 2>&1 || true
+
+build/labs/%.planted.txt: $(FLOW) $(wildcard labs/*/*) tests/faults/damage.tcl
+	@mkdir -p build/labs
+	@tclsh labs/$*/planted.tcl > $@.tmp 2>&1; mv $@.tmp $@
 
 # --- committed views regenerated ---
 lib: lef liberty

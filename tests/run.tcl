@@ -77,6 +77,13 @@ foreach lab [lsort [lmap d [glob -nocomplain -type d labs/\[0-9\]*] {file tail $
         "skeleton: [expr {$graded ? "$sgot/$smax, $fails failing items each with a message" : "no grade printed"}]"
 }
 
+# planted lab faults: the damaged reference fails the lab grader on the named items
+foreach f [lsort [glob -nocomplain labs/*/planted.tcl]] {
+    set lab [file tail [file dirname $f]]
+    set line [lindex [lsearch -all -inline [read_lines build/labs/$lab.planted.txt] "planted *"] end]
+    outcome lab.$lab.planted [regexp {^planted \S+ caught } $line] [expr {$line eq "" ? "planted fault did not run" : $line}]
+}
+
 # no cell equals a kit cell (KLayout XOR of diff, poly, li1, met1, four orientations)
 set xor [read_lines build/xor.txt]
 foreach cell [concat [cells] inpulse__tap_1] {

@@ -22,9 +22,11 @@ source [file join $here .. .. flow corners.tcl]
 source [file join $here .. .. flow spec.tcl]
 
 set cell inpulse__ssaspl_1
+if {[info script] eq $argv0} {
 array set opt [list -netlist [file join build $cell $cell.pex.spice] -out [file join build $cell margins] \
     -samples 500 -corners {tt ss ff sf fs} -mc {ss sf} -seed 1 -pw 0.4]
 array set opt $argv
+}
 
 proc deck_head {corner netlist mm} {
     global cell
@@ -117,6 +119,7 @@ proc run_corner {corner netlist dir mm samples seed pw} {
     return $res
 }
 
+if {[info script] eq $argv0} {
 set dir [file normalize $opt(-out)]
 prepare_run_dir $dir
 set mm_corners $opt(-mc)
@@ -131,3 +134,4 @@ foreach c $opt(-corners) {
 set f [open [file join $dir margins.txt] w]
 puts $f [join $lines \n]
 close $f
+}

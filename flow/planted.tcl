@@ -1,0 +1,18 @@
+# Planted lab faults: a damaged copy of a lab's reference cell must fail that lab's grader on the
+# named items. Used by labs/*/planted.tcl; prints "planted <name> caught|MISSED <details>".
+source [file join [file dirname [file normalize [info script]]] grade.tcl]
+source [file join $::repo tests faults damage.tcl]
+
+# config: the lab's grader config; bad: the damaged .mag; items: the items that must score 0
+proc planted_run {name config bad items} {
+    set result [grade_lab $config $bad]
+    lassign $result total max graded
+    set missed {}; set msgs {}
+    foreach {n p mx msg} $graded {
+        if {$n in $items} {
+            if {$p != 0} { lappend missed $n } else { lappend msgs "$n: $msg" }
+        }
+    }
+    set verdict [expr {[llength $missed] == 0 && [llength $msgs] == [llength $items] ? "caught" : "MISSED"}]
+    puts "planted $name $verdict grade $total/$max; [join $msgs {; }][expr {[llength $missed] ? "; not failed: $missed" : ""}]"
+}
