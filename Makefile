@@ -14,10 +14,14 @@ LABS := $(notdir $(wildcard labs/[0-9]*))
 LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt) \
            $(foreach l,$(LABS),$(if $(wildcard labs/$(l)/planted.tcl),build/labs/$(l).planted.txt))
 
-.PHONY: all check checks faults labs xor robust liberty libchecks lib lef refs lab block clean
+.PHONY: all docs check checks faults labs xor robust liberty libchecks lib lef refs lab block clean
 .DELETE_ON_ERROR:
 
-all: lib refs
+all: lib refs docs
+
+# one-page datasheets from lib/ (and a picture from the built GDS)
+docs: lib
+	@for c in $(CELLS); do test -f lib/liberty/$${c}__tt_025C_1v80.lib && tclsh flow/datasheet.tcl $$c; done; true
 
 # --- per-cell checks (independent: make -j runs them side by side) ---
 checks: $(CHECKS)
