@@ -131,12 +131,19 @@ refs:
 
 check:
 	@start=$$(date +%s); \
-	 $(MAKE) --no-print-directory -k -j$${JOBS:-2} checks faults labs xor robust libchecks; \
+	 $(MAKE) --no-print-directory -k -j$${JOBS:-2} checks faults labs xor robust libchecks block; \
 	 echo "stage checks+faults+labs: $$(( $$(date +%s) - start )) s" > build/stage_times.txt; \
 	 tclsh tests/run.tcl
 
 lab:
 	@tclsh labs/$(LAB)_*/check.tcl
+
+# the OpenROAD block that uses every row cell; merged-GDS DRC, LVS and STA (block/run.tcl)
+block: build/block/checks.txt
+build/block/checks.txt: $(wildcard block/*) $(wildcard lib/lef/*.lef) $(wildcard lib/liberty/*.lib) $(wildcard cells/*/*.mag) $(FLOW)
+	@mkdir -p build/block
+	@tclsh block/run.tcl > build/block/run.log 2>&1 || true
+	@test -f $@ || echo "orfs FAIL block/run.tcl crashed, see build/block/run.log" > $@
 
 clean:
 	rm -rf build

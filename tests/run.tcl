@@ -100,6 +100,18 @@ foreach case {missing empty garbled wrongtop labels nonconverge} {
     outcome robust.$case [regexp "^robust $case ok " $line] [expr {$line eq "" ? "case did not run" : $line}]
 }
 
+# the routed block: every check of block/run.tcl ok
+set seen [dict create]
+foreach line [read_lines build/block/checks.txt] {
+    if {[regexp {^(\S+) (ok|FAIL) (.*)$} $line -> name status detail]} { dict set seen $name [list $status $detail] }
+}
+foreach name {orfs route_drc uses_every_cell magic_drc klayout_drc lvs sta_tt sta_ss} {
+    if {[dict exists $seen $name]} {
+        lassign [dict get $seen $name] status detail
+        outcome block.$name [expr {$status eq "ok"}] $detail
+    } else { outcome block.$name 0 "not run (build/block/checks.txt)" }
+}
+
 # reference documents: the committed copies are listed in their index
 foreach f [glob -nocomplain docs/references/*.txt] {
     set idx [join [read_lines docs/references/INDEX.md] \n]

@@ -1,0 +1,16 @@
+# ORFS sky130hd configuration of the inpulse block; run from build/block (see block/run.tcl).
+export DESIGN_NAME = inpulse_block
+export PLATFORM    = sky130hd
+export VERILOG_FILES = $(INPULSE)/block/inpulse_block.v
+export SDC_FILE      = $(INPULSE)/block/constraint.sdc
+export ADDITIONAL_LEFS = $(sort $(wildcard $(INPULSE)/lib/lef/inpulse__*.lef))
+export ADDITIONAL_LIBS = $(sort $(wildcard $(INPULSE)/lib/liberty/inpulse__*__tt_025C_1v80.lib))
+export ADDITIONAL_GDS  = $(sort $(wildcard $(INPULSE)/build/block/gds/inpulse__*.gds))
+# our cells are placed by hand in the Verilog; synthesis never picks them
+export DONT_USE_CELLS += inpulse__*
+# our own tap cell ties the wells
+export TAP_CELL_NAME = inpulse__tap_1
+export DIE_AREA  = 0 0 100 100
+export CORE_AREA = 10 10 90 90
+export PLACE_DENSITY = 0.45
+export SKIP_INCREMENTAL_REPAIR = 1

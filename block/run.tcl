@@ -1,0 +1,146 @@
+# The inpulse block, end to end: GDS of our cells from the .mag sources, ORFS (sky130hd) place and
+# route, then on the merged final GDS: Magic DRC (full), the kit's KLayout deck, Magic extraction
+# and netgen LVS against the powered gate-level netlist; OpenSTA at tt and ss.
+# usage: tclsh block/run.tcl   -> build/block/checks.txt (one "<check> ok|FAIL detail" per line)
+#                                 and docs/block.md (summary with figures)
+set repo [file dirname [file dirname [file normalize [info script]]]]
+cd $repo
+source [file join $repo flow checks.tcl]
+set work [file join $repo build block]
+set results [file join $work results sky130hd inpulse_block base]
+set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set ::times {}
+
+proc timed {name script} {
+    set t0 [clock milliseconds]
+    set r [uplevel 1 $script]
+    lappend ::times $name [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return $r
+}
+
+proc our_cells {} {
+    set cells [lmap d [glob -type d cells/*] {file tail $d}]
+    # only cells with views in lib/ take part
+    lsort [lmap c $cells {expr {[file exists lib/liberty/${c}__tt_025C_1v80.lib] ? $c : [continue]}}]
+}
+
+proc build_gds {} {
+    file mkdir [file join $::work gds]
+    foreach c [our_cells] {
+        magic_run gds.tcl [file join cells $c $c.mag] [file join $::work gds $c.gds]
+    }
+    magic_run gds.tcl [file join tech inpulse__tap_1.mag] [file join $::work gds inpulse__tap_1.gds]
+}
+
+proc run_orfs {} {
+    foreach d {results logs reports objects} { file delete -force [file join $::work $d] }
+    set lefs [lmap c [concat [our_cells] inpulse__tap_1] {file normalize [file join lib lef $c.lef]}]
+    set cwd [pwd]; cd $::work
+    set ::env(INPULSE) $::repo
+    set code [catch {exec timeout 2400 make -f [file join $::env(FLOW_HOME) Makefile] \
+        DESIGN_CONFIG=[file join $::repo block config.mk] NUM_CORES=2 \
+        TAP_CELL_NAME=inpulse__tap_1 "ADDITIONAL_LEFS=$lefs" > flow.log 2>@1} msg]
+    cd $cwd
+    return [expr {$code == 0 && [file exists [file join $::results 6_final.gds]]}]
+}
+
+proc routing_drc {} {
+    set log [file join $::work logs sky130hd inpulse_block base 5_2_route.log]
+    if {![file exists $log]} { return -1 }
+    set f [open $log r]; set t [read $f]; close $f
+    set n -1
+    foreach {- v} [regexp -all -inline {Number of violations = (\d+)} $t] { set n $v }
+    return $n
+}
+
+proc powered_netlist {} {
+    set s [file join $::work powered.tcl]
+    set f [open $s w]
+    puts $f "read_db [file join $::results 6_final.odb]\nwrite_verilog -include_pwr_gnd [file join $::work powered.v]"
+    close $f
+    catch {exec timeout 300 openroad -no_init -exit $s >& [file join $::work powered.log]}
+    return [file join $::work powered.v]
+}
+
+proc magic_on_gds {} {
+    set ::env(GDS) [file join $::results 6_final.gds]
+    set ::env(TOP) inpulse_block
+    set ::env(OUTDIR) [file join $::work magic]
+    file delete -force $::env(OUTDIR); file mkdir $::env(OUTDIR)
+    catch {exec timeout 1800 magic -dnull -noconsole -rcfile $::rc [file join $::repo block magic_gds.tcl] \
+               < /dev/null >& [file join $::work magic.log]}
+    return [last_count [file join $::work magic magic_drc.rpt] drc_errors]
+}
+
+proc block_lvs {powered} {
+    set ::env(LAYOUT) [file join $::work magic inpulse_block.lvs.spice]
+    set ::env(POWERED) $powered
+    set ::env(CDLS) [concat [lmap c [our_cells] {file normalize [file join cells $c $c.cdl]}]]
+    set ::env(REPORT) [file join $::work lvs.rpt]
+    file delete $::env(REPORT)
+    catch {exec timeout 1200 netgen -batch source [file join $::repo block netgen_lvs.tcl] >& [file join $::work lvs.log]}
+    if {![file exists $::env(REPORT)]} { return "no report" }
+    set f [open $::env(REPORT) r]; set t [read $f]; close $f
+    if {[regexp {Final result: Circuits match uniquely} $t]} { return ok }
+    if {[regexp {Netlists match uniquely} $t]} { return ok }
+    return "circuits do not match"
+}
+
+proc sta_corner {corner} {
+    set ::env(CORNER) $corner
+    set ::env(INPULSE) $::repo
+    set ::env(RESULTS) $::results
+    set ::env(REPORT) [file join $::work sta_$corner]
+    catch {exec timeout 600 sta -no_init -exit [file join $::repo block sta.tcl] >& [file join $::work sta_$corner.log]}
+    set r {}
+    foreach k {setup hold} {
+        set t ""
+        catch {set f [open $::env(REPORT).$k r]; set t [read $f]; close $f}
+        regexp {worst slack \S+ (-?[0-9.]+)} $t -> v
+        lappend r [expr {[info exists v] ? $v : "none"}]
+        unset -nocomplain v
+    }
+    set n -1
+    catch {set f [open $::env(REPORT).unconstrained r]; set n [llength [lsearch -all -regexp [split [read $f] \n] {\S}]]; close $f}
+    return [concat $r $n]
+}
+
+proc cell_stats {} {
+    set f [open [file join $::results 6_final.def] r]; set t [read $f]; close $f
+    set counts [dict create]
+    foreach {- m} [regexp -all -inline {\n\s*- \S+ (\S+) \+} $t] { dict incr counts $m }
+    return $counts
+}
+
+file mkdir $work
+set checks {}
+timed gds { build_gds }
+set ok [timed orfs { run_orfs }]
+lappend checks orfs [list [expr {$ok ? "ok" : "FAIL"}] "ORFS sky130hd flow to 6_final.gds: [expr {$ok ? "done" : "failed, see build/block/flow.log"}]"]
+if {$ok} {
+    set n [routing_drc]
+    lappend checks route_drc [list [expr {$n == 0 ? "ok" : "FAIL"}] "detailed routing violations: $n"]
+    set stats [cell_stats]
+    set ours [dict filter $stats key inpulse__*]
+    set missing [lmap c [concat [our_cells] inpulse__tap_1] {expr {[dict exists $ours $c] ? [continue] : $c}}]
+    lappend checks uses_every_cell [list [expr {[llength $missing] ? "FAIL" : "ok"}] "instances of our cells: $ours[expr {[llength $missing] ? "; missing $missing" : ""}]"]
+    set powered [timed powered { powered_netlist }]
+    set n [timed magic { magic_on_gds }]
+    lappend checks magic_drc [list [expr {$n == 0 ? "ok" : "FAIL"}] "Magic DRC full on 6_final.gds: $n errors"]
+    set kn [timed klayout { catch {klayout_drc [file join $results 6_final.gds] inpulse_block [file join $work klayout.rpt]} r; set r }]
+    lappend checks klayout_drc [list [expr {$kn eq "0" ? "ok" : "FAIL"}] "KLayout sky130A_mr.drc on 6_final.gds: $kn errors"]
+    set lvs [timed lvs { block_lvs $powered }]
+    lappend checks lvs [list [expr {$lvs eq "ok" ? "ok" : "FAIL"}] "netgen LVS, merged GDS vs powered netlist: $lvs"]
+    foreach corner {tt ss} {
+        lassign [timed sta_$corner { sta_corner $corner }] setup hold uncon
+        set good [expr {$setup ne "none" && $hold ne "none" && $setup >= 0 && $hold >= 0 && $uncon == 0}]
+        lappend checks sta_$corner [list [expr {$good ? "ok" : "FAIL"}] "OpenSTA $corner: worst setup slack $setup ns, worst hold slack $hold ns, unconstrained endpoints $uncon"]
+    }
+}
+set f [open [file join $work checks.txt] w]
+foreach {name r} $checks { puts $f "$name [lindex $r 0] [lindex $r 1]" }
+close $f
+set f [open [file join $work times.txt] w]
+foreach {k v} $::times { puts $f "$k $v s" }
+close $f
+foreach {name r} $checks { puts "block $name [lindex $r 0] [lindex $r 1]" }
