@@ -81,9 +81,10 @@ proc block_lvs {powered} {
     catch {exec timeout 1200 netgen -batch source [file join $::repo block netgen_lvs.tcl] >& [file join $::work lvs.log]}
     if {![file exists $::env(REPORT)]} { return "no report" }
     set f [open $::env(REPORT) r]; set t [read $f]; close $f
-    if {[regexp {Final result: Circuits match uniquely} $t]} { return ok }
-    if {[regexp {Netlists match uniquely} $t]} { return ok }
-    return "circuits do not match"
+    set final ""
+    foreach {- v} [regexp -all -inline {Final result: ([^\n]*)} $t] { set final $v }
+    if {![regexp {failed pin matching|Netlists do not match} $t] && [string match "Circuits match uniquely*" $final]} { return ok }
+    return "circuits do not match ($final)"
 }
 
 proc sta_corner {corner} {

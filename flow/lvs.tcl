@@ -7,8 +7,11 @@ proc run_lvs {layout ref cell report} {
     catch {exec timeout 300 netgen -batch lvs "$layout $cell" "$ref $cell" $setup $report >& $report.log}
     if {![file exists $report]} { return "no report" }
     set f [open $report r]; set text [read $f]; close $f
-    if {[regexp {Netlists do not match} $text] || ![regexp {Circuits match uniquely} $text]} {
-        return "circuits do not match"
+    # the verdict is netgen's last "Final result" line; pin-matching failures count as mismatch
+    set final ""
+    foreach {- v} [regexp -all -inline {Final result: ([^\n]*)} $text] { set final $v }
+    if {[regexp {Netlists do not match|failed pin matching} $text] || ![string match "Circuits match uniquely*" $final]} {
+        return "circuits do not match[expr {$final ne "" ? " ($final)" : ""}]"
     }
     if {[regexp {Property errors were found} $text]} { return "property errors" }
     return ok

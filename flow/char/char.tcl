@@ -182,19 +182,47 @@ proc tstep_for {tstop {lo 0.005} {hi 0.02}} {
     return $st
 }
 
+# step length W (ns) and pulse width of the table runs at one input slew
+proc table_window {c corner slew} {
+    lassign [corner_of $c $corner] sec temp vdd K
+    set tr [expr {$slew/0.6}]
+    set cmax [tcl::mathfunc::max {*}[dict get $c load_index]]
+    set W [expr {$K*(0.5 + 20.0*$cmax) + 2.0*$tr}]
+    set pw [expr {max([dict get $c pw], $tr)}]
+    return [list $W $pw]
+}
+
+# a measured table point {delay transition} (s), checked: the output must have crossed 50 %
+# after the input did and finished its 20-80 % swing inside the event's window (a failed
+# measurement leaves no value or a stale one from an earlier event)
+proc need_delay {c corner r i k o cl} {
+    set slew [lindex [dict get $c slew_index] $i]
+    set v [need $r D.$i.$k.$o $cl]
+    lassign $v d sl
+    lassign [table_window $c $corner $slew] W pw
+    lassign [table_steps $c $W $pw] init S0 steps
+    lassign [timeline $c $init $S0 $steps 0.1] ev tend
+    set e [lindex $ev $k]
+    set win [lindex $e 8]
+    if {$k+1 < [llength $ev] && [lindex $ev $k+1 7]} { set win [expr {$win + [lindex $ev $k+1 8]}] }
+    set tr [expr {$slew/0.6}]
+    if {$d <= 0 || $sl <= 0 || 1e9*($d + $sl) + $tr/2.0 > $win} {
+        error "[lindex $e 2] -> $o at slew $slew ns, load $cl F: delay $d s, transition $sl s do not fit the [format %.3f $win] ns window (output too slow or not switching: raise time_scale or lower load_index)"
+    }
+    return $v
+}
+
 # delay/transition tables, pin power and capacitance
 proc deck_tables {c corner} {
     lassign [corner_of $c $corner] sec temp vdd K
     set h [expr {$vdd/2.0}]
     set v20 [expr {0.2*$vdd}]
     set v80 [expr {0.8*$vdd}]
-    set cmax [tcl::mathfunc::max {*}[dict get $c load_index]]
     set t ""
     set si 0
     foreach slew [dict get $c slew_index] {
         set tr [expr {$slew/0.6}]
-        set W [expr {$K*(0.5 + 20.0*$cmax) + 2.0*$tr}]
-        set pw [expr {max([dict get $c pw], $tr)}]
+        lassign [table_window $c $corner $slew] W pw
         lassign [table_steps $c $W $pw] init S0 steps
         lassign [timeline $c $init $S0 $steps 0.1] ev tend
         set src [sources_from $c $init $ev]
@@ -219,6 +247,8 @@ proc deck_tables {c corner} {
                     set dir [expr {[out_level $pol $Sa] ? "rise" : "fall"}]
                     set ol [string tolower $o]
                     set t50 [s [expr {$tk + $tr/2.0}]]
+                    # sentinels: a failed meas keeps the vector it finds (need_delay rejects -1)
+                    append t "let m_a = -1\nlet m_s = -1\n"
                     append t "meas tran m_a when v($ol)=$h $dir=1 td=[s $tk]\n"
                     if {$dir eq "rise"} {
                         append t "meas tran m_s trig v($ol) val=$v20 rise=1 td=[s $tk] targ v($ol) val=$v80 rise=1 td=[s $tk]\n"
@@ -241,6 +271,15 @@ proc deck_tables {c corner} {
                 append t "meas tran m_q integ i(v_[string tolower $pin]) from=[s $tk] to=[s $tnext]\n"
                 append t "let m_c = abs(m_q)/$vdd*1e12\n"
                 append t "echo RES C.$si.$k \$cl \$&m_c\n"
+                if {$pin eq [dict get $c data]} {
+                    # complementary inputs switch with the data pin: their own charge
+                    foreach b [dict get $c data_bar] {
+                        set bl [string tolower $b]
+                        append t "meas tran m_q integ i(v_$bl) from=[s $tk] to=[s $tnext]\n"
+                        append t "let m_c = abs(m_q)/$vdd*1e12\n"
+                        append t "echo RES C.$si.$k.$b \$cl \$&m_c\n"
+                    }
+                }
             }
         }
         append t "destroy all\nend\n"
@@ -378,6 +417,9 @@ proc emit_bisect {c corner tag b} {
     set t "* ---- $tag\n"
     if {[dict exists $b ref]} {
         append t "let tv = [s $hi]\n$alt$tran[dict get $b ref]destroy all\n"
+    } elseif {[dict exists $b refcheck]} {
+        # no reference delay: ref = 1 if the check passes at the upper bound
+        append t "let tv = [s $hi]\n$alt$tran[dict get $b check]let ref = pass\ndestroy all\n"
     } else {
         append t "let ref = 0\n"
     }
@@ -416,8 +458,9 @@ proc deck_constraints {c corner} {
     lassign [dict get $c outputs] o pol
     set ol [string tolower $o]
     set T0 0.1
-    # constraints are measured at the second load index, whatever the tables left behind
-    set t [alter_loads $c [format %.4e [expr {[lindex [dict get $c load_index] 1]*1e-12}]]]
+    # constraints are measured at cons_load (latch/ff: the second load index), whatever the
+    # tables left behind
+    set t [alter_loads $c [format %.4e [expr {[dict get $c cons_load]*1e-12}]]]
     set ci 0
     foreach sc [dict get $c cons_index] {
         set trc [expr {$sc/0.6}]
@@ -473,6 +516,7 @@ proc deck_constraints {c corner} {
                                 set chk "meas tran m_x max v($ol) from=[s $To] to=[s $tend]\nlet pass = 0\nif m_x < [expr {0.1*$vdd}]\nlet pass = 1\nend\n"
                             }
                             dict set b check $chk
+                            dict set b refcheck 1
                         }
                     }
                     dict set b tend $tend
@@ -496,13 +540,13 @@ proc deck_mpw {c corner} {
     set odir [expr {$lv ? "rise" : "fall"}]
     set T0 0.1
     set trd [expr {0.05/0.6}]
-    set t [alter_loads $c [format %.4e [expr {[lindex [dict get $c load_index] 1]*1e-12}]]]
+    set t [alter_loads $c [format %.4e [expr {[dict get $c cons_load]*1e-12}]]]
     set kinds [expr {$type eq "ff" ? {high low} : {high}}]
     set ci 0
     foreach sc [dict get $c mpw_index] {
         set trc [expr {$sc/0.6}]
         set Wi [expr {1.0*$K + 1.5*$trc}]
-        set Rw [expr {$trc + 1.5*$K + 0.5}]
+        set Rw [expr {$trc + 1.5*$K + 0.5*[dict get $c time_scale]}]
         foreach kind $kinds {
             set b [dict create lo [expr {$trc + 0.001}] hi $Rw trc $trc trd $trd pretest 1]
             if {$type ne "ff"} {
@@ -692,11 +736,21 @@ proc liberty {cell corner c r area ports} {
                 append t [table2 "${dir}_power (\"pwr_in_${ns}\")" $si "" [list $row] "                "]
             }
             append t "            }\n"
+        } elseif {$pin in [dict get $c data_bar] && [dict exists $ppow $d]} {
+            # a complementary input rises when the data pin falls; its event energy is reported
+            # on the data pin
+            set cr [lindex [need $r C.1.[dict get $ppow $d fall].$pin [lindex $cons 0]] 0]
+            set cf [lindex [need $r C.1.[dict get $ppow $d rise].$pin [lindex $cons 0]] 0]
+            append t "            capacitance : [fmt6 [expr {($cr+$cf)/2.0}]];\n"
+            append t "            rise_capacitance : [fmt6 $cr];\n            fall_capacitance : [fmt6 $cf];\n"
         } else {
             append t "            capacitance : 0.000000;\n"
         }
         append t "            max_transition : 1.5;\n"
-        if {$pin eq $d} {
+        if {$pin eq $d || $pin in [dict get $c data_bar]} {
+            # complementary inputs get the data pin's constraints, rise and fall exchanged
+            # (they were measured with the pair switching together)
+            set swap [expr {$pin ne $d}]
             foreach kind {setup hold} {
                 append t "            timing () {\n                related_pin : \"$ck\";\n                timing_type : \"${kind}_$edge\";\n"
                 append t "                violation_delay_degrade_pct : 10.0;\n"
@@ -705,11 +759,15 @@ proc liberty {cell corner c r area ports} {
                     for {set a 0} {$a < $nc} {incr a} {
                         set row {}
                         for {set b 0} {$b < $nc} {incr b} {
-                            lassign [need $r B.$kind.$dir.$a.$b] hi lo
+                            set mdir [expr {$swap ? [dict get {rise fall fall rise} $dir] : $dir}]
+                            lassign [need $r B.$kind.$mdir.$a.$b] hi lo ref
                             set v [expr {$hi*1e9}]
                             set R [cons_bound $K [lindex [dict get $c cons_index] $a] [lindex [dict get $c cons_index] $b]]
+                            if {$kind eq "hold" && $type ne "ff" && $ref == 0} {
+                                error "hold $mdir ($a,$b): the output moves by 10 % of VDD or more even when the data changes $R ns after the clock edge: a data feedthrough glitch of the closed cell at this load, not a hold time"
+                            }
                             if {abs($v - $R) < 2*$::bisect_res || abs($v + $R) < 2*$::bisect_res} {
-                                error "$kind $dir ($a,$b) = $v ns sits at the bisection bound $R"
+                                error "$kind $mdir ($a,$b) = $v ns sits at the bisection bound $R"
                             }
                             lappend row [fmt $v]
                         }
@@ -772,7 +830,7 @@ proc liberty {cell corner c r area ports} {
                 foreach {what idx} [list cell_$od 0 ${od}_transition 1] {
                     set rows {}
                     for {set i 0} {$i < $ns} {incr i} {
-                        lappend rows [lmap cl $cons {fmt [expr {1e9*[lindex [need $r D.$i.$k.$o $cl] $idx]}]}]
+                        lappend rows [lmap cl $cons {fmt [expr {1e9*[lindex [need_delay $c $corner $r $i $k $o $cl] $idx]}]}]
                     }
                     append t [table2 "$what (\"del_${ns}_${nl}\")" $si $li $rows "                "]
                 }

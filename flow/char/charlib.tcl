@@ -27,7 +27,13 @@ set ::slew_index  {0.0100 0.0500 0.1500 0.5000 1.5000}
 set ::load_index  {0.0005 0.0030 0.0120 0.0450 0.1600}
 set ::cons_index  {0.0100 0.5000 1.5000}
 set ::mpw_index   {0.0100 0.5000 1.5000}
-# load used for constraint and pulse-width runs (pF)
+# plat (pulsed latch) cells: the outputs are the storage nodes themselves (no output stage), so
+# the load they can take is set by what a nominal pulse can still write: the SSASPL fails to
+# write 9-12 fF at ss with a 0.5 ns pulse and ~20 fF at tt with 0.4 ns. Default plat load index
+# up to 5 fF (the load of docs/ssaspl_margins.md, where 0.5 ns at ss passed 500 MC samples).
+set ::plat_load_index {0.0005 0.0010 0.0020 0.0035 0.0050}
+# load used for the plat constraint and pulse-width runs (pF), the top of its load index (the
+# worst case for write speed); latch and ff cells use their second load index
 set ::cons_load 0.0050
 # bisection resolution (ns)
 set ::bisect_res 0.004
@@ -126,8 +132,15 @@ proc char_settings {spec corner} {
     set pw [dict get $c pulse_width]
     if {[llength $pw] > 1} { set pw [dict get $pw [lindex [split $corner _] 0]] }
     dict set c pw $pw
+    if {$type eq "plat" && ![dict exists $c load_index]} {
+        dict set c load_index $::plat_load_index
+    }
     foreach k {slew_index load_index cons_index mpw_index} {
         if {![dict exists $c $k]} { dict set c $k [set ::$k] }
+    }
+    # load (pF) of the setup/hold and pulse-width runs
+    if {![dict exists $c cons_load]} {
+        dict set c cons_load [expr {$type eq "plat" ? $::cons_load : [lindex [dict get $c load_index] 1]}]
     }
     return $c
 }
