@@ -75,7 +75,7 @@ proc magic_on_gds {} {
 proc block_lvs {powered} {
     set ::env(LAYOUT) [file join $::work magic inpulse_block.lvs.spice]
     set ::env(POWERED) $powered
-    set ::env(CDLS) [concat [lmap c [our_cells] {file normalize [file join cells $c $c.cdl]}]]
+    set ::env(CDLS) [concat [lmap c [our_cells] {file normalize [file join cells $c $c.cdl]}] [file normalize [file join tech inpulse__tap_1.cdl]]]
     set ::env(REPORT) [file join $::work lvs.rpt]
     file delete $::env(REPORT)
     catch {exec timeout 1200 netgen -batch source [file join $::repo block netgen_lvs.tcl] >& [file join $::work lvs.log]}
