@@ -1,7 +1,10 @@
 # Process corners used by every simulation in the project.
-# Model library: libs.tech/ngspice/sky130.lib.spice, whose ss agrees with the kit's Liberty
-# (../shared/notes: the combined library's ss is 8-18 % fast). Loading it takes ~13 s, so each
-# bench loads it once per session and loops inside ngspice.
+# Model libraries. Timing numbers (Liberty, margins, labs' margin items) use
+# libs.tech/ngspice/sky130.lib.spice, whose ss agrees with the kit's Liberty (the combined
+# library's ss is 8-18 % fast, ../shared/notes). It takes 11-13 s to load, so every bench loads it
+# once per session and loops inside ngspice. The pass/fail function tests (flow/func.tcl) use
+# libs.tech/combined/sky130.lib.spice, which loads in ~3 s: its ss is the same process corner,
+# slightly faster, and a function test only asks for the right logic levels and swings.
 set ::corners {
     tt {section tt temp 25  vdd 1.80 lib tt_025C_1v80}
     ss {section ss temp 100 vdd 1.60 lib ss_100C_1v60}
@@ -11,14 +14,15 @@ set ::corners {
 }
 proc corner {name key} { return [dict get $::corners $name $key] }
 
-proc model_lib {} {
-    return [file join $::env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
+# kind: ngspice (timing) or combined (function tests)
+proc model_lib {{kind ngspice}} {
+    return [file join $::env(PDK_ROOT) sky130A libs.tech $kind sky130.lib.spice]
 }
 
 # copy the kit's ngspice init into a run folder (ngspice reads .spiceinit from its cwd)
-proc prepare_run_dir {dir} {
+proc prepare_run_dir {dir {kind ngspice}} {
     file mkdir $dir
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $dir .spiceinit]
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech $kind spinit] [file join $dir .spiceinit]
 }
 
 # ports of the first .subckt line of a netlist, in order

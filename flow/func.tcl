@@ -89,7 +89,7 @@ proc spice_deck {spec steps corner netlist dir} {
     set pw [spec_corner $spec pulse_width $corner 0]
     set pulsed [spec_get $spec pulse_inputs {}]
     set d "* function test $cell $corner\n"
-    append d ".lib \"[model_lib]\" [corner $corner section]\n"
+    append d ".lib \"[model_lib combined]\" [corner $corner section]\n"
     append d ".include \"[file normalize $netlist]\"\n"
     append d ".temp [corner $corner temp]\n.option scale=1\n"
     append d "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0\n"
@@ -114,7 +114,7 @@ proc spice_deck {spec steps corner netlist dir} {
 
 proc spice_levels {spec steps corner netlist dir} {
     set dir [file normalize $dir]
-    prepare_run_dir $dir
+    prepare_run_dir $dir combined
     set deck [file join $dir func_$corner.spice]
     set f [open $deck w]; puts -nonewline $f [spice_deck $spec $steps $corner $netlist $dir]; close $f
     set cwd [pwd]; cd $dir

@@ -29,8 +29,11 @@ extraction against its Verilog model.
 
 ## Choices, and why
 
-- Model library: `libs.tech/ngspice/sky130.lib.spice` (its ss corner agrees with the kit's Liberty;
-  the faster-loading `combined` library's ss is 8-18 % fast). Each bench loads it once per session.
+- Model libraries: every timing number (Liberty, margins, the labs' margin items) comes from
+  `libs.tech/ngspice/sky130.lib.spice`, whose ss corner agrees with the kit's Liberty; each bench
+  loads it once per session (11-13 s) and loops inside ngspice. The pass/fail function tests use
+  `libs.tech/combined/sky130.lib.spice` (3 s to load): same corners, its ss 8-18 % faster, which
+  does not change a logic level; this keeps `make check` inside the CI budget.
 - Magic 8.3.629's `property` command reads `MASKHINTS_*` values in lambda and saves them empty, so
   `flow/draw.tcl` appends the implant-edge hints to the saved .mag text in internal units.
 - The sc device types (`scnfet`, `scpfethvt`) are locked in the sky130A tech; `tech unlock *`
