@@ -1,208 +1,232 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388602
+timestamp 1797389628
+<< checkpaint >>
+rect -1172 -1213 2359 1754
 << nwell >>
 rect -38 261 1234 582
 << pwell >>
 rect 20 -20 60 20
 << scnmos >>
-rect 87 47 117 131
-rect 327 47 357 131
-rect 438 47 468 131
-rect 522 47 552 131
-rect 618 47 648 131
-rect 742 47 772 131
-rect 866 47 896 131
-rect 974 47 1004 131
-rect 1070 47 1100 131
+rect 88 47 118 131
+rect 225 47 255 131
+rect 315 47 345 131
+rect 401 47 431 131
+rect 535 47 565 131
+rect 672 47 702 131
+rect 768 47 798 131
+rect 854 47 884 131
+rect 1069 47 1099 131
 << scpmoshvt >>
-rect 87 410 117 494
-rect 327 410 357 494
-rect 522 410 552 494
-rect 618 410 648 494
-rect 742 410 772 494
-rect 974 410 1004 494
-rect 1070 410 1100 494
+rect 88 410 118 494
+rect 225 410 255 494
+rect 315 410 345 494
+rect 401 410 431 494
+rect 535 410 565 494
+rect 672 410 702 494
+rect 768 410 798 494
+rect 854 410 884 494
+rect 1069 410 1099 494
 << ndiff >>
-rect 34 106 87 131
-rect 34 72 42 106
-rect 76 72 87 106
-rect 34 47 87 72
-rect 117 106 195 131
-rect 117 72 153 106
-rect 187 72 195 106
-rect 117 47 195 72
-rect 249 106 327 131
-rect 249 72 257 106
-rect 291 72 327 106
-rect 249 47 327 72
-rect 357 106 438 131
-rect 357 72 393 106
-rect 427 72 438 106
-rect 357 47 438 72
-rect 468 47 522 131
-rect 552 106 618 131
-rect 552 72 568 106
-rect 602 72 618 106
-rect 552 47 618 72
-rect 648 106 742 131
-rect 648 72 672 106
-rect 706 72 742 106
-rect 648 47 742 72
-rect 772 106 866 131
-rect 772 72 808 106
-rect 842 72 866 106
-rect 772 47 866 72
-rect 896 47 974 131
-rect 1004 106 1070 131
-rect 1004 72 1020 106
-rect 1054 72 1070 106
-rect 1004 47 1070 72
-rect 1100 106 1166 131
-rect 1100 72 1124 106
-rect 1158 72 1166 106
-rect 1100 47 1166 72
+rect 35 106 88 131
+rect 35 72 43 106
+rect 77 72 88 106
+rect 35 47 88 72
+rect 118 106 225 131
+rect 118 72 154 106
+rect 188 72 225 106
+rect 118 47 225 72
+rect 255 47 315 131
+rect 345 106 401 131
+rect 345 72 356 106
+rect 390 72 401 106
+rect 345 47 401 72
+rect 431 106 535 131
+rect 431 72 465 106
+rect 499 72 535 106
+rect 431 47 535 72
+rect 565 106 672 131
+rect 565 72 602 106
+rect 636 72 672 106
+rect 565 47 672 72
+rect 702 47 768 131
+rect 798 106 854 131
+rect 798 72 809 106
+rect 843 72 854 106
+rect 798 47 854 72
+rect 884 106 937 131
+rect 884 72 895 106
+rect 929 72 937 106
+rect 884 47 937 72
+rect 991 106 1069 131
+rect 991 72 999 106
+rect 1033 72 1069 106
+rect 991 47 1069 72
+rect 1099 106 1152 131
+rect 1099 72 1110 106
+rect 1144 72 1152 106
+rect 1099 47 1152 72
 << pdiff >>
-rect 34 469 87 494
-rect 34 435 42 469
-rect 76 435 87 469
-rect 34 410 87 435
-rect 117 469 195 494
-rect 117 435 153 469
-rect 187 435 195 469
-rect 117 410 195 435
-rect 249 469 327 494
-rect 249 435 257 469
-rect 291 435 327 469
-rect 249 410 327 435
-rect 357 469 522 494
-rect 357 435 393 469
-rect 427 435 522 469
-rect 357 410 522 435
-rect 552 469 618 494
-rect 552 435 568 469
-rect 602 435 618 469
-rect 552 410 618 435
-rect 648 469 742 494
-rect 648 435 672 469
-rect 706 435 742 469
-rect 648 410 742 435
-rect 772 469 974 494
-rect 772 435 808 469
-rect 842 435 974 469
-rect 772 410 974 435
-rect 1004 469 1070 494
-rect 1004 435 1020 469
-rect 1054 435 1070 469
-rect 1004 410 1070 435
-rect 1100 469 1166 494
-rect 1100 435 1124 469
-rect 1158 435 1166 469
-rect 1100 410 1166 435
+rect 35 469 88 494
+rect 35 435 43 469
+rect 77 435 88 469
+rect 35 410 88 435
+rect 118 469 225 494
+rect 118 435 154 469
+rect 188 435 225 469
+rect 118 410 225 435
+rect 255 410 315 494
+rect 345 469 401 494
+rect 345 435 356 469
+rect 390 435 401 469
+rect 345 410 401 435
+rect 431 469 535 494
+rect 431 435 465 469
+rect 499 435 535 469
+rect 431 410 535 435
+rect 565 469 672 494
+rect 565 435 602 469
+rect 636 435 672 469
+rect 565 410 672 435
+rect 702 410 768 494
+rect 798 469 854 494
+rect 798 435 809 469
+rect 843 435 854 469
+rect 798 410 854 435
+rect 884 469 937 494
+rect 884 435 895 469
+rect 929 435 937 469
+rect 884 410 937 435
+rect 991 469 1069 494
+rect 991 435 999 469
+rect 1033 435 1069 469
+rect 991 410 1069 435
+rect 1099 469 1152 494
+rect 1099 435 1110 469
+rect 1144 435 1152 469
+rect 1099 410 1152 435
 << ndiffc >>
-rect 42 72 76 106
-rect 153 72 187 106
-rect 257 72 291 106
-rect 393 72 427 106
-rect 568 72 602 106
-rect 672 72 706 106
-rect 808 72 842 106
-rect 1020 72 1054 106
-rect 1124 72 1158 106
+rect 43 72 77 106
+rect 154 72 188 106
+rect 356 72 390 106
+rect 465 72 499 106
+rect 602 72 636 106
+rect 809 72 843 106
+rect 895 72 929 106
+rect 999 72 1033 106
+rect 1110 72 1144 106
 << pdiffc >>
-rect 42 435 76 469
-rect 153 435 187 469
-rect 257 435 291 469
-rect 393 435 427 469
-rect 568 435 602 469
-rect 672 435 706 469
-rect 808 435 842 469
-rect 1020 435 1054 469
-rect 1124 435 1158 469
+rect 43 435 77 469
+rect 154 435 188 469
+rect 356 435 390 469
+rect 465 435 499 469
+rect 602 435 636 469
+rect 809 435 843 469
+rect 895 435 929 469
+rect 999 435 1033 469
+rect 1110 435 1144 469
 << poly >>
-rect 87 494 117 520
-rect 327 494 357 520
-rect 522 494 552 520
-rect 618 494 648 520
-rect 742 494 772 520
-rect 974 494 1004 520
-rect 1070 494 1100 520
-rect 87 219 117 410
-rect 327 353 357 410
-rect 315 337 369 353
-rect 315 303 325 337
-rect 359 303 369 337
-rect 315 292 369 303
-rect 315 287 468 292
-rect 327 262 468 287
-rect 75 203 129 219
-rect 75 169 85 203
-rect 119 169 129 203
-rect 75 153 129 169
-rect 315 203 369 219
-rect 315 169 325 203
-rect 359 169 369 203
-rect 315 153 369 169
-rect 87 131 117 153
-rect 327 131 357 153
-rect 438 131 468 262
-rect 522 219 552 410
-rect 618 353 648 410
-rect 594 337 648 353
-rect 594 303 604 337
-rect 638 303 648 337
-rect 594 287 648 303
-rect 510 203 564 219
-rect 510 169 520 203
-rect 554 169 564 203
-rect 510 153 564 169
-rect 522 131 552 153
-rect 618 131 648 287
-rect 742 292 772 410
-rect 742 262 896 292
-rect 866 219 896 262
-rect 974 219 1004 410
-rect 1070 353 1100 410
-rect 1046 337 1100 353
-rect 1046 303 1056 337
-rect 1090 303 1100 337
-rect 1046 287 1100 303
-rect 730 203 784 219
-rect 730 169 740 203
-rect 774 169 784 203
-rect 730 153 784 169
-rect 866 203 920 219
-rect 866 169 876 203
-rect 910 169 920 203
-rect 866 153 920 169
-rect 962 203 1016 219
-rect 962 169 972 203
-rect 1006 169 1016 203
-rect 962 153 1016 169
-rect 742 131 772 153
-rect 866 131 896 153
-rect 974 131 1004 153
-rect 1070 131 1100 287
-rect 87 21 117 47
-rect 327 21 357 47
-rect 438 21 468 47
-rect 522 21 552 47
-rect 618 21 648 47
-rect 742 21 772 47
-rect 866 21 896 47
-rect 974 21 1004 47
-rect 1070 21 1100 47
+rect 88 494 118 520
+rect 225 494 255 520
+rect 315 494 345 520
+rect 401 494 431 520
+rect 535 494 565 520
+rect 672 494 702 520
+rect 768 494 798 520
+rect 854 494 884 520
+rect 1069 494 1099 520
+rect 88 373 118 410
+rect 225 373 255 410
+rect 70 363 136 373
+rect 70 329 86 363
+rect 120 329 136 363
+rect 70 319 136 329
+rect 207 363 273 373
+rect 207 329 223 363
+rect 257 329 273 363
+rect 207 319 273 329
+rect 88 285 136 319
+rect 88 277 182 285
+rect 88 255 255 277
+rect 315 271 345 410
+rect 401 377 431 410
+rect 387 361 441 377
+rect 387 327 397 361
+rect 431 327 441 361
+rect 387 311 441 327
+rect 161 247 255 255
+rect 70 203 136 213
+rect 70 169 86 203
+rect 120 169 136 203
+rect 70 159 136 169
+rect 88 131 118 159
+rect 225 131 255 247
+rect 303 255 357 271
+rect 303 221 313 255
+rect 347 221 357 255
+rect 303 205 357 221
+rect 315 131 345 205
+rect 401 131 431 311
+rect 535 285 565 410
+rect 672 373 702 410
+rect 654 363 720 373
+rect 654 329 670 363
+rect 704 329 720 363
+rect 654 319 720 329
+rect 535 277 629 285
+rect 535 255 702 277
+rect 768 271 798 410
+rect 854 377 884 410
+rect 840 361 894 377
+rect 840 327 850 361
+rect 884 327 894 361
+rect 1069 339 1099 410
+rect 840 311 894 327
+rect 1057 323 1111 339
+rect 608 247 702 255
+rect 660 219 702 247
+rect 756 255 810 271
+rect 756 221 766 255
+rect 800 221 810 255
+rect 517 203 583 213
+rect 517 169 533 203
+rect 567 169 583 203
+rect 517 159 583 169
+rect 660 203 714 219
+rect 756 205 810 221
+rect 660 169 670 203
+rect 704 169 714 203
+rect 535 131 565 159
+rect 660 153 714 169
+rect 672 131 702 153
+rect 768 131 798 205
+rect 854 131 884 311
+rect 1057 289 1067 323
+rect 1101 289 1111 323
+rect 1057 273 1111 289
+rect 1069 131 1099 273
+rect 88 21 118 47
+rect 225 21 255 47
+rect 315 21 345 47
+rect 401 21 431 47
+rect 535 21 565 47
+rect 672 21 702 47
+rect 768 21 798 47
+rect 854 21 884 47
+rect 1069 21 1099 47
 << polycont >>
-rect 325 303 359 337
-rect 85 169 119 203
-rect 325 169 359 203
-rect 604 303 638 337
-rect 520 169 554 203
-rect 1056 303 1090 337
-rect 740 169 774 203
-rect 876 169 910 203
-rect 972 169 1006 203
+rect 86 329 120 363
+rect 223 329 257 363
+rect 397 327 431 361
+rect 86 169 120 203
+rect 313 221 347 255
+rect 670 329 704 363
+rect 850 327 884 361
+rect 766 221 800 255
+rect 533 169 567 203
+rect 670 169 704 203
+rect 1067 289 1101 323
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -218,68 +242,75 @@ rect 891 527 949 561
 rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1196 561
-rect 42 469 76 527
-rect 42 419 76 435
-rect 153 469 187 485
-rect 85 287 119 323
-rect 85 203 119 253
-rect 85 153 119 169
-rect 153 190 187 435
-rect 257 469 291 485
-rect 257 391 291 435
-rect 221 357 291 391
-rect 153 106 187 156
-rect 26 72 42 106
-rect 76 72 92 106
-rect 42 17 76 72
-rect 153 56 187 72
-rect 257 106 291 357
-rect 393 469 427 485
-rect 393 377 427 435
-rect 568 469 602 527
-rect 568 419 602 435
-rect 672 469 706 485
-rect 325 337 359 353
-rect 325 287 359 303
-rect 325 203 359 219
-rect 325 153 359 156
-rect 257 56 291 72
-rect 393 106 427 343
-rect 604 337 638 343
-rect 604 287 638 303
-rect 520 203 554 219
-rect 672 203 706 435
-rect 808 469 842 485
-rect 808 377 842 435
-rect 1020 469 1054 527
-rect 1020 419 1054 435
-rect 1124 469 1158 485
-rect 504 169 520 203
-rect 554 169 706 203
-rect 520 153 554 169
-rect 393 56 427 72
-rect 568 106 602 122
-rect 568 17 602 72
-rect 672 106 706 169
-rect 740 203 774 253
-rect 740 153 774 169
-rect 672 56 706 72
-rect 808 106 842 343
-rect 1056 337 1090 343
-rect 1056 287 1090 303
-rect 876 203 910 219
-rect 972 203 1006 219
-rect 1124 203 1158 435
-rect 956 169 972 203
-rect 1006 169 1158 203
-rect 876 153 910 156
-rect 972 153 1006 169
-rect 1105 153 1158 169
-rect 808 56 842 72
-rect 1020 106 1054 122
-rect 1020 17 1054 72
-rect 1124 106 1158 153
-rect 1124 56 1158 72
+rect 17 469 51 485
+rect 154 469 188 485
+rect 17 435 43 469
+rect 77 435 93 469
+rect 17 106 51 435
+rect 86 363 120 379
+rect 86 287 120 329
+rect 154 361 188 435
+rect 356 469 390 527
+rect 356 419 390 435
+rect 465 469 499 485
+rect 86 203 120 219
+rect 86 153 120 169
+rect 154 106 188 327
+rect 223 363 257 379
+rect 223 203 257 329
+rect 397 361 431 377
+rect 397 311 431 327
+rect 465 255 499 435
+rect 602 469 636 485
+rect 602 361 636 435
+rect 809 469 843 527
+rect 931 469 965 485
+rect 879 435 895 469
+rect 929 435 965 469
+rect 809 419 843 435
+rect 297 221 313 255
+rect 347 221 499 255
+rect 223 153 257 169
+rect 17 72 43 106
+rect 77 72 93 106
+rect 17 56 51 72
+rect 154 56 188 72
+rect 356 106 390 122
+rect 356 17 390 72
+rect 465 106 499 221
+rect 533 203 567 253
+rect 533 153 567 169
+rect 465 56 499 72
+rect 602 106 636 327
+rect 670 363 704 379
+rect 670 287 704 329
+rect 850 361 884 377
+rect 850 311 884 327
+rect 931 255 965 435
+rect 750 221 766 255
+rect 800 221 965 255
+rect 670 203 704 219
+rect 670 153 704 169
+rect 602 56 636 72
+rect 809 106 843 122
+rect 931 106 965 221
+rect 879 72 895 106
+rect 929 72 965 106
+rect 809 17 843 72
+rect 931 56 965 72
+rect 999 469 1033 485
+rect 999 203 1033 435
+rect 1110 469 1144 527
+rect 1110 419 1144 435
+rect 1067 323 1139 339
+rect 1101 289 1139 323
+rect 1067 287 1139 289
+rect 1101 253 1139 287
+rect 1067 237 1139 253
+rect 999 106 1033 169
+rect 999 56 1033 72
+rect 1110 106 1144 122
+rect 1110 17 1144 72
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -308,18 +339,18 @@ rect 857 527 891 561
 rect 949 527 983 561
 rect 1041 527 1075 561
 rect 1133 527 1167 561
-rect 85 253 119 287
-rect 153 156 187 190
-rect 325 253 359 287
-rect 393 343 427 377
-rect 325 169 359 190
-rect 325 156 359 169
-rect 604 343 638 377
-rect 808 343 842 377
-rect 740 253 774 287
-rect 1056 343 1090 377
-rect 876 169 910 190
-rect 876 156 910 169
+rect 86 253 120 287
+rect 154 327 188 361
+rect 86 169 120 203
+rect 397 327 431 361
+rect 602 327 636 361
+rect 223 169 257 203
+rect 533 253 567 287
+rect 850 327 884 361
+rect 670 253 704 287
+rect 670 169 704 203
+rect 1067 253 1101 287
+rect 999 169 1033 203
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -350,28 +381,30 @@ rect 983 527 1041 561
 rect 1075 527 1133 561
 rect 1167 527 1196 561
 rect 0 496 1196 527
-rect 381 377 650 383
-rect 381 343 393 377
-rect 427 343 604 377
-rect 638 343 650 377
-rect 381 337 650 343
-rect 796 377 1102 383
-rect 796 343 808 377
-rect 842 343 1056 377
-rect 1090 343 1102 377
-rect 796 337 1102 343
-rect 73 287 786 293
-rect 73 253 85 287
-rect 119 253 325 287
-rect 359 253 740 287
-rect 774 253 786 287
-rect 73 247 786 253
-rect 141 190 922 196
-rect 141 156 153 190
-rect 187 156 325 190
-rect 359 156 876 190
-rect 910 156 922 190
-rect 141 150 922 156
+rect 142 361 443 367
+rect 142 327 154 361
+rect 188 327 397 361
+rect 431 327 443 361
+rect 142 321 443 327
+rect 590 361 896 367
+rect 590 327 602 361
+rect 636 327 850 361
+rect 884 327 896 361
+rect 590 321 896 327
+rect 74 287 1113 293
+rect 74 253 86 287
+rect 120 253 533 287
+rect 567 253 670 287
+rect 704 253 1067 287
+rect 1101 253 1113 287
+rect 74 247 1113 253
+rect 74 203 1045 209
+rect 74 169 86 203
+rect 120 169 223 203
+rect 257 169 670 203
+rect 704 169 999 203
+rect 1033 169 1045 203
+rect 74 163 1045 169
 rect 0 17 1196 48
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -389,11 +422,11 @@ rect 1075 -17 1133 17
 rect 1167 -17 1196 17
 rect 0 -48 1196 -17
 << labels >>
-flabel locali 85 153 119 323 0 FreeSans 320 0 0 0 CLK
+flabel locali 1067 289 1101 323 0 FreeSans 320 0 0 0 CLK
 port 5 nsew signal input
-flabel locali 257 56 291 485 0 FreeSans 320 0 0 0 D
+flabel locali 17 56 51 485 0 FreeSans 320 0 0 0 D
 port 6 nsew signal input
-flabel locali 1124 56 1158 485 0 FreeSans 320 0 0 0 Q
+flabel locali 931 56 965 485 0 FreeSans 320 0 0 0 Q
 port 7 nsew signal output
 flabel metal1 0 -48 1196 48 0 FreeSans 320 0 0 0 VGND
 port 1 nsew ground bidirectional

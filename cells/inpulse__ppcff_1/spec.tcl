@@ -1,4 +1,5 @@
-# Lab 2 reference: PPCFF-style master-slave flip-flop, captures D on the rising edge of CLK.
+# Lab 2 reference: PPCFF master-slave flip-flop (TG + inverter + C2MOS feedback per latch),
+# captures D on the rising edge of CLK.
 dict set spec cell inpulse__ppcff_1
 dict set spec lab 02
 dict set spec inputs {D CLK}
@@ -16,3 +17,6 @@ dict set spec vectors {
     {CLK 0} {D 1} {D 0} {D 1} {CLK 1} {D 0} {CLK 0} {CLK 1}
     {D 1} {CLK 0} {CLK 1} {CLK 0}
 }
+# damage harness: the inner node cut removes a piece of the met1 row that carries the master
+# latch node X from its strap (c1) to the gate of the master inverter (g4)
+dict set spec inner_cut {{metal1 1.30 1.60 1.55 1.84}}

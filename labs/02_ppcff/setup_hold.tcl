@@ -94,7 +94,7 @@ proc sh_measure {cell netlist corner dir {modes {sr sf hr hf}}} {
     cd $cwd
     set f [open [file join $dir $corner.log] r]; set log [read $f]; close $f
     set r [dict create]
-    foreach {- m ref b} [regexp -all -inline {RESULT (\w+) ref (\S+) bound (\S+)} $log] {
+    foreach {- m ref b} [regexp -all -inline {RESULT (\w+) ref ?(\S*) bound (\S+)} $log] {
         dict set r $m [list $ref $b]
     }
     foreach m $modes {
