@@ -40,10 +40,19 @@ proc grade_lab {config mag} {
     set problem [layout_problem $mag]
     set m [file join $work $ref.mag]
     if {$problem eq ""} { file copy -force $mag $m }
+    # extract first: a layout without transistors earns nothing, not even for DRC or area
+    if {$problem eq ""} {
+        extract_cell $m $work
+        set devs [check_devices [file join $work $ref.lvs.spice]]
+        if {![regexp {devices: ([1-9]\d*) transistors} [lindex $devs 1]]} {
+            set empty "the layout has no transistors"
+        }
+    }
     # DRC, both decks, both arrangements
     foreach which {taps array} {
         foreach {deck proc} {magic check_magic_drc klayout check_klayout_drc} {
             if {$problem ne ""} { lappend items drc_${deck}_$which 0 1 $problem; continue }
+            if {[info exists empty]} { lappend items drc_${deck}_$which 0 1 $empty; continue }
             if {$which eq "taps"} { make_arrangements $m $work }
             set r [$proc $m $work $which]
             lappend items drc_${deck}_$which [points $r 1] 1 [lindex $r 1]
@@ -51,7 +60,6 @@ proc grade_lab {config mag} {
     }
     # LVS against the reference schematic
     if {$problem eq ""} {
-        extract_cell $m $work
         set r [check_lvs $m $work [file join $::repo cells $ref $ref.cdl] $ref]
         lappend items lvs [points $r 2] 2 [lindex $r 1]
     } else { lappend items lvs 0 2 $problem }
@@ -76,6 +84,8 @@ proc grade_lab {config mag} {
     lassign [dict get $config kit_ref] kit kitsites
     if {$problem ne ""} {
         lappend items area 0 1 $problem
+    } elseif {[info exists empty]} {
+        lappend items area 0 1 $empty
     } else {
         set sites [cell_sites $m]
         lappend items area [expr {$sites <= $kitsites}] 1 [format "%.0f sites against %s %d sites" $sites $kit $kitsites]

@@ -38,4 +38,6 @@ and its nsdm covers the nwell tap at the top (as in hd's tap cells), via its own
 ## Devices
 `nfet_01v8` (Magic type `scnfet`, written `scnmos`) and `pfet_01v8_hvt` (`scpfethvt`, written `scpmoshvt`)
 only, L = 0.15, W >= 0.42. nmos diffusion sits in y 0.25..0.92 and pmos in 1.45..2.47
-(taller devices use the band up to those limits); poly contacts keep 0.19 from diffusion.
+(taller devices use the band up to those limits). A poly contact (licon) keeps 0.19 um from
+n diffusion and 0.235 um from p diffusion (licon.9 with psdm.5a in Magic's deck). Poly stays within
+y 0.105 .. 2.615 so that a row flipped about a shared rail keeps poly spacing.
