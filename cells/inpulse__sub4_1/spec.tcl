@@ -1,0 +1,49 @@
+# Lab 6 reference: 4-bit sub shift register (five SSASPLs: Q1..Q4 and the temporary latch T).
+# Data moves IN -> Q1 -> Q2 -> Q3 -> Q4 -> T once per shift cycle of five non-overlapping pulses,
+# CKT first, then CK4, CK3, CK2, CK1, so that each latch updates after the one it feeds.
+dict set spec cell inpulse__sub4_1
+dict set spec lab 06
+dict set spec inputs {CKT CK4 CK3 CK2 CK1 IN INB}
+dict set spec outputs {Q1 Q2 Q3 Q4 T TB}
+# pulse inputs: 1 in a step = one pulse of the corner's width in that step. flow/func.tcl fires
+# all pulses of a step at the same time in ngspice (a quarter period into the step) but one
+# after the other in the Verilog bench, so every step below pulses exactly ONE phase.
+dict set spec pulse_inputs {CKT CK4 CK3 CK2 CK1}
+# pulse width (ns) per corner, as for the SSASPL (docs/ssaspl_margins.md: 0.5 ns at ss)
+dict set spec pulse_width {tt 0.4 ss 0.5 ff 0.4 sf 0.4 fs 0.4}
+# step period (ns): one phase pulse per step
+dict set spec period {tt 2 ss 2.5}
+# nearest kit implementation, compared per bit: 4 bits against 4 x sky130_fd_sc_hd__dfxtp_1
+# (16 sites each), i.e. 35 sites against 64
+dict set spec kit_ref {4xsky130_fd_sc_hd__dfxtp_1 64}
+# Output swing: every output within 10 % of its rail at the end of each step (>= 1 ns after the
+# step's pulse at every corner), as for the SSASPL.
+dict set spec swing {Q1 0.1 Q2 0.1 Q3 0.1 Q4 0.1 T 0.1 TB 0.1}
+# 18 shift cycles of 5 steps (CKT, CK4, CK3, CK2, CK1). The data bit of a cycle is written on IN
+# (and its complement on INB) in the CK1 step on even cycles and already in the CKT step on odd
+# cycles, so Q1 must also hold against a changed IN for four steps. Bits: runs of three 1s and
+# 0s, alternation, pairs. Each step's pulse input is written in every step where it changes.
+dict set spec vectors {
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1 IN 1 INB 0}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0 IN 1 INB 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1 IN 1 INB 0}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0 IN 0 INB 1} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1 IN 0 INB 1}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0 IN 0 INB 1} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1 IN 1 INB 0}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0 IN 0 INB 1} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1 IN 1 INB 0}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0 IN 0 INB 1} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1 IN 1 INB 0}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0 IN 1 INB 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1 IN 0 INB 1}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0 IN 0 INB 1} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1 IN 1 INB 0}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0 IN 0 INB 1} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1 IN 0 INB 1}
+    {CKT 1 CK4 0 CK3 0 CK2 0 CK1 0 IN 1 INB 0} {CKT 0 CK4 1} {CK4 0 CK3 1} {CK3 0 CK2 1} {CK2 0 CK1 1}
+}
+# damage harness: IN and INB labels exchanged (Q1 would hold the complement); inner cut removes
+# the met1 strap that joins the two halves of the foot node X of latch Q3 (x 6.44 + 1.0..1.5)
+dict set spec swap_pair {IN INB}
+dict set spec inner_cut {{metal1 7.44 0.30 7.94 0.70}}
