@@ -133,6 +133,7 @@ check:
 	@start=$$(date +%s); \
 	 $(MAKE) --no-print-directory -k -j$${JOBS:-2} checks faults labs xor robust libchecks block; \
 	 echo "stage checks+faults+labs: $$(( $$(date +%s) - start )) s" > build/stage_times.txt; \
+	 tclsh tests/faults/table.tcl; \
 	 tclsh tests/run.tcl
 
 lab:
