@@ -1,0 +1,43 @@
+# Lab 9 reference: scan pulsed latch. While the pulse CKP is high, Q takes (SE ? SI : D) and QB
+# its complement; both hold while CKP is low.
+dict set spec cell inpulse__sspl_1
+dict set spec lab 09
+dict set spec inputs {CKP D SI SE}
+dict set spec outputs {Q QB}
+# inputs driven as pulses (1 in a step = one pulse of the corner's width in that step)
+dict set spec pulse_inputs {CKP}
+# pulse width (ns) per corner (minimum widths: docs/scanpl_margins.md)
+dict set spec pulse_width {tt 0.4 ss 0.5 ff 0.4 sf 0.4 fs 0.4}
+# step period (ns): D, SI and SE change at the start of a step, the pulse starts a quarter period
+# later, so the data arrive ahead of the pulse by more than the mux and its inverter need
+dict set spec period {tt 3 ss 5}
+# nearest kit cell and its width in sites
+dict set spec kit_ref {sky130_fd_sc_hd__sdfxtp_1 21}
+# Output swing requirement: at the sample point of every step (its end, well after the pulse) an
+# output expected 1 must be >= 0.9*VDD and an output expected 0 <= 0.1*VDD.
+dict set spec swing {Q 0.1 QB 0.1}
+# each step sets some inputs (the rest keep their value); outputs are compared at the step's end.
+# Every rise and fall of D, SI and SE occurs both in a step with a pulse and in one without; the
+# captures with SE = 0 and with SE = 1 see D and SI at different values (so a D/SI swap shows),
+# and SE changes without a pulse while the other input differs (the latch must not follow).
+dict set spec vectors {
+    {CKP 1 D 1 SI 0 SE 0} {CKP 0 D 0} {CKP 1} {CKP 0 SI 1}
+    {CKP 1 SE 1} {CKP 0 SE 0} {CKP 0 D 1} {CKP 1 SI 0}
+    {CKP 1 D 0 SE 1} {CKP 1 SI 1} {CKP 0 SI 0} {CKP 1 D 1}
+    {CKP 0 SE 0} {CKP 1} {CKP 0 SE 1} {CKP 0 D 0}
+    {CKP 1 SI 1 SE 0} {CKP 0 D 1} {CKP 0 SI 0} {CKP 1 SE 1 SI 1}
+    {CKP 1 SI 0} {CKP 1 SE 0} {CKP 0 D 0} {CKP 1 SI 1}
+    {CKP 1 SE 1} {CKP 0 SI 0} {CKP 1 D 1} {CKP 1 SE 0 D 0}
+    {CKP 1 D 1} {CKP 0 SE 1} {CKP 1 SI 1} {CKP 1 SI 0}
+    {CKP 0 SI 1} {CKP 0 SE 0} {CKP 1 D 0} {CKP 1 D 1}
+    {CKP 0 D 0} {CKP 1 SE 1} {CKP 0 SE 0} {CKP 1}
+    {CKP 1 SE 1 SI 0 D 1} {CKP 1 SE 0} {CKP 0 D 0 SI 1} {CKP 1 SE 1 SI 0}
+}
+# damage harness and the lab's planted fault: the labels D and SI swapped; and a cut of the QB
+# li column between the nfets and the QB bar: the QB nfet drains lose their pull-up, the QB pfet,
+# and the gate of the Q-side inverter
+dict set spec swap_pair {D SI}
+dict set spec inner_cut {{locali 2.90 1.00 3.15 1.50}}
+# characterization: a pulsed latch (Liberty latch() enabled by CKP) with the scan path tied off
+# (SE = 0, SI = 0); Q follows D, QB its complement
+dict set spec char {type plat clock CKP data D outputs {Q 1 QB 0} tie {SE 0 SI 0} pulse_width {tt 0.4 ss 0.5 ff 0.4}}
