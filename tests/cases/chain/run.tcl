@@ -1,0 +1,390 @@
+# Issue-5 proof: a 16-bit chain of lab-6 blocks (4 x inpulse__sub4_1 driven by inpulse__pgen5_1)
+# shifts the written pattern (pattern.txt) correctly at tt and ss, side by side with a chain of 16
+# sky130_fd_sc_hd__dfxtp_1 in the same ngspice sessions (one per corner), both Magic-extracted
+# with parasitic R and C (flow/extract.tcl).
+# usage: tclsh tests/cases/chain/run.tcl [-corners {tt ss}] [-iter N] [-period NS] [-reuse 1]
+# (-gen ideal: ideal phase sources instead of inpulse__pgen5_1; auto uses the generator when its
+# layout exists. -reuse 1 skips DRC, extraction and LVS when build/chain already holds the extractions)
+# Work folder: build/chain. Last line: "chain16 ok ..." or "chain16 FAIL ..." (exit 1 on failure).
+# Per corner, in one session: (1) the pattern at the stated clock (both chains), (2) energy at
+# data activity 0.5 and 0 at the stated clock, (3) a bisection of the clock period of each chain
+# between a lower bound and the stated period (the pattern must shift at every tried period).
+# The corners' sessions run side by side.
+set here [file dirname [file normalize [info script]]]
+set repo [file normalize [file join $here .. .. ..]]
+source [file join $repo flow corners.tcl]
+source [file join $repo flow lvs.tcl]
+
+# ---- settings ----------------------------------------------------------------------------
+set opt [dict create -corners {tt ss} -iter 6 -period 4.0 -reuse 0 -gen auto]
+foreach {k v} $argv { dict set opt $k $v }
+set clist [dict get $opt -corners]
+# the stated clock (ns), the same at both corners and for both chains
+set Pstated [dict get $opt -period]
+# bisection of the period between a lower bound (taken as failing) and the stated period
+set Plow {tt 1.0 ss 1.5}
+# ideal phases (only while no generator): pulse width per corner, gap between pulses (ns)
+set pw {tt 0.4 ss 0.5}
+set gap 0.2
+set slew 0.05
+set loadf 2
+set ncyc 80 ;# 64 pattern bits + 16 cycles of latency
+
+set work [file join $repo build chain]
+file mkdir $work
+set log [open [file join $work run.log] w]
+proc say {msg} { puts $msg; puts $::log $msg; flush $::log }
+set fails {}
+proc fail {msg} { lappend ::fails $msg; say "FAIL $msg" }
+
+# ---- pattern -----------------------------------------------------------------------------
+proc read_bits {path} {
+    set f [open $path r]; set bits {}
+    foreach l [split [read $f] \n] {
+        if {[string match "#*" [string trim $l]]} continue
+        foreach c [split [string map {" " "" "\t" ""} $l] ""] {
+            if {$c in {0 1}} { lappend bits $c } else { error "bad character '$c' in $path" }
+        }
+    }
+    close $f
+    return $bits
+}
+set pat [read_bits [file join $here pattern.txt]]
+if {[llength $pat] < 64} { error "pattern.txt holds [llength $pat] bits, at least 64 needed" }
+set pat [lrange $pat 0 63]
+# activity 0.5: 64 bits from a 15-bit LFSR (x^15+x^14+1); activity 0: all zeros
+proc lfsr_bits {n seed} {
+    set s $seed; set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set b [expr {(($s >> 14) ^ ($s >> 13)) & 1}]
+        set s [expr {(($s << 1) | $b) & 0x7fff}]
+        lappend out $b
+    }
+    return $out
+}
+set rnd [lfsr_bits 64 0x2C5A]
+proc activity {bits} {
+    set t 0
+    for {set i 1} {$i < [llength $bits]} {incr i} { incr t [expr {[lindex $bits $i] != [lindex $bits $i-1]}] }
+    expr {double($t)/([llength $bits]-1)}
+}
+
+# ---- layouts -----------------------------------------------------------------------------
+set pgen [expr {[dict get $opt -gen] ne "ideal" && [file exists [file join $repo cells inpulse__pgen5_1 inpulse__pgen5_1.mag]]}]
+exec tclsh [file join $here chain16.tcl] -out $work {*}[expr {$pgen ? {} : {-ideal}}]
+# the committed layouts are the generator version
+foreach m [expr {$pgen ? {chain16 dff16} : {dff16}}] {
+    set a [open [file join $work $m.mag]]; set ta [read $a]; close $a
+    set b [open [file join $here $m.mag]]; set tb [read $b]; close $b
+    if {$ta ne $tb} { fail "$m.mag differs from the layout chain16.tcl writes (re-run it)" }
+}
+set kit [file join $work kit]
+file mkdir $kit
+set ff sky130_fd_sc_hd__dfxtp_1
+# the kit layout, copied into build/ without its GDS pointers (never committed)
+set f [open [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag $ff.mag]]; set t [read $f]; close $f
+set t [join [lsearch -all -inline -not -regexp [split $t \n] {GDS_(FILE|START|END)}] \n]
+set f [open [file join $kit $ff.mag] w]; puts -nonewline $f $t; close $f
+
+set magpath [list [file join $repo tech] [file join $repo cells inpulse__sub4_1] \
+                 [file join $repo cells inpulse__pgen5_1] $kit $work]
+proc magic_script {script mag outdir} {
+    set ::env(MAG) $mag
+    set ::env(MAGPATH) $::magpath
+    set ::env(OUTDIR) $outdir
+    set ::env(OUT) $outdir
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    catch {exec timeout 1800 magic -dnull -noconsole -rcfile $rc $script < /dev/null >& $outdir.log}
+}
+set reuse [expr {[dict get $opt -reuse] && [file exists [file join $work ext_chain16 chain16.pex.spice]] && [file exists [file join $work ext_dff16 dff16.pex.spice]]}]
+if {$reuse} { say "reusing the extractions in $work (no DRC, extraction or LVS in this run)" }
+# Magic DRC (full) of both parents
+set drcscript [file join $work drc_count.tcl]
+set f [open $drcscript w]
+puts $f {source [file join $env(FLOWDIR) magic_common.tcl]
+load_top
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set n 0
+foreach {why boxes} [drc listall why] { incr n [llength $boxes]; puts "DRCWHY [llength $boxes] $why" }
+set f [open $env(OUT) w]; puts $f "drc_errors $n"; close $f
+quit -noprompt}
+close $f
+set ::env(FLOWDIR) [file join $repo flow]
+foreach m [expr {$reuse ? {} : {chain16 dff16}}] {
+    set rpt [file join $work drc_$m.rpt]
+    file delete $rpt
+    magic_script $drcscript [file join $work $m.mag] $rpt
+    set n -1
+    if {[file exists $rpt]} { set f [open $rpt]; regexp {drc_errors (\d+)} [read $f] -> n; close $f }
+    say "drc $m: $n errors (Magic drc(full))"
+    if {$n != 0} { fail "Magic DRC of $m: $n errors" }
+}
+# extraction with R and C, and LVS against the hand-written references
+foreach m [expr {$reuse ? {} : {chain16 dff16}}] {
+    set d [file join $work ext_$m]
+    file delete -force $d; file mkdir $d
+    magic_script [file join $repo flow extract.tcl] [file join $work $m.mag] $d
+    if {![file exists [file join $d $m.pex.spice]]} { fail "extraction of $m (see $d.log)" }
+}
+proc slurp {p} { set f [open $p]; set t [read $f]; close $f; return $t }
+set ref [file join $work chain16_ref.cdl]
+set f [open $ref w]
+puts $f [slurp [file join $here [expr {$pgen ? "chain16.cdl" : "chain16_ideal.cdl"}]]]
+puts $f [slurp [file join $repo cells inpulse__sub4_1 inpulse__sub4_1.cdl]]
+if {$pgen} { puts $f [slurp [file join $repo cells inpulse__pgen5_1 inpulse__pgen5_1.cdl]] }
+close $f
+set ref2 [file join $work dff16_ref.cdl]
+set kitsp [slurp [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+regexp "\\.subckt $ff .*?\\.ends" $kitsp ffsub
+set f [open $ref2 w]; puts $f [slurp [file join $here dff16.cdl]]; puts $f $ffsub; close $f
+foreach {m r} [expr {$reuse ? {} : [list chain16 $ref dff16 $ref2]}] {
+    set res [run_lvs [file join $work ext_$m $m.lvs.spice] $r $m [file join $work lvs_$m.rpt]]
+    say "lvs $m: $res"
+    if {$res ne "ok"} { fail "LVS of $m: $res" }
+}
+
+# ---- area --------------------------------------------------------------------------------
+proc mag_w {mag} { regexp {FIXED_BBOX\s+(-?\d+)\s+-?\d+\s+(-?\d+)} [slurp $mag] -> a b; expr {($b-$a)/200.0} }
+proc used_width {mag} {
+    # sum of the widths of the used cells (a one-row parent)
+    set w 0.0; set cells {}
+    foreach {- c} [regexp -all -inline -line {^use (\S+)} [slurp $mag]] { lappend cells $c }
+    foreach c $cells {
+        foreach d $::magpath { if {[file exists [file join $d $c.mag]]} { set w [expr {$w + [mag_w [file join $d $c.mag]]}]; break } }
+    }
+    return [list $w $cells]
+}
+lassign [used_width [file join $work chain16.mag]] wP cellsP
+lassign [used_width [file join $work dff16.mag]] wF cellsF
+set tapw [mag_w [file join $repo tech inpulse__tap_1.mag]]
+set ntapP [llength [lsearch -all $cellsP inpulse__tap_1]]
+set ntapF [llength [lsearch -all $cellsF inpulse__tap_1]]
+set areaP [expr {$wP*2.72}]; set areaF [expr {$wF*2.72}]
+set areaPc [expr {($wP-$ntapP*$tapw)*2.72}]; set areaFc [expr {($wF-$ntapF*$tapw)*2.72}]
+say [format "area chain16 %.2f um2 (%.2f without its %d tap cells; generator %s), dff16 %.2f um2 (%.2f without its %d tap cells), ratio %.3f (%.3f)" \
+         $areaP $areaPc $ntapP [expr {$pgen ? "included" : "not present: ideal phases"}] $areaF $areaFc $ntapF \
+         [expr {$areaP/$areaF}] [expr {$areaPc/$areaFc}]]
+
+# ---- ngspice deck ------------------------------------------------------------------------
+proc pwl_bits {name node perparam tchg vdd comp} {
+    # value during cycle n: vdd*(mp*pat_n + mr*rnd_n) (complemented if comp); changes at n*per+tchg
+    set prev [expr {$comp ? $vdd : 0}]
+    set pts [list 0 $prev]
+    for {set n 0} {$n < $::ncyc} {incr n} {
+        set b [expr {$n < 64 ? [lindex $::pat $n] : 0}]
+        set r [expr {$n < 64 ? [lindex $::rnd $n] : 0}]
+        set v [expr {$comp ? "{$vdd*(1-mp*$b-mr*$r)}" : "{$vdd*(mp*$b+mr*$r)}"}]
+        lappend pts "{$n*$perparam+$tchg}" $prev "{$n*$perparam+$tchg+[expr {$::slew*1e-9}]}" $v
+        set prev $v
+    }
+    return "V$name $node 0 PWL([join $pts { }])"
+}
+
+proc deck {corner} {
+    global pgen pw gap slew loadf ncyc work Pstated Plow pat
+    set vdd [corner $corner vdd]
+    set w [dict get $pw $corner]
+    set d "* chain16 vs dff16, $corner\n"
+    append d ".lib \"[model_lib ngspice]\" [corner $corner section]\n"
+    append d ".include \"[file join $work ext_chain16 chain16.pex.spice]\"\n"
+    append d ".include \"[file join $work ext_dff16 dff16.pex.spice]\"\n"
+    append d ".temp [corner $corner temp]\n.option scale=1\n"
+    append d ".param per_p=[expr {$Pstated*1e-9}] per_f=[expr {$Pstated*1e-9}] mp=1 mr=0\n"
+    append d "VVPP VPP 0 $vdd\nVVPF VPF 0 $vdd\n"
+    set ports [subckt_ports [file join $work ext_chain16 chain16.pex.spice] chain16]
+    set map [dict create VGND 0 VPWR VPP DIN dinp DINB dinbp DOUT doutp DOUTB doutbp CLK clkp]
+    set t0 0.1
+    set s [expr {$w + $gap}]
+    if {$pgen} {
+        append d "VCLKP clkp 0 PULSE(0 $vdd 0 ${slew}n ${slew}n {per_p/2-${slew}n} {per_p})\n"
+        set psrc {VCLKP clkp}
+        # the block's IN changes as a previous block's T would: after the CKT pulse
+        set tchg "[expr {$::pgen_tchg*1e-9}]"
+    } else {
+        set psrc {}
+        set k 0
+        foreach p {CKT CK4 CK3 CK2 CK1} {
+            set td [expr {($t0 + $k*$s)*1e-9}]
+            append d "V$p ph_$p 0 PULSE(0 $vdd $td ${slew}n ${slew}n [expr {($w-$slew)*1e-9}] {per_p})\n"
+            dict set map $p ph_$p
+            lappend psrc V$p ph_$p
+            incr k
+        }
+        set tchg [expr {($t0 + $w + 0.1)*1e-9}]
+    }
+    append d [pwl_bits dinp dinp per_p $tchg $vdd 0] "\n"
+    append d [pwl_bits dinbp dinbp per_p $tchg $vdd 1] "\n"
+    append d "Xchain [lmap p $ports {dict get $map $p}] chain16\n"
+    append d "Cdoutp doutp 0 ${loadf}f\nCdoutbp doutbp 0 ${loadf}f\n"
+    # the flop chain: D changes at the falling clock edge
+    append d "VCLKF clkf 0 PULSE(0 $vdd 0 ${slew}n ${slew}n {per_f/2-${slew}n} {per_f})\n"
+    append d [pwl_bits dinf dinf per_f "0.5*per_f" $vdd 0] "\n"
+    set portsF [subckt_ports [file join $work ext_dff16 dff16.pex.spice] dff16]
+    set mapF [dict create VGND 0 VPWR VPF DIN dinf DOUT doutf CLK clkf]
+    append d "Xdff [lmap p $portsF {dict get $mapF $p}] dff16\n"
+    append d "Cdoutf doutf 0 ${loadf}f\n"
+
+    # --- control ---
+    set c ".control\nset noaskquit\n"
+    append c "compose pat values [join $pat { }]\n"
+    append c "compose rnd values [join $::rnd { }]\n"
+    append c "let vdd = $vdd\n"
+    # energy: supply plus every source that drives the chain (clock/phases and data)
+    set pwrP "vdd*(-i(VVPP)) - v(dinp)*i(Vdinp) - v(dinbp)*i(Vdinbp)"
+    foreach {src node} $psrc { append pwrP " - v($node)*i($src)" }
+    set pwrF "vdd*(-i(VVPF)) - v(dinf)*i(Vdinf) - v(clkf)*i(VCLKF)"
+    # one simulation of both chains at periods pp, pf; sets errp/errf, ep/ef (J), esp/esf (supply only)
+    set body {
+reset
+let tstop = 81*pp
+if pf > pp
+ let tstop = 81*pf
+end
+tran 25p $&tstop
+let pwp = PWRP
+let pwf = PWRF
+let sup_p = vdd*(-i(VVPP))
+let sup_f = vdd*(-i(VVPF))
+let t1 = 16*pp
+let t2 = 80*pp
+meas tran ep integ pwp from=$&t1 to=$&t2
+meas tran esp integ sup_p from=$&t1 to=$&t2
+let t1 = 16*pf
+let t2 = 80*pf
+meas tran ef integ pwf from=$&t1 to=$&t2
+meas tran esf integ sup_f from=$&t1 to=$&t2
+let errp = 0
+let errf = 0
+let m = 16
+while m < 80
+ let e = EXPV
+ let ts = (m+1)*pp - 0.05e-9
+ meas tran vo find v(doutp) at=$&ts
+ if e > 0.5
+  if vo < 0.8*vdd
+   let errp = errp + 1
+  end
+ else
+  if vo > 0.2*vdd
+   let errp = errp + 1
+  end
+ end
+ let ts = (m+1)*pf - 0.05e-9
+ meas tran vo find v(doutf) at=$&ts
+ if e > 0.5
+  if vo < 0.8*vdd
+   let errf = errf + 1
+  end
+ else
+  if vo > 0.2*vdd
+   let errf = errf + 1
+  end
+ end
+ let m = m + 1
+end
+}
+    set body [string map [list PWRP $pwrP PWRF $pwrF] $body]
+    set P [expr {$Pstated*1e-9}]
+    foreach {tag mp mr expv} {pattern 1 0 {pat[m-16]} act05 0 1 {rnd[m-16]} act0 0 0 0} {
+        append c "let pp = $P\nlet pf = $P\nalterparam per_p = $P\nalterparam per_f = $P\n"
+        append c "alterparam mp = $mp\nalterparam mr = $mr\n"
+        append c [string map [list EXPV $expv] $body]
+        append c "echo RUN $tag \$&pp \$&errp \$&ep \$&esp \$&pf \$&errf \$&ef \$&esf\ndestroy all\n"
+    }
+    set lo [dict get $Plow $corner]
+    append c "alterparam mp = 1\nalterparam mr = 0\n"
+    append c "let lop = [expr {$lo*1e-9}]\nlet hip = $P\nlet lof = [expr {$lo*1e-9}]\nlet hif = $P\n"
+    append c "let it = 0\nwhile it < [dict get $::opt -iter]\n"
+    append c "let pp = (lop+hip)/2\nlet pf = (lof+hif)/2\nalterparam per_p = \$&pp\nalterparam per_f = \$&pf\n"
+    append c [string map [list EXPV {pat[m-16]}] $body]
+    append c "echo RUN bisect \$&pp \$&errp \$&ep \$&esp \$&pf \$&errf \$&ef \$&esf\n"
+    append c "if errp < 0.5\n let hip = pp\nelse\n let lop = pp\nend\n"
+    append c "if errf < 0.5\n let hif = pf\nelse\n let lof = pf\nend\n"
+    append c "destroy all\nlet it = it + 1\nend\n"
+    append c "echo BISECT \$&hip \$&lop \$&hif \$&lof\nquit\n.endc\n.end\n"
+    return "$d$c"
+}
+
+# generator timing: when a previous block's T would change (ns after the CLK edge)
+set pgen_tchg 0.6
+set results [dict create]
+set pids [dict create]
+set tstart [clock seconds]
+foreach corner $clist {
+    set dir [file join $work sim_$corner]
+    prepare_run_dir $dir ngspice
+    set deckf [file join $dir chain_$corner.spice]
+    set f [open $deckf w]; puts -nonewline $f [deck $corner]; close $f
+    say "ngspice $corner: [file tail $deckf] (one session; the corners run side by side)"
+    set cwd [pwd]; cd $dir
+    dict set pids $corner [exec timeout 21600 ngspice -b [file tail $deckf] > chain_$corner.log 2>@1 &]
+    cd $cwd
+}
+foreach corner $clist {
+    while {[file exists /proc/[dict get $pids $corner]]} { after 5000 }
+    say "ngspice $corner: done after [expr {[clock seconds]-$tstart}] s"
+}
+foreach corner $clist {
+    set dir [file join $work sim_$corner]
+    set text [slurp [file join $dir chain_$corner.log]]
+    set runs {}
+    foreach {- tag pp errp ep esp pf errf ef esf} [regexp -all -inline -line {^RUN (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $text] {
+        lappend runs [list $tag $pp $errp $ep $esp $pf $errf $ef $esf]
+        say [format "  %-8s chain16 %.3f ns %s (%s errors)  dff16 %.3f ns %s (%s errors)" $tag [expr {$pp*1e9}] \
+                 [expr {$errp == 0 ? "ok" : "FAIL"}] [format %.0f $errp] [expr {$pf*1e9}] [expr {$errf == 0 ? "ok" : "FAIL"}] [format %.0f $errf]]
+    }
+    dict set results $corner runs $runs
+    if {![regexp -line {^BISECT (\S+) (\S+) (\S+) (\S+)$} $text -> hip lop hif lof]} {
+        fail "ngspice $corner did not finish (see [file join $dir chain_$corner.log])"
+        continue
+    }
+    dict set results $corner bisect [list $hip $lop $hif $lof]
+    set lo [dict get $Plow $corner]
+    if {abs($hip*1e9 - $lo) < 0.1} { say "note: $corner: chain16 still shifts near the search's lower bound $lo ns" }
+    if {abs($hif*1e9 - $Pstated) < 1e-6} { say "note: $corner: dff16 never passed below the stated period" }
+    foreach r $runs {
+        lassign $r tag pp errp ep esp pf errf ef esf
+        if {$tag eq "pattern"} {
+            if {$errp != 0} { fail "$corner: chain16 shifts the pattern wrongly at $Pstated ns ($errp of 64 bits)" }
+            if {$errf != 0} { say "note: $corner: dff16 fails the pattern at $Pstated ns ($errf of 64 bits)" }
+        }
+        if {$tag in {act05 act0}} {
+            dict set results $corner energy $tag [list [expr {$ep/1024.0}] [expr {$esp/1024.0}] [expr {$ef/1024.0}] [expr {$esf/1024.0}]]
+        }
+    }
+    say [format "  %s highest clock: chain16 %.0f MHz (period %.3f ns passes, %.3f fails), dff16 %.0f MHz (%.3f passes, %.3f fails)" \
+             $corner [expr {1e-6/$hip}] [expr {$hip*1e9}] [expr {$lop*1e9}] [expr {1e-6/$hif}] [expr {$hif*1e9}] [expr {$lof*1e9}]]
+    foreach tag {act05 act0} {
+        if {![dict exists $results $corner energy $tag]} { fail "$corner: no energy for $tag"; continue }
+        lassign [dict get $results $corner energy $tag] ep esp ef esf
+        say [format "  %s energy per bit per cycle at %s ns, %s: chain16 %.2f fJ (supply %.2f), dff16 %.2f fJ (supply %.2f), ratio %.3f" \
+                 $corner $Pstated [expr {$tag eq "act05" ? "activity [format %.2f [activity $rnd]]" : "activity 0"}] \
+                 [expr {$ep*1e15}] [expr {$esp*1e15}] [expr {$ef*1e15}] [expr {$esf*1e15}] [expr {$ep/$ef}]]
+    }
+}
+
+# ---- verdict -----------------------------------------------------------------------------
+set summary [format "%s, %d-bit pattern at %.0f MHz (%.2f ns) at %s" [expr {$pgen ? "inpulse__pgen5_1" : "IDEAL phase sources (no generator)"}] \
+                 64 [expr {1e3/$Pstated}] $Pstated [join $clist /]]
+set fmax {}
+set worst 0
+foreach corner $clist {
+    if {[dict exists $results $corner bisect]} {
+        set hip [lindex [dict get $results $corner bisect] 0]
+        lappend fmax "$corner [format %.0f [expr {1e-6/$hip}]] MHz"
+        set worst [expr {max($worst, $hip)}]
+    }
+}
+if {$worst > 0} { append summary "; highest clock $fmax; at all corners [format %.0f [expr {1e-6/$worst}]] MHz" }
+set resf [open [file join $work results.txt] w]; puts $resf $results; close $resf
+if {[llength $fails]} {
+    say "chain16 FAIL $summary; [llength $fails] failures: [lindex $fails 0]"
+    close $log
+    exit 1
+}
+say "chain16 ok $summary"
+close $log
+exit 0
