@@ -18,9 +18,11 @@
 # "split n/p" columns carry different gate signals on the nmos and the pmos half. Each adjacent
 # pair of split columns is a crossing: one signal joins the two halves with a stepped poly bar
 # under the middle contact's li1, the other reaches both halves through poly contacts and met1.
-# met1 tracks (y): 0.50 Q, 0.93 CLK (DEB in the mux), 1.34 X / Z, 1.745 CLKB (DEB in the mux),
+# met1 tracks (y): 0.50 Q, 0.93 CLK (DEB in the mux), 1.30 X / Z, 1.745 CLKB (DEB in the mux),
 # 2.225 M. Pins sit on li1 over a free met1 track crossing: D (1.87,1.19) DE (2.55,1.53)
-# CLK (2.89,1.53) Q (9.01,1.87).
+# CLK (2.89,1.53) Q (8.33,1.87).
+# Width: 19 sites (drive 1), 20 sites (drive 2). The split pairs are 0.68 apart: the bar's step
+# clears the other signal's pads diagonally (0.10 x 0.185, 0.21 Euclidean, as both decks measure).
 
 # y bands
 set ::NY1 0.235; set ::NY2 0.655; set ::PY1 2.065; set ::PY2 2.485
@@ -28,7 +30,7 @@ set ::NY2W 0.885; set ::PY1W 1.485
 set ::GY1 0.105; set ::GY2 2.615
 set ::NC 0.445; set ::PC 2.275
 set ::PADL 0.93; set ::PADH 1.745
-set ::T1 0.50; set ::T2 0.93; set ::T3 1.34; set ::T4 1.745; set ::T5 2.225
+set ::T1 0.50; set ::T2 0.93; set ::T3 1.30; set ::T4 1.745; set ::T5 2.225
 
 proc sq {type x y {h 0.085}} { r $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
 # li1 vertical strip at x
@@ -51,15 +53,28 @@ proc pad {x y {dx 0}} {
     r locali [expr {$c-0.085}] [expr {$y-0.17}] [expr {$c+0.085}] [expr {$y+0.17}]
     return $c
 }
+# narrow poly contact: 0.27 x 0.33 poly pad (enclosure 0.05 sideways, 0.08 up and down)
+proc npad {x y {dx 0}} {
+    set c [expr {$x+$dx}]
+    r poly [expr {$c-0.135}] [expr {$y-0.165}] [expr {$c+0.135}] [expr {$y+0.165}]
+    sq polycont $c $y
+    r locali [expr {$c-0.085}] [expr {$y-0.165}] [expr {$c+0.085}] [expr {$y+0.165}]
+    return $c
+}
 # li1 -> met1 via with a 0.29 x 0.23 met1 pad
 proc via {x y} {
     sq viali $x $y
     r metal1 [expr {$x-0.145}] [expr {$y-0.115}] [expr {$x+0.145}] [expr {$y+0.115}]
 }
+# the same with the met1 pad upright (0.23 x 0.29), for vias on vertical met1
+proc via_v {x y} {
+    sq viali $x $y
+    r metal1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]
+}
 proc htrack {x1 x2 y} { r metal1 [expr {$x1-0.145}] [expr {$y-0.115}] [expr {$x2+0.145}] [expr {$y+0.115}] }
 proc vtrack {x y1 y2} { r metal1 [expr {$x-0.115}] [expr {$y1-0.115}] [expr {$x+0.115}] [expr {$y2+0.115}] }
 
-# a crossing pair of split columns xl, xr (xr - xl = 0.75, the middle contact at the centre).
+# a crossing pair of split columns xl, xr (xr - xl = 0.68, the middle contact at the centre).
 # The bar net joins the upper half of xl to the lower half of xr; the other net has a pad on the
 # lower half of xl (L row) and on the upper half of xr (H row).
 proc split_pair {xl xr} {
@@ -73,20 +88,20 @@ proc split_pair {xl xr} {
 }
 
 proc edff_draw {name drive dir} {
-    set w [expr {$drive == 1 ? 20*0.46 : 21*0.46}]
+    set w [expr {$drive == 1 ? 19*0.46 : 20*0.46}]
     start_cell $name
     rails $w
     wells $w
 
     # ---------------- x positions ----------------
     # mux
-    set xQp 0.26; set xSa 0.60; set xMm 0.975; set xSb 1.35; set xD 1.69
+    set xQp 0.33; set xSa 0.67; set xMm 1.01; set xSb 1.35; set xD 1.69
     # DE and CLK inverters
     set xDEB 2.21; set xDE 2.46; set xRa 2.73; set xCK 3.00; set xCKB 3.25
     # master, slave, output
-    set xM 3.77; set xSm1 4.11; set xX 4.485; set xSm2 4.86; set xGY 5.49; set xR1 5.74
-    set xGX 5.99; set xY 6.33; set xSs1 6.76; set xZ 7.135; set xSs2 7.51; set xGQ 7.96
-    set xR2 8.28; set xGZ 8.60; set xQ 8.85; set xGZ2 9.10; set xR3 9.35
+    set xM 3.77; set xSm1 4.08; set xX 4.42; set xSm2 4.76; set xGY 5.27; set xR1 5.50
+    set xGX 5.73; set xY 6.07; set xSs1 6.47; set xZ 6.81; set xSs2 7.15; set xGQ 7.60
+    set xR2 7.90; set xGZ 8.20; set xQ 8.45; set xGZ2 8.665; set xR3 8.88
     set xend [expr {$drive == 1 ? $xQ : $xR3}]
     set xstep [expr {$xGZ - 0.325}]
 
@@ -96,8 +111,8 @@ proc edff_draw {name drive dir} {
         r pdiff [expr {$a-0.125}] $::PY1 [expr {$b+0.125}] $::PY2
     }
     # wide output stage (n 0.65, p 1.0)
-    r ndiff $xstep $::NY1 [expr {$xend+0.145}] $::NY2W
-    r pdiff $xstep $::PY1W [expr {$xend+0.145}] $::PY2
+    r ndiff $xstep $::NY1 [expr {$xend+0.125}] $::NY2W
+    r pdiff $xstep $::PY1W [expr {$xend+0.125}] $::PY2
 
     # ---------------- poly ----------------
     # mux: split pair (bar = DE: s_a upper, s_b lower; DEB pads s_a L, s_b H)
@@ -132,16 +147,19 @@ proc edff_draw {name drive dir} {
     # ---------------- diffusion contacts and li1 ----------------
     stripe $xQp; stripe $xMm; stripe $xD
     stripe $xDEB; rails_col $xRa; stripe $xCKB
-    stripe $xM; stripe $xX; rails_col $xR1; stripe $xY; stripe $xZ; rails_col $xR2
+    stripe $xX; rails_col $xR1; stripe $xY; stripe $xZ; rails_col $xR2
+    # M: the middle of its stripe steps 0.03 left, away from the sm1 contact's li1
+    ncon $xM; pcon $xM
+    livert [expr {$xM-0.03}] 0.28 2.44
     # output node(s) in the wide stage: 2 n and 3 p contacts
     sq ndiffc $xQ $::NC
-    foreach y {1.62 1.96 2.30} { sq pdiffc $xQ $y }
+    foreach y {1.655 1.995} { sq pdiffc $xQ $y }
     livert $xQ 0.28 2.465
     if {$drive == 2} {
         sq ndiffc $xR3 $::NC
-        foreach y {1.62 1.96 2.30} { sq pdiffc $xR3 $y }
+        foreach y {1.655 1.995} { sq pdiffc $xR3 $y }
         livert $xR3 0 0.61
-        livert $xR3 1.455 2.72
+        livert $xR3 1.49 2.72
     }
 
     # ---------------- gate contacts ----------------
@@ -155,38 +173,38 @@ proc edff_draw {name drive dir} {
     # master: CLKB on sm1 lower (L, li1 up to the CLKB track), CLK on sm2 lower (L), CLKB on sm2 upper (H)
     pad $xSm1 $::PADL
     livert $xSm1 0.76 1.83
-    set cSm2 [pad $xSm2 $::PADL 0.09]
+    set cSm2 [npad $xSm2 $::PADL 0.06]
     pad $xSm2 $::PADH
-    # master: Y (L), X (H, li1 down to the X track)
-    pad $xGY $::PADL
-    pad $xGX $::PADH
-    livert $xGX 1.255 1.83
+    # master: Y (H, joined to the Y stripe along the H row), X (at the X track)
+    npad $xGY $::PADH
+    pad $xGX $::T3
     # slave: CLK on ss1 lower (L), CLKB on ss1 upper (H), CLK on ss2 upper (H, li1 down to the CLK track)
     pad $xSs1 $::PADL
-    set cSs1 [pad $xSs1 $::PADH -0.09]
+    set cSs1 [npad $xSs1 $::PADH -0.06]
     pad $xSs2 $::PADH
     livert $xSs2 0.845 1.83
     # slave feedback Q (L) and output inverter Z (offset left, between the wide diffusions)
-    pad $xGQ $::PADL
+    npad $xGQ $::PADL
     set cZ [pad $xGZ 1.16 -0.09]
-    r locali [expr {$cZ-0.085}] 1.075 [expr {$cZ+0.085}] 1.425
+    r locali [expr {$cZ-0.085}] 0.995 [expr {$cZ+0.085}] 1.385
 
     # ---------------- li1 routing ----------------
-    # Y: Y stripe to the master feedback gate (L row)
-    r locali [expr {$xGY-0.085}] [expr {$::PADL-0.085}] [expr {$xY+0.085}] [expr {$::PADL+0.085}]
+    # Y: Y stripe to the master feedback gate (H row)
+    r locali [expr {$xGY-0.085}] [expr {$::PADH-0.085}] [expr {$xY+0.085}] [expr {$::PADH+0.085}]
     # DEB: jog left of the DEB stripe for its via
     r locali [expr {$xDEB-0.235}] [expr {$::T4-0.085}] [expr {$xDEB+0.085}] [expr {$::T4+0.085}]
     # CLKB: jog right of the CLKB stripe for its via
     r locali [expr {$xCKB-0.085}] [expr {$::T4-0.085}] [expr {$xCKB+0.235}] [expr {$::T4+0.085}]
     # pin patches: D (1.87,1.19), Q (8.67,1.87)
     r locali [expr {$xD-0.085}] 1.105 1.955 1.275
-    r locali [expr {$xQ-0.085}] 1.785 9.095 1.955
+    r locali 8.245 1.785 [expr {$xQ+0.085}] 1.955
 
     # ---------------- met1 ----------------
     # Q: from the mux input Q' along y 0.50 to the output, up to the slave feedback gate
     via $xQp $::T1; via $xQ $::T1
     htrack $xQp $xQ $::T1
-    via $xGQ $::T2
+    sq viali $xGQ $::T2
+    r metal1 [expr {$xGQ-0.145}] [expr {$::T2-0.115}] [expr {$xGQ+0.145}] [expr {$::T2+0.115}]
     vtrack $xGQ $::T1 $::T2
     # M: mux middle to the master input along y 2.225
     via $xMm $::T5; via $xM $::T5
@@ -214,7 +232,7 @@ proc edff_draw {name drive dir} {
     pin D locali [expr {$xD-0.085}] 1.105 1.955 1.275 5 input signal
     pin DE locali [expr {$cDE-0.085}] 1.43 [expr {$cDE+0.085}] 1.77 6 input signal
     pin CLK locali [expr {$cCK-0.105}] 1.445 [expr {$cCK+0.085}] 1.615 7 input signal
-    pin Q locali [expr {$xQ-0.085}] 1.785 9.095 1.955 8 output signal
+    pin Q locali 8.245 1.785 [expr {$xQ+0.085}] 1.955 8 output signal
     power_pins $w
     std_props $w
     finish_cell $name $dir
