@@ -8,7 +8,9 @@ CHECKS := $(CELLS:%=build/%/checks.txt) build/tap/checks.txt
 FAULTS := $(foreach c,$(CELLS),$(FAULT_KINDS:%=build/faults/$(c)/%.txt))
 FLOW := $(wildcard flow/*.tcl)
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
-LIBCELLS := $(CELLS)
+# cells whose Liberty is committed are regenerated and compared; tests/run.tcl fails every cell
+# that has none (a missing view is reported, not generated at check time)
+LIBCELLS := $(sort $(foreach f,$(wildcard lib/liberty/*__tt_025C_1v80.lib),$(firstword $(subst __tt_025C_1v80.lib, ,$(notdir $(f))))))
 FRESHLIBS := $(foreach c,$(LIBCELLS),$(foreach k,$(CORNERS),build/liberty/$(c)__$(k).lib))
 LABS := $(notdir $(wildcard labs/[0-9]*))
 LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt) \

@@ -45,6 +45,10 @@ foreach {cell file req} [concat [join [lmap c [cells] {list $c build/$c/checks.t
 # re-simulated within 10 %, and the halved-delay copy caught
 foreach cell [cells] {
     set seen [dict create]
+    if {![file exists lib/liberty/${cell}__tt_025C_1v80.lib]} {
+        outcome $cell.liberty.committed 0 "no committed Liberty in lib/liberty/ for $cell"
+        continue
+    }
     foreach line [read_lines build/libcheck/$cell.txt] {
         if {[regexp {^(\S+) (ok|FAIL) ?(.*)$} $line -> name status detail]} { dict set seen $name [list $status $detail] }
     }
