@@ -11,14 +11,14 @@ proc run_cell_checks {cell} {
     make_arrangements $mag $dir
     set results {}
     foreach which {taps array} {
-        lappend results drc_$which [check_magic_drc $mag $dir $which]
-        lappend results klayout_$which [check_klayout_drc $mag $dir $which]
+        lappend results drc_$which [timed_check {check_magic_drc $mag $dir $which}]
+        lappend results klayout_$which [timed_check {check_klayout_drc $mag $dir $which}]
     }
     extract_cell $mag $dir
     lappend results devices [check_devices [file join $dir $cell.lvs.spice]]
-    lappend results lvs [check_lvs $mag $dir [file join $::repo cells $cell $cell.cdl] $cell]
+    lappend results lvs [timed_check {check_lvs $mag $dir [file join $::repo cells $cell $cell.cdl] $cell}]
     foreach corner {tt ss} {
-        lappend results func_$corner [check_function $cell $corner [file join $dir $cell.pex.spice]]
+        lappend results func_$corner [timed_check {check_function $cell $corner [file join $dir $cell.pex.spice]}]
     }
     set committed [file join $::repo lib lef $cell.lef]
     lappend results lef [check_lef $mag $dir $committed]

@@ -157,6 +157,13 @@ proc check_file_equal {fresh committed what} {
     return [list [expr {$a eq $b ? "ok" : "FAIL"}] "$what: [file tail $committed] [expr {$a eq $b ? "equals" : "differs from"}] the regenerated file"]
 }
 
+# run a check script and append its wall time to the detail
+proc timed_check {script} {
+    set t0 [clock milliseconds]
+    set r [uplevel 1 $script]
+    return [list [lindex $r 0] "[lindex $r 1] ([format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s)"]
+}
+
 proc write_results {path cell results} {
     set f [open $path w]
     foreach {name r} $results { puts $f "$name [lindex $r 0] [lindex $r 1]" }
