@@ -18,6 +18,28 @@ extraction against its Verilog model.
 | `make` | regenerates `lib/lef/*.lef` from the .mag sources and copies `../shared/references` into `docs/references/` |
 | `make check` | per cell, in parallel (`JOBS=2`): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed` |
 | `make lab LAB=01` | grades the lab's reference cell (`tclsh labs/01_*/check.tcl [layout.mag]` grades any layout) |
+| `make lib` | regenerates `lib/lef/` and `lib/liberty/` (flow/char, one ngspice session per cell and corner) |
+| `make docs` | datasheets in `docs/datasheets/` from lib/ and the built GDS |
+| `make block` | the OpenROAD (ORFS sky130hd) block with merged-GDS DRC, LVS and OpenSTA (`block/run.tcl`) |
+
+## Cells and labs
+
+| lab | cell(s) | nearest kit cell |
+|---|---|---|
+| 01 clocked-inverter latch | inpulse__c2latch_1 (9 sites, 12 T) | dlxtp_1, 12 sites |
+| 02 PPCFF master-slave flop | inpulse__ppcff_1 (13 sites, 16 T + 2 T local clock inverter) | dfxtp_1, 16 sites |
+| 03 SSASPL pulsed latch | inpulse__ssaspl_1 (7 sites, 7 T) | dlxtp_1 12 / dfxtp_1 16 |
+| 04 pulse generator | inpulse__pgen_1 | |
+| 05 five-phase generator | inpulse__pgen5_1 | |
+| 06 4-bit sub shift register | inpulse__sub4_1 (5 SSASPLs) | 4 x dfxtp_1 |
+| 07 mux-scan flop | inpulse__sdff_1, inpulse__sdff_2 | sdfxtp_1 21, sdfxtp_2 22 |
+| 08 enable flop | inpulse__edff_1, inpulse__edff_2 | edfxtp_1, 24 sites |
+| 09 scan pulsed latch | inpulse__sspl_1 | sdfxtp_1 21 / dlxtp_1 12 |
+
+Margin reports: `docs/ssaspl_margins.md`, `docs/ppcff_setup_hold.md` and the other `docs/*_margins.md`
+/ `*_setup_hold.md`; the damage catch table `docs/faults.md`; datasheets in `docs/datasheets/`.
+Liberty is committed only for the cells listed in `lib/liberty/`; `make check` fails every cell
+without one (see the open issues).
 
 ## Layout
 
