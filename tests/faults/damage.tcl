@@ -66,9 +66,12 @@ proc contact_cut_ops {mag spec} {
     error "no input pin of $mag sits on a poly contact"
 }
 
+# damaged copies live in build/faults/<cell>/<kind>[.<check>]; the check in the name keeps two
+# runs of one damage (say swap.lvs and swap.func under make -j) out of each other's folder
+set ::damage_suffix ""
 proc damaged_copy {mag kind ops} {
     set cell [file rootname [file tail $mag]]
-    set dir [file join $::repo build faults $cell $kind]
+    set dir [file join $::repo build faults $cell $kind$::damage_suffix]
     file delete -force $dir
     file mkdir $dir
     set ::env(OPS) $ops
@@ -79,7 +82,7 @@ proc damaged_copy {mag kind ops} {
 # swap the names of two input labels (ports keep their numbers)
 proc swapped_copy {mag a b} {
     set cell [file rootname [file tail $mag]]
-    set dir [file join $::repo build faults $cell swap]
+    set dir [file join $::repo build faults $cell swap$::damage_suffix]
     file delete -force $dir; file mkdir $dir
     set f [open $mag r]; set text [read $f]; close $f
     set out {}
@@ -165,7 +168,7 @@ proc run_on_damaged {cell bad check} {
 proc damage_lef {cell} {
     set spec [load_spec $cell]
     set mag [file join $::repo cells $cell $cell.mag]
-    set dir [file join $::repo build faults $cell lef]
+    set dir [file join $::repo build faults $cell lef$::damage_suffix]
     file delete -force $dir; file mkdir $dir
     set bad [moved_pin_lef [file join $::repo lib lef $cell.lef] [lindex [dict get $spec inputs] 0] [file join $dir moved.lef]]
     set r [check_lef $mag $dir $bad]
@@ -175,6 +178,7 @@ proc damage_lef {cell} {
 if {[info script] eq $argv0} {
     cd $::repo
     lassign $argv cell kind check
+    set ::damage_suffix .$check
     switch $kind {
         spacing { set r [damage_spacing $cell $check] }
         contact { set r [damage_contact $cell] }
