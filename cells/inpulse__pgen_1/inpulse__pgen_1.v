@@ -14,7 +14,7 @@ module inpulse__pgen_1 (CLK, CKP);
   input CLK;
   output CKP;
   parameter TD = 0.13;
-  parameter TW = 0.60;
+  parameter TW = 0.54;
   reg ckp;
   initial ckp = 1'b0;
   assign CKP = ckp;
@@ -23,6 +23,6 @@ module inpulse__pgen_1 (CLK, CKP);
     ckp <= #(TD + TW) 1'b0;
   end
   specify
-    (posedge CLK => (CKP : 1'b1)) = (0.13, 0.73);
+    (posedge CLK => (CKP : 1'b1)) = (0.13, 0.67);
   endspecify
 endmodule
