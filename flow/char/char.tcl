@@ -19,11 +19,15 @@
 #   outputs     list {pin polarity ...}: 1 = follows the stored bit, 0 = its complement
 #               (default: every spec output, polarity 0 for names ending in B or N)
 #   tie         list {pin value ...} for other inputs, held constant (default none)
-#   data_arc    1: also characterize the transparent data->output arc (default 1 for latch)
+#   data_arc    1: also characterize the transparent data->output arc (default 1 for latch,
+#               0 for plat: a pulse-enabled cell is not used transparently)
 #   pulse_width plat only: 50 %-50 % width (ns) of the clock pulse used for the delay tables
 #               and the setup/hold runs, scalar or dict {tt .. ss .. ff ..}. It is widened to
 #               the full ramp time at slow input slews. (default 0.5)
-#   slew_index load_index cons_index mpw_index   override the table indices (ns, pF)
+#   slew_index load_index cons_index mpw_index   override the table indices (ns, pF); plat
+#               cells default to loads up to 5 fF (their outputs are the storage nodes)
+#   cons_load   load (pF) of the setup/hold and pulse-width runs (default: second load index;
+#               plat 0.003, the same load)
 #   time_scale  multiplies the corner's time scale K (windows, search bounds) for slow cells
 #
 # What is produced (units ns, pF, pJ per transition, nW):
@@ -33,7 +37,14 @@
 #   bisection: setup and ff hold pass when the clock-to-output (latch setup: data-to-output,
 #   or opening-to-output when the data arrives before the latch opens) delay is pushed out by
 #   at most 10 % over its value with ample margin and the captured value is held; latch/plat
-#   hold passes when the output moves by less than 10 % of VDD away from the held value.
+#   hold passes when the output moves by less than 10 % of VDD away from the held value (plat:
+#   beyond the move the same D/DB edge causes when it starts after the clock edge has ended;
+#   the outputs of a pulsed latch are its storage nodes and a data edge always disturbs them).
+#   plat: setup/hold to the falling clock edge (end of the pulse), D and data_bar switched
+#   together; data_bar pins get the data pin's constraints with rise and fall exchanged.
+#   Table points are checked (output crossed 50 % and finished its 20-80 % swing inside the
+#   window); if one does not fit, the table runs are repeated with the windows doubled (up to
+#   x16; only their K part, so time_scale and the table_scale reached multiply).
 #   min_pulse_width (high for latch/plat/ff, low for ff): narrowest pulse (50 %-50 %, never
 #   below the full-swing ramp) with the same push-out criterion.
 #   pin capacitance (rise/fall) from the charge an input draws on an edge that does not switch
@@ -187,14 +198,27 @@ proc table_window {c corner slew} {
     lassign [corner_of $c $corner] sec temp vdd K
     set tr [expr {$slew/0.6}]
     set cmax [tcl::mathfunc::max {*}[dict get $c load_index]]
-    set W [expr {$K*(0.5 + 20.0*$cmax) + 2.0*$tr}]
+    set ts [expr {[dict exists $c table_scale] ? [dict get $c table_scale] : 1}]
+    set W [expr {$ts*$K*(0.5 + 20.0*$cmax) + 2.0*$tr}]
     set pw [expr {max([dict get $c pw], $tr)}]
     return [list $W $pw]
 }
 
 # a measured table point {delay transition} (s), checked: the output must have crossed 50 %
 # after the input did and finished its 20-80 % swing inside the event's window (a failed
-# measurement leaves no value or a stale one from an earlier event)
+# measurement leaves no value or the -1 sentinel; a swing cut by the next event gives a
+# transition that is far too long or negative).
+# first table point that does not fit its window, or ""
+proc table_misfit {c corner r} {
+    foreach key [lsort -dictionary [dict keys [dict filter $r key D.*]]] {
+        lassign [split $key .] - i k o
+        foreach cl [lsort -real [dict keys [dict get $r $key]]] {
+            if {[catch {need_delay $c $corner $r $i $k $o $cl} msg]} { return $msg }
+        }
+    }
+    return ""
+}
+
 proc need_delay {c corner r i k o cl} {
     set slew [lindex [dict get $c slew_index] $i]
     set v [need $r D.$i.$k.$o $cl]
@@ -207,7 +231,7 @@ proc need_delay {c corner r i k o cl} {
     if {$k+1 < [llength $ev] && [lindex $ev $k+1 7]} { set win [expr {$win + [lindex $ev $k+1 8]}] }
     set tr [expr {$slew/0.6}]
     if {$d <= 0 || $sl <= 0 || 1e9*($d + $sl) + $tr/2.0 > $win} {
-        error "[lindex $e 2] -> $o at slew $slew ns, load $cl F: delay $d s, transition $sl s do not fit the [format %.3f $win] ns window (output too slow or not switching: raise time_scale or lower load_index)"
+        error "[lindex $e 2] -> $o at slew $slew ns, load $cl F: delay $d s, transition $sl s do not fit the [format %.3f $win] ns window"
     }
     return $v
 }
@@ -416,7 +440,7 @@ proc emit_bisect {c corner tag b} {
     }
     set t "* ---- $tag\n"
     if {[dict exists $b ref]} {
-        append t "let tv = [s $hi]\n$alt$tran[dict get $b ref]destroy all\n"
+        append t "let tv = [s [expr {[dict exists $b reftv] ? [dict get $b reftv] : $hi}]]\n$alt$tran[dict get $b ref]destroy all\n"
     } elseif {[dict exists $b refcheck]} {
         # no reference delay: ref = 1 if the check passes at the upper bound
         append t "let tv = [s $hi]\n$alt$tran[dict get $b check]let ref = pass\ndestroy all\n"
@@ -501,6 +525,11 @@ proc deck_constraints {c corner} {
                         set To [expr {$type eq "plat" ? $Tf - $pwe : $T0 + $Wi}]
                         set To50 [expr {$To + $trc/2.0}]
                         set tend [expr {$Tf + $trc + $R + $trd + 1.5*$K}]
+                        # plat hold reference: the data edge starts after the clock edge ends
+                        set tvref [expr {$R + $trc + $trd}]
+                        if {$type eq "plat" && $kind eq "hold"} {
+                            set tend [expr {$Tf + 2*$trc + $R + 2*$trd + 1.5*$K}]
+                        }
                         dict set b clk [list 1 [list [list [s $T0] 0] [list [s $To] 1] [list [s $Tf] 0]]]
                         if {$kind eq "setup"} {
                             dict set b dat [list [expr {1-$cv}] [list [list "[s [expr {$Tf50 - $trd/2.0}]] - tv" $cv]]]
@@ -509,14 +538,26 @@ proc deck_constraints {c corner} {
                             dict set b check "${launch}let tchk = launch + 1.1*ref\n[check_pushout $o $lv $h $tend]"
                         } else {
                             dict set b dat [list $cv [list [list "[s [expr {$Tf50 - $trd/2.0}]] + tv" [expr {1-$cv}]]]]
-                            # output must stay within 10 % of VDD of its held level
-                            if {$lv} {
-                                set chk "meas tran m_x min v($ol) from=[s $To] to=[s $tend]\nlet pass = 0\nif m_x > [expr {0.9*$vdd}]\nlet pass = 1\nend\n"
+                            set mx [expr {$lv ? "min" : "max"}]
+                            set meas "meas tran m_x $mx v($ol) from=[s $To] to=[s $tend]\n"
+                            if {$type eq "plat"} {
+                                # the outputs of a pulsed latch are its storage nodes, wired to
+                                # the data transistors: a D/DB edge moves them even long after
+                                # the pulse (charge sharing with the foot node; at ff both data
+                                # nfets conduct during slow complementary edges), whatever the
+                                # timing. The output must move by less than 10 % of VDD beyond
+                                # that move, taken from a run with the data edge starting after
+                                # the clock edge has ended (ref: its extreme output level).
+                                dict set b ref "${meas}let ref = m_x\n"
+                                dict set b reftv $tvref
+                                set lim [expr {$lv ? "ref - [format %.6g [expr {0.1*$vdd}]]" : "ref + [format %.6g [expr {0.1*$vdd}]]"}]
                             } else {
-                                set chk "meas tran m_x max v($ol) from=[s $To] to=[s $tend]\nlet pass = 0\nif m_x < [expr {0.1*$vdd}]\nlet pass = 1\nend\n"
+                                # output must stay within 10 % of VDD of its held level
+                                set lim [expr {$lv ? 0.9*$vdd : 0.1*$vdd}]
+                                dict set b refcheck 1
                             }
+                            set chk "${meas}let pass = 0\nif m_x [expr {$lv ? ">" : "<"}] $lim\nlet pass = 1\nend\n"
                             dict set b check $chk
-                            dict set b refcheck 1
                         }
                     }
                     dict set b tend $tend
@@ -662,7 +703,22 @@ proc liberty {cell corner c r area ports} {
     foreach x $li { lappend cons [format %.4e [expr {$x*1e-12}]] }
 
     set t "/* $cell at $corner: generated by flow/char/char.tcl from the Magic-extracted netlist with\n"
-    append t "   parasitics, ngspice, [file tail [file dirname [file dirname [model_lib]]]]/ngspice/sky130.lib.spice section $sec. */\n"
+    append t "   parasitics, ngspice, [file tail [file dirname [file dirname [model_lib]]]]/ngspice/sky130.lib.spice section $sec."
+    if {$type eq "plat"} {
+        # largest output move caused by a D/DB edge long after the pulse (hold reference runs)
+        set fm 0.0
+        lassign [dict get $c outputs] o0_ pol0_
+        dict for {key v} [dict filter $r key B.hold.*] {
+            set cv [expr {[lindex [split $key .] 2] eq "fall"}]
+            set ref [lindex [need $r $key] 2]
+            set mv [expr {[out_level $pol0_ $cv] ? $vdd - $ref : $ref}]
+            if {$mv > $fm} { set fm $mv }
+        }
+        append t "\n   Pulsed latch: setup/hold to the falling edge of $ck at $d/[join [dict get $c data_bar] /] switched together,\n"
+        append t "   [format %.1f [expr {1000*[dict get $c cons_load]}]] fF load; a data edge long after the pulse moves $o0_ by up to\n"
+        append t "   [format %.1f [expr {100*$fm/$vdd}]] % of VDD (feedthrough); hold allows 10 % of VDD beyond that move."
+    }
+    append t " */\n"
     append t "library (\"$lib\") {\n"
     append t "    delay_model : \"table_lookup\";\n"
     append t "    time_unit : \"1ns\";\n    voltage_unit : \"1V\";\n    current_unit : \"1mA\";\n"
@@ -763,7 +819,7 @@ proc liberty {cell corner c r area ports} {
                             lassign [need $r B.$kind.$mdir.$a.$b] hi lo ref
                             set v [expr {$hi*1e9}]
                             set R [cons_bound $K [lindex [dict get $c cons_index] $a] [lindex [dict get $c cons_index] $b]]
-                            if {$kind eq "hold" && $type ne "ff" && $ref == 0} {
+                            if {$kind eq "hold" && $type eq "latch" && $ref == 0} {
                                 error "hold $mdir ($a,$b): the output moves by 10 % of VDD or more even when the data changes $R ns after the clock edge: a data feedthrough glitch of the closed cell at this load, not a hold time"
                             }
                             if {abs($v - $R) < 2*$::bisect_res || abs($v + $R) < 2*$::bisect_res} {
@@ -852,12 +908,32 @@ proc characterize {cell corner out {parts {tables constraints mpw leakage}}} {
     set pex [pex_file $cell]
     if {![file exists $pex]} { error "no extracted netlist $pex" }
     set ports [subckt_ports $pex $cell]
-    set dir [file join $::repo_dir build char $cell $corner]
+    set dir [expr {[info exists ::env(CHAR_WORK)] ? [file join $::env(CHAR_WORK) $corner] : [file join $::repo_dir build char $cell $corner]}]
     file mkdir $dir
     write_deck $cell $corner $c $ports $pex [file join $dir char.sp] $parts
     set t0 [clock milliseconds]
     run_ngspice $dir char.sp char.log
     set r [collect [file join $dir char.log]]
+    # the table windows assume a kit-like drive (20 ns/pF x K): a weaker output gets its table
+    # runs repeated with the windows doubled until every point fits (deterministic)
+    if {"tables" in $parts} {
+        set ts 1
+        while {[set bad [table_misfit $c $corner $r]] ne ""} {
+            if {$ts >= 16} { error "$bad (table windows x$ts)" }
+            set ts [expr {2*$ts}]
+            puts "char $cell $corner: $bad: table windows x$ts"
+            dict set c table_scale $ts
+            write_deck $cell $corner $c $ports $pex [file join $dir tables$ts.sp] {tables}
+            run_ngspice $dir tables$ts.sp tables$ts.log
+            set r2 [collect [file join $dir tables$ts.log]]
+            dict for {key v} $r {
+                if {[regexp {^[DEC]\.} $key]} { dict unset r $key }
+            }
+            dict for {key v} $r2 {
+                if {[regexp {^[DEC]\.} $key]} { dict set r $key $v }
+            }
+        }
+    }
     set lib [liberty $cell $corner $c $r [cell_area $cell] $ports]
     set f [open $out w]; puts -nonewline $f $lib; close $f
     puts "char $cell $corner: [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s -> $out"

@@ -32,9 +32,9 @@ set ::mpw_index   {0.0100 0.5000 1.5000}
 # write 9-12 fF at ss with a 0.5 ns pulse and ~20 fF at tt with 0.4 ns. Default plat load index
 # up to 5 fF (the load of docs/ssaspl_margins.md, where 0.5 ns at ss passed 500 MC samples).
 set ::plat_load_index {0.0005 0.0010 0.0020 0.0035 0.0050}
-# load used for the plat constraint and pulse-width runs (pF), the top of its load index (the
-# worst case for write speed); latch and ff cells use their second load index
-set ::cons_load 0.0050
+# load of the plat constraint and pulse-width runs (pF): the one latch and ff cells get from
+# the default load index (its second entry)
+set ::cons_load 0.0030
 # bisection resolution (ns)
 set ::bisect_res 0.004
 # output / largest time step of the bisection runs (ns)
