@@ -54,7 +54,7 @@ shifts with the gap under test (IN = 0, then IN = 1) must flip every latch (0 1 
 (7 steps) between -0.6 ns (taken as failing) and 1.0 ns (must pass). When two phases overlap, the
 latch written second already changes the input of the latch written first while that one's
 pulse is still on: the block tolerates an overlap shorter than the write delay of a latch. The
-reference measures -0.1 ns or so (see the value the grader prints); the band asks for a block that
+reference measures -0.163 ns (it tolerates an overlap of 0.16 ns); the band asks for a block that
 shifts with the generator of lab 5, whose gaps are at least 0.05 ns (upper limit 0.10 ns), and
 flags a result at the search's lower end (-0.55 ns) as suspicious (a latch that cannot change).
 
