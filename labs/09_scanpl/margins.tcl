@@ -6,11 +6,12 @@
 #   2. setup and hold of D, SI and SE relative to the falling CKP edge (the end of the pulse), by
 #      bisection, for both directions of each input; the pulse has the spec's width for the corner.
 #
-# Waveforms: 50 ps linear ramps; widths and times are measured at 50 % of VDD. A long preset pulse
-# (1..2 ns) writes the old value; the test pulse starts at 6 ns; outputs carry 5 fF.
+# Waveforms: 50 ps linear ramps; widths and times are measured at 50 % of VDD. A 1 ns preset pulse
+# (0.2..1.2 ns) writes the old value; inputs that are not under test switch at 1.5 ns; the test
+# pulse starts at 3.5 ns; every run ends at 7.5 ns; outputs carry 5 fF.
 # Criteria:
-#   write / setup good: 3 ns after the falling edge (at 11 ns for every pulse width), Q and QB lie
-#     within 10 % of their rails at the written value;
+#   write / setup good: at 7.5 ns (at least 2.5 ns after the falling edge), Q and QB lie within
+#     10 % of their rails at the written value;
 #   hold good: the value written by the pulse is kept, and after the falling edge neither output
 #     moves by more than 10 % of VDD beyond what it does when the input does not change back
 #     (reference run in the same session).
@@ -35,11 +36,11 @@ proc deck_head {corner netlist} {
     set x "* $cell margins, corner $corner\n.lib \"[model_lib]\" [corner $corner section]\n"
     append x ".include \"[file normalize $netlist]\"\n.temp [corner $corner temp]\n.option scale=1\n"
     # input levels before t1 (a), between t1 and t2 (b), after t2 (c); times in ns
-    append x ".param pw=0.5 t1=3 t2=100\n"
+    append x ".param pw=0.5 t1=1.5 t2=100\n"
     foreach p {d s e} { append x ".param ${p}a=0 ${p}b=0 ${p}c=0\n" }
     append x "VVPWR VPWR 0 $vdd\nVVPB VPB 0 $vdd\nVVGND VGND 0 0\nVVNB VNB 0 0\n"
-    # preset pulse 1..2 ns; test pulse from 6 ns, width pw at 50 %
-    append x "VCKP CKP 0 PWL(0 0 1n 0 1.05n $vdd 2n $vdd 2.05n 0 6n 0 6.05n $vdd {6n+pw*1n} $vdd {6.05n+pw*1n} 0)\n"
+    # preset pulse 0.2..1.2 ns; test pulse from 3.5 ns, width pw at 50 %
+    append x "VCKP CKP 0 PWL(0 0 0.2n 0 0.25n $vdd 1.2n $vdd 1.25n 0 3.5n 0 3.55n $vdd {3.5n+pw*1n} $vdd {3.55n+pw*1n} 0)\n"
     foreach {src p} {D d SI s SE e} {
         append x "V$src $src 0 PWL(0 {${p}a*$vdd} {t1*1n} {${p}a*$vdd} {t1*1n+50p} {${p}b*$vdd}"
         append x " {t2*1n} {${p}b*$vdd} {t2*1n+50p} {${p}c*$vdd})\n"
@@ -66,9 +67,9 @@ proc good_cond {q qb vdd want} {
     return "($q < $lo) & ($qb > $hi)"
 }
 
-# one run and the final levels at 11 ns
+# one run and the final levels at 7.5 ns
 proc run_final {} {
-    return " reset\n tran 5p 11n\n meas tran qe find v(q) at=10.98n\n meas tran qbe find v(qb) at=10.98n\n"
+    return " reset\n tran 10p 7.5n\n meas tran qe find v(q) at=7.49n\n meas tran qbe find v(qb) at=7.49n\n"
 }
 
 # bisection helper: body sets the trial from `mid`, runs, and sets `ok`; the result is `hi`
@@ -89,16 +90,16 @@ proc path_levels {path a b} {
     }
 }
 
-# minimum pulse width of one path and written value b (data set at 3 ns, long before the pulse)
+# minimum pulse width of one path and written value b (data set at 1.5 ns, before the pulse)
 proc mpw_block {vdd path b} {
     set a [expr {1-$b}]
     set lv [path_levels $path $a $b]
     set vals {}
     dict for {p ab} $lv { lassign $ab x y; dict set vals $p [list $x $y $y] }
-    set x "alterparam t1=3\nalterparam t2=100\n[levels $vals]"
+    set x "alterparam t1=1.5\nalterparam t2=100\n[levels $vals]"
     set body " alterparam pw = \$&mid\n[run_final]"
     append body " let ok = 0\n if [good_cond qe qbe $vdd $b]\n  let ok = 1\n end\n"
-    append x [bisect mpw_${path}_w$b 0.02 1.5 11 $body]
+    append x [bisect mpw_${path}_w$b 0.02 1.5 10 $body]
     return $x
 }
 
@@ -120,7 +121,7 @@ proc sh_cases {} {
 
 proc timing_block {vdd pw} {
     set x "alterparam pw=$pw\n"
-    set tf [expr {6.0 + $pw}]
+    set tf [expr {3.5 + $pw}]
     foreach cs [sh_cases] {
         lassign $cs tag b lv
         # setup: old value until t1 = falling edge - tsu, then the new value
@@ -129,15 +130,15 @@ proc timing_block {vdd pw} {
         append x "alterparam t2=100\n[levels $vals]"
         set body " let t1v = $tf - mid\n alterparam t1 = \$&t1v\n[run_final]"
         append body " let ok = 0\n if [good_cond qe qbe $vdd $b]\n  let ok = 1\n end\n"
-        append x [bisect setup_$tag -0.5 3.0 12 $body]
-        # hold: old value, the new value from 3 ns (before the pulse), back to the old value at
+        append x [bisect setup_$tag -0.5 2.0 9 $body]
+        # hold: old value, the new value from 1.5 ns (before the pulse), back to the old value at
         # t2 = falling edge + th. Reference first: the input never changes back.
         set vals {}
         dict for {p ab} $lv { lassign $ab o v; dict set vals $p [list $o $v $o] }
-        append x "alterparam t1=3\nalterparam t2=100\n[levels $vals]"
+        append x "alterparam t1=1.5\nalterparam t2=100\n[levels $vals]"
         append x [run_final]
-        append x "meas tran qmx max v(q) from=[format %.4g $tf]n to=11n\nmeas tran qmn min v(q) from=[format %.4g $tf]n to=11n\n"
-        append x "meas tran qbmx max v(qb) from=[format %.4g $tf]n to=11n\nmeas tran qbmn min v(qb) from=[format %.4g $tf]n to=11n\n"
+        append x "meas tran qmx max v(q) from=[format %.4g $tf]n to=7.5n\nmeas tran qmn min v(q) from=[format %.4g $tf]n to=7.5n\n"
+        append x "meas tran qbmx max v(qb) from=[format %.4g $tf]n to=7.5n\nmeas tran qbmn min v(qb) from=[format %.4g $tf]n to=7.5n\n"
         # reference extremes kept as shell variables (they survive `destroy all`)
         if {$b} {
             append x "set rq = \$&qmn\nset rqb = \$&qbmx\n"
@@ -146,8 +147,8 @@ proc timing_block {vdd pw} {
         }
         append x "let refok = 0\nif [good_cond qe qbe $vdd $b]\n let refok = 1\nend\necho REF hold_$tag \$&refok\ndestroy all\n"
         set body " let t2v = $tf + mid\n alterparam t2 = \$&t2v\n[run_final]"
-        append body " meas tran qmx max v(q) from=[format %.4g $tf]n to=11n\n meas tran qmn min v(q) from=[format %.4g $tf]n to=11n\n"
-        append body " meas tran qbmx max v(qb) from=[format %.4g $tf]n to=11n\n meas tran qbmn min v(qb) from=[format %.4g $tf]n to=11n\n"
+        append body " meas tran qmx max v(q) from=[format %.4g $tf]n to=7.5n\n meas tran qmn min v(q) from=[format %.4g $tf]n to=7.5n\n"
+        append body " meas tran qbmx max v(qb) from=[format %.4g $tf]n to=7.5n\n meas tran qbmn min v(qb) from=[format %.4g $tf]n to=7.5n\n"
         set m [expr {0.1*$vdd}]
         if {$b} {
             set mv "(qmn > \$rq - $m) & (qbmx < \$rqb + $m)"
@@ -155,7 +156,7 @@ proc timing_block {vdd pw} {
             set mv "(qmx < \$rq + $m) & (qbmn > \$rqb - $m)"
         }
         append body " let ok = 0\n if ([good_cond qe qbe $vdd $b]) & $mv\n  let ok = 1\n end\n"
-        append x [bisect hold_$tag -1.0 2.0 12 $body]
+        append x [bisect hold_$tag -1.0 1.0 9 $body]
     }
     return $x
 }
@@ -172,7 +173,7 @@ proc run_corner {corner netlist dir what} {
     set deck [file join $dir margins_$corner.spice]
     set f [open $deck w]; puts -nonewline $f $x; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 3000 ngspice -b [file tail $deck] > margins_$corner.log 2>@1}
+    catch {exec timeout 14400 ngspice -b [file tail $deck] > margins_$corner.log 2>@1}
     cd $cwd
     set f [open [file join $dir margins_$corner.log] r]; set text [read $f]; close $f
     set res {}
@@ -191,8 +192,10 @@ proc run_corner {corner netlist dir what} {
     if {"timing" in $what} {
         foreach cs [sh_cases] {
             set tag [lindex $cs 0]
-            lappend lines [format "setup %s %s %.3f ns" $corner $tag [dict get $res setup_$tag]]
-            lappend lines [format "hold %s %s %.3f ns" $corner $tag [dict get $res hold_$tag]]
+            set su [dict get $res setup_$tag]; set ho [dict get $res hold_$tag]
+            # a result at the end of a search range means the condition was never met inside it
+            lappend lines [format "setup %s %s %.3f ns%s" $corner $tag $su [expr {$su >= 1.99 ? " (search limit)" : ""}]]
+            lappend lines [format "hold %s %s %.3f ns%s" $corner $tag $ho [expr {$ho >= 0.99 ? " (search limit)" : ""}]]
         }
     }
     return $lines
