@@ -16,7 +16,7 @@ source [file join $repo flow corners.tcl]
 source [file join $repo flow lvs.tcl]
 
 # ---- settings ----------------------------------------------------------------------------
-set opt [dict create -corners {tt ss} -iter 6 -period 4.0 -reuse 0 -gen auto]
+set opt [dict create -corners {tt ss} -iter 3 -period 4.0 -reuse 0 -gen auto]
 foreach {k v} $argv { dict set opt $k $v }
 set clist [dict get $opt -corners]
 # the stated clock (ns), the same at both corners and for both chains
@@ -28,7 +28,6 @@ set pw {tt 0.4 ss 0.5}
 set gap 0.2
 set slew 0.05
 set loadf 2
-set ncyc 80 ;# 64 pattern bits + 16 cycles of latency
 
 set work [file join $repo build chain]
 file mkdir $work
@@ -169,22 +168,60 @@ say [format "area chain16 %.2f um2 (%.2f without its %d tap cells; generator %s)
          [expr {$areaP/$areaF}] [expr {$areaPc/$areaFc}]]
 
 # ---- ngspice deck ------------------------------------------------------------------------
+# Three data sequences, selected per run by the parameters mp, me, ms (value of DIN in cycle n is
+# vdd*(mp*pat_n + me*en_n + ms*sh_n)): the written pattern (64 bits), the energy sequence (48 bits
+# from the LFSR, activity about 0.5, then 48 zeros) and a short search sequence (8 bits, runs and
+# alternation) used by the bisection. DOUT in cycle m must equal the input of cycle m-16.
+set ens [concat [lrange $rnd 0 47] [lrepeat 48 0]]
+set shs {1 0 1 1 0 0 1 0}
+set ncyc 96
+proc seqbit {seq n} { expr {$n < [llength $seq] ? [lindex $seq $n] : 0} }
 proc pwl_bits {name node perparam tchg vdd comp} {
-    # value during cycle n: vdd*(mp*pat_n + mr*rnd_n) (complemented if comp); changes at n*per+tchg
     set prev [expr {$comp ? $vdd : 0}]
     set pts [list 0 $prev]
     for {set n 0} {$n < $::ncyc} {incr n} {
-        set b [expr {$n < 64 ? [lindex $::pat $n] : 0}]
-        set r [expr {$n < 64 ? [lindex $::rnd $n] : 0}]
-        set v [expr {$comp ? "{$vdd*(1-mp*$b-mr*$r)}" : "{$vdd*(mp*$b+mr*$r)}"}]
+        set b [seqbit $::pat $n]; set e [seqbit $::ens $n]; set h [seqbit $::shs $n]
+        set sum "mp*$b+me*$e+ms*$h"
+        set v [expr {$comp ? "{$vdd*(1-($sum))}" : "{$vdd*($sum)}"}]
         lappend pts "{$n*$perparam+$tchg}" $prev "{$n*$perparam+$tchg+[expr {$::slew*1e-9}]}" $v
         set prev $v
     }
     return "V$name $node 0 PWL([join $pts { }])"
 }
 
+# one simulation of both chains at periods pp and pf over ncyc cycles: DOUT checked in cycles
+# 16..ncyc-1 against vector exp (sets errp, errf); energies (J) integrated over the windows
+# (cycle ranges) into ep<k>/ef<k> (all sources) and esp<k>/esf<k> (supply only)
+proc run_text {tag ncyc exp windows sel} {
+    lassign $sel mp me ms
+    set t "alterparam mp = $mp\nalterparam me = $me\nalterparam ms = $ms\n"
+    append t "alterparam per_p = \$&pp\nalterparam per_f = \$&pf\nreset\n"
+    append t "let tstop = [expr {$ncyc+0.5}]*pp\nif pf > pp\n let tstop = [expr {$ncyc+0.5}]*pf\nend\n"
+    append t "tran 25p \$&tstop\n"
+    append t "let pwp = $::pwrP\nlet pwf = $::pwrF\nlet sup_p = vdd*(-i(VVPP))\nlet sup_f = vdd*(-i(VVPF))\n"
+    set k 0
+    set eo ""
+    foreach w $windows {
+        lassign $w c1 c2
+        append t "let t1 = $c1*pp\nlet t2 = $c2*pp\n"
+        append t "meas tran ep$k integ pwp from=\$&t1 to=\$&t2\nmeas tran esp$k integ sup_p from=\$&t1 to=\$&t2\n"
+        append t "let t1 = $c1*pf\nlet t2 = $c2*pf\n"
+        append t "meas tran ef$k integ pwf from=\$&t1 to=\$&t2\nmeas tran esf$k integ sup_f from=\$&t1 to=\$&t2\n"
+        append eo " \$&ep$k \$&esp$k \$&ef$k \$&esf$k"
+        incr k
+    }
+    append t "let errp = 0\nlet errf = 0\nlet m = 16\nwhile m < $ncyc\n let e = ${exp}\[m-16\]\n"
+    foreach {ch per err} {doutp pp errp doutf pf errf} {
+        append t " let ts = (m+1)*$per - 0.05e-9\n meas tran vo find v($ch) at=\$&ts\n"
+        append t " if e > 0.5\n  if vo < 0.8*vdd\n   let $err = $err + 1\n  end\n else\n  if vo > 0.2*vdd\n   let $err = $err + 1\n  end\n end\n"
+    }
+    append t " let m = m + 1\nend\n"
+    append t "echo RUN $tag \$&pp \$&errp \$&pf \$&errf$eo\ndestroy all\n"
+    return $t
+}
+
 proc deck {corner} {
-    global pgen pw gap slew loadf ncyc work Pstated Plow pat
+    global pgen pw gap slew loadf work Pstated Plow pat
     set vdd [corner $corner vdd]
     set w [dict get $pw $corner]
     set d "* chain16 vs dff16, $corner\n"
@@ -192,7 +229,7 @@ proc deck {corner} {
     append d ".include \"[file join $work ext_chain16 chain16.pex.spice]\"\n"
     append d ".include \"[file join $work ext_dff16 dff16.pex.spice]\"\n"
     append d ".temp [corner $corner temp]\n.option scale=1\n"
-    append d ".param per_p=[expr {$Pstated*1e-9}] per_f=[expr {$Pstated*1e-9}] mp=1 mr=0\n"
+    append d ".param per_p=[expr {$Pstated*1e-9}] per_f=[expr {$Pstated*1e-9}] mp=1 me=0 ms=0\n"
     append d "VVPP VPP 0 $vdd\nVVPF VPF 0 $vdd\n"
     set ports [subckt_ports [file join $work ext_chain16 chain16.pex.spice] chain16]
     set map [dict create VGND 0 VPWR VPP DIN dinp DINB dinbp DOUT doutp DOUTB doutbp CLK clkp]
@@ -228,83 +265,36 @@ proc deck {corner} {
     append d "Cdoutf doutf 0 ${loadf}f\n"
 
     # --- control ---
+    # energy: supply plus every source that drives the chain (clock or phases, and data)
+    set ::pwrP "vdd*(-i(VVPP)) - v(dinp)*i(Vdinp) - v(dinbp)*i(Vdinbp)"
+    foreach {src node} $psrc { append ::pwrP " - v($node)*i($src)" }
+    set ::pwrF "vdd*(-i(VVPF)) - v(dinf)*i(Vdinf) - v(clkf)*i(VCLKF)"
     set c ".control\nset noaskquit\n"
     append c "compose pat values [join $pat { }]\n"
-    append c "compose rnd values [join $::rnd { }]\n"
+    append c "compose ens values [join $::ens { }]\n"
+    append c "compose shs values [join [concat $::shs [lrepeat 24 0]] { }]\n"
     append c "let vdd = $vdd\n"
-    # energy: supply plus every source that drives the chain (clock/phases and data)
-    set pwrP "vdd*(-i(VVPP)) - v(dinp)*i(Vdinp) - v(dinbp)*i(Vdinbp)"
-    foreach {src node} $psrc { append pwrP " - v($node)*i($src)" }
-    set pwrF "vdd*(-i(VVPF)) - v(dinf)*i(Vdinf) - v(clkf)*i(VCLKF)"
-    # one simulation of both chains at periods pp, pf; sets errp/errf, ep/ef (J), esp/esf (supply only)
-    set body {
-reset
-let tstop = 81*pp
-if pf > pp
- let tstop = 81*pf
-end
-tran 25p $&tstop
-let pwp = PWRP
-let pwf = PWRF
-let sup_p = vdd*(-i(VVPP))
-let sup_f = vdd*(-i(VVPF))
-let t1 = 16*pp
-let t2 = 80*pp
-meas tran ep integ pwp from=$&t1 to=$&t2
-meas tran esp integ sup_p from=$&t1 to=$&t2
-let t1 = 16*pf
-let t2 = 80*pf
-meas tran ef integ pwf from=$&t1 to=$&t2
-meas tran esf integ sup_f from=$&t1 to=$&t2
-let errp = 0
-let errf = 0
-let m = 16
-while m < 80
- let e = EXPV
- let ts = (m+1)*pp - 0.05e-9
- meas tran vo find v(doutp) at=$&ts
- if e > 0.5
-  if vo < 0.8*vdd
-   let errp = errp + 1
-  end
- else
-  if vo > 0.2*vdd
-   let errp = errp + 1
-  end
- end
- let ts = (m+1)*pf - 0.05e-9
- meas tran vo find v(doutf) at=$&ts
- if e > 0.5
-  if vo < 0.8*vdd
-   let errf = errf + 1
-  end
- else
-  if vo > 0.2*vdd
-   let errf = errf + 1
-  end
- end
- let m = m + 1
-end
-}
-    set body [string map [list PWRP $pwrP PWRF $pwrF] $body]
     set P [expr {$Pstated*1e-9}]
-    foreach {tag mp mr expv} {pattern 1 0 {pat[m-16]} act05 0 1 {rnd[m-16]} act0 0 0 0} {
-        append c "let pp = $P\nlet pf = $P\nalterparam per_p = $P\nalterparam per_f = $P\n"
-        append c "alterparam mp = $mp\nalterparam mr = $mr\n"
-        append c [string map [list EXPV $expv] $body]
-        append c "echo RUN $tag \$&pp \$&errp \$&ep \$&esp \$&pf \$&errf \$&ef \$&esf\ndestroy all\n"
-    }
+    # (1) the pattern at the stated clock
+    append c "let pp = $P\nlet pf = $P\n"
+    append c [run_text pattern 80 pat {{16 80}} {1 0 0}]
+    # (2) energy at the stated clock: activity 0.5 in cycles 16..48, activity 0 in cycles 64..96
+    append c "let pp = $P\nlet pf = $P\n"
+    append c [run_text energy 96 ens {{16 48} {64 96}} {0 1 0}]
+    # (3) bisection of each chain's period on the short sequence (24 cycles)
     set lo [dict get $Plow $corner]
-    append c "alterparam mp = 1\nalterparam mr = 0\n"
     append c "let lop = [expr {$lo*1e-9}]\nlet hip = $P\nlet lof = [expr {$lo*1e-9}]\nlet hif = $P\n"
     append c "let it = 0\nwhile it < [dict get $::opt -iter]\n"
-    append c "let pp = (lop+hip)/2\nlet pf = (lof+hif)/2\nalterparam per_p = \$&pp\nalterparam per_f = \$&pf\n"
-    append c [string map [list EXPV {pat[m-16]}] $body]
-    append c "echo RUN bisect \$&pp \$&errp \$&ep \$&esp \$&pf \$&errf \$&ef \$&esf\n"
+    append c "let pp = (lop+hip)/2\nlet pf = (lof+hif)/2\n"
+    append c [run_text bisect 24 shs {} {0 0 1}]
     append c "if errp < 0.5\n let hip = pp\nelse\n let lop = pp\nend\n"
     append c "if errf < 0.5\n let hif = pf\nelse\n let lof = pf\nend\n"
-    append c "destroy all\nlet it = it + 1\nend\n"
-    append c "echo BISECT \$&hip \$&lop \$&hif \$&lof\nquit\n.endc\n.end\n"
+    append c "let it = it + 1\nend\n"
+    append c "echo BISECT \$&hip \$&lop \$&hif \$&lof\n"
+    # (4) the written pattern at the highest clock found
+    append c "let pp = hip\nlet pf = hif\n"
+    append c [run_text fmax 80 pat {{16 80}} {1 0 0}]
+    append c "quit\n.endc\n.end\n"
     return "$d$c"
 }
 
@@ -331,10 +321,12 @@ foreach corner $clist {
     set dir [file join $work sim_$corner]
     set text [slurp [file join $dir chain_$corner.log]]
     set runs {}
-    foreach {- tag pp errp ep esp pf errf ef esf} [regexp -all -inline -line {^RUN (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $text] {
-        lappend runs [list $tag $pp $errp $ep $esp $pf $errf $ef $esf]
-        say [format "  %-8s chain16 %.3f ns %s (%s errors)  dff16 %.3f ns %s (%s errors)" $tag [expr {$pp*1e9}] \
-                 [expr {$errp == 0 ? "ok" : "FAIL"}] [format %.0f $errp] [expr {$pf*1e9}] [expr {$errf == 0 ? "ok" : "FAIL"}] [format %.0f $errf]]
+    foreach line [regexp -all -inline -line {^RUN .*$} $text] {
+        set r [lrange $line 1 end]
+        lassign $r tag pp errp pf errf
+        lappend runs $r
+        say [format "  %-8s chain16 %.3f ns %s (%.0f errors)  dff16 %.3f ns %s (%.0f errors)" $tag [expr {$pp*1e9}] \
+                 [expr {$errp == 0 ? "ok" : "FAIL"}] $errp [expr {$pf*1e9}] [expr {$errf == 0 ? "ok" : "FAIL"}] $errf]
     }
     dict set results $corner runs $runs
     if {![regexp -line {^BISECT (\S+) (\S+) (\S+) (\S+)$} $text -> hip lop hif lof]} {
@@ -346,13 +338,19 @@ foreach corner $clist {
     if {abs($hip*1e9 - $lo) < 0.1} { say "note: $corner: chain16 still shifts near the search's lower bound $lo ns" }
     if {abs($hif*1e9 - $Pstated) < 1e-6} { say "note: $corner: dff16 never passed below the stated period" }
     foreach r $runs {
-        lassign $r tag pp errp ep esp pf errf ef esf
-        if {$tag eq "pattern"} {
-            if {$errp != 0} { fail "$corner: chain16 shifts the pattern wrongly at $Pstated ns ($errp of 64 bits)" }
-            if {$errf != 0} { say "note: $corner: dff16 fails the pattern at $Pstated ns ($errf of 64 bits)" }
+        lassign $r tag pp errp pf errf
+        if {$tag eq "pattern" && $errp != 0} { fail "$corner: chain16 shifts the pattern wrongly at $Pstated ns ($errp of 64 bits)" }
+        if {$tag eq "pattern" && $errf != 0} { say "note: $corner: dff16 fails the pattern at $Pstated ns ($errf of 64 bits)" }
+        if {$tag eq "energy"} {
+            if {$errp != 0} { fail "$corner: chain16 shifts the energy sequence wrongly ($errp errors)" }
+            lassign [lrange $r 5 end] ep0 esp0 ef0 esf0 ep1 esp1 ef1 esf1
+            # per bit per cycle: 16 bits, 32 cycles per window
+            dict set results $corner energy act05 [lmap v [list $ep0 $esp0 $ef0 $esf0] {expr {$v/512.0}}]
+            dict set results $corner energy act0 [lmap v [list $ep1 $esp1 $ef1 $esf1] {expr {$v/512.0}}]
         }
-        if {$tag in {act05 act0}} {
-            dict set results $corner energy $tag [list [expr {$ep/1024.0}] [expr {$esp/1024.0}] [expr {$ef/1024.0}] [expr {$esf/1024.0}]]
+        if {$tag eq "fmax"} {
+            if {$errp != 0} { fail "$corner: chain16 does not shift the written pattern at the bisection's period [expr {$pp*1e9}] ns" }
+            if {$errf != 0} { say "note: $corner: dff16 does not shift the written pattern at its bisection's period" }
         }
     }
     say [format "  %s highest clock: chain16 %.0f MHz (period %.3f ns passes, %.3f fails), dff16 %.0f MHz (%.3f passes, %.3f fails)" \
@@ -361,7 +359,7 @@ foreach corner $clist {
         if {![dict exists $results $corner energy $tag]} { fail "$corner: no energy for $tag"; continue }
         lassign [dict get $results $corner energy $tag] ep esp ef esf
         say [format "  %s energy per bit per cycle at %s ns, %s: chain16 %.2f fJ (supply %.2f), dff16 %.2f fJ (supply %.2f), ratio %.3f" \
-                 $corner $Pstated [expr {$tag eq "act05" ? "activity [format %.2f [activity $rnd]]" : "activity 0"}] \
+                 $corner $Pstated [expr {$tag eq "act05" ? "activity [format %.2f [activity [lrange $ens 0 47]]]" : "activity 0"}] \
                  [expr {$ep*1e15}] [expr {$esp*1e15}] [expr {$ef*1e15}] [expr {$esf*1e15}] [expr {$ep/$ef}]]
     }
 }
