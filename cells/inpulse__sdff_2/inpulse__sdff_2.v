@@ -1,6 +1,8 @@
 // inpulse__sdff_2: mux-scan D flip-flop, drive 2, Q <= SE ? SI : D at the rising edge of CLK.
-// Delays and checks (ns): tt_025C_1v80, ngspice on the extracted cell, 0.1 ns slew, 5 fF load
-// (labs/07_sdff/setup_hold.tcl; docs/sdff_setup_hold.md).
+// Delays and checks (ns): tt 25 C 1.80 V, ngspice on the Magic-extracted cell (R+C), 0.1 ns slews,
+// 5 fF on Q, from labs/07_sdff/setup_hold.tcl (docs/sdff_setup_hold.md). Setup and hold are the
+// larger of the two edges of each pin (push-out criterion 10 %); a negative hold means the pin may
+// change before the clock edge. Widths: narrowest CLK high / low phase that still captures.
 `timescale 1ns/1ps
 module inpulse__sdff_2 (CLK, D, SE, SI, Q);
   input CLK, D, SE, SI;
@@ -9,14 +11,11 @@ module inpulse__sdff_2 (CLK, D, SE, SI, Q);
   assign Q = q;
   always @(posedge CLK) q <= SE ? SI : D;
   specify
-    (posedge CLK => (Q : D)) = (0.30, 0.30);
-    $setup(D, posedge CLK, 0.20);
-    $hold(posedge CLK, D, 0.05);
-    $setup(SI, posedge CLK, 0.20);
-    $hold(posedge CLK, SI, 0.05);
-    $setup(SE, posedge CLK, 0.20);
-    $hold(posedge CLK, SE, 0.05);
-    $width(posedge CLK, 0.30);
-    $width(negedge CLK, 0.30);
+    (posedge CLK => (Q : D)) = (0.161, 0.259);
+    $setuphold(posedge CLK, D, 0.289, -0.044);
+    $setuphold(posedge CLK, SI, 0.294, -0.041);
+    $setuphold(posedge CLK, SE, 0.332, -0.108);
+    $width(posedge CLK, 0.137);
+    $width(negedge CLK, 0.292);
   endspecify
 endmodule

@@ -8,7 +8,7 @@ proc setup_ss {cell pex dir} { sdsh_setup_d $cell $pex ss [file join $dir setup_
 
 set config {
     lab 07 cell inpulse__sdff_1
-    margin_name setup_ss margin_proc setup_ss margin_unit ns margin_band {0.0 0.50}
+    margin_name setup_ss margin_proc setup_ss margin_unit ns margin_band {0.0 1.00}
     kit_ref {sky130_fd_sc_hd__sdfxtp_1 21}
 }
 set mag [lindex $argv 0]

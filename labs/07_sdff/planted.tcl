@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] .. .. flow plant
 proc no_margin {args} { error "not measured for the planted fault" }
 set config {
     lab 07p cell inpulse__sdff_1
-    margin_name setup_ss margin_proc no_margin margin_unit ns margin_band {0.0 0.50}
+    margin_name setup_ss margin_proc no_margin margin_unit ns margin_band {0.0 1.00}
     kit_ref {sky130_fd_sc_hd__sdfxtp_1 21}
 }
 set spec [load_spec inpulse__sdff_1]

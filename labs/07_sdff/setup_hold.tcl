@@ -10,8 +10,9 @@
 # r/f is the direction of P's own transition. D is selected with SE = 0, SI with SE = 1; the SE
 # modes have D != SI. Pass = Q on the right side of VDD/2 at edge + 1.10 x its reference clk-to-Q
 # (all times 1.2 ns away from the edge) and still at the end, i.e. clk-to-Q push-out <= 10 %.
-# The same session also measures clk-to-Q at 2 fF and 20 fF (D settled 1.5 ns before the edge),
-# for the delay-vs-load slope. Slews 0.1 ns (0-100 %), Q load 5 fF, 12 bisection steps (0.5 ps).
+# At tt and ss the bench also runs wh, wl and copies that give clk-to-Q at 2 fF and 20 fF (D settled
+# 1.5 ns before the edge), for the delay-vs-load slope; the other corners run the 12 setup/hold modes.
+# Slews 0.1 ns (0-100 %), Q load 5 fF, 12 bisection steps (0.5 ps).
 # usage (repo root): tclsh labs/07_sdff/setup_hold.tcl [CELL] [corners...]
 # writes build/<cell>/setup_hold/<corner>.{spice,log} and build/<cell>/setup_hold/summary.txt
 # Sourced by labs/07_sdff/check.tcl, which measures the setup of D (modes sDr sDf) at ss only.
@@ -62,7 +63,7 @@ proc sdsh_deck {cell netlist corner modes {withloads 1}} {
     set te $sdsh::tedge; set tend $sdsh::tend
     set d "* setup/hold/width $cell $corner\n"
     append d ".lib \"[model_lib]\" [corner $corner section]\n"
-    append d ".include \"[file normalize $netlist]\"\n.temp [corner $corner temp]\n"
+    append d ".include \"[file normalize $netlist]\"\n.temp [corner $corner temp]\n.option klu\n"
     append d ".param vdd=$vdd sl=$sdsh::slew te=$te\n"
     foreach m $modes { append d ".param p_$m=1.2e-9\n" }
     append d "VVPWR VPWR 0 {vdd}\nVVGND VGND 0 0\n"
@@ -138,7 +139,7 @@ proc sdsh_measure {cell netlist corner dir {modes ""} {withloads 1}} {
     prepare_run_dir $dir
     set f [open [file join $dir $corner.spice] w]; puts -nonewline $f [sdsh_deck $cell $netlist $corner $modes $withloads]; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 3000 ngspice -b $corner.spice > $corner.log 2>@1}
+    catch {exec timeout 14400 ngspice -b $corner.spice > $corner.log 2>@1}
     cd $cwd
     set f [open [file join $dir $corner.log] r]; set log [read $f]; close $f
     set r [dict create]
@@ -171,14 +172,17 @@ if {[info script] eq $argv0} {
     set dir [file join $repo build $cell setup_hold]
     set rows {}
     foreach c $clist {
-        if {[catch {sdsh_measure $cell $netlist $c $dir} res]} { puts "$c: $res"; lappend rows "$c: $res"; continue }
+        # clock widths and the load copies at tt and ss only; setup and hold at every corner
+        set full [expr {$c in {tt ss}}]
+        set modes [expr {$full ? $sdsh::all : [lrange $sdsh::all 0 11]}]
+        if {[catch {sdsh_measure $cell $netlist $c $dir $modes $full} res]} { puts "$c: $res"; lappend rows "$c: $res"; continue }
         lassign $res r l
         set line "$c"
-        foreach m $sdsh::all {
+        foreach m $modes {
             lassign [dict get $r $m] ref b
             append line [format " %s %.1f/%.1f" $m [expr {$ref*1e12}] [expr {$b*1e12}]]
         }
-        foreach {m -} $sdsh::loads { append line [format " %s %.1f" $m [expr {[dict get $l $m]*1e12}]] }
+        if {$full} { foreach {m -} $sdsh::loads { append line [format " %s %.1f" $m [expr {[dict get $l $m]*1e12}]] } }
         lappend rows $line
         puts $line
     }

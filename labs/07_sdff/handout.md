@@ -33,7 +33,7 @@ from p diffusion and 0.19 um from n diffusion.
 | KLayout sky130A_mr.drc (feol, beol, offgrid), same two layouts | 1 + 1 | 0 errors |
 | LVS (netgen) against the reference CDL | 2 | circuits match uniquely |
 | function, extracted R+C netlist, tt (25 C, 1.8 V) and ss (100 C, 1.6 V) | 2 + 2 | 48 vectors equal the Verilog model |
-| margin: setup time of D to the rising CLK edge at ss | 2 | MARGIN_BAND |
+| margin: setup time of D to the rising CLK edge at ss | 2 | 0.00 ns <= t_setup <= 1.00 ns |
 | area against sky130_fd_sc_hd__sdfxtp_1 (21 sites) | 1 | width <= 21 sites |
 
 The vectors change D, SI and SE only while CLK is stable and capture with SE = 0 and SE = 1 while
@@ -41,5 +41,6 @@ D and SI differ, so a layout with D and SI exchanged fails LVS and function. The
 (`labs/07_sdff/setup_hold.tcl`, modes sDr and sDf, bisected in one ngspice session): with SE = 0,
 D flips t_setup before CLK rises (50 % points, 0.1 ns slews, 5 fF on Q); Q must cross VDD/2 to the
 new value by edge + 1.1 x the clk-to-Q measured with D settled 1.2 ns early, and stay there. Both D
-edges are measured and the larger is reported. MARGIN_NOTE The grade is printed and written to
-`build/grades/07.<pid>/grade.json`.
+edges are measured and the larger is reported. The reference measures 0.623 ns at ss (D rising;
+0.400 ns for D falling); the band leaves room for a slower but correct layout. The grade is
+printed and written to `build/grades/07.<pid>/grade.json`.
