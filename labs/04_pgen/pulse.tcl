@@ -191,6 +191,12 @@ proc pg_deck {cell opts name} {
     return [list $x $mc]
 }
 
+# a measured value, or "nan" when ngspice printed something else
+proc pg_num {v} {
+    if {[string is double -strict $v] && ![string match -nocase *nan* $v] && ![string match -nocase *inf* $v]} { return $v }
+    return nan
+}
+
 # run one session; returns a list of runs, each {tag seed values-dict}
 proc pg_run {cell opts dir} {
     set dir [file normalize $dir]
@@ -211,7 +217,7 @@ proc pg_run {cell opts dir} {
             set vals [dict create]
             foreach kv $rest {
                 lassign [split $kv =] k v
-                dict set vals $k [expr {[string is double -strict $v] ? $v : "nan"}]
+                dict set vals $k [pg_num $v]
             }
             lappend runs [list $tag $seed $vals]
         }
@@ -356,7 +362,7 @@ if {[info script] eq $argv0} {
         foreach line [split $text \n] {
             if {[regexp {^(NOM|MC)(?:\s+([-+.0-9eE]+))?\s+(\S+=.*)$} $line -> tag seed rest]} {
                 set vals [dict create]
-                foreach kv $rest { lassign [split $kv =] k v; dict set vals $k [expr {[string is double -strict $v] ? $v : "nan"}] }
+                foreach kv $rest { lassign [split $kv =] k v; dict set vals $k [pg_num $v] }
                 lappend runs [list $tag $seed $vals]
             }
         }
