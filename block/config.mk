@@ -14,3 +14,8 @@ export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 10 10 90 90
 export PLACE_DENSITY = 0.45
 export SKIP_INCREMENTAL_REPAIR = 1
+# keep the hand-instantiated cells through the floorplan's dead-logic removal
+export PRE_FLOORPLAN_TCL  = $(INPULSE)/block/pre_floorplan.tcl
+export POST_FLOORPLAN_TCL = $(INPULSE)/block/post_floorplan.tcl
+# the platform's tap pattern with pgen5_1 (wider than the tap spacing) fixed first
+export TAPCELL_TCL = $(INPULSE)/block/tapcell.tcl

@@ -18,10 +18,64 @@ proc timed {name script} {
     return $r
 }
 
+# every row cell of the library (cells/*/) is used by block/inpulse_block.v
 proc our_cells {} {
-    set cells [lmap d [glob -type d cells/*] {file tail $d}]
-    # only cells with views in lib/ take part
-    lsort [lmap c $cells {expr {[file exists lib/liberty/${c}__tt_025C_1v80.lib] ? $c : [continue]}}]
+    lsort [lmap d [glob -type d cells/*] {file tail $d}]
+}
+
+# committed Liberty of a cell at a corner tag (tt_025C_1v80, ss_100C_1v60), "" if there is none
+proc liberty_of {cell tag} {
+    set f [file join $::repo lib liberty ${cell}__$tag.lib]
+    expr {[file exists $f] ? $f : ""}
+}
+
+# cells used by the block that have no committed Liberty at the tt or ss corner
+proc missing_liberty {} {
+    lmap c [our_cells] {
+        expr {[liberty_of $c tt_025C_1v80] ne "" && [liberty_of $c ss_100C_1v60] ne "" ? [continue] : $c}
+    }
+}
+
+# Placeholder Liberty (pins, area, power pins, no timing) for a cell without committed Liberty,
+# written to build/block/stub/ only so that the physical flow (synthesis, P&R, DRC, LVS) still
+# runs; the run reports the cell in a "liberty FAIL" line and STA is failed while any stub is used.
+proc stub_liberty {cell} {
+    set dir [file join $::work stub]
+    file mkdir $dir
+    set f [open [file join $::repo cells $cell $cell.v] r]; set v [read $f]; close $f
+    set f [open [file join $::repo lib lef $cell.lef] r]; set lef [read $f]; close $f
+    regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $lef -> w h
+    regexp {module\s+\S+\s*\(([^)]*)\)\s*;(.*?)endmodule} $v -> ports body
+    set dirs [dict create]
+    foreach {- d names} [regexp -all -inline {\n\s*(input|output)\s+([^;]*);} $body] {
+        foreach n [split $names ,] { dict set dirs [string trim $n] $d }
+    }
+    set out [file join $dir ${cell}__stub.lib]
+    set f [open $out w]
+    puts $f "/* placeholder for $cell: pins only, NO TIMING; written by block/run.tcl, never committed */"
+    puts $f "library (\"${cell}__stub\") {\n  delay_model : table_lookup;\n  time_unit : \"1ns\";\n  voltage_unit : \"1V\";"
+    puts $f "  current_unit : \"1mA\";\n  capacitive_load_unit(1.0, \"pf\");\n  nom_voltage : 1.80;\n  nom_temperature : 25;\n  nom_process : 1.0;"
+    puts $f "  voltage_map(\"VPWR\", 1.80);\n  voltage_map(\"VPB\", 1.80);\n  voltage_map(\"VGND\", 0.0);\n  voltage_map(\"VNB\", 0.0);"
+    puts $f "  cell (\"$cell\") {\n    area : [expr {$w * $h}];\n    dont_use : true;"
+    foreach {p t} {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} {
+        puts $f "    pg_pin (\"$p\") { pg_type : $t; voltage_name : \"$p\"; }"
+    }
+    foreach p [split $ports ,] {
+        set p [string trim $p]
+        set d [dict get $dirs $p]
+        puts $f "    pin (\"$p\") { direction : $d; related_power_pin : \"VPWR\"; related_ground_pin : \"VGND\";[expr {$d eq "input" ? " capacitance : 0.002;" : ""}] }"
+    }
+    puts $f "  }\n}"
+    close $f
+    return $out
+}
+
+# Liberty files for the flow at tt: committed ones, placeholders for the missing cells
+proc flow_libs {} {
+    lmap c [our_cells] {
+        set l [liberty_of $c tt_025C_1v80]
+        expr {$l ne "" ? $l : [stub_liberty $c]}
+    }
 }
 
 proc build_gds {} {
@@ -32,14 +86,25 @@ proc build_gds {} {
     magic_run gds.tcl [file join tech inpulse__tap_1.mag] [file join $::work gds inpulse__tap_1.gds]
 }
 
+# ORFS is run in build/block (WORK_HOME) with its Makefile and our DESIGN_CONFIG, one make job
+# (NUM_CORES=2 gives the tools two threads). Its Makefile is not safe under make -j: 2_1_floorplan.sdc
+# and 5_1_grt.sdc are side products without a rule of their own, so a -j run (the jobserver and -k
+# that `make -k -j2 check` exports in MAKEFLAGS) stops with "No rule to make target ...sdc". The
+# parent make's variables are therefore removed from the environment of the ORFS make.
 proc run_orfs {} {
     foreach d {results logs reports objects} { file delete -force [file join $::work $d] }
     set lefs [lmap c [concat [our_cells] inpulse__tap_1] {file normalize [file join lib lef $c.lef]}]
+    set libs [flow_libs]
     set cwd [pwd]; cd $::work
     set ::env(INPULSE) $::repo
-    set code [catch {exec timeout 2400 make -f [file join $::env(FLOW_HOME) Makefile] \
-        DESIGN_CONFIG=[file join $::repo block config.mk] NUM_CORES=2 \
-        TAP_CELL_NAME=inpulse__tap_1 "ADDITIONAL_LEFS=$lefs" > flow.log 2>@1} msg]
+    set saved {}
+    foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES GNUMAKEFLAGS} {
+        if {[info exists ::env($v)]} { lappend saved $v $::env($v); unset ::env($v) }
+    }
+    set code [catch {exec timeout 2400 make -j1 -f [file join $::env(FLOW_HOME) Makefile] \
+        WORK_HOME=$::work DESIGN_CONFIG=[file join $::repo block config.mk] NUM_CORES=2 \
+        TAP_CELL_NAME=inpulse__tap_1 "ADDITIONAL_LEFS=$lefs" "ADDITIONAL_LIBS=$libs" > flow.log 2>@1} msg]
+    foreach {v x} $saved { set ::env($v) $x }
     cd $cwd
     return [expr {$code == 0 && [file exists [file join $::results 6_final.gds]]}]
 }
