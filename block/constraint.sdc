@@ -1,20 +1,10 @@
-# clocks of the inpulse block
-# clk: the only clock port. The pulse outputs of pgen5_1 (CKT, CK4..CK1) and pgen_1 (CKP) are
-# pulsed clocks generated from clk at the pgen's CLK pin: each rises t_r after a rising edge of
-# clk and falls t_f after it (one pulse a period). t_r/t_f: the cells' tt_025C_1v80 figures
-# (their Verilog specify blocks and Liberty); block/sta.tcl replaces them by the corner's own.
-set period 10.0
+# clocks of the inpulse block (ORFS; block/sta.tcl re-times the pulsed clocks per corner)
+# clk is the only clock port. The pulse outputs of pgen5_1 (CKT, CK4..CK1) and pgen_1 (CKP) are
+# pulsed clocks generated from clk at the pgen's CLK pin: one pulse a period, rising t_r and
+# falling t_f after a rising edge of clk (block/pulses.tcl).
+source [file join $::env(INPULSE) block pulses.tcl]
 create_clock -name clk -period $period [get_ports clk]
-set pulses {
-    ckt u_pg5/CKT 0.15 0.70
-    ck4 u_pg5/CK4 0.95 1.50
-    ck3 u_pg5/CK3 1.75 2.30
-    ck2 u_pg5/CK2 2.55 3.10
-    ck1 u_pg5/CK1 3.35 3.90
-    ckp u_pg/CKP  0.13 0.67
-}
-foreach {name pin r f} $pulses {
-    set src [file dirname $pin]/CLK
+foreach {name pin src r f} $pulses {
     create_generated_clock -name $name -source [get_pins $src] -master_clock clk \
         -edges {1 1 3} -edge_shift [list $r $f $r] [get_pins $pin]
 }

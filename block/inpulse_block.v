@@ -44,8 +44,10 @@ module inpulse_block (clk, din, se, si, en, q, so, eq1, eq2, pq, lq, spq, sq, sq
   sky130_fd_sc_hd__clkinv_1 u_clkn (.A(clk), .Y(clk_n));
   inpulse__c2latch_1 u_lat (.D(q[1]), .GATE(clk_n), .Q(lq));
 
-  // pulsed latches on the single pulse of pgen_1
-  inpulse__sspl_1 u_sspl (.CKP(ckp), .D(q[9]), .SI(si), .SE(se), .Q(spq), .QB(sspl_qb));
+  // pulsed latches on the single pulse of pgen_1 (it follows clk's rising edge closely, so their
+  // inputs come from the chain, which changes only on the later phases of pgen5_1: a port or a
+  // clk flop would change inside the pulse)
+  inpulse__sspl_1 u_sspl (.CKP(ckp), .D(q[9]), .SI(q[10]), .SE(q[14]), .Q(spq), .QB(sspl_qb));
   sky130_fd_sc_hd__inv_1 u_q13n (.A(q[13]), .Y(q13_n));
   inpulse__ssaspl_1 u_ssa (.CKP(ckp), .D(q[13]), .DB(q13_n), .Q(sq), .QB(sqb));
 endmodule
