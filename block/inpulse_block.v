@@ -42,7 +42,7 @@ module inpulse_block (clk, din, se, si, en, q, so, eq1, eq2, pq, lq, spq, sq, sq
   inpulse__edff_2   u_e2 (.CLK(clk), .D(q[11]), .DE(en), .Q(eq2));
   inpulse__ppcff_1  u_pp (.CLK(clk), .D(q[5]), .Q(pq));
   sky130_fd_sc_hd__clkinv_1 u_clkn (.A(clk), .Y(clk_n));
-  inpulse__c2latch_1 u_lat (.D(q[1]), .GATE(clk_n), .Q(lq));
+  inpulse__c2latch_1 u_lat (.D(q[3]), .GATE(clk_n), .Q(lq));
 
   // pulsed latches on the single pulse of pgen_1 (it follows clk's rising edge closely, so their
   // inputs come from the chain, which changes only on the later phases of pgen5_1: a port or a

@@ -15,8 +15,8 @@ NUM_CORES=2, one make job; clk period 10 ns.
 | magic_drc | ok | Magic DRC full on 6_final.gds: 0 errors |
 | klayout_drc | ok | KLayout sky130A_mr.drc on 6_final.gds: 0 errors |
 | lvs | ok | netgen LVS, merged GDS vs powered netlist: ok |
-| sta_tt | FAIL | OpenSTA tt: worst setup slack 2.902 ns, worst hold slack 7.077 ns, unconstrained endpoints 26; no Liberty at tt for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
-| sta_ss | FAIL | OpenSTA ss: worst setup slack 1.979 ns, worst hold slack 7.937 ns, unconstrained endpoints 26; no Liberty at ss for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
+| sta_tt | FAIL | OpenSTA tt: worst setup slack 2.883 ns, worst hold slack 7.11 ns, unconstrained endpoints 26; no Liberty at tt for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
+| sta_ss | FAIL | OpenSTA ss: worst setup slack 1.945 ns, worst hold slack 8.0 ns, unconstrained endpoints 26; no Liberty at ss for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
 
 ## Figures
 
@@ -24,34 +24,34 @@ NUM_CORES=2, one make job; clk period 10 ns.
 |---|---|
 | instances of our cells (incl. taps) | 90: tap_1 76, edff_1 1, edff_2 1, c2latch_1 1, pgen_1 1, pgen5_1 1, ppcff_1 1, sdff_1 1, sdff_2 1, ssaspl_1 1, sspl_1 1, sub4_1 4 |
 | kit logic/buffer cells | 38 |
-| kit fill/decap cells | 681 |
+| kit fill/decap cells | 684 |
 | die | 100.0 x 100.0 um |
-| cell area, utilization | 935 um^2, 15 % |
+| cell area, utilization | 933 um^2, 15 % |
 | route_drc | detailed routing violations: 0 |
 | magic_drc | Magic DRC full on 6_final.gds: 0 errors |
 | klayout_drc | KLayout sky130A_mr.drc on 6_final.gds: 0 errors |
 | lvs | netgen LVS, merged GDS vs powered netlist: ok |
-| sta_tt | OpenSTA tt: worst setup slack 2.902 ns, worst hold slack 7.077 ns, unconstrained endpoints 26; no Liberty at tt for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
-| sta_ss | OpenSTA ss: worst setup slack 1.979 ns, worst hold slack 7.937 ns, unconstrained endpoints 26; no Liberty at ss for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
-| ORFS wall time (synthesis to 6_final.gds) | 92 s |
-| whole block/run.tcl wall time | 136 s |
+| sta_tt | OpenSTA tt: worst setup slack 2.883 ns, worst hold slack 7.11 ns, unconstrained endpoints 26; no Liberty at tt for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
+| sta_ss | OpenSTA ss: worst setup slack 1.945 ns, worst hold slack 8.0 ns, unconstrained endpoints 26; no Liberty at ss for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
+| ORFS wall time (synthesis to 6_final.gds) | 114 s |
+| whole block/run.tcl wall time | 162 s |
 
 Pulsed clocks at tt (edges = arrival of clk at the pgen + the pgen's delays):
 
-    ckt u_pg5/CKT clk at u_pg5/CLK 0.212 + rise 0.150 fall 0.700 ns (tt model figures: no Liberty)
-    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.212 + rise 0.950 fall 1.500 ns (tt model figures: no Liberty)
-    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.212 + rise 1.750 fall 2.300 ns (tt model figures: no Liberty)
-    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.212 + rise 2.550 fall 3.100 ns (tt model figures: no Liberty)
-    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.212 + rise 3.350 fall 3.900 ns (tt model figures: no Liberty)
-    ckp u_pg/CKP clk at u_pg/CLK 0.217 + rise 0.130 fall 0.670 ns (tt model figures: no Liberty)
+    ckt u_pg5/CKT clk at u_pg5/CLK 0.214 + rise 0.150 fall 0.700 ns (tt model figures: no Liberty)
+    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.214 + rise 0.950 fall 1.500 ns (tt model figures: no Liberty)
+    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.214 + rise 1.750 fall 2.300 ns (tt model figures: no Liberty)
+    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.214 + rise 2.550 fall 3.100 ns (tt model figures: no Liberty)
+    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.214 + rise 3.350 fall 3.900 ns (tt model figures: no Liberty)
+    ckp u_pg/CKP clk at u_pg/CLK 0.219 + rise 0.130 fall 0.670 ns (tt model figures: no Liberty)
 
 Pulsed clocks at ss (edges = arrival of clk at the pgen + the pgen's delays):
 
-    ckt u_pg5/CKT clk at u_pg5/CLK 0.384 + rise 0.150 fall 0.700 ns (tt model figures: no Liberty)
-    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.384 + rise 0.950 fall 1.500 ns (tt model figures: no Liberty)
-    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.384 + rise 1.750 fall 2.300 ns (tt model figures: no Liberty)
-    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.384 + rise 2.550 fall 3.100 ns (tt model figures: no Liberty)
-    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.384 + rise 3.350 fall 3.900 ns (tt model figures: no Liberty)
-    ckp u_pg/CKP clk at u_pg/CLK 0.394 + rise 0.130 fall 0.670 ns (tt model figures: no Liberty)
+    ckt u_pg5/CKT clk at u_pg5/CLK 0.389 + rise 0.150 fall 0.700 ns (tt model figures: no Liberty)
+    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.389 + rise 0.950 fall 1.500 ns (tt model figures: no Liberty)
+    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.389 + rise 1.750 fall 2.300 ns (tt model figures: no Liberty)
+    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.389 + rise 2.550 fall 3.100 ns (tt model figures: no Liberty)
+    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.389 + rise 3.350 fall 3.900 ns (tt model figures: no Liberty)
+    ckp u_pg/CKP clk at u_pg/CLK 0.398 + rise 0.130 fall 0.670 ns (tt model figures: no Liberty)
 
-Step times (s): gds 8, orfs 92, powered 0, magic 25, klayout 8, lvs 1, sta_tt 1, sta_ss 1
+Step times (s): gds 7, orfs 114, powered 0, magic 27, klayout 10, lvs 1, sta_tt 1, sta_ss 1
