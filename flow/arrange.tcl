@@ -15,6 +15,28 @@ proc kit_mag {name} {
     return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag $name.mag]
 }
 
+# Latch-up (LU.2/LU.3): every diffusion within 15 um of a tap. A tap is inserted before any
+# cell that would make the run since the last tap longer than 28 um (5600 units), the tap
+# pitch the ORFS sky130hd flow uses (tapcell distance 14 um each side).
+set ::tap_run_limit 5600
+proc with_taps {cells widths tap} {
+    set out {}
+    set run 0
+    foreach item $cells {
+        set cell [lindex $item 0]
+        set w [dict get $widths $cell]
+        if {$cell eq $tap} {
+            set run 0
+        } elseif {$run > 0 && $run + $w > $::tap_run_limit} {
+            lappend out [list $tap 0]
+            set run 0
+        }
+        if {$cell ne $tap} { incr run $w }
+        lappend out $item
+    }
+    return $out
+}
+
 # row k (0-based): list of {cell mirrorx}; odd rows are flipped about their lower rail
 proc row_uses {cells widths k idx_var} {
     upvar $idx_var idx
@@ -36,12 +58,12 @@ proc row_uses {cells widths k idx_var} {
     return $text
 }
 
-proc write_parent {path rows widths} {
+proc write_parent {path rows widths tap} {
     set text "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
     set idx 0
     set k 0
     foreach r $rows {
-        append text [row_uses $r $widths $k idx]
+        append text [row_uses [with_taps $r $widths $tap] $widths $k idx]
         incr k
     }
     append text "<< end >>\n"
@@ -56,11 +78,11 @@ proc arrange {cellmag tapmag outdir} {
                     $kit [mag_width [kit_mag $kit]]]
     file mkdir $outdir
     write_parent [file join $outdir ${cell}_taps.mag] \
-        [list [list [list $tap 0] [list $cell 0] [list $tap 0]]] $widths
+        [list [list [list $tap 0] [list $cell 0] [list $tap 0]]] $widths $tap
     write_parent [file join $outdir ${cell}_array.mag] [list \
         [list [list $tap 0] [list $kit 0] [list $cell 0] [list $cell 0] [list $kit 0] [list $cell 1] [list $tap 0]] \
         [list [list $tap 0] [list $cell 0] [list $cell 1] [list $kit 0] [list $cell 0] [list $kit 0] [list $tap 0]] \
-        [list [list $tap 0] [list $cell 1] [list $kit 0] [list $cell 0] [list $tap 0]] ] $widths
+        [list [list $tap 0] [list $cell 1] [list $kit 0] [list $cell 0] [list $tap 0]] ] $widths $tap
 }
 
 if {[info script] eq $argv0} { arrange {*}$argv }

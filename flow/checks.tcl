@@ -55,8 +55,13 @@ proc check_magic_drc {mag dir which} {
 proc write_gds {mag dir which} {
     set cell [file rootname [file tail $mag]]
     set gds [file join $dir ${cell}_$which.gds]
-    file delete $gds
-    magic_run gds.tcl [file join $dir ${cell}_$which.mag] $gds
+    set parts [file join $dir ${cell}_$which.cells.gds]
+    file delete $gds $parts
+    magic_run gds_cells.tcl [file join $dir ${cell}_$which.mag] $parts
+    if {![file exists $parts]} { return $gds }
+    catch {exec timeout 120 klayout -b -r [file join $::flowdir place_gds.py] \
+               -rd mag=[file normalize [file join $dir ${cell}_$which.mag]] \
+               -rd cells=[file normalize $parts] -rd out=[file normalize $gds] >& $gds.log}
     return $gds
 }
 

@@ -2,6 +2,7 @@
 # outputs as the Verilog model (Icarus) on the spec's vectors.
 # usage: tclsh flow/func.tcl CELL CORNER [NETLIST] ; writes build/<cell>/func_<corner>.rpt
 # exit 0 only when every output of every step agrees (and stated swings are met).
+if {![info exists ::repo]} { set ::repo [file dirname [file dirname [file normalize [info script]]]] }
 source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] spec.tcl]
 
@@ -175,7 +176,18 @@ proc func_test {cell corner {netlist ""} {dir ""}} {
     set expected [verilog_expected $spec $steps $dir]
     if {[llength $expected] != [llength $steps]} { error "Verilog model gave [llength $expected] of [llength $steps] steps" }
     set vals [spice_levels $spec $steps $corner $netlist $dir]
-    return [compare_function $spec $expected $vals $corner]
+    return [concat [compare_function $spec $expected $vals $corner] [pulse_problems $spec $corner $netlist $dir]]
+}
+
+# cells whose outputs are pulses (a level sample cannot see them) name a transient check in
+# their spec (pulse_check: script and proc); its problems count as function mismatches
+proc pulse_problems {spec corner netlist dir} {
+    if {![dict exists $spec pulse_check]} { return {} }
+    set pc [dict get $spec pulse_check]
+    uplevel #0 [list source [file join $::repo [dict get $pc script]]]
+    set pdir [file join $dir pulse_$corner]
+    file mkdir $pdir
+    return [lmap p [[dict get $pc proc] [dict get $spec cell] $corner [file normalize $netlist] [file normalize $pdir]] {string cat "pulse: " $p}]
 }
 
 if {[info script] eq $argv0} {

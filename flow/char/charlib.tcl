@@ -25,8 +25,11 @@ proc spinit_file {} {
 # kit hd Liberty (dlxtp_1) spans input slew 0.01..1.5 ns and load 0.0005..0.16 pF
 set ::slew_index  {0.0100 0.0500 0.1500 0.5000 1.5000}
 set ::load_index  {0.0005 0.0030 0.0120 0.0450 0.1600}
-set ::cons_index  {0.0100 0.5000 1.5000}
-set ::mpw_index   {0.0100 0.5000 1.5000}
+# constraint and pulse-width tables: 2 x 2 (linear between the ideal edge and the slow end of
+# what a placed block sees); a third point cost 2.2x the run time, which CI's budget (every
+# cell at three corners on 2 cores) cannot carry
+set ::cons_index  {0.0100 0.5000}
+set ::mpw_index   {0.0100 0.5000}
 # plat (pulsed latch) cells: the outputs are the storage nodes themselves (no output stage), so
 # the load they can take is set by what a nominal pulse can still write: the SSASPL fails to
 # write 9-12 fF at ss with a 0.5 ns pulse and ~20 fF at tt with 0.4 ns. Default plat load index
@@ -36,7 +39,7 @@ set ::plat_load_index {0.0005 0.0010 0.0020 0.0035 0.0050}
 # the default load index (its second entry)
 set ::cons_load 0.0030
 # bisection resolution (ns)
-set ::bisect_res 0.004
+set ::bisect_res 0.008
 # output / largest time step of the bisection runs (ns)
 set ::bisect_step 0.02
 
