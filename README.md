@@ -65,6 +65,25 @@ without one (see the open issues).
 - The tap cell has no devices, so it gets no LVS; its stated DC test checks, on the extraction of
   tap | latch | tap, that the latch's VPB and VNB are the VPWR and VGND nets.
 
+- Abutment arrays: a tap is inserted wherever a row run would pass 28 um (the ORFS sky130hd tap
+  pitch), as a placer does; without it the 20-site flops leave diffusion more than 15 um from a
+  tap (LU.2/LU.3). For the KLayout deck the array GDS is made the way a placer's merge makes it:
+  Magic writes only the subcells (`gds library yes`, flow/gds_cells.tcl) and flow/place_gds.py
+  (KLayout, Tcl cannot write GDS instances outside Magic) places them from the parent .mag. A
+  Magic-written parent carries its own hierarchical implant patches at cell interactions
+  (seen: a 0.34 um psdm sliver inside our tap, psdm.1), which no routed block contains.
+- Characterization tables: delay/transition 5 x 5; setup/hold and min_pulse_width 2 x 2
+  (slews 0.01 and 0.5 ns), bisection to 8 ps. A third constraint slew cost 2.2 x the run time,
+  and CI regenerates every Liberty at three corners on 2 cores.
+- Block: `make block` runs inside `make -k -j2 check`, which exports `-j`/`-k` in MAKEFLAGS.
+  The ORFS Makefile is not safe under `-j` (2_1_floorplan.sdc and 5_1_grt.sdc have no rule of
+  their own: "No rule to make target ...2_1_floorplan.sdc"), so `block/run.tcl` clears MAKEFLAGS,
+  MFLAGS, MAKELEVEL and MAKEOVERRIDES and runs ORFS with `-j1`, NUM_CORES=2. OpenSTA 3.1.0
+  crashes (signal 11) on `report_dcalc` for a cell without Liberty and when a pin's
+  `arrival_max_rise` is read before the first timing update; `block/sta.tcl` avoids both. ORFS's
+  floorplan dead-logic removal deletes the pgen cells; the block keeps them with a dont_touch
+  lifted after the floorplan.
+
 ## Tool versions used
 
 Magic 8.3.629, Netgen 1.5.321, ngspice 45, KLayout 0.30.8, OpenROAD 26Q2, OpenSTA 3.1.0,
