@@ -34,3 +34,15 @@ dict set spec pulse_check {
 # the CKT output nfets' sources to VGND, so CKT cannot fall after its first pulse
 dict set spec swap_pair {CK1 CKT}
 dict set spec inner_cut {{locali 0.325 0.085 0.495 0.33} {locali 1.205 0.085 1.375 0.33}}
+# Liberty (flow/char/pulse_char.tcl, type pulse): per output a rising_edge arc from CLK with
+# cell_rise = CLK rise -> pulse start and cell_fall = CLK rise -> pulse end (50 % points), the
+# outputs have no function (pulses are not Boolean functions of CLK; declare them as clocks in
+# SDC). train: length (ns at tt, scaled by the corner) of the CLK high time that holds the whole
+# pulse train; load_index: loads every pulse still drives to 90 % of VDD at every corner and slew.
+dict set spec char {
+    type pulse
+    clock CLK
+    outputs {CKT 1 CK4 1 CK3 1 CK2 1 CK1 1}
+    train 5.0
+    load_index {0.0005 0.0030 0.0080 0.0150 0.0300}
+}

@@ -28,3 +28,15 @@ dict set spec pulse_check {
 # nfets' sources to the VGND rail, so CKP cannot fall after the first pulse
 dict set spec swap_pair {CLK CKP}
 dict set spec inner_cut {{locali 0.325 0.085 0.495 0.33} {locali 1.205 0.085 1.375 0.33}}
+# Liberty (flow/char/pulse_char.tcl, type pulse): per output a rising_edge arc from CLK with
+# cell_rise = CLK rise -> pulse start and cell_fall = CLK rise -> pulse end (50 % points), the
+# output has no function (a pulse is not a Boolean function of CLK; declare it as a clock in SDC).
+# train: length (ns at tt, scaled by the corner) of the CLK high time that holds the whole pulse;
+# load_index: loads the pulse still drives to 90 % of VDD at every corner and input slew.
+dict set spec char {
+    type pulse
+    clock CLK
+    outputs {CKP 1}
+    train 1.5
+    load_index {0.0005 0.0030 0.0080 0.0150 0.0300}
+}

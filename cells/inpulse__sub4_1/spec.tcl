@@ -47,3 +47,22 @@ dict set spec vectors {
 # the met1 strap that joins the two halves of the foot node X of latch Q3 (x 6.44 + 1.0..1.5)
 dict set spec swap_pair {IN INB}
 dict set spec inner_cut {{metal1 7.44 0.30 7.94 0.70}}
+# Liberty (flow/char/pulse_char.tcl, type sub). Model: per latch output a rising_edge arc from
+# its pulse pin (cell_rise: a 1 written, cell_fall: a 0 written, measured from the pulse's rising
+# edge with pulses of pulse_width), setup/hold of IN/INB (switched together) to the FALLING edge
+# of CK1, the pulse of the latch IN feeds (char.tcl's plat rules), min_pulse_width on CK1, pin
+# capacitances, energy per pulse, leakage with every latch 0 or 1. No state/function groups: the
+# latch-to-latch transfer (Q1 -> Q2 ...) relies on the phase order CKT, CK4, CK3, CK2, CK1, which
+# the user's clocks (inpulse__pgen5_1 arcs as generated clocks) must provide. Loads: the outputs
+# are the storage nodes (SSASPL plat load index, up to 5 fF).
+dict set spec char {
+    type sub
+    clock CK1
+    data IN
+    data_bar INB
+    latches {CK1 {Q1} CK2 {Q2} CK3 {Q3} CK4 {Q4} CKT {T TB}}
+    outputs {Q1 1 Q2 1 Q3 1 Q4 1 T 1 TB 0}
+    pulse_width {tt 0.4 ss 0.5 ff 0.4}
+    load_index {0.0005 0.0010 0.0020 0.0035 0.0050}
+    cons_load 0.0030
+}

@@ -9,7 +9,8 @@
 #   scratch build/char/<cell>/<corner>/ (deck char.sp, log char.log)
 #
 # spec keys read: inputs, outputs, and optionally `dict set spec char {...}` with:
-#   type        latch | ff | plat   latch: level-sensitive, transparent while <clock> is 1;
+#   type        latch | ff | plat   (pulse | sub: handled by flow/char/pulse_char.tcl)
+#                                   latch: level-sensitive, transparent while <clock> is 1;
 #                                   ff: captures <data> on the rising edge of <clock>;
 #                                   plat: pulsed latch, transparent during a pulse on <clock>.
 #               default: latch if inputs has GATE, ff if CLK, plat if CKP.
@@ -943,6 +944,13 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     if {[llength $argv] != 3} {
         puts stderr "usage: tclsh flow/char/char.tcl <cell> <corner> <outfile.lib>"
         exit 2
+    }
+    # pulse generators and the sub shift register: flow/char/pulse_char.tcl
+    set ctype [dict get [char_settings [read_spec [lindex $argv 0]] [lindex $argv 1]] type]
+    if {$ctype in {pulse sub}} {
+        source [file join $::char_dir pulse_char.tcl]
+        pulse_characterize {*}$argv
+        exit 0
     }
     characterize {*}$argv
 }

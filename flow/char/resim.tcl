@@ -43,6 +43,14 @@ proc resim {cell lib} {
     set slew [lindex $i1 $a]
     set load [lindex $i2 $b]
     set table [lindex $rows $a $b]
+    set cl [format %.4e [expr {$load*1e-12}]]
+    if {[dict get $c type] in {pulse sub}} {
+        # pulse generators / sub shift register: flow/char/pulse_char.tcl (same first output,
+        # same rising output arc from the clock)
+        source [file join $::char_dir pulse_char.tcl]
+        set fresh [pulse_fresh $cell $corner $c $slew $load]
+        return [resim_verdict $cell $corner $clock $o $slew $load $table $fresh]
+    }
     dict set c slew_index [list $slew]
     dict set c load_index [list $load]
     set pex [pex_file $cell]
@@ -59,8 +67,11 @@ proc resim {cell lib} {
         lassign $e kk tk pin from to Sb Sa pulse
         if {$pin eq $clock && $Sb >= 0 && $Sb != $Sa && [out_level $pol $Sa] == 1} { set k $kk; break }
     }
-    set cl [format %.4e [expr {$load*1e-12}]]
     set fresh [expr {1e9*[lindex [need $r D.0.$k.$o $cl] 0]}]
+    return [resim_verdict $cell $corner $clock $o $slew $load $table $fresh]
+}
+
+proc resim_verdict {cell corner clock o slew load table fresh} {
     set err [expr {abs($fresh - $table)/$fresh}]
     set ok [expr {$err <= 0.10}]
     puts [format "resim %s %s: %s->%s rise at slew %s ns, load %s pF: table %.4f ns, fresh %.4f ns, error %.1f %% -> %s" \

@@ -14,7 +14,8 @@ proc lib_info {lib} {
         set name [string range $part 0 [expr {[string first \" $part]-1}]]
         regexp {direction : "(\w+)"} $part -> dir
         lappend pins $name $dir
-        if {[string match {*clock : "true"*} $part]} { set clock $name }
+        # the first clock pin (cells with several, inpulse__sub4_1: the pins are sorted, CK1)
+        if {[string match {*clock : "true"*} $part] && $clock eq ""} { set clock $name }
     }
     return [list $cell $pins $clock]
 }
@@ -57,6 +58,14 @@ proc sta_check {lib} {
     append s "report_checks -path_delay min -digits 4\n"
     append s "report_checks -from \[get_pins dut/$clock\] -digits 4\n"
     append s "report_check_types -max_slew -max_capacitance -violators\n"
+    # a generator (no input but its clock: the pulse generators) has no setup/hold of its own:
+    # instead every output must be timed from the clock pin (its rising_edge arcs)
+    set gen [expr {[dict size [dict filter $pins value input]] == 1}]
+    if {$gen} {
+        dict for {p d} $pins {
+            if {$d ne "input"} { append s "puts \"GEN $p\"\nreport_checks -from \[get_pins dut/$clock\] -through \[get_pins dut/$p\] -digits 4\n" }
+        }
+    }
     set f [open [file join $dir sta.tcl] w]; puts -nonewline $f $s; close $f
     set rc [catch {exec sta -no_init -exit [file join $dir sta.tcl] 2>@1} out]
     set f [open [file join $dir sta.log] w]; puts -nonewline $f $out; close $f
@@ -69,7 +78,17 @@ proc sta_check {lib} {
     if {![regexp "dut/$clock" $out] || ![regexp {slack \((MET|VIOLATED)\)} $out]} {
         puts "FAIL sta: no timed path through dut/$clock"; set ok 0
     }
-    if {![regexp -line {(setup|hold) time|library (setup|hold) time} $out]} {
+    if {$gen} {
+        foreach part [lrange [split [string map [list "\nGEN " \x01] $out] \x01] 1 end] {
+            set p [lindex [split $part \n] 0]
+            if {![regexp "dut/$clock \\(\\S+\\)" $part] || ![regexp "dut/$p \\(\\S+\\)" $part] || ![regexp {slack \((MET|VIOLATED)\)} $part]} {
+                puts "FAIL sta: output $p of the generator is not timed from dut/$clock"; set ok 0
+            }
+        }
+        if {[regexp -all "\nGEN " $out] != [dict size [dict filter $pins value output]]} {
+            puts "FAIL sta: not every output of the generator was reported"; set ok 0
+        }
+    } elseif {![regexp -line {(setup|hold) time|library (setup|hold) time} $out]} {
         puts "FAIL sta: no setup/hold check from the cell's Liberty"; set ok 0
     }
     set rc [catch {exec yosys -q -p "read_liberty -lib $lib" 2>@1} yout]
