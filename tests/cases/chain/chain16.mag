@@ -3,253 +3,284 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << metal1 >>
-rect 3361 150 3419 267
-rect 2681 150 2739 267
-rect 1865 150 1923 267
-rect 1185 150 1243 267
-rect 573 150 631 267
-rect 6765 150 6823 267
-rect 6085 150 6143 267
-rect 5269 150 5327 267
-rect 4589 150 4647 267
-rect 3977 150 4035 267
-rect 10169 150 10227 267
-rect 9489 150 9547 267
-rect 8673 150 8731 267
-rect 7993 150 8051 267
-rect 7381 150 7439 267
-rect 13573 150 13631 267
-rect 12893 150 12951 267
-rect 12077 150 12135 267
-rect 11397 150 11455 267
-rect 10785 150 10843 267
-rect 162 342 226 400
-rect 570 342 634 400
-rect 3186 416 3273 468
-rect 2990 416 3054 468
-rect 3566 342 3630 400
-rect 3974 342 4038 400
-rect 6590 416 6677 468
-rect 6394 416 6458 468
-rect 6970 342 7034 400
-rect 7378 342 7442 400
-rect 9994 416 10081 468
-rect 9798 416 9862 468
-rect 10374 342 10438 400
-rect 10782 342 10846 400
-rect 13398 416 13485 468
-rect 13202 416 13266 468
+rect 11181 150 11239 267
+rect 10501 150 10559 267
+rect 9685 150 9743 267
+rect 9005 150 9063 267
+rect 8393 150 8451 267
+rect 14585 150 14643 267
+rect 13905 150 13963 267
+rect 13089 150 13147 267
+rect 12409 150 12467 267
+rect 11797 150 11855 267
+rect 17989 150 18047 267
+rect 17309 150 17367 267
+rect 16493 150 16551 267
+rect 15813 150 15871 267
+rect 15201 150 15259 267
+rect 21393 150 21451 267
+rect 20713 150 20771 267
+rect 19897 150 19955 267
+rect 19217 150 19275 267
+rect 18605 150 18663 267
+rect 7982 342 8046 400
+rect 8390 342 8454 400
+rect 11006 416 11093 468
+rect 10810 416 10874 468
+rect 11386 342 11450 400
+rect 11794 342 11858 400
+rect 14410 416 14497 468
+rect 14214 416 14278 468
+rect 14790 342 14854 400
+rect 15198 342 15262 400
+rect 17814 416 17901 468
+rect 17618 416 17682 468
+rect 18194 342 18258 400
+rect 18602 342 18666 400
+rect 21218 416 21305 468
+rect 21022 416 21086 468
+rect 230 290 294 348
+rect 1930 290 1994 348
+rect 3426 290 3490 348
+rect 4922 290 4986 348
+rect 6622 290 6686 348
+rect 638 206 702 264
 rect 0 -48 92 48
 rect 0 496 92 592
 << viali >>
-rect 3373 221 3407 255
-rect 2693 221 2727 255
-rect 1877 221 1911 255
-rect 1197 221 1231 255
-rect 585 221 619 255
-rect 6777 221 6811 255
-rect 6097 221 6131 255
-rect 5281 221 5315 255
-rect 4601 221 4635 255
-rect 3989 221 4023 255
-rect 10181 221 10215 255
-rect 9501 221 9535 255
-rect 8685 221 8719 255
-rect 8005 221 8039 255
-rect 7393 221 7427 255
-rect 13585 221 13619 255
-rect 12905 221 12939 255
-rect 12089 221 12123 255
-rect 11409 221 11443 255
-rect 10797 221 10831 255
-rect 177 357 211 391
-rect 585 357 619 391
-rect 3227 425 3261 459
-rect 3005 425 3039 459
-rect 3581 357 3615 391
-rect 3989 357 4023 391
-rect 6631 425 6665 459
-rect 6409 425 6443 459
-rect 6985 357 7019 391
-rect 7393 357 7427 391
-rect 10035 425 10069 459
-rect 9813 425 9847 459
-rect 10389 357 10423 391
-rect 10797 357 10831 391
-rect 13439 425 13473 459
-rect 13217 425 13251 459
+rect 11193 221 11227 255
+rect 10513 221 10547 255
+rect 9697 221 9731 255
+rect 9017 221 9051 255
+rect 8405 221 8439 255
+rect 14597 221 14631 255
+rect 13917 221 13951 255
+rect 13101 221 13135 255
+rect 12421 221 12455 255
+rect 11809 221 11843 255
+rect 18001 221 18035 255
+rect 17321 221 17355 255
+rect 16505 221 16539 255
+rect 15825 221 15859 255
+rect 15213 221 15247 255
+rect 21405 221 21439 255
+rect 20725 221 20759 255
+rect 19909 221 19943 255
+rect 19229 221 19263 255
+rect 18617 221 18651 255
+rect 7997 357 8031 391
+rect 8405 357 8439 391
+rect 11047 425 11081 459
+rect 10825 425 10859 459
+rect 11401 357 11435 391
+rect 11809 357 11843 391
+rect 14451 425 14485 459
+rect 14229 425 14263 459
+rect 14805 357 14839 391
+rect 15213 357 15247 391
+rect 17855 425 17889 459
+rect 17633 425 17667 459
+rect 18209 357 18243 391
+rect 18617 357 18651 391
+rect 21259 425 21293 459
+rect 21037 425 21071 459
+rect 245 305 279 339
+rect 1945 305 1979 339
+rect 3441 305 3475 339
+rect 4937 305 4971 339
+rect 6637 305 6671 339
+rect 653 221 687 255
 << metal2 >>
-rect 3362 -187 3418 214
-rect 2682 -315 2738 214
-rect 1866 -443 1922 214
-rect 1186 -571 1242 214
-rect 574 -699 630 214
-rect 6766 -187 6822 214
-rect 6086 -315 6142 214
-rect 5270 -443 5326 214
-rect 4590 -571 4646 214
-rect 3978 -699 4034 214
-rect 10170 -187 10226 214
-rect 9490 -315 9546 214
-rect 8674 -443 8730 214
-rect 7994 -571 8050 214
-rect 7382 -699 7438 214
-rect 13574 -187 13630 214
-rect 12894 -315 12950 214
-rect 12078 -443 12134 214
-rect 11398 -571 11454 214
-rect 10786 -699 10842 214
-rect 166 342 222 757
-rect 574 342 630 885
-rect 3190 410 3246 757
-rect 2994 410 3050 885
-rect 3570 342 3626 757
-rect 3978 342 4034 885
-rect 6594 410 6650 757
-rect 6398 410 6454 885
-rect 6974 342 7030 757
-rect 7382 342 7438 885
-rect 9998 410 10054 757
-rect 9802 410 9858 885
-rect 10378 342 10434 757
-rect 10786 342 10842 885
-rect 13402 410 13458 757
-rect 13206 410 13262 885
+rect 11182 -187 11238 214
+rect 10502 -315 10558 214
+rect 9686 -443 9742 214
+rect 9006 -571 9062 214
+rect 8394 -699 8450 214
+rect 14586 -187 14642 214
+rect 13906 -315 13962 214
+rect 13090 -443 13146 214
+rect 12410 -571 12466 214
+rect 11798 -699 11854 214
+rect 17990 -187 18046 214
+rect 17310 -315 17366 214
+rect 16494 -443 16550 214
+rect 15814 -571 15870 214
+rect 15202 -699 15258 214
+rect 21394 -187 21450 214
+rect 20714 -315 20770 214
+rect 19898 -443 19954 214
+rect 19218 -571 19274 214
+rect 18606 -699 18662 214
+rect 7986 342 8042 757
+rect 8394 342 8450 885
+rect 11010 410 11066 757
+rect 10814 410 10870 885
+rect 11390 342 11446 757
+rect 11798 342 11854 885
+rect 14414 410 14470 757
+rect 14218 410 14274 885
+rect 14794 342 14850 757
+rect 15202 342 15258 885
+rect 17818 410 17874 757
+rect 17622 410 17678 885
+rect 18198 342 18254 757
+rect 18606 342 18662 885
+rect 21222 410 21278 757
+rect 21026 410 21082 885
+rect 234 -187 290 354
+rect 1934 -315 1990 354
+rect 3430 -443 3486 354
+rect 4926 -571 4982 354
+rect 6626 -699 6682 354
+rect 642 206 698 885
 << via1 >>
-rect 3364 156 3416 208
-rect 2684 156 2736 208
-rect 1868 156 1920 208
-rect 1188 156 1240 208
-rect 576 156 628 208
-rect 6768 156 6820 208
-rect 6088 156 6140 208
-rect 5272 156 5324 208
-rect 4592 156 4644 208
-rect 3980 156 4032 208
-rect 10172 156 10224 208
-rect 9492 156 9544 208
-rect 8676 156 8728 208
-rect 7996 156 8048 208
-rect 7384 156 7436 208
-rect 13576 156 13628 208
-rect 12896 156 12948 208
-rect 12080 156 12132 208
-rect 11400 156 11452 208
-rect 10788 156 10840 208
-rect 168 348 220 400
-rect 576 348 628 400
-rect 3192 416 3244 468
-rect 2996 416 3048 468
-rect 3572 348 3624 400
-rect 3980 348 4032 400
-rect 6596 416 6648 468
-rect 6400 416 6452 468
-rect 6976 348 7028 400
-rect 7384 348 7436 400
-rect 10000 416 10052 468
-rect 9804 416 9856 468
-rect 10380 348 10432 400
-rect 10788 348 10840 400
-rect 13404 416 13456 468
-rect 13208 416 13260 468
+rect 11184 156 11236 208
+rect 10504 156 10556 208
+rect 9688 156 9740 208
+rect 9008 156 9060 208
+rect 8396 156 8448 208
+rect 14588 156 14640 208
+rect 13908 156 13960 208
+rect 13092 156 13144 208
+rect 12412 156 12464 208
+rect 11800 156 11852 208
+rect 17992 156 18044 208
+rect 17312 156 17364 208
+rect 16496 156 16548 208
+rect 15816 156 15868 208
+rect 15204 156 15256 208
+rect 21396 156 21448 208
+rect 20716 156 20768 208
+rect 19900 156 19952 208
+rect 19220 156 19272 208
+rect 18608 156 18660 208
+rect 7988 348 8040 400
+rect 8396 348 8448 400
+rect 11012 416 11064 468
+rect 10816 416 10868 468
+rect 11392 348 11444 400
+rect 11800 348 11852 400
+rect 14416 416 14468 468
+rect 14220 416 14272 468
+rect 14796 348 14848 400
+rect 15204 348 15256 400
+rect 17820 416 17872 468
+rect 17624 416 17676 468
+rect 18200 348 18252 400
+rect 18608 348 18660 400
+rect 21224 416 21276 468
+rect 21028 416 21080 468
+rect 236 296 288 348
+rect 1936 296 1988 348
+rect 3432 296 3484 348
+rect 4928 296 4980 348
+rect 6628 296 6680 348
+rect 644 212 696 264
 << metal3 >>
-rect 40 686 228 754
-rect 448 814 636 882
-rect 3184 686 3632 754
-rect 2988 814 4040 882
-rect 6588 686 7036 754
-rect 6392 814 7444 882
-rect 9992 686 10440 754
-rect 9796 814 10848 882
-rect 13396 686 13584 754
-rect 13200 814 13388 882
-rect 26 -184 13636 -116
-rect 26 -312 12956 -244
-rect 26 -440 12140 -372
-rect 26 -568 11460 -500
-rect 26 -696 10848 -628
+rect 7860 686 8048 754
+rect 8268 814 8456 882
+rect 11004 686 11452 754
+rect 10808 814 11860 882
+rect 14408 686 14856 754
+rect 14212 814 15264 882
+rect 17812 686 18260 754
+rect 17616 814 18668 882
+rect 21216 686 21404 754
+rect 21020 814 21208 882
+rect 228 -184 21456 -116
+rect 1928 -312 20776 -244
+rect 3424 -440 19960 -372
+rect 4920 -568 19280 -500
+rect 6620 -696 18668 -628
+rect 516 814 704 882
 << via2 >>
-rect 3362 -178 3418 -122
-rect 2682 -306 2738 -250
-rect 1866 -434 1922 -378
-rect 1186 -562 1242 -506
-rect 574 -690 630 -634
-rect 6766 -178 6822 -122
-rect 6086 -306 6142 -250
-rect 5270 -434 5326 -378
-rect 4590 -562 4646 -506
-rect 3978 -690 4034 -634
-rect 10170 -178 10226 -122
-rect 9490 -306 9546 -250
-rect 8674 -434 8730 -378
-rect 7994 -562 8050 -506
-rect 7382 -690 7438 -634
-rect 13574 -178 13630 -122
-rect 12894 -306 12950 -250
-rect 12078 -434 12134 -378
-rect 11398 -562 11454 -506
-rect 10786 -690 10842 -634
-rect 166 692 222 748
-rect 574 820 630 876
-rect 3190 692 3246 748
-rect 2994 820 3050 876
-rect 3570 692 3626 748
-rect 3978 820 4034 876
-rect 6594 692 6650 748
-rect 6398 820 6454 876
-rect 6974 692 7030 748
-rect 7382 820 7438 876
-rect 9998 692 10054 748
-rect 9802 820 9858 876
-rect 10378 692 10434 748
-rect 10786 820 10842 876
-rect 13402 692 13458 748
-rect 13206 820 13262 876
+rect 11182 -178 11238 -122
+rect 10502 -306 10558 -250
+rect 9686 -434 9742 -378
+rect 9006 -562 9062 -506
+rect 8394 -690 8450 -634
+rect 14586 -178 14642 -122
+rect 13906 -306 13962 -250
+rect 13090 -434 13146 -378
+rect 12410 -562 12466 -506
+rect 11798 -690 11854 -634
+rect 17990 -178 18046 -122
+rect 17310 -306 17366 -250
+rect 16494 -434 16550 -378
+rect 15814 -562 15870 -506
+rect 15202 -690 15258 -634
+rect 21394 -178 21450 -122
+rect 20714 -306 20770 -250
+rect 19898 -434 19954 -378
+rect 19218 -562 19274 -506
+rect 18606 -690 18662 -634
+rect 7986 692 8042 748
+rect 8394 820 8450 876
+rect 11010 692 11066 748
+rect 10814 820 10870 876
+rect 11390 692 11446 748
+rect 11798 820 11854 876
+rect 14414 692 14470 748
+rect 14218 820 14274 876
+rect 14794 692 14850 748
+rect 15202 820 15258 876
+rect 17818 692 17874 748
+rect 17622 820 17678 876
+rect 18198 692 18254 748
+rect 18606 820 18662 876
+rect 21222 692 21278 748
+rect 21026 820 21082 876
+rect 234 -178 290 -122
+rect 1934 -306 1990 -250
+rect 3430 -434 3486 -378
+rect 4926 -562 4982 -506
+rect 6626 -690 6682 -634
+rect 642 820 698 876
 use inpulse__tap_1 u1
 timestamp 0
 transform 1 0 0 0 1 0
 box 0 0 92 544
-use inpulse__sub4_1 u2
+use inpulse__pgen5_1 u2
 timestamp 0
 transform 1 0 92 0 1 0
-box 0 0 3404 544
-use inpulse__sub4_1 u3
+box 0 0 7728 544
+use inpulse__tap_1 u3
 timestamp 0
-transform 1 0 3496 0 1 0
-box 0 0 3404 544
+transform 1 0 7820 0 1 0
+box 0 0 92 544
 use inpulse__sub4_1 u4
 timestamp 0
-transform 1 0 6900 0 1 0
+transform 1 0 7912 0 1 0
 box 0 0 3404 544
 use inpulse__sub4_1 u5
 timestamp 0
-transform 1 0 10304 0 1 0
+transform 1 0 11316 0 1 0
 box 0 0 3404 544
-use inpulse__tap_1 u6
+use inpulse__sub4_1 u6
 timestamp 0
-transform 1 0 13708 0 1 0
+transform 1 0 14720 0 1 0
+box 0 0 3404 544
+use inpulse__sub4_1 u7
+timestamp 0
+transform 1 0 18124 0 1 0
+box 0 0 3404 544
+use inpulse__tap_1 u8
+timestamp 0
+transform 1 0 21528 0 1 0
 box 0 0 92 544
 << labels >>
-flabel metal3 40 686 108 754 0 FreeSans 100 0 0 0 DIN
+flabel metal3 7860 686 7928 754 0 FreeSans 100 0 0 0 DIN
 port 1 nsew signal input
-flabel metal3 448 814 516 882 0 FreeSans 100 0 0 0 DINB
+flabel metal3 8268 814 8336 882 0 FreeSans 100 0 0 0 DINB
 port 2 nsew signal input
-flabel metal3 13516 686 13584 754 0 FreeSans 100 0 0 0 DOUT
+flabel metal3 21336 686 21404 754 0 FreeSans 100 0 0 0 DOUT
 port 3 nsew signal output
-flabel metal3 13320 814 13388 882 0 FreeSans 100 0 0 0 DOUTB
+flabel metal3 21140 814 21208 882 0 FreeSans 100 0 0 0 DOUTB
 port 4 nsew signal output
-flabel metal3 26 -184 94 -116 0 FreeSans 100 0 0 0 CKT
+flabel metal3 516 814 584 882 0 FreeSans 100 0 0 0 CLK
 port 5 nsew clock input
-flabel metal3 26 -312 94 -244 0 FreeSans 100 0 0 0 CK4
-port 6 nsew clock input
-flabel metal3 26 -440 94 -372 0 FreeSans 100 0 0 0 CK3
-port 7 nsew clock input
-flabel metal3 26 -568 94 -500 0 FreeSans 100 0 0 0 CK2
-port 8 nsew clock input
-flabel metal3 26 -696 94 -628 0 FreeSans 100 0 0 0 CK1
-port 9 nsew clock input
 flabel metal1 0 -48 92 48 0 FreeSans 100 0 0 0 VGND
-port 10 nsew ground bidirectional
+port 6 nsew ground bidirectional
 flabel metal1 0 496 92 592 0 FreeSans 100 0 0 0 VPWR
-port 11 nsew power bidirectional
+port 7 nsew power bidirectional
 << end >>

@@ -104,6 +104,7 @@ set chain_width $x
 
 # phase lines under the row (met3): CKT, CK4, CK3, CK2, CK1
 set phases {CKT CK4 CK3 CK2 CK1}
+set pgen_pin_y 1.61
 set lineY [dict create]
 set j 0
 foreach p $phases { dict set lineY $p [expr {-0.75 - 0.64*$j}]; incr j }
@@ -173,9 +174,14 @@ foreach p $phases {
     } else {
         lassign [pin_rect $mags(inpulse__pgen5_1) $p] lo y0 hi y1
         set g [expr {$genx + ($lo+$hi)/2.0}]
-        set gy [expr {($y0+$y1)/2.0}]
+        # not the label's centre (y 1.30): the generator's stage-input met1 straps cross the CK4..CK1
+        # columns at y 1.075..1.305 and a pad there shorts them to the output. At y 1.61 the met1 pad
+        # (1.45..1.74) clears the straps by 0.145 and the mcon stays on the li column (0.845..1.70).
+        set gy $::pgen_pin_y
+        if {$gy-0.085 < $y0 || $gy+0.085 > $y1} { error "phase pin $p: y $gy outside its label" }
         li_to_m2 $g $gy
-        m2_to_m3 $g [expr {$gy+0.13}] $yl
+        # met2 must pass the via1 by 0.03 in one direction (met2.5): start 0.03 above its top
+        m2_to_m3 $g [expr {$gy+0.16}] $yl
         m3_line $g [lindex $xs end] $yl
     }
 }
@@ -184,7 +190,8 @@ if {!$ideal} {
     set g [expr {$genx + ($lo+$hi)/2.0}]
     set gy [expr {($y0+$y1)/2.0}]
     li_to_m2 $g $gy
-    m2_to_m3 $g [expr {$gy-0.13}] $hopB
+    # met2 from 0.03 below the via1 (met2.5)
+    m2_to_m3 $g [expr {$gy-0.16}] $hopB
     m3_line [expr {$g-0.6}] $g $hopB
     label metal3 CLK [expr {$g-0.77}] [expr {$hopB-0.17}] [expr {$g-0.43}] [expr {$hopB+0.17}] "clock input"
 }
