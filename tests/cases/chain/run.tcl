@@ -3,6 +3,9 @@
 # sky130_fd_sc_hd__dfxtp_1 in the same ngspice sessions (one per corner), both Magic-extracted
 # with parasitic R and C (flow/extract.tcl).
 # usage: tclsh tests/cases/chain/run.tcl [-corners {tt ss}] [-iter N] [-period NS] [-reuse 1]
+#        [-expect FILE] [-doc MD]
+# (-expect: the bits DOUT must show, default pattern.txt itself, the input; a file with one bit
+# changed must make the run fail. -doc: write the figures to MD, e.g. docs/chain16.md)
 # (-gen ideal: ideal phase sources instead of inpulse__pgen5_1; auto uses the generator when its
 # layout exists. -reuse 1 skips DRC, extraction and LVS when build/chain already holds the extractions)
 # Work folder: build/chain. Last line: "chain16 ok ..." or "chain16 FAIL ..." (exit 1 on failure).
@@ -16,7 +19,7 @@ source [file join $repo flow corners.tcl]
 source [file join $repo flow lvs.tcl]
 
 # ---- settings ----------------------------------------------------------------------------
-set opt [dict create -corners {tt ss} -iter 3 -period 4.0 -reuse 0 -gen auto]
+set opt [dict create -corners {tt ss} -iter 3 -period 4.0 -reuse 0 -gen auto -expect {} -doc {}]
 foreach {k v} $argv { dict set opt $k $v }
 set clist [dict get $opt -corners]
 # the stated clock (ns), the same at both corners and for both chains
@@ -51,6 +54,16 @@ proc read_bits {path} {
 set pat [read_bits [file join $here pattern.txt]]
 if {[llength $pat] < 64} { error "pattern.txt holds [llength $pat] bits, at least 64 needed" }
 set pat [lrange $pat 0 63]
+# the expected output bits (DOUT in cycle m = input of cycle m-16)
+set expf [dict get $opt -expect]
+if {$expf eq ""} { set expat $pat } else {
+    set expat [read_bits [file normalize $expf]]
+    if {[llength $expat] < 64} { error "$expf holds [llength $expat] bits, at least 64 needed" }
+    set expat [lrange $expat 0 63]
+    set nd 0
+    foreach a $pat b $expat { incr nd [expr {$a != $b}] }
+    puts "expected pattern from $expf ($nd of 64 bits differ from the input)"
+}
 # activity 0.5: 64 bits from a 15-bit LFSR (x^15+x^14+1); activity 0: all zeros
 proc lfsr_bits {n seed} {
     set s $seed; set out {}
@@ -229,6 +242,8 @@ proc deck {corner} {
     append d ".include \"[file join $work ext_chain16 chain16.pex.spice]\"\n"
     append d ".include \"[file join $work ext_dff16 dff16.pex.spice]\"\n"
     append d ".temp [corner $corner temp]\n.option scale=1\n"
+    # KLU instead of SPARSE 1.3: the same circuit solved 1.7x faster (measured on this deck, tt, 20 ns)
+    append d ".option klu\n"
     append d ".param per_p=[expr {$Pstated*1e-9}] per_f=[expr {$Pstated*1e-9}] mp=1 me=0 ms=0\n"
     append d "VVPP VPP 0 $vdd\nVVPF VPF 0 $vdd\n"
     set ports [subckt_ports [file join $work ext_chain16 chain16.pex.spice] chain16]
@@ -271,13 +286,14 @@ proc deck {corner} {
     set ::pwrF "vdd*(-i(VVPF)) - v(dinf)*i(Vdinf) - v(clkf)*i(VCLKF)"
     set c ".control\nset noaskquit\n"
     append c "compose pat values [join $pat { }]\n"
+    append c "compose pexp values [join $::expat { }]\n"
     append c "compose ens values [join $::ens { }]\n"
     append c "compose shs values [join [concat $::shs [lrepeat 24 0]] { }]\n"
     append c "let vdd = $vdd\n"
     set P [expr {$Pstated*1e-9}]
     # (1) the pattern at the stated clock
     append c "let pp = $P\nlet pf = $P\n"
-    append c [run_text pattern 80 pat {{16 80}} {1 0 0}]
+    append c [run_text pattern 80 pexp {{16 80}} {1 0 0}]
     # (2) energy at the stated clock: activity 0.5 in cycles 16..48, activity 0 in cycles 64..96
     append c "let pp = $P\nlet pf = $P\n"
     append c [run_text energy 96 ens {{16 48} {64 96}} {0 1 0}]
@@ -293,7 +309,7 @@ proc deck {corner} {
     append c "echo BISECT \$&hip \$&lop \$&hif \$&lof\n"
     # (4) the written pattern at the highest clock found
     append c "let pp = hip\nlet pf = hif\n"
-    append c [run_text fmax 80 pat {{16 80}} {1 0 0}]
+    append c [run_text fmax 80 pexp {{16 80}} {1 0 0}]
     append c "quit\n.endc\n.end\n"
     return "$d$c"
 }
@@ -378,11 +394,33 @@ foreach corner $clist {
 }
 if {$worst > 0} { append summary "; highest clock $fmax; at all corners [format %.0f [expr {1e-6/$worst}]] MHz" }
 set resf [open [file join $work results.txt] w]; puts $resf $results; close $resf
-if {[llength $fails]} {
-    say "chain16 FAIL $summary; [llength $fails] failures: [lindex $fails 0]"
-    close $log
-    exit 1
+set verdict [expr {[llength $fails] ? "chain16 FAIL $summary; [llength $fails] failures: [lindex $fails 0]" : "chain16 ok $summary"}]
+proc write_doc {path verdict} {
+    set lines {}
+    foreach l [split [slurp [file join $::work run.log]] \n] {
+        if {$l eq "" || [regexp {^ngspice |^reusing } $l]} continue
+        lappend lines "    [string map [list $::repo/ {}] [string trimleft $l]]"
+    }
+    set args [lmap {k v} $::argv { if {$k in {-doc}} continue; list $k $v }]
+    set f [open $path w]
+    puts $f "# 16-bit chain: 4 x inpulse__sub4_1 with inpulse__pgen5_1 against 16 x sky130_fd_sc_hd__dfxtp_1\n"
+    puts $f "Generated by `tclsh tests/cases/chain/run.tcl [join [concat {*}$args] { }] -doc [dict get $::opt -doc]` (do not edit by hand)."
+    puts $f "Both chains are Magic parents of abutted rows with taps (tests/cases/chain/chain16.tcl), extracted"
+    puts $f "with R and C and simulated side by side in one ngspice session per corner"
+    puts $f "(model library `[file tail [file dirname [model_lib ngspice]]]/[file tail [model_lib ngspice]]`)."
+    puts $f "chain16 is clocked by one CLK into inpulse__pgen5_1; dff16 by the same CLK waveform."
+    puts $f "The pattern is tests/cases/chain/pattern.txt (64 bits); DOUT must equal the input 16 cycles earlier"
+    puts $f "at 0.8/0.2 vdd, sampled 50 ps before the next rising CLK edge. Energy per bit per cycle: supply plus"
+    puts $f "every driving source (clock, data), over 32 cycles, divided by 16 bits x 32 cycles; \"supply\" is VPWR"
+    puts $f "alone. Highest clock: bisection of the period on an 8-bit sequence ([dict get $::opt -iter] steps from the stated"
+    puts $f "period down to [join [lmap {c v} $::Plow {list $c $v ns}] {, }]), then the 64-bit pattern re-checked at it.\n"
+    puts $f "Result: **$verdict**\n"
+    puts $f "Run log (figures):\n"
+    puts $f [join $lines \n]
+    close $f
+    puts "wrote $path"
 }
-say "chain16 ok $summary"
+say $verdict
 close $log
-exit 0
+if {[dict get $opt -doc] ne ""} { write_doc [file join $repo [dict get $opt -doc]] $verdict }
+exit [expr {[llength $fails] > 0}]
