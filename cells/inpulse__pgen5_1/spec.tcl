@@ -46,3 +46,8 @@ dict set spec char {
     train 5.0
     load_index {0.0005 0.0030 0.0080 0.0150 0.0300}
 }
+# run time (CI: every Liberty on 2 cores): the clock low time only holds the falling-edge event
+# (1.5 ns at tt, scaled), and the table runs' largest step is 20 ps (the 50 % and 20-80 % points
+# are interpolated between steps; the pulse edges are 25-200 ps)
+dict set spec char low 1.5
+dict set spec char max_step 0.02

@@ -104,11 +104,16 @@ proc pulse_tables {c corner} {
         lassign [pulse_window $c $corner $slew] tr Wh
         set Ta 0.2
         set Tf [expr {$Ta + $Wh}]
-        set tend [expr {$Tf + $Wh}]
+        # clock low time (falling-edge event): spec char `low` (ns at tt, scaled), default Wh
+        set ts [expr {[dict exists $c table_scale] ? [dict get $c table_scale] : 1}]
+        set Wl [expr {[dict exists $c low] ? $ts*$K*[dict get $c low] + 2.0*$tr : $Wh}]
+        set tend [expr {$Tf + $Wl}]
         append t "* ---- slew $slew\n[pc_alter $ck 0 [list [list $Ta 1] [list $Tf 0]] $tr $vdd]"
         append t "foreach cl [pc_loads $c]\n"
         foreach {o pol} [dict get $c outputs] { append t "alter c_[string tolower $o] = \$cl\n" }
-        append t "tran [format %.4fp [expr {1000*min(0.02, max(0.005, $tend/2000.0))}]] [s $tend]\n"
+        # output (and largest time) step: spec char `max_step` (ns) for a large netlist
+        set st [expr {[dict exists $c max_step] ? [dict get $c max_step] : min(0.02, max(0.005, $tend/2000.0))}]
+        append t "tran [format %.4fp [expr {1000*$st}]] [s $tend]\n"
         append t "let clv = \$cl\n"
         set t50 [s [expr {$Ta + $tr/2.0}]]
         foreach {o pol} [dict get $c outputs] {
@@ -125,7 +130,7 @@ proc pulse_tables {c corner} {
         # energy: rising event [Ta, Tf], falling event [Tf, tend]; baseline = last 10 % of each
         foreach {ev a b} [list r $Ta $Tf f $Tf $tend] {
             append t "meas tran m_e integ i(vdd) from=[s $a] to=[s $b]\n"
-            append t "meas tran m_b avg i(vdd) from=[s [expr {$b - 0.1*$Wh}]] to=[s $b]\n"
+            append t "meas tran m_b avg i(vdd) from=[s [expr {$b - 0.1*($ev eq "r" ? $Wh : $Wl)}]] to=[s $b]\n"
             set sub [expr {$ev eq "r" ? "$nout*clv*$vdd*$vdd" : 0}]
             append t "let m_en = (-$vdd*(m_e - m_b*[s [expr {$b-$a}]]) - $sub)*1e12\n"
             append t "echo RES E.$si.$ev \$cl \$&m_en\n"
