@@ -27,4 +27,4 @@ dict set spec vectors {
 dict set spec swap_pair {D DE}
 dict set spec inner_cut {{metal1 1.30 2.05 3.50 2.40}}
 # Liberty characterization: a flip-flop on CLK with data D, DE tied high (enabled)
-dict set spec char {type ff clock CLK data D tie {DE 1}}
+dict set spec char {type ff clock CLK data D tie {DE 1} next {(D&DE)|(IQ&!DE)}}

@@ -20,7 +20,7 @@ dict set spec vectors {
 }
 # Liberty characterization (flow/char): the D path with the scan inputs held (SE = 0, SI = 0);
 # SI and SE constraints come from labs/07_sdff/setup_hold.tcl (docs/sdff_setup_hold.md)
-dict set spec char {type ff clock CLK data D tie {SE 0 SI 0}}
+dict set spec char {type ff clock CLK data D tie {SE 0 SI 0} next {(D&!SE)|(SI&SE)}}
 # damage harness: the planted lab fault swaps the D and SI labels; the inner cut removes a piece of
 # the li row that carries X from the master to the master inverter's gate (between the chains)
 dict set spec swap_pair {D SI}

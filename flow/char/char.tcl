@@ -20,6 +20,8 @@
 #   outputs     list {pin polarity ...}: 1 = follows the stored bit, 0 = its complement
 #               (default: every spec output, polarity 0 for names ending in B or N)
 #   tie         list {pin value ...} for other inputs, held constant (default none)
+#   next        Liberty next_state / data_in expression (default: the data pin), for cells
+#               whose tied inputs select the data (scan mux, enable)
 #   data_arc    1: also characterize the transparent data->output arc (default 1 for latch,
 #               0 for plat: a pulse-enabled cell is not used transparently)
 #   pulse_width plat only: 50 %-50 % width (ns) of the clock pulse used for the delay tables
@@ -766,10 +768,13 @@ proc liberty {cell corner c r area ports} {
     append t "        pg_pin (\"VPB\") {\n            pg_type : \"nwell\";\n            physical_connection : \"device_layer\";\n            voltage_name : \"VPB\";\n        }\n"
     append t "        pg_pin (\"VPWR\") {\n            pg_type : \"primary_power\";\n            voltage_name : \"VPWR\";\n        }\n"
     # state group
+    # the stored function: the data pin, or the spec's `next` (the mux of a scan or enable
+    # cell, whose other inputs were tied during the runs)
+    set fn [expr {[dict exists $c next] ? [dict get $c next] : $d}]
     if {$type eq "ff"} {
-        append t "        ff (\"IQ\", \"IQ_N\") {\n            clocked_on : \"$ck\";\n            next_state : \"$d\";\n        }\n"
+        append t "        ff (\"IQ\", \"IQ_N\") {\n            clocked_on : \"$ck\";\n            next_state : \"$fn\";\n        }\n"
     } else {
-        append t "        latch (\"IQ\", \"IQ_N\") {\n            enable : \"$ck\";\n            data_in : \"$d\";\n        }\n"
+        append t "        latch (\"IQ\", \"IQ_N\") {\n            enable : \"$ck\";\n            data_in : \"$fn\";\n        }\n"
     }
     set edge [expr {$type eq "ff" ? "rising" : "falling"}]
     # input pins

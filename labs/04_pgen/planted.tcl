@@ -5,7 +5,7 @@
 # 1.275 um. d2 then follows CLK at once: the first two stages of the three-inverter chain are
 # bypassed, the NAND sees CLK delayed by one inverter, and the pulse shrinks far below the SSASPL
 # minimum. (LVS fails as well; the margin item must score 0 with a message naming the margin.)
-# usage: tclsh labs/04_pgen/narrow_fault.tcl   prints "planted narrow_pulse caught|MISSED ..."
+# usage: tclsh labs/04_pgen/planted.tcl   prints "planted narrow_pulse caught|MISSED ..."
 source [file join [file dirname [file normalize [info script]]] .. .. flow planted.tcl]
 source [file join [file dirname [file normalize [info script]]] pulse.tcl]
 set config {

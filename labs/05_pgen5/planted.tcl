@@ -3,7 +3,7 @@
 # jumper at y 1.075 .. 1.305 um from the CLK pad of stage 0 (mcon at x 2.805 .. 2.975 um) to the
 # met1 that carries n2 (the first gap inverter's output, CK4's input) from x 7.165 um: n2 then
 # follows CLK at once, so CK4 fires together with CKT and the two phases overlap (negative gap).
-# usage: tclsh labs/05_pgen5/overlap_fault.tcl   prints "planted overlap caught|MISSED ..."
+# usage: tclsh labs/05_pgen5/planted.tcl   prints "planted overlap caught|MISSED ..."
 source [file join [file dirname [file normalize [info script]]] .. .. flow planted.tcl]
 source [file join [file dirname [file normalize [info script]]] phases.tcl]
 set config {

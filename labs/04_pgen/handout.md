@@ -51,7 +51,7 @@ for one that never pulses; the pulse itself is checked by the margin item and by
 `pulse_check` in `labs/04_pgen/pulse.tcl` (every corner, width band, one pulse per rising edge,
 quiet between pulses).
 
-**Planted fault** (`tclsh labs/04_pgen/narrow_fault.tcl`): the reference with a met1 jumper from
+**Planted fault** (`tclsh labs/04_pgen/planted.tcl`): the reference with a met1 jumper from
 CLK to d2 (the first two delay stages bypassed) must lose the margin item.
 
 **Margins** (`tclsh labs/04_pgen/pulse.tcl`, one ngspice session per corner, tt ss ff sf fs,

@@ -53,7 +53,7 @@ Note: the function test samples at each step's end, where every output is 0; the
 edge and output, width, order, gaps) are checked by the margin item and by `pulse_check`
 (`labs/04_pgen/pulse.tcl`, called with this cell's settings).
 
-**Planted fault** (`tclsh labs/05_pgen5/overlap_fault.tcl`): the reference with CK4's chain input
+**Planted fault** (`tclsh labs/05_pgen5/planted.tcl`): the reference with CK4's chain input
 jumpered to CLK (the first gap removed) must lose the margin item.
 
 **Margins** (`tclsh labs/05_pgen5/phases.tcl`, one ngspice session per corner, tt ss ff sf fs,
