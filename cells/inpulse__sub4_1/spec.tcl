@@ -66,3 +66,7 @@ dict set spec char {
     load_index {0.0005 0.0010 0.0020 0.0035 0.0050}
     cons_load 0.0030
 }
+# pulse slews up to 0.5 ns (max_transition of the pulse pins): the pulses come from
+# inpulse__pgen5_1, whose outputs rise in at most ~0.3 ns at its 30 fF max_capacitance (and a
+# 1.5 ns slew would stretch a 0.4 ns pulse past its phase slot); this also keeps the run short
+dict set spec char slew_index {0.0100 0.0500 0.1500 0.3000 0.5000}

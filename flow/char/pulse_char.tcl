@@ -261,7 +261,7 @@ proc sub_sequence {c corner slew} {
     set d [dict get $c data]
     set db [dict get $c data_bar]
     set state [dict create $d 1]
-    foreach l $chain { foreach o [lindex $l 1] { dict set state $o 1 } }
+    foreach l $chain { foreach o [lindex $l 1] { dict set state $o [expr {[string match *B $o] ? 0 : 1}] } }
     # polarity: outputs ending in B are complements (TB)
     set pins [lmap l $chain {lindex $l 0}]
     set src [dict create]
@@ -695,7 +695,7 @@ proc sub_liberty {cell corner c r area ports spec} {
             for {set i 0} {$i < $ns} {incr i} { lappend row [fmt [lindex [need $r E.$i.$pin $cl0] 0]] }
             append t [table2 "rise_power (\"pwr_in_${ns}\")" $si "" [list $row] "                "]
             append t [table2 "fall_power (\"pwr_in_${ns}\")" $si "" [list [lrepeat $ns [fmt 0]]] "                "]
-            append t "            }\n            max_transition : 1.5;\n"
+            append t "            }\n            max_transition : [fmt [lindex $si end]];\n"
             if {$pin eq $ck1} { append t [pc_mpw_group $c $r $ck1] }
         }
         append t "        }\n"
