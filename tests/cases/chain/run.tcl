@@ -3,9 +3,10 @@
 # sky130_fd_sc_hd__dfxtp_1 in the same ngspice sessions (one per corner), both Magic-extracted
 # with parasitic R and C (flow/extract.tcl).
 # usage: tclsh tests/cases/chain/run.tcl [-corners {tt ss}] [-iter N] [-period NS] [-reuse 1]
-#        [-expect FILE] [-doc MD]
+#        [-expect FILE] [-doc MD] [-sim 0]
 # (-expect: the bits DOUT must show, default pattern.txt itself, the input; a file with one bit
-# changed must make the run fail. -doc: write the figures to MD, e.g. docs/chain16.md)
+# changed must make the run fail. -doc: write the figures to MD, e.g. docs/chain16.md.
+# -sim 0: no simulation, the verdict from the last run's ngspice logs)
 # (-gen ideal: ideal phase sources instead of inpulse__pgen5_1; auto uses the generator when its
 # layout exists. -reuse 1 skips DRC, extraction and LVS when build/chain already holds the extractions)
 # Work folder: build/chain. Last line: "chain16 ok ..." or "chain16 FAIL ..." (exit 1 on failure).
@@ -19,7 +20,7 @@ source [file join $repo flow corners.tcl]
 source [file join $repo flow lvs.tcl]
 
 # ---- settings ----------------------------------------------------------------------------
-set opt [dict create -corners {tt ss} -iter 3 -period 4.0 -reuse 0 -gen auto -expect {} -doc {}]
+set opt [dict create -corners {tt ss} -iter 3 -period 4.0 -reuse 0 -gen auto -expect {} -doc {} -sim 1]
 foreach {k v} $argv { dict set opt $k $v }
 set clist [dict get $opt -corners]
 # the stated clock (ns), the same at both corners and for both chains
@@ -319,7 +320,10 @@ set pgen_tchg 0.6
 set results [dict create]
 set pids [dict create]
 set tstart [clock seconds]
+# -sim 0: no new ngspice sessions, the verdict from the logs of the last run (build/chain/sim_*)
+set sim_reuse [expr {![dict get $opt -sim]}]
 foreach corner $clist {
+    if {$sim_reuse} { say "ngspice $corner: not run (-sim 0), reading the last run's log"; continue }
     set dir [file join $work sim_$corner]
     prepare_run_dir $dir ngspice
     set deckf [file join $dir chain_$corner.spice]
@@ -329,8 +333,15 @@ foreach corner $clist {
     dict set pids $corner [exec timeout 21600 ngspice -b [file tail $deckf] > chain_$corner.log 2>@1 &]
     cd $cwd
 }
+# a finished session stays a zombie (Tcl does not reap a background child while it only waits):
+# done when its /proc entry is gone or in state Z
+proc running {pid} {
+    if {[catch {set f [open /proc/$pid/stat]; set t [read $f]; close $f}]} { return 0 }
+    expr {![regexp {\) Z } $t]}
+}
 foreach corner $clist {
-    while {[file exists /proc/[dict get $pids $corner]]} { after 5000 }
+    if {$sim_reuse} break
+    while {[running [dict get $pids $corner]]} { after 5000 }
     say "ngspice $corner: done after [expr {[clock seconds]-$tstart}] s"
 }
 foreach corner $clist {
@@ -345,14 +356,16 @@ foreach corner $clist {
                  [expr {$errp == 0 ? "ok" : "FAIL"}] $errp [expr {$pf*1e9}] [expr {$errf == 0 ? "ok" : "FAIL"}] $errf]
     }
     dict set results $corner runs $runs
-    if {![regexp -line {^BISECT (\S+) (\S+) (\S+) (\S+)$} $text -> hip lop hif lof]} {
+    set done [regexp -line {^BISECT (\S+) (\S+) (\S+) (\S+)$} $text -> hip lop hif lof]
+    if {!$done} {
+        # the runs that did finish are still judged below
         fail "ngspice $corner did not finish (see [file join $dir chain_$corner.log])"
-        continue
+        set hip [set lop [set hif [set lof [expr {$Pstated*1e-9}]]]]
     }
-    dict set results $corner bisect [list $hip $lop $hif $lof]
+    if {$done} { dict set results $corner bisect [list $hip $lop $hif $lof] }
     set lo [dict get $Plow $corner]
-    if {abs($hip*1e9 - $lo) < 0.1} { say "note: $corner: chain16 still shifts near the search's lower bound $lo ns" }
-    if {abs($hif*1e9 - $Pstated) < 1e-6} { say "note: $corner: dff16 never passed below the stated period" }
+    if {$done && abs($hip*1e9 - $lo) < 0.1} { say "note: $corner: chain16 still shifts near the search's lower bound $lo ns" }
+    if {$done && abs($hif*1e9 - $Pstated) < 1e-6} { say "note: $corner: dff16 never passed below the stated period" }
     foreach r $runs {
         lassign $r tag pp errp pf errf
         if {$tag eq "pattern" && $errp != 0} { fail "$corner: chain16 shifts the pattern wrongly at $Pstated ns ($errp of 64 bits)" }
@@ -369,8 +382,8 @@ foreach corner $clist {
             if {$errf != 0} { say "note: $corner: dff16 does not shift the written pattern at its bisection's period" }
         }
     }
-    say [format "  %s highest clock: chain16 %.0f MHz (period %.3f ns passes, %.3f fails), dff16 %.0f MHz (%.3f passes, %.3f fails)" \
-             $corner [expr {1e-6/$hip}] [expr {$hip*1e9}] [expr {$lop*1e9}] [expr {1e-6/$hif}] [expr {$hif*1e9}] [expr {$lof*1e9}]]
+    if {$done} { say [format "  %s highest clock: chain16 %.0f MHz (period %.3f ns passes, %.3f fails), dff16 %.0f MHz (%.3f passes, %.3f fails)" \
+             $corner [expr {1e-6/$hip}] [expr {$hip*1e9}] [expr {$lop*1e9}] [expr {1e-6/$hif}] [expr {$hif*1e9}] [expr {$lof*1e9}]] }
     foreach tag {act05 act0} {
         if {![dict exists $results $corner energy $tag]} { fail "$corner: no energy for $tag"; continue }
         lassign [dict get $results $corner energy $tag] ep esp ef esf
