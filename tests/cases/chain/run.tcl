@@ -352,7 +352,7 @@ foreach corner $clist {
         set r [lrange $line 1 end]
         lassign $r tag pp errp pf errf
         lappend runs $r
-        say [format "  %-8s chain16 %.3f ns %s (%.0f errors)  dff16 %.3f ns %s (%.0f errors)" $tag [expr {$pp*1e9}] \
+        say [format "  %s %-8s chain16 %.3f ns %s (%.0f errors)  dff16 %.3f ns %s (%.0f errors)" $corner $tag [expr {$pp*1e9}] \
                  [expr {$errp == 0 ? "ok" : "FAIL"}] $errp [expr {$pf*1e9}] [expr {$errf == 0 ? "ok" : "FAIL"}] $errf]
     }
     dict set results $corner runs $runs
@@ -365,7 +365,7 @@ foreach corner $clist {
     if {$done} { dict set results $corner bisect [list $hip $lop $hif $lof] }
     set lo [dict get $Plow $corner]
     if {$done && abs($hip*1e9 - $lo) < 0.1} { say "note: $corner: chain16 still shifts near the search's lower bound $lo ns" }
-    if {$done && abs($hif*1e9 - $Pstated) < 1e-6} { say "note: $corner: dff16 never passed below the stated period" }
+    if {$done && [dict get $opt -iter] > 0 && abs($hif*1e9 - $Pstated) < 1e-6} { say "note: $corner: dff16 never passed below the stated period" }
     foreach r $runs {
         lassign $r tag pp errp pf errf
         if {$tag eq "pattern" && $errp != 0} { fail "$corner: chain16 shifts the pattern wrongly at $Pstated ns ($errp of 64 bits)" }
@@ -382,7 +382,9 @@ foreach corner $clist {
             if {$errf != 0} { say "note: $corner: dff16 does not shift the written pattern at its bisection's period" }
         }
     }
-    if {$done} { say [format "  %s highest clock: chain16 %.0f MHz (period %.3f ns passes, %.3f fails), dff16 %.0f MHz (%.3f passes, %.3f fails)" \
+    if {$done && [dict get $opt -iter] == 0} {
+        say "  $corner highest clock: not searched (-iter 0); both chains shift the pattern at the stated [format %.3f $Pstated] ns"
+    } elseif {$done} { say [format "  %s highest clock: chain16 %.0f MHz (period %.3f ns passes, %.3f fails), dff16 %.0f MHz (%.3f passes, %.3f fails)" \
              $corner [expr {1e-6/$hip}] [expr {$hip*1e9}] [expr {$lop*1e9}] [expr {1e-6/$hif}] [expr {$hif*1e9}] [expr {$lof*1e9}]] }
     foreach tag {act05 act0} {
         if {![dict exists $results $corner energy $tag]} { fail "$corner: no energy for $tag"; continue }
@@ -405,7 +407,11 @@ foreach corner $clist {
         set worst [expr {max($worst, $hip)}]
     }
 }
-if {$worst > 0} { append summary "; highest clock $fmax; at all corners [format %.0f [expr {1e-6/$worst}]] MHz" }
+if {[dict get $opt -iter] == 0} {
+    append summary "; highest clock not searched (-iter 0)"
+} elseif {[llength $fmax] < [llength $clist]} {
+    append summary "; highest clock $fmax (not every corner finished)"
+} elseif {$worst > 0} { append summary "; highest clock $fmax; at all corners [format %.0f [expr {1e-6/$worst}]] MHz" }
 set resf [open [file join $work results.txt] w]; puts $resf $results; close $resf
 set verdict [expr {[llength $fails] ? "chain16 FAIL $summary; [llength $fails] failures: [lindex $fails 0]" : "chain16 ok $summary"}]
 proc write_doc {path verdict} {
@@ -427,7 +433,7 @@ proc write_doc {path verdict} {
     puts $f "every driving source (clock, data), over 32 cycles, divided by 16 bits x 32 cycles; \"supply\" is VPWR"
     puts $f "alone. Highest clock: bisection of the period on an 8-bit sequence ([dict get $::opt -iter] steps from the stated"
     puts $f "period down to [join [lmap {c v} $::Plow {list $c $v ns}] {, }]), then the 64-bit pattern re-checked at it.\n"
-    puts $f "Result: **$verdict**\n"
+    puts $f "Result: **[string map [list $::repo/ {}] $verdict]**\n"
     puts $f "Run log (figures):\n"
     puts $f [join $lines \n]
     close $f
