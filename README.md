@@ -16,7 +16,7 @@ extraction against its Verilog model.
 | target | what it does |
 |---|---|
 | `make` | regenerates `lib/lef/*.lef` from the .mag sources and copies `../shared/references` into `docs/references/` |
-| `make check` | per cell, in parallel (`JOBS=2`): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed` |
+| `make check` | per cell, in parallel (`JOBS=2`): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed` |
 | `make lab LAB=01` | grades the lab's reference cell (`tclsh labs/01_*/check.tcl [layout.mag]` grades any layout) |
 | `make lib` | regenerates `lib/lef/` and `lib/liberty/` (flow/char, one ngspice session per cell and corner) |
 | `make docs` | datasheets in `docs/datasheets/` from lib/ and the built GDS |
@@ -72,6 +72,11 @@ without one (see the open issues).
   (KLayout, Tcl cannot write GDS instances outside Magic) places them from the parent .mag. A
   Magic-written parent carries its own hierarchical implant patches at cell interactions
   (seen: a 0.34 um psdm sliver inside our tap, psdm.1), which no routed block contains.
+- Liberty in CI: a characterization session costs 2-20 min of one core (ss and doubled table
+  windows are slow); every cell at three corners is about 5 CPU-hours, more than 2 cores give in
+  60 min. `make check` regenerates tt for every cell (byte equality); `make lib` regenerates ss and
+  ff through the same deterministic code. This falls short of the mission's "committed equals
+  regenerated" at ss/ff in CI; a faster characterizer is the way to close it.
 - Characterization tables: delay/transition 5 x 5; setup/hold and min_pulse_width 2 x 2
   (slews 0.01 and 0.5 ns), bisection to 8 ps. A third constraint slew cost 2.2 x the run time,
   and CI regenerates every Liberty at three corners on 2 cores.
