@@ -62,10 +62,12 @@ dict set spec char {
     data_bar INB
     latches {CK1 {Q1} CK2 {Q2} CK3 {Q3} CK4 {Q4} CKT {T TB}}
     outputs {Q1 1 Q2 1 Q3 1 Q4 1 T 1 TB 0}
-    pulse_width {tt 0.4 ss 0.5 ff 0.4}
+    pulse_width {tt 0.4 ss 0.6 ff 0.4}
     load_index {0.0005 0.0010 0.0020 0.0035 0.0050}
     cons_load 0.0030
 }
+# ss pulses of 0.6 ns (pgen5 gives wider ones at ss; lab 5 band 0.56..2.5 ns): with 0.5 ns and
+# a 0.3 ns pulse slew the T latch does not write 3.5-5 fF at ss
 # pulse slews up to 0.5 ns (max_transition of the pulse pins): the pulses come from
 # inpulse__pgen5_1, whose outputs rise in at most ~0.3 ns at its 30 fF max_capacitance (and a
 # 1.5 ns slew would stretch a 0.4 ns pulse past its phase slot); this also keeps the run short

@@ -30,3 +30,13 @@ process, which holds because the load time (about 14 s) dominates both.
 Three corners x 10 cells at 70-130 s each is about 30-65 min of one core; on the CI's 2 cores
 run two cells at a time (`make -j2`): roughly 15-33 min. ngspice is faster pinned to one core
 per session than left multi-threaded (user time doubled without pinning for no gain).
+
+## Update (2x2 constraint tables, 8 ps bisection)
+
+Measured on the project's cells (2026-12-16): inpulse__sdff_1 at tt took 207 s on one idle core
+with 3x3 constraint tables and 4 ps bisection; the ss sessions and cells whose weak outputs need
+the table windows doubled (c2latch_1, ppcff_1) take several times longer, and with eight or more
+sessions sharing this 8-core machine the same sessions took 15-50 min of wall time. The
+constraint and pulse-width tables are now 2 x 2 (slews 0.01 and 0.5 ns) and the bisection stops
+at 8 ps. Even so, every cell at three corners is hours of one core, so `make check` regenerates
+the tt Liberty of every cell (byte equality with lib/) and `make lib` the ss and ff files.
