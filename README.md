@@ -89,6 +89,12 @@ without one (see the open issues).
   floorplan dead-logic removal deletes the pgen cells; the block keeps them with a dont_touch
   lifted after the floorplan.
 
+- Known defect found by the placer-style array GDS: two inpulse__ssaspl_1 abutted leave a
+  0.28 um nsdm notch (nsdm.1): its nfet diffusion reaches y 0.90, so the derived nsdm rises to
+  1.025 from 0.15 um inside each edge, above the 1.015 band. Raising the band hint to 1.025 over
+  the full width breaks the spacing to the tap's nsdm (starts at 1.395, 0.37 < 0.38). The fix is
+  to redraw the nfets to end at y 0.89 (W 0.64 instead of 0.65, CDL and Liberty regenerated).
+
 ## Tool versions used
 
 Magic 8.3.629, Netgen 1.5.321, ngspice 45, KLayout 0.30.8, OpenROAD 26Q2, OpenSTA 3.1.0,
