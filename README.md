@@ -38,8 +38,9 @@ extraction against its Verilog model.
 
 Margin reports: `docs/ssaspl_margins.md`, `docs/ppcff_setup_hold.md` and the other `docs/*_margins.md`
 / `*_setup_hold.md`; the damage catch table `docs/faults.md`; datasheets in `docs/datasheets/`.
-Liberty is committed only for the cells listed in `lib/liberty/`; `make check` fails every cell
-without one (see the open issues).
+Liberty is committed for every row cell at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95;
+`make check` fails a cell without one. The pulsed-latch cells (sspl_1, sub4_1) are characterized
+with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
 
 ## Layout
 
