@@ -19,6 +19,13 @@ proc timed {name script} {
 }
 
 # every row cell of the library (cells/*/) is used by block/inpulse_block.v
+# the clock period stated in block/pulses.tcl (read by the SDC and by sta.tcl)
+proc clk_period {} {
+    set f [open [file join $::repo block pulses.tcl] r]; set t [read $f]; close $f
+    regexp {\nset period ([0-9.]+)} $t -> p
+    return $p
+}
+
 proc our_cells {} {
     lsort [lmap d [glob -type d cells/*] {file tail $d}]
 }
@@ -215,7 +222,7 @@ proc write_doc {checks stats} {
     puts $f "\`sub4_1\` in a chain, clocked by the five phases of one \`pgen5_1\`; the chain is observed by \`sdff_2\`"
     puts $f "(scan out), \`edff_1\`, \`edff_2\`, \`ppcff_1\`, \`c2latch_1\`, and by \`sspl_1\` and \`ssaspl_1\` on the pulse of"
     puts $f "\`pgen_1\`. Glue is kit sky130_fd_sc_hd; the well taps are our \`inpulse__tap_1\`. ORFS sky130hd,"
-    puts $f "NUM_CORES=2, one make job; clk period 10 ns.\n"
+    puts $f "NUM_CORES=2, one make job; clk period [clk_period] ns.\n"
     puts $f "| check | result | figures |"
     puts $f "|---|---|---|"
     foreach {name r} $checks { puts $f "| $name | [lindex $r 0] | [string map {| /} [lindex $r 1]] |" }

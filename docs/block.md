@@ -4,54 +4,54 @@ A scan-testable 16-bit pulsed-latch shift register (`block/inpulse_block.v`): `s
 `sub4_1` in a chain, clocked by the five phases of one `pgen5_1`; the chain is observed by `sdff_2`
 (scan out), `edff_1`, `edff_2`, `ppcff_1`, `c2latch_1`, and by `sspl_1` and `ssaspl_1` on the pulse of
 `pgen_1`. Glue is kit sky130_fd_sc_hd; the well taps are our `inpulse__tap_1`. ORFS sky130hd,
-NUM_CORES=2, one make job; clk period 10 ns.
+NUM_CORES=2, one make job; clk period 12.5 ns.
 
 | check | result | figures |
 |---|---|---|
-| liberty | FAIL | used cells without committed Liberty (tt and ss) in lib/liberty/: inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1; the flow ran on placeholders (pins only, build/block/stub/), STA fails |
+| liberty | ok | every used cell has Liberty at tt and ss |
 | orfs | ok | ORFS sky130hd flow to 6_final.gds: done |
 | route_drc | ok | detailed routing violations: 0 |
 | uses_every_cell | ok | instances of our cells: inpulse__tap_1 76 inpulse__edff_1 1 inpulse__edff_2 1 inpulse__c2latch_1 1 inpulse__pgen_1 1 inpulse__pgen5_1 1 inpulse__ppcff_1 1 inpulse__sdff_1 1 inpulse__sdff_2 1 inpulse__ssaspl_1 1 inpulse__sspl_1 1 inpulse__sub4_1 4 |
 | magic_drc | ok | Magic DRC full on 6_final.gds: 0 errors |
 | klayout_drc | ok | KLayout sky130A_mr.drc on 6_final.gds: 0 errors |
 | lvs | ok | netgen LVS, merged GDS vs powered netlist: ok |
-| sta_tt | FAIL | OpenSTA tt: worst setup slack 2.883 ns, worst hold slack 7.11 ns, unconstrained endpoints 26; no Liberty at tt for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
-| sta_ss | FAIL | OpenSTA ss: worst setup slack 1.945 ns, worst hold slack 8.0 ns, unconstrained endpoints 26; no Liberty at ss for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
+| sta_tt | ok | OpenSTA tt: worst setup slack 2.696 ns, worst hold slack 1.236 ns, unconstrained endpoints 0 |
+| sta_ss | ok | OpenSTA ss: worst setup slack 1.377 ns, worst hold slack 1.383 ns, unconstrained endpoints 0 |
 
 ## Figures
 
 | item | value |
 |---|---|
 | instances of our cells (incl. taps) | 90: tap_1 76, edff_1 1, edff_2 1, c2latch_1 1, pgen_1 1, pgen5_1 1, ppcff_1 1, sdff_1 1, sdff_2 1, ssaspl_1 1, sspl_1 1, sub4_1 4 |
-| kit logic/buffer cells | 38 |
+| kit logic/buffer cells | 61 |
 | kit fill/decap cells | 684 |
 | die | 100.0 x 100.0 um |
-| cell area, utilization | 933 um^2, 15 % |
+| cell area, utilization | 1164 um^2, 19 % |
 | route_drc | detailed routing violations: 0 |
 | magic_drc | Magic DRC full on 6_final.gds: 0 errors |
 | klayout_drc | KLayout sky130A_mr.drc on 6_final.gds: 0 errors |
 | lvs | netgen LVS, merged GDS vs powered netlist: ok |
-| sta_tt | OpenSTA tt: worst setup slack 2.883 ns, worst hold slack 7.11 ns, unconstrained endpoints 26; no Liberty at tt for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
-| sta_ss | OpenSTA ss: worst setup slack 1.945 ns, worst hold slack 8.0 ns, unconstrained endpoints 26; no Liberty at ss for inpulse__edff_1, inpulse__edff_2, inpulse__pgen5_1, inpulse__pgen_1, inpulse__ppcff_1, inpulse__sdff_1, inpulse__sdff_2, inpulse__sspl_1, inpulse__sub4_1 |
-| ORFS wall time (synthesis to 6_final.gds) | 114 s |
-| whole block/run.tcl wall time | 162 s |
+| sta_tt | OpenSTA tt: worst setup slack 2.696 ns, worst hold slack 1.236 ns, unconstrained endpoints 0 |
+| sta_ss | OpenSTA ss: worst setup slack 1.377 ns, worst hold slack 1.383 ns, unconstrained endpoints 0 |
+| ORFS wall time (synthesis to 6_final.gds) | 58 s |
+| whole block/run.tcl wall time | 97 s |
 
 Pulsed clocks at tt (edges = arrival of clk at the pgen + the pgen's delays):
 
-    ckt u_pg5/CKT clk at u_pg5/CLK 0.214 + rise 0.150 fall 0.700 ns (tt model figures: no Liberty)
-    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.214 + rise 0.950 fall 1.500 ns (tt model figures: no Liberty)
-    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.214 + rise 1.750 fall 2.300 ns (tt model figures: no Liberty)
-    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.214 + rise 2.550 fall 3.100 ns (tt model figures: no Liberty)
-    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.214 + rise 3.350 fall 3.900 ns (tt model figures: no Liberty)
-    ckp u_pg/CKP clk at u_pg/CLK 0.219 + rise 0.130 fall 0.670 ns (tt model figures: no Liberty)
+    ckt u_pg5/CKT clk at u_pg5/CLK 0.253 + rise 0.164 fall 0.701 ns (Liberty tt_025C_1v80)
+    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.253 + rise 0.913 fall 1.449 ns (Liberty tt_025C_1v80)
+    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.253 + rise 1.667 fall 2.203 ns (Liberty tt_025C_1v80)
+    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.253 + rise 2.429 fall 2.965 ns (Liberty tt_025C_1v80)
+    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.253 + rise 3.193 fall 3.689 ns (Liberty tt_025C_1v80)
+    ckp u_pg/CKP clk at u_pg/CLK 0.254 + rise 0.123 fall 0.660 ns (Liberty tt_025C_1v80)
 
 Pulsed clocks at ss (edges = arrival of clk at the pgen + the pgen's delays):
 
-    ckt u_pg5/CKT clk at u_pg5/CLK 0.389 + rise 0.150 fall 0.700 ns (tt model figures: no Liberty)
-    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.389 + rise 0.950 fall 1.500 ns (tt model figures: no Liberty)
-    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.389 + rise 1.750 fall 2.300 ns (tt model figures: no Liberty)
-    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.389 + rise 2.550 fall 3.100 ns (tt model figures: no Liberty)
-    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.389 + rise 3.350 fall 3.900 ns (tt model figures: no Liberty)
-    ckp u_pg/CKP clk at u_pg/CLK 0.398 + rise 0.130 fall 0.670 ns (tt model figures: no Liberty)
+    ckt u_pg5/CKT clk at u_pg5/CLK 0.453 + rise 0.320 fall 1.462 ns (Liberty ss_100C_1v60)
+    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.453 + rise 1.879 fall 3.013 ns (Liberty ss_100C_1v60)
+    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.453 + rise 3.442 fall 4.574 ns (Liberty ss_100C_1v60)
+    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.453 + rise 5.016 fall 6.148 ns (Liberty ss_100C_1v60)
+    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.453 + rise 6.593 fall 7.652 ns (Liberty ss_100C_1v60)
+    ckp u_pg/CKP clk at u_pg/CLK 0.453 + rise 0.249 fall 1.383 ns (Liberty ss_100C_1v60)
 
-Step times (s): gds 7, orfs 114, powered 0, magic 27, klayout 10, lvs 1, sta_tt 1, sta_ss 1
+Step times (s): gds 5, orfs 58, powered 0, magic 25, klayout 8, lvs 1, sta_tt 0, sta_ss 0
