@@ -137,10 +137,16 @@ refs:
 	@mkdir -p docs/references
 	@cp ../shared/references/*.txt ../shared/references/INDEX.md docs/references/
 
+# stages run one after another, each with make -j inside; the block (one serial ORFS run) shares
+# the last stage with the Liberty checks so both cores stay busy
+STAGES := checks faults labs+robust+xor libchecks+block
 check:
-	@start=$$(date +%s); \
-	 $(MAKE) --no-print-directory -k -j$${JOBS:-2} checks faults labs xor robust libchecks block; \
-	 echo "stage checks+faults+labs: $$(( $$(date +%s) - start )) s" > build/stage_times.txt; \
+	@rm -f build/stage_times.txt; mkdir -p build; all=$$(date +%s); \
+	 for st in $(STAGES); do t=$$(date +%s); \
+	   $(MAKE) --no-print-directory -k -j$${JOBS:-2} $$(echo $$st | tr + ' '); \
+	   echo "stage $$st: $$(( $$(date +%s) - t )) s" | tee -a build/stage_times.txt; \
+	 done; \
+	 echo "stages total: $$(( $$(date +%s) - all )) s" | tee -a build/stage_times.txt; \
 	 tclsh tests/faults/table.tcl; \
 	 tclsh tests/run.tcl
 

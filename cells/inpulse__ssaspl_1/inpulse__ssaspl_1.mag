@@ -1,63 +1,63 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388688
+timestamp 1797412699
 << nwell >>
 rect -38 261 682 582
 << pwell >>
 rect 20 -20 60 20
 << scnmos >>
-rect 112 50 142 180
-rect 223 50 253 180
-rect 309 50 339 180
-rect 420 50 450 180
-rect 506 50 536 180
+rect 112 48 142 178
+rect 223 48 253 178
+rect 309 48 339 178
+rect 420 48 450 178
+rect 506 48 536 178
 << scpmoshvt >>
 rect 223 410 253 494
 rect 309 410 339 494
 << ndiff >>
-rect 55 160 112 180
+rect 55 160 112 178
 rect 55 126 67 160
 rect 101 126 112 160
 rect 55 92 112 126
 rect 55 58 67 92
 rect 101 58 112 92
-rect 55 50 112 58
-rect 142 172 223 180
-rect 142 138 153 172
-rect 187 138 223 172
-rect 142 101 223 138
+rect 55 48 112 58
+rect 142 170 223 178
+rect 142 136 153 170
+rect 187 136 223 170
+rect 142 101 223 136
 rect 142 67 153 101
 rect 187 67 223 101
-rect 142 50 223 67
-rect 253 160 309 180
+rect 142 48 223 67
+rect 253 160 309 178
 rect 253 126 264 160
 rect 298 126 309 160
 rect 253 92 309 126
 rect 253 58 264 92
 rect 298 58 309 92
-rect 253 50 309 58
-rect 339 172 420 180
-rect 339 138 375 172
-rect 409 138 420 172
-rect 339 101 420 138
+rect 253 48 309 58
+rect 339 170 420 178
+rect 339 136 375 170
+rect 409 136 420 170
+rect 339 101 420 136
 rect 339 67 375 101
 rect 409 67 420 101
-rect 339 50 420 67
-rect 450 160 506 180
+rect 339 48 420 67
+rect 450 160 506 178
 rect 450 126 461 160
 rect 495 126 506 160
 rect 450 92 506 126
 rect 450 58 461 92
 rect 495 58 506 92
-rect 450 50 506 58
-rect 536 160 593 180
+rect 450 48 506 58
+rect 536 160 593 178
 rect 536 126 547 160
 rect 581 126 593 160
 rect 536 92 593 126
 rect 536 58 547 92
 rect 581 58 593 92
-rect 536 50 593 58
+rect 536 48 593 58
 << pdiff >>
 rect 145 469 223 494
 rect 145 435 153 469
@@ -74,11 +74,11 @@ rect 339 410 417 435
 << ndiffc >>
 rect 67 126 101 160
 rect 67 58 101 92
-rect 153 138 187 172
+rect 153 136 187 170
 rect 153 67 187 101
 rect 264 126 298 160
 rect 264 58 298 92
-rect 375 138 409 172
+rect 375 136 409 170
 rect 375 67 409 101
 rect 461 126 495 160
 rect 461 58 495 92
@@ -109,20 +109,20 @@ rect 211 252 265 268
 rect 211 218 221 252
 rect 255 218 265 252
 rect 211 202 265 218
-rect 112 180 142 202
-rect 223 180 253 202
-rect 309 180 339 310
-rect 420 180 450 310
+rect 112 178 142 202
+rect 223 178 253 202
+rect 309 178 339 310
+rect 420 178 450 310
 rect 494 255 560 265
 rect 494 221 510 255
 rect 544 221 560 255
 rect 494 211 560 221
-rect 506 180 536 211
-rect 112 24 142 50
-rect 223 24 253 50
-rect 309 24 339 50
-rect 420 24 450 50
-rect 506 24 536 50
+rect 506 178 536 211
+rect 112 22 142 48
+rect 223 22 253 48
+rect 309 22 339 48
+rect 420 22 450 48
+rect 506 22 536 48
 << polycont >>
 rect 307 326 341 360
 rect 443 326 477 360
@@ -147,7 +147,7 @@ rect 307 360 341 376
 rect 153 326 307 360
 rect 85 252 119 268
 rect 85 202 119 218
-rect 153 172 187 326
+rect 153 170 187 326
 rect 307 310 341 326
 rect 221 256 255 268
 rect 375 256 409 435
@@ -166,8 +166,8 @@ rect 51 116 117 126
 rect 51 58 67 116
 rect 101 58 117 116
 rect 51 51 117 58
-rect 375 172 409 218
-rect 153 101 187 138
+rect 375 170 409 218
+rect 153 101 187 136
 rect 153 51 187 67
 rect 248 126 264 160
 rect 298 126 314 160
@@ -175,7 +175,7 @@ rect 248 92 314 126
 rect 248 58 264 92
 rect 298 58 314 92
 rect 248 51 314 58
-rect 375 101 409 138
+rect 375 101 409 136
 rect 375 51 409 67
 rect 445 160 511 168
 rect 445 126 461 160

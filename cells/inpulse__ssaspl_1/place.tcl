@@ -16,18 +16,19 @@ start_cell $name
 rails $w
 wells $w
 
-# ---- nmos strip (W = 0.65)
-r ndiffusion 0.275 0.25 2.965 0.90
+# ---- nmos strip (W = 0.65), 0.24 to 0.89: the derived nsdm then stays inside the
+# template's 1.015 band, so two abutted SSASPLs leave no nsdm notch (nsdm.1)
+r ndiffusion 0.275 0.24 2.965 0.89
 # gates: D, Q(N4), QB(N3), DB, CKP
 set gates {0.56 1.115 1.545 2.10 2.53}
 # ---- poly: lines (nmos-only gates end in the gap, inverter gates run into the pmos)
-r poly 0.56 0.12 0.71 1.34
-r poly 1.115 0.12 1.265 2.60
-r poly 1.545 0.12 1.695 2.60
-r poly 2.10 0.12 2.25 1.88
-r poly 2.53 0.12 2.68 1.325
+r poly 0.56 0.11 0.71 1.34
+r poly 1.115 0.11 1.265 2.60
+r poly 1.545 0.11 1.695 2.60
+r poly 2.10 0.11 2.25 1.88
+r poly 2.53 0.11 2.68 1.325
 foreach x $gates {
-    r scnfet $x 0.25 [expr {$x+0.15}] 0.90
+    r scnfet $x 0.24 [expr {$x+0.15}] 0.89
 }
 # nmos diffusion contacts
 # (two licons per node where the strip allows: licon resistance dominates the pull-down path)
@@ -37,7 +38,7 @@ foreach y {0.29 0.63} {
     r ndiffc 2.305 $y 2.475 [expr {$y+0.17}] ;# X
     r ndiffc 2.735 $y 2.905 [expr {$y+0.17}] ;# VGND
 }
-foreach y {0.335 0.69} {
+foreach y {0.335 0.68} {
     r ndiffc 0.765 $y 0.935 [expr {$y+0.17}] ;# QB
     r ndiffc 1.875 $y 2.045 [expr {$y+0.17}] ;# Q
 }

@@ -16,7 +16,7 @@ extraction against its Verilog model.
 | target | what it does |
 |---|---|
 | `make` | regenerates `lib/lef/*.lef` from the .mag sources and copies `../shared/references` into `docs/references/` |
-| `make check` | per cell, in parallel (`JOBS=2`): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed` |
+| `make check` | per cell, in parallel (`JOBS=2`): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed`. Stages run in turn (checks, faults, labs+robust+xor, libchecks+block), each with `make -j`; the wall time of each and the total are printed and kept in build/stage_times.txt |
 | `make lab LAB=01` | grades the lab's reference cell (`tclsh labs/01_*/check.tcl [layout.mag]` grades any layout) |
 | `make lib` | regenerates `lib/lef/` and `lib/liberty/` (flow/char, one ngspice session per cell and corner) |
 | `make docs` | datasheets in `docs/datasheets/` from lib/ and the built GDS |
@@ -90,11 +90,11 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   floorplan dead-logic removal deletes the pgen cells; the block keeps them with a dont_touch
   lifted after the floorplan.
 
-- Known defect found by the placer-style array GDS: two inpulse__ssaspl_1 abutted leave a
-  0.28 um nsdm notch (nsdm.1): its nfet diffusion reaches y 0.90, so the derived nsdm rises to
-  1.025 from 0.15 um inside each edge, above the 1.015 band. Raising the band hint to 1.025 over
-  the full width breaks the spacing to the tap's nsdm (starts at 1.395, 0.37 < 0.38). The fix is
-  to redraw the nfets to end at y 0.89 (W 0.64 instead of 0.65, CDL and Liberty regenerated).
+- Defect found by the placer-style array GDS, fixed: two inpulse__ssaspl_1 abutted left a
+  0.28 um nsdm notch (nsdm.1) because the nfet diffusion reached y 0.90 and the derived nsdm rose
+  to 1.025, above the template's 1.015 band (raising the band breaks the spacing to the tap's
+  nsdm at 1.395). The nmos strip now runs from 0.24 to 0.89 (W stays 0.65; poly end caps moved
+  to 0.11, upper Q/QB contacts to 0.68), so the derived nsdm stays inside the band.
 
 ## Tool versions used
 
