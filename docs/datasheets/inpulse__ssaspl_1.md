@@ -28,13 +28,13 @@ Lab 3 reference: 7-transistor SSASPL pulsed latch. While the pulse CKP is high, 
 
 | | tt 25 C 1.80 V | ss 100 C 1.60 V |
 |---|---|---|
-| CKP -> Q rise (ns) | 0.274 | 0.557 |
-| CKP -> Q fall (ns) | 0.094 | 0.164 |
-| setup, D rising (ns) | 0.535 | 0.816 |
-| setup, D falling (ns) | 0.430 | 0.875 |
-| hold, D rising (ns) | -0.398 | -0.647 |
-| hold, D falling (ns) | -0.113 | -0.272 |
-| min pulse width CKP (ns) | 0.162 | 0.363 |
+| CKP -> Q rise (ns) | 0.275 | 0.558 |
+| CKP -> Q fall (ns) | 0.095 | 0.164 |
+| setup, D rising (ns) | 0.539 | 0.819 |
+| setup, D falling (ns) | 0.438 | 0.875 |
+| hold, D rising (ns) | -0.398 | -0.644 |
+| hold, D falling (ns) | -0.109 | -0.269 |
+| min pulse width CKP (ns) | 0.166 | 0.366 |
 | CKP energy per cycle, internal (pJ) | 0.0001 | 0.0001 |
 | leakage, mean of states (nW) | 0.026 | 0.028 |
 
