@@ -19,8 +19,10 @@ dict set spec vectors {
     {CLK 0} {SE 1} {D 1} {CLK 1} {CLK 0} {SI 0} {CLK 1} {CLK 0}
 }
 # Liberty characterization (flow/char): the D path with the scan inputs held (SE = 0, SI = 0);
-# SI and SE constraints come from labs/07_sdff/setup_hold.tcl (docs/sdff_setup_hold.md)
-dict set spec char {type ff clock CLK data D tie {SE 0 SI 0} next {(D&!SE)|(SI&SE)}}
+# (the lab margins across five corners: labs/07_sdff/setup_hold.tcl, docs/sdff_setup_hold.md)
+# side: SI and SE get their own runs (capacitance, setup/hold): SI as the data with SE = 1, SE as
+# the data with D = 0 and SI = 1 (SE = 1 selects a 1)
+dict set spec char {type ff clock CLK data D tie {SE 0 SI 0} side {SI {SE 1 D 0} SE {D 0 SI 1}} next {(D&!SE)|(SI&SE)}}
 # damage harness: the planted lab fault swaps the D and SI labels; the inner cut removes a piece of
 # the li row that carries X from the master to the master inverter's gate (between the chains)
 dict set spec swap_pair {D SI}

@@ -43,4 +43,6 @@ dict set spec inner_cut {{locali 2.90 1.00 3.15 1.50}}
 # (SE = 0, SI = 0); Q follows D, QB its complement
 # time_scale 2: the scan mux in front of the SSASPL core puts the setup of D beyond the default
 # bisection bound (0.5 K ns) at tt. ss pulses of 0.6 ns: with 0.5 ns the latch does not write 5 fF at ss
-dict set spec char {type plat clock CKP data D outputs {Q 1 QB 0} tie {SE 0 SI 0} next {(D&!SE)|(SI&SE)} pulse_width {tt 0.4 ss 0.6 ff 0.4} time_scale 2}
+# side: SI and SE get their own runs (capacitance, setup/hold): SI as the data with SE = 1, SE as
+# the data with D = 0 and SI = 1 (SE = 1 selects a 1)
+dict set spec char {type plat clock CKP data D outputs {Q 1 QB 0} tie {SE 0 SI 0} side {SI {SE 1 D 0} SE {D 0 SI 1}} next {(D&!SE)|(SI&SE)} pulse_width {tt 0.4 ss 0.6 ff 0.4} time_scale 2}

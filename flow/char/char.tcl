@@ -622,6 +622,26 @@ proc deck_mpw {c corner} {
     return $t
 }
 
+# input capacitance of the data pin with the clock idle (low), so the stored value and the
+# outputs never move: charge drawn on a rising and a falling edge (slew index 2, like the
+# data pin of the main run). Used for the pins the main run holds tied.
+proc deck_pincap {c corner} {
+    lassign [corner_of $c $corner] sec temp vdd K
+    set ck [dict get $c clock]
+    set d [dict get $c data]
+    set tr [expr {[lindex [dict get $c slew_index] 1]/0.6}]
+    set W [expr {1.0*$K + 2.0*$tr}]
+    set src [dict create $ck [list 0 {}] $d [list 0 [list [list 0.1 1] [list [expr {0.1+$W}] 0]]]]
+    set t "* ---- pincap\n[alter_sources $src $tr $vdd]"
+    append t "tran [format %.4fp [expr {1000*[tstep_for [expr {0.1+2*$W}]]}]] [s [expr {0.1+2*$W}]]\n"
+    foreach dir {rise fall} t0 [list 0.1 [expr {0.1+$W}]] {
+        append t "meas tran m_q integ i(v_[string tolower $d]) from=[s $t0] to=[s [expr {$t0+$W}]]\n"
+        append t "let m_c = abs(m_q)/$vdd*1e12\necho RES P.$dir \$&m_c\n"
+    }
+    append t "destroy all\n"
+    return $t
+}
+
 proc write_deck {cell corner c ports pex path {parts {tables constraints mpw leakage}}} {
     lassign [deck_header $cell $corner $c $ports $pex] head save
     set t $head
@@ -671,7 +691,44 @@ proc table2 {name i1 i2 rows {ind "            "}} {
     return $t
 }
 
-proc liberty {cell corner c r area ports} {
+# setup/hold timing groups of one data-like pin from bisection results r (swap: rise and fall
+# exchanged, for a complementary input measured with its pair); related to ck (default: the
+# clock of c)
+proc constraint_groups {c r type K edge swap {ck ""}} {
+    if {$ck eq ""} { set ck [dict get $c clock] }
+    set nc [llength [dict get $c cons_index]]
+    set t ""
+    foreach kind {setup hold} {
+        append t "            timing () {\n                related_pin : \"$ck\";\n                timing_type : \"${kind}_$edge\";\n"
+        append t "                violation_delay_degrade_pct : 10.0;\n"
+        foreach dir {rise fall} {
+            set rows {}
+            for {set a 0} {$a < $nc} {incr a} {
+                set row {}
+                for {set b 0} {$b < $nc} {incr b} {
+                    set mdir [expr {$swap ? [dict get {rise fall fall rise} $dir] : $dir}]
+                    lassign [need $r B.$kind.$mdir.$a.$b] hi lo ref
+                    set v [expr {$hi*1e9}]
+                    set R [cons_bound $K [lindex [dict get $c cons_index] $a] [lindex [dict get $c cons_index] $b]]
+                    if {$kind eq "hold" && $type eq "latch" && $ref == 0} {
+                        error "hold $mdir ($a,$b): the output moves by 10 % of VDD or more even when the data changes $R ns after the clock edge: a data feedthrough glitch of the closed cell at this load, not a hold time"
+                    }
+                    if {abs($v - $R) < 2*$::bisect_res || abs($v + $R) < 2*$::bisect_res} {
+                        error "$kind $mdir ($a,$b) = $v ns sits at the bisection bound $R"
+                    }
+                    lappend row [fmt $v]
+                }
+                lappend rows $row
+            }
+            set ci [dict get $c cons_index]
+            append t [table2 "${dir}_constraint (\"vio_${nc}_${nc}\")" $ci $ci $rows "                "]
+        }
+        append t "            }\n"
+    }
+    return $t
+}
+
+proc liberty {cell corner c r area ports {sides {}}} {
     lassign [corner_of $c $corner] sec temp vdd K
     set type [dict get $c type]
     set ck [dict get $c clock]
@@ -805,6 +862,11 @@ proc liberty {cell corner c r area ports} {
             set cf [lindex [need $r C.1.[dict get $ppow $d rise].$pin [lindex $cons 0]] 0]
             append t "            capacitance : [fmt6 [expr {($cr+$cf)/2.0}]];\n"
             append t "            rise_capacitance : [fmt6 $cr];\n            fall_capacitance : [fmt6 $cf];\n"
+        } elseif {[dict exists $sides $pin P.rise]} {
+            set cr [lindex [need [dict get $sides $pin] P.rise] 0]
+            set cf [lindex [need [dict get $sides $pin] P.fall] 0]
+            append t "            capacitance : [fmt6 [expr {($cr+$cf)/2.0}]];\n"
+            append t "            rise_capacitance : [fmt6 $cr];\n            fall_capacitance : [fmt6 $cf];\n"
         } else {
             append t "            capacitance : 0.000000;\n"
         }
@@ -812,34 +874,9 @@ proc liberty {cell corner c r area ports} {
         if {$pin eq $d || $pin in [dict get $c data_bar]} {
             # complementary inputs get the data pin's constraints, rise and fall exchanged
             # (they were measured with the pair switching together)
-            set swap [expr {$pin ne $d}]
-            foreach kind {setup hold} {
-                append t "            timing () {\n                related_pin : \"$ck\";\n                timing_type : \"${kind}_$edge\";\n"
-                append t "                violation_delay_degrade_pct : 10.0;\n"
-                foreach dir {rise fall} {
-                    set rows {}
-                    for {set a 0} {$a < $nc} {incr a} {
-                        set row {}
-                        for {set b 0} {$b < $nc} {incr b} {
-                            set mdir [expr {$swap ? [dict get {rise fall fall rise} $dir] : $dir}]
-                            lassign [need $r B.$kind.$mdir.$a.$b] hi lo ref
-                            set v [expr {$hi*1e9}]
-                            set R [cons_bound $K [lindex [dict get $c cons_index] $a] [lindex [dict get $c cons_index] $b]]
-                            if {$kind eq "hold" && $type eq "latch" && $ref == 0} {
-                                error "hold $mdir ($a,$b): the output moves by 10 % of VDD or more even when the data changes $R ns after the clock edge: a data feedthrough glitch of the closed cell at this load, not a hold time"
-                            }
-                            if {abs($v - $R) < 2*$::bisect_res || abs($v + $R) < 2*$::bisect_res} {
-                                error "$kind $mdir ($a,$b) = $v ns sits at the bisection bound $R"
-                            }
-                            lappend row [fmt $v]
-                        }
-                        lappend rows $row
-                    }
-                    set ci [dict get $c cons_index]
-                    append t [table2 "${dir}_constraint (\"vio_${nc}_${nc}\")" $ci $ci $rows "                "]
-                }
-                append t "            }\n"
-            }
+            append t [constraint_groups $c $r $type $K $edge [expr {$pin ne $d}]]
+        } elseif {[dict exists $sides $pin B.setup.rise.0.0]} {
+            append t [constraint_groups $c [dict get $sides $pin] $type $K $edge 0]
         }
         if {$pin eq $ck} {
             set kinds [expr {$type eq "ff" ? {high low} : {high}}]
@@ -905,6 +942,35 @@ proc liberty {cell corner c r area ports} {
     return $t
 }
 
+# Pins the main run holds tied (scan SI/SE, enable DE): each gets its own ngspice session in
+# which it is the data pin and the others are tied, giving its input capacitance and, for pins
+# named in the spec's `side` {pin {tie ...} ...}, setup/hold by the main run's bisection and
+# criteria (e.g. SI with SE = 1; SE with D = 0, SI = 1, so that SE selects the captured bit).
+# Returns pin -> results. The main run's numbers are untouched.
+proc side_runs {cell corner c ports pex dir} {
+    set sides [dict create]
+    set tie [expr {[dict exists $c tie] ? [dict get $c tie] : {}}]
+    set side [expr {[dict exists $c side] ? [dict get $c side] : {}}]
+    foreach pin [lsort [dict keys $tie]] {
+        set c2 $c
+        dict set c2 data $pin
+        dict set c2 data_bar {}
+        set parts {pincap}
+        if {[dict exists $side $pin]} {
+            dict set c2 tie [dict get $side $pin]
+            lappend parts constraints
+        } else {
+            set t2 [dict remove $tie $pin]
+            dict set t2 [dict get $c data] 0
+            dict set c2 tie $t2
+        }
+        write_deck $cell $corner $c2 $ports $pex [file join $dir side_$pin.sp] $parts
+        run_ngspice $dir side_$pin.sp side_$pin.log
+        dict set sides $pin [collect [file join $dir side_$pin.log]]
+    }
+    return $sides
+}
+
 proc lseq {a b} { set l {}; for {set i $a} {$i <= $b} {incr i} { lappend l $i }; return $l }
 
 proc characterize {cell corner out {parts {tables constraints mpw leakage}}} {
@@ -940,7 +1006,8 @@ proc characterize {cell corner out {parts {tables constraints mpw leakage}}} {
             }
         }
     }
-    set lib [liberty $cell $corner $c $r [cell_area $cell] $ports]
+    set sides [side_runs $cell $corner $c $ports $pex $dir]
+    set lib [liberty $cell $corner $c $r [cell_area $cell] $ports $sides]
     set f [open $out w]; puts -nonewline $f $lib; close $f
     puts "char $cell $corner: [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s -> $out"
 }

@@ -660,30 +660,7 @@ proc sub_liberty {cell corner c r area ports spec} {
             append t "            rise_capacitance : [fmt6 $cr];\n            fall_capacitance : [fmt6 $cf];\n"
             append t "            max_transition : 1.5;\n"
             set swap [expr {$pin ne $d}]
-            foreach kind {setup hold} {
-                append t "            timing () {\n                related_pin : \"$ck1\";\n                timing_type : \"${kind}_falling\";\n"
-                append t "                violation_delay_degrade_pct : 10.0;\n"
-                foreach dir {rise fall} {
-                    set rows {}
-                    for {set a 0} {$a < $nc} {incr a} {
-                        set row {}
-                        for {set b 0} {$b < $nc} {incr b} {
-                            set mdir [expr {$swap ? [dict get {rise fall fall rise} $dir] : $dir}]
-                            lassign [need $r B.$kind.$mdir.$a.$b] hi lo ref
-                            set v [expr {$hi*1e9}]
-                            set R [cons_bound $K [lindex [dict get $c cons_index] $a] [lindex [dict get $c cons_index] $b]]
-                            if {abs($v - $R) < 2*$::bisect_res || abs($v + $R) < 2*$::bisect_res} {
-                                error "$kind $mdir ($a,$b) = $v ns sits at the bisection bound $R"
-                            }
-                            lappend row [fmt $v]
-                        }
-                        lappend rows $row
-                    }
-                    set ci [dict get $c cons_index]
-                    append t [table2 "${dir}_constraint (\"vio_${nc}_${nc}\")" $ci $ci $rows "                "]
-                }
-                append t "            }\n"
-            }
+            append t [constraint_groups $c $r sub $K falling $swap $ck1]
         } else {
             set cr [lindex [need $r C.1.$pin.rise $cl0] 0]
             set cf [lindex [need $r C.1.$pin.fall $cl0] 0]

@@ -81,6 +81,13 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
 - Characterization tables: delay/transition 5 x 5; setup/hold and min_pulse_width 2 x 2
   (slews 0.01 and 0.5 ns), bisection to 8 ps. A third constraint slew cost 2.2 x the run time,
   and CI regenerates every Liberty at three corners on 2 cores.
+- Pins the main characterization run holds tied (SI and SE of the scan cells, DE of the enable
+  flops) get a session of their own in which they are the data pin (flow/char/char.tcl,
+  `side_runs`): their capacitance with the clock idle and, for SI and SE, setup/hold with the same
+  bisection and criteria as D (SI with SE = 1 and D = 0; SE with D = 0 and SI = 1, so SE selects
+  the captured bit). DE has capacitance only: a DE edge changes Q only when D differs from Q,
+  which the one-data-pin sequences cannot set up; its setup/hold across five corners is in
+  docs/edff_setup_hold.md (labs/08_edff/setup_hold.tcl), not in the Liberty.
 - Block: `make block` runs inside `make -k -j2 check`, which exports `-j`/`-k` in MAKEFLAGS.
   The ORFS Makefile is not safe under `-j` (2_1_floorplan.sdc and 5_1_grt.sdc have no rule of
   their own: "No rule to make target ...2_1_floorplan.sdc"), so `block/run.tcl` clears MAKEFLAGS,
