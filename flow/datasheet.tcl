@@ -36,19 +36,43 @@ proc corner_numbers {lib c} {
     set edge [expr {$type eq "ff" ? "rising" : "falling"}]
     set og [pin_group $t $o]
     set arc [timing_group $og $ck rising_edge]
-    set dg [pin_group $t [dict get $c data]]
-    set su [timing_group $dg $ck setup_$edge]
-    set ho [timing_group $dg $ck hold_$edge]
     set mpw [timing_group [pin_group $t $ck] $ck min_pulse_width]
     # clock pin energy: rise + fall internal energy at the middle slew
     set cg [pin_group $t $ck]
     set e [expr {[table_value $cg rise_power 0 2] + [table_value $cg fall_power 0 2]}]
-    return [dict create \
+    set r [dict create]
+    # delay slope against load at the middle slew, between the middle and the largest load
+    set li [table_index $arc cell_rise 2]
+    set l0 [lindex $li 2]; set l1 [lindex $li end]
+    foreach d {rise fall} {
+        dict set r slope_$d [expr {([table_value $arc cell_$d 2 end] - [table_value $arc cell_$d 2 2])/($l1 - $l0)}]
+    }
+    dict set r slope_loads [format "%g-%g fF" [expr {1000*$l0}] [expr {1000*$l1}]]
+    set r [dict merge $r [dict create \
         rise [table_value $arc cell_rise 2 2] fall [table_value $arc cell_fall 2 2] \
-        su_r [table_value $su rise_constraint 1 1] su_f [table_value $su fall_constraint 1 1] \
-        ho_r [table_value $ho rise_constraint 1 1] ho_f [table_value $ho fall_constraint 1 1] \
         mpw [table_value $mpw rise_constraint 0 0] clk_energy $e \
-        leak [lib_scalar $t cell_leakage_power] area [lib_scalar $t area]]
+        leak [lib_scalar $t cell_leakage_power] area [lib_scalar $t area]]]
+    # setup/hold of the data pin and of the pins characterized in side runs (scan SI, SE)
+    foreach p [constrained_pins $c] {
+        set dg [pin_group $t $p]
+        set su [timing_group $dg $ck setup_$edge]
+        set ho [timing_group $dg $ck hold_$edge]
+        dict set r su_r.$p [table_value $su rise_constraint 1 1]
+        dict set r su_f.$p [table_value $su fall_constraint 1 1]
+        dict set r ho_r.$p [table_value $ho rise_constraint 1 1]
+        dict set r ho_f.$p [table_value $ho fall_constraint 1 1]
+    }
+    return $r
+}
+# index_<n> values of a table in a timing group
+proc table_index {group table n} {
+    if {![regexp "$table \\(\[^)\]*\\) \\{(.*?)\\}" $group -> body]} { return {} }
+    if {![regexp "index_$n\\(\"(\[^\"\]*)\"\\)" $body -> v]} { return {} }
+    return [lmap x [split $v ,] {string trim $x}]
+}
+proc constrained_pins {c} {
+    set side [expr {[dict exists $c side] ? [dict keys [dict get $c side]] : {}}]
+    return [concat [list [dict get $c data]] $side]
 }
 
 # picture of the cell from the GDS that the checks built (build/<cell>/<cell>_taps.gds)
@@ -75,12 +99,22 @@ proc datasheet {cell} {
     append md "| transistors | [transistors [file join cells $cell $cell.cdl]] (nfet_01v8, pfet_01v8_hvt) |\n"
     append md [format "| area | %d sites, %.3f um2 |\n" $sites [dict get $tt area]]
     if {$kit ne ""} { append md [format "| nearest kit cell | %s, %d sites (ours %.0f %%) |\n" $kit $kitsites [expr {100.0*$sites/$kitsites}]] }
-    append md "\n## Pins\n\n| pin | direction |\n|---|---|\n"
-    foreach {p d} [lef_pins [file join lib lef $cell.lef]] { append md "| $p | [string tolower $d] |\n" }
+    append md "\n## Pins\n\n| pin | direction | capacitance at tt (pF) |\n|---|---|---|\n"
+    set ttlib [lib_text [file join lib liberty ${cell}__tt_025C_1v80.lib]]
+    foreach {p d} [lef_pins [file join lib lef $cell.lef]] {
+        set cap [expr {$d eq "INPUT" ? [lib_scalar [pin_group $ttlib $p] capacitance] : ""}]
+        append md "| $p | [string tolower $d] | [expr {$cap eq "" ? "" : $cap}] |\n"
+    }
     append md "\n## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)\n\n"
     append md "| | tt 25 C 1.80 V | ss 100 C 1.60 V |\n|---|---|---|\n"
-    foreach {k label} [list rise "$ck -> $o rise (ns)" fall "$ck -> $o fall (ns)" \
-        su_r "setup, D rising (ns)" su_f "setup, D falling (ns)" ho_r "hold, D rising (ns)" ho_f "hold, D falling (ns)" \
+    set rows [list rise "$ck -> $o rise (ns)" fall "$ck -> $o fall (ns)" \
+        slope_rise "$ck -> $o rise, slope [dict get $tt slope_loads] (ns/pF = ps/fF)" \
+        slope_fall "$ck -> $o fall, slope [dict get $tt slope_loads] (ns/pF = ps/fF)"]
+    foreach p [constrained_pins $c] {
+        lappend rows su_r.$p "setup, $p rising (ns)" su_f.$p "setup, $p falling (ns)" \
+            ho_r.$p "hold, $p rising (ns)" ho_f.$p "hold, $p falling (ns)"
+    }
+    foreach {k label} [list {*}$rows \
         mpw "min pulse width $ck (ns)" clk_energy "$ck energy per cycle, internal (pJ)" leak "leakage, mean of states (nW)"] {
         append md "| $label | [ns [dict get $tt $k]] | [ns [dict get $ss $k]] |\n"
     }

@@ -12,14 +12,14 @@ Lab 4 reference: pulse generator. One positive pulse on CKP per rising CLK edge.
 
 ## Pins
 
-| pin | direction |
-|---|---|
-| VGND | inout |
-| VPWR | inout |
-| VPB | inout |
-| VNB | inout |
-| CLK | input |
-| CKP | output |
+| pin | direction | capacitance at tt (pF) |
+|---|---|---|
+| VGND | inout |  |
+| VPWR | inout |  |
+| VPB | inout |  |
+| VNB | inout |  |
+| CLK | input | 0.003554 |
+| CKP | output |  |
 
 ## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)
 
@@ -27,6 +27,8 @@ Lab 4 reference: pulse generator. One positive pulse on CKP per rising CLK edge.
 |---|---|---|
 | CLK -> CKP rise (ns) | 0.153 | 0.281 |
 | CLK -> CKP fall (ns) | 0.684 | 1.409 |
+| CLK -> CKP rise, slope 8-30 fF (ns/pF = ps/fF) | 4.214 | 6.895 |
+| CLK -> CKP fall, slope 8-30 fF (ns/pF = ps/fF) | 2.091 | 4.182 |
 | setup, D rising (ns) | - | - |
 | setup, D falling (ns) | - | - |
 | hold, D rising (ns) | - | - |

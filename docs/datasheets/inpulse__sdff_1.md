@@ -12,17 +12,17 @@ Lab 7 cell, drive 1: mux-scan D flip-flop, Q <= SE ? SI : D at the rising edge o
 
 ## Pins
 
-| pin | direction |
-|---|---|
-| VGND | inout |
-| VPWR | inout |
-| VPB | inout |
-| VNB | inout |
-| SI | input |
-| D | input |
-| SE | input |
-| CLK | input |
-| Q | output |
+| pin | direction | capacitance at tt (pF) |
+|---|---|---|
+| VGND | inout |  |
+| VPWR | inout |  |
+| VPB | inout |  |
+| VNB | inout |  |
+| SI | input | 0.010088 |
+| D | input | 0.00995 |
+| SE | input | 0.003064 |
+| CLK | input | 0.00579 |
+| Q | output |  |
 
 ## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)
 
@@ -30,10 +30,20 @@ Lab 7 cell, drive 1: mux-scan D flip-flop, Q <= SE ? SI : D at the rising edge o
 |---|---|---|
 | CLK -> Q rise (ns) | 0.262 | 0.431 |
 | CLK -> Q fall (ns) | 0.307 | 0.636 |
+| CLK -> Q rise, slope 12-160 fF (ns/pF = ps/fF) | 8.211 | 12.647 |
+| CLK -> Q fall, slope 12-160 fF (ns/pF = ps/fF) | 3.390 | 6.164 |
 | setup, D rising (ns) | 0.625 | 0.925 |
 | setup, D falling (ns) | 0.305 | 0.400 |
 | hold, D rising (ns) | -0.242 | -0.669 |
 | hold, D falling (ns) | -0.180 | -0.194 |
+| setup, SI rising (ns) | 0.625 | - |
+| setup, SI falling (ns) | 0.305 | - |
+| hold, SI rising (ns) | -0.242 | - |
+| hold, SI falling (ns) | -0.172 | - |
+| setup, SE rising (ns) | 0.578 | - |
+| setup, SE falling (ns) | 0.375 | - |
+| hold, SE rising (ns) | -0.336 | - |
+| hold, SE falling (ns) | -0.289 | - |
 | min pulse width CLK (ns) | 0.088 | 0.173 |
 | CLK energy per cycle, internal (pJ) | 0.015 | 0.012 |
 | leakage, mean of states (nW) | 0.061 | 0.051 |

@@ -12,17 +12,17 @@ Lab 7 cell, drive 2: mux-scan D flip-flop, Q <= SE ? SI : D at the rising edge o
 
 ## Pins
 
-| pin | direction |
-|---|---|
-| VGND | inout |
-| VPWR | inout |
-| VPB | inout |
-| VNB | inout |
-| SI | input |
-| D | input |
-| SE | input |
-| CLK | input |
-| Q | output |
+| pin | direction | capacitance at tt (pF) |
+|---|---|---|
+| VGND | inout |  |
+| VPWR | inout |  |
+| VPB | inout |  |
+| VNB | inout |  |
+| SI | input | 0.0 |
+| D | input | 0.00995 |
+| SE | input | 0.0 |
+| CLK | input | 0.005793 |
+| Q | output |  |
 
 ## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)
 
@@ -30,10 +30,20 @@ Lab 7 cell, drive 2: mux-scan D flip-flop, Q <= SE ? SI : D at the rising edge o
 |---|---|---|
 | CLK -> Q rise (ns) | 0.227 | 0.391 |
 | CLK -> Q fall (ns) | 0.323 | 0.708 |
+| CLK -> Q rise, slope 12-160 fF (ns/pF = ps/fF) | 3.965 | 6.189 |
+| CLK -> Q fall, slope 12-160 fF (ns/pF = ps/fF) | 2.051 | 3.805 |
 | setup, D rising (ns) | 0.617 | 0.925 |
 | setup, D falling (ns) | 0.297 | 0.388 |
 | hold, D rising (ns) | -0.242 | -0.656 |
 | hold, D falling (ns) | -0.180 | -0.194 |
+| setup, SI rising (ns) | - | - |
+| setup, SI falling (ns) | - | - |
+| hold, SI rising (ns) | - | - |
+| hold, SI falling (ns) | - | - |
+| setup, SE rising (ns) | - | - |
+| setup, SE falling (ns) | - | - |
+| hold, SE rising (ns) | - | - |
+| hold, SE falling (ns) | - | - |
 | min pulse width CLK (ns) | 0.104 | 0.211 |
 | CLK energy per cycle, internal (pJ) | 0.015 | 0.012 |
 | leakage, mean of states (nW) | 0.065 | 0.053 |

@@ -12,17 +12,17 @@ Lab 3 reference: 7-transistor SSASPL pulsed latch. While the pulse CKP is high, 
 
 ## Pins
 
-| pin | direction |
-|---|---|
-| VGND | inout |
-| VPWR | inout |
-| VPB | inout |
-| VNB | inout |
-| D | input |
-| DB | input |
-| CKP | input |
-| Q | output |
-| QB | output |
+| pin | direction | capacitance at tt (pF) |
+|---|---|---|
+| VGND | inout |  |
+| VPWR | inout |  |
+| VPB | inout |  |
+| VNB | inout |  |
+| D | input | 0.000991 |
+| DB | input | 0.001283 |
+| CKP | input | 0.001138 |
+| Q | output |  |
+| QB | output |  |
 
 ## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)
 
@@ -30,6 +30,8 @@ Lab 3 reference: 7-transistor SSASPL pulsed latch. While the pulse CKP is high, 
 |---|---|---|
 | CKP -> Q rise (ns) | 0.275 | 0.558 |
 | CKP -> Q fall (ns) | 0.095 | 0.164 |
+| CKP -> Q rise, slope 2-5 fF (ns/pF = ps/fF) | 31.400 | 164.833 |
+| CKP -> Q fall, slope 2-5 fF (ns/pF = ps/fF) | 6.367 | 13.167 |
 | setup, D rising (ns) | 0.539 | 0.819 |
 | setup, D falling (ns) | 0.438 | 0.875 |
 | hold, D rising (ns) | -0.398 | -0.644 |

@@ -12,23 +12,23 @@ Lab 6 reference: 4-bit sub shift register (five SSASPLs: Q1..Q4 and the temporar
 
 ## Pins
 
-| pin | direction |
-|---|---|
-| VGND | inout |
-| VPWR | inout |
-| CK1 | input |
-| CK2 | input |
-| CK3 | input |
-| CK4 | input |
-| CKT | input |
-| IN | input |
-| INB | input |
-| Q1 | output |
-| Q2 | output |
-| Q3 | output |
-| Q4 | output |
-| T | output |
-| TB | output |
+| pin | direction | capacitance at tt (pF) |
+|---|---|---|
+| VGND | inout |  |
+| VPWR | inout |  |
+| CK1 | input | 0.001132 |
+| CK2 | input | 0.001116 |
+| CK3 | input | 0.001079 |
+| CK4 | input | 0.001096 |
+| CKT | input | 0.001059 |
+| IN | input | 0.001123 |
+| INB | input | 0.001273 |
+| Q1 | output |  |
+| Q2 | output |  |
+| Q3 | output |  |
+| Q4 | output |  |
+| T | output |  |
+| TB | output |  |
 
 ## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)
 
@@ -36,10 +36,12 @@ Lab 6 reference: 4-bit sub shift register (five SSASPLs: Q1..Q4 and the temporar
 |---|---|---|
 | CK1 -> Q1 rise (ns) | 0.281 | 0.560 |
 | CK1 -> Q1 fall (ns) | 0.104 | 0.186 |
-| setup, D rising (ns) | 0.508 | 0.781 |
-| setup, D falling (ns) | 0.461 | 0.869 |
-| hold, D rising (ns) | -0.375 | -0.613 |
-| hold, D falling (ns) | -0.117 | -0.281 |
+| CK1 -> Q1 rise, slope 2-5 fF (ns/pF = ps/fF) | 20.000 | 41.200 |
+| CK1 -> Q1 fall, slope 2-5 fF (ns/pF = ps/fF) | 6.167 | 13.533 |
+| setup, IN rising (ns) | 0.508 | 0.781 |
+| setup, IN falling (ns) | 0.461 | 0.869 |
+| hold, IN rising (ns) | -0.375 | -0.613 |
+| hold, IN falling (ns) | -0.117 | -0.281 |
 | min pulse width CK1 (ns) | 0.158 | 0.344 |
 | CK1 energy per cycle, internal (pJ) | 0.0001 | 0.000 |
 | leakage, mean of states (nW) | 0.088 | 0.088 |
