@@ -15,43 +15,43 @@ NUM_CORES=2, one make job; clk period 12.5 ns.
 | magic_drc | ok | Magic DRC full on 6_final.gds: 0 errors |
 | klayout_drc | ok | KLayout sky130A_mr.drc on 6_final.gds: 0 errors |
 | lvs | ok | netgen LVS, merged GDS vs powered netlist: ok |
-| sta_tt | ok | OpenSTA tt: worst setup slack 2.696 ns, worst hold slack 1.236 ns, unconstrained endpoints 0 |
-| sta_ss | ok | OpenSTA ss: worst setup slack 1.377 ns, worst hold slack 1.383 ns, unconstrained endpoints 0 |
+| sta_tt | ok | OpenSTA tt: worst setup slack 2.886 ns, worst hold slack 1.219 ns, unconstrained endpoints 0 |
+| sta_ss | ok | OpenSTA ss: worst setup slack 1.734 ns, worst hold slack 1.367 ns, unconstrained endpoints 0 |
 
 ## Figures
 
 | item | value |
 |---|---|
 | instances of our cells (incl. taps) | 90: tap_1 76, edff_1 1, edff_2 1, c2latch_1 1, pgen_1 1, pgen5_1 1, ppcff_1 1, sdff_1 1, sdff_2 1, ssaspl_1 1, sspl_1 1, sub4_1 4 |
-| kit logic/buffer cells | 61 |
-| kit fill/decap cells | 684 |
+| kit logic/buffer cells | 63 |
+| kit fill/decap cells | 676 |
 | die | 100.0 x 100.0 um |
-| cell area, utilization | 1164 um^2, 19 % |
+| cell area, utilization | 1149 um^2, 18 % |
 | route_drc | detailed routing violations: 0 |
 | magic_drc | Magic DRC full on 6_final.gds: 0 errors |
 | klayout_drc | KLayout sky130A_mr.drc on 6_final.gds: 0 errors |
 | lvs | netgen LVS, merged GDS vs powered netlist: ok |
-| sta_tt | OpenSTA tt: worst setup slack 2.696 ns, worst hold slack 1.236 ns, unconstrained endpoints 0 |
-| sta_ss | OpenSTA ss: worst setup slack 1.377 ns, worst hold slack 1.383 ns, unconstrained endpoints 0 |
-| ORFS wall time (synthesis to 6_final.gds) | 58 s |
-| whole block/run.tcl wall time | 97 s |
+| sta_tt | OpenSTA tt: worst setup slack 2.886 ns, worst hold slack 1.219 ns, unconstrained endpoints 0 |
+| sta_ss | OpenSTA ss: worst setup slack 1.734 ns, worst hold slack 1.367 ns, unconstrained endpoints 0 |
+| ORFS wall time (synthesis to 6_final.gds) | 345 s |
+| whole block/run.tcl wall time | 506 s |
 
 Pulsed clocks at tt (edges = arrival of clk at the pgen + the pgen's delays):
 
-    ckt u_pg5/CKT clk at u_pg5/CLK 0.253 + rise 0.164 fall 0.701 ns (Liberty tt_025C_1v80)
-    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.253 + rise 0.913 fall 1.449 ns (Liberty tt_025C_1v80)
-    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.253 + rise 1.667 fall 2.203 ns (Liberty tt_025C_1v80)
-    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.253 + rise 2.429 fall 2.965 ns (Liberty tt_025C_1v80)
-    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.253 + rise 3.193 fall 3.689 ns (Liberty tt_025C_1v80)
-    ckp u_pg/CKP clk at u_pg/CLK 0.254 + rise 0.123 fall 0.660 ns (Liberty tt_025C_1v80)
+    ckt u_pg5/CKT clk at u_pg5/CLK 0.260 + rise 0.167 fall 0.702 ns (Liberty tt_025C_1v80)
+    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.260 + rise 0.924 fall 1.456 ns (Liberty tt_025C_1v80)
+    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.260 + rise 1.678 fall 2.210 ns (Liberty tt_025C_1v80)
+    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.260 + rise 2.432 fall 2.967 ns (Liberty tt_025C_1v80)
+    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.260 + rise 3.187 fall 3.685 ns (Liberty tt_025C_1v80)
+    ckp u_pg/CKP clk at u_pg/CLK 0.260 + rise 0.122 fall 0.659 ns (Liberty tt_025C_1v80)
 
 Pulsed clocks at ss (edges = arrival of clk at the pgen + the pgen's delays):
 
-    ckt u_pg5/CKT clk at u_pg5/CLK 0.453 + rise 0.320 fall 1.462 ns (Liberty ss_100C_1v60)
-    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.453 + rise 1.879 fall 3.013 ns (Liberty ss_100C_1v60)
-    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.453 + rise 3.442 fall 4.574 ns (Liberty ss_100C_1v60)
-    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.453 + rise 5.016 fall 6.148 ns (Liberty ss_100C_1v60)
-    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.453 + rise 6.593 fall 7.652 ns (Liberty ss_100C_1v60)
-    ckp u_pg/CKP clk at u_pg/CLK 0.453 + rise 0.249 fall 1.383 ns (Liberty ss_100C_1v60)
+    ckt u_pg5/CKT clk at u_pg5/CLK 0.463 + rise 0.325 fall 1.465 ns (Liberty ss_100C_1v60)
+    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.463 + rise 1.897 fall 3.026 ns (Liberty ss_100C_1v60)
+    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.463 + rise 3.461 fall 4.587 ns (Liberty ss_100C_1v60)
+    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.463 + rise 5.023 fall 6.153 ns (Liberty ss_100C_1v60)
+    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.463 + rise 6.583 fall 7.646 ns (Liberty ss_100C_1v60)
+    ckp u_pg/CKP clk at u_pg/CLK 0.463 + rise 0.249 fall 1.382 ns (Liberty ss_100C_1v60)
 
-Step times (s): gds 5, orfs 58, powered 0, magic 25, klayout 8, lvs 1, sta_tt 0, sta_ss 0
+Step times (s): gds 29, orfs 345, powered 1, magic 90, klayout 35, lvs 3, sta_tt 2, sta_ss 2
