@@ -18,8 +18,9 @@
 # minimum pulse width at that corner (docs/ssaspl_margins.md) and each gap >= MIN_GAP.
 #
 # usage (repo root): tclsh labs/05_pgen5/phases.tcl ?-samples 200? ?-corners {tt ss ff sf fs}? ?-seed 1?
-#                    ?-out build/inpulse__pgen5_1/phases? ?-mag layout.mag?
-# writes OUT/phases.txt and OUT/<corner>.{spice,log} (+ <corner>_mc.cir).
+#                    ?-out build/inpulse__pgen5_1/phases? ?-mag layout.mag? ?-jobs N? ?-doc FILE?
+# writes OUT/phases.txt and OUT/<corner>.{spice,log} (+ <corner>_mc.cir). -jobs and -doc as in
+# labs/04_pgen/pulse.tcl (at most N corner sessions at once; FILE: command line and tables).
 source [file join [file dirname [file normalize [info script]]] .. 04_pgen pulse.tcl]
 set ::p5_here [file dirname [file normalize [info script]]]
 
@@ -66,7 +67,7 @@ proc pgen5_gap_ss {cell pex dir} {
 
 if {[info script] eq $argv0} {
     set cell inpulse__pgen5_1
-    array set opt [list -samples 200 -corners {tt ss ff sf fs} -seed 1 \
+    array set opt [list -samples 200 -corners {tt ss ff sf fs} -seed 1 -jobs 0 -doc "" \
         -out [file join $::repo build $cell phases] -mag [file join $::repo cells $cell $cell.mag]]
     array set opt $argv
     set out [file normalize $opt(-out)]
@@ -79,6 +80,7 @@ if {[info script] eq $argv0} {
         set script "source [list [file join $::pg_here pulse.tcl]]\npg_run $cell [list $o] [list $out]\n"
         set sf [file join $out $c.run.tcl]
         set f [open $sf w]; puts $f $script; close $f
+        pg_throttle $pids $opt(-jobs)
         lappend pids [exec tclsh $sf >& [file join $out $c.run.log] &]
     }
     foreach p $pids { while {![catch {exec kill -0 $p}]} { after 5000 } }
@@ -160,4 +162,5 @@ if {[info script] eq $argv0} {
     }
     set f [open [file join $out phases.txt] w]; puts $f [join $lines \n]; close $f
     puts [join $lines \n]
+    if {$opt(-doc) ne ""} { pg_doc $opt(-doc) labs/05_pgen5/phases.tcl $argv $lines }
 }
