@@ -100,7 +100,10 @@ proc spice_deck {spec steps corner netlist dir} {
     foreach o [dict get $spec outputs] { append d "C$o $o 0 [spec_get $spec load_ff 5]f\n" }
     append d "Xdut [subckt_ports $netlist $cell] $cell\n"
     set tstop [expr {[llength $steps] * $period}]
-    append d ".control\nset noaskquit\ntran 0.01n ${tstop}n\n"
+    # largest step 0.1 ns: without it ngspice caps every step at the 0.01 ns print step (15000
+    # points for 150 ns, 7x the run time); the truncation-error control still resolves every
+    # edge (levels at the sample points agree within 0.3 mV on the edff_1 vectors)
+    append d ".control\nset noaskquit\ntran 0.01n ${tstop}n 0 0.1n\n"
     set k 0
     foreach s $steps {
         set ts [expr {($k+1)*$period - 0.02}]
