@@ -2,8 +2,11 @@
 # shifts the written pattern (pattern.txt) correctly at tt and ss, side by side with a chain of 16
 # sky130_fd_sc_hd__dfxtp_1 in the same ngspice sessions (one per corner), both Magic-extracted
 # with parasitic R and C (flow/extract.tcl).
-# usage: tclsh tests/cases/chain/run.tcl [-corners {tt ss}] [-iter N] [-period NS] [-reuse 1]
-#        [-expect FILE] [-doc MD] [-sim 0]
+# usage: tclsh tests/cases/chain/run.tcl [-corners {tt ss}] [-iter N] [-period NS|{tt NS ss NS}]
+#        [-reuse 1] [-expect FILE] [-doc MD] [-sim 0]
+# (-period: the stated clock period in ns, one for every corner or one per corner; default
+# {tt 4.0 ss 12.5}: at ss the pulse train of inpulse__pgen5_1 ends ~7.7 ns after the CLK edge,
+# the block (block/run.tcl) is clocked at 12.5 ns for that reason)
 # (-expect: the bits DOUT must show, default pattern.txt itself, the input; a file with one bit
 # changed must make the run fail. -doc: write the figures to MD, e.g. docs/chain16.md.
 # -sim 0: no simulation, the verdict from the last run's ngspice logs)
@@ -20,13 +23,18 @@ source [file join $repo flow corners.tcl]
 source [file join $repo flow lvs.tcl]
 
 # ---- settings ----------------------------------------------------------------------------
-set opt [dict create -corners {tt ss} -iter 3 -period 4.0 -reuse 0 -gen auto -expect {} -doc {} -sim 1]
+set opt [dict create -corners {tt ss} -iter 3 -period {tt 4.0 ss 12.5} -reuse 0 -gen auto -expect {} -doc {} -sim 1]
 foreach {k v} $argv { dict set opt $k $v }
 set clist [dict get $opt -corners]
-# the stated clock (ns), the same at both corners and for both chains
+# the stated clock (ns) per corner, the same for both chains: a scalar applies to every corner
 set Pstated [dict get $opt -period]
-# bisection of the period between a lower bound (taken as failing) and the stated period
-set Plow {tt 1.0 ss 1.5}
+if {[llength $Pstated] == 1} { set Pstated [concat {*}[lmap c $clist {list $c $Pstated}]] }
+foreach c $clist { if {![dict exists $Pstated $c]} { error "-period gives no period for corner $c" } }
+proc stated {corner} { dict get $::Pstated $corner }
+# bisection of the period between a lower bound and the stated period; the lower bound is
+# simulated first and must fail (if a chain passes there, its highest clock is only a bound);
+# per corner {chain16 dff16} in ns (dff16 shifted the 8-bit sequence at 0.5 ns at tt)
+set Plow {tt {0.5 0.2} ss {1.0 0.4}}
 # ideal phases (only while no generator): pulse width per corner, gap between pulses (ns)
 set pw {tt 0.4 ss 0.5}
 set gap 0.2
@@ -235,7 +243,7 @@ proc run_text {tag ncyc exp windows sel} {
 }
 
 proc deck {corner} {
-    global pgen pw gap slew loadf work Pstated Plow pat
+    global pgen pw gap slew loadf work Plow pat
     set vdd [corner $corner vdd]
     set w [dict get $pw $corner]
     set d "* chain16 vs dff16, $corner\n"
@@ -245,7 +253,7 @@ proc deck {corner} {
     append d ".temp [corner $corner temp]\n.option scale=1\n"
     # KLU instead of SPARSE 1.3: the same circuit solved 1.7x faster (measured on this deck, tt, 20 ns)
     append d ".option klu\n"
-    append d ".param per_p=[expr {$Pstated*1e-9}] per_f=[expr {$Pstated*1e-9}] mp=1 me=0 ms=0\n"
+    append d ".param per_p=[expr {[stated $corner]*1e-9}] per_f=[expr {[stated $corner]*1e-9}] mp=1 me=0 ms=0\n"
     append d "VVPP VPP 0 $vdd\nVVPF VPF 0 $vdd\n"
     set ports [subckt_ports [file join $work ext_chain16 chain16.pex.spice] chain16]
     set map [dict create VGND 0 VPWR VPP DIN dinp DINB dinbp DOUT doutp DOUTB doutbp CLK clkp]
@@ -291,7 +299,10 @@ proc deck {corner} {
     append c "compose ens values [join $::ens { }]\n"
     append c "compose shs values [join [concat $::shs [lrepeat 24 0]] { }]\n"
     append c "let vdd = $vdd\n"
-    set P [expr {$Pstated*1e-9}]
+    # errp/errf must live in the const plot: a vector made after tran belongs to the tran plot and
+    # is gone after "destroy all", which made every bisection step read as a failure
+    append c "let errp = 0\nlet errf = 0\n"
+    set P [expr {[stated $corner]*1e-9}]
     # (1) the pattern at the stated clock
     append c "let pp = $P\nlet pf = $P\n"
     append c [run_text pattern 80 pexp {{16 80}} {1 0 0}]
@@ -299,8 +310,12 @@ proc deck {corner} {
     append c "let pp = $P\nlet pf = $P\n"
     append c [run_text energy 96 ens {{16 48} {64 96}} {0 1 0}]
     # (3) bisection of each chain's period on the short sequence (24 cycles)
-    set lo [dict get $Plow $corner]
-    append c "let lop = [expr {$lo*1e-9}]\nlet hip = $P\nlet lof = [expr {$lo*1e-9}]\nlet hif = $P\n"
+    lassign [dict get $Plow $corner] lo loF
+    append c "let lop = [expr {$lo*1e-9}]\nlet hip = $P\nlet lof = [expr {$loF*1e-9}]\nlet hif = $P\n"
+    # the lower bound itself: a chain that passes there has its highest clock at or above 1/lo
+    append c "let pp = lop\nlet pf = lof\n"
+    append c [run_text lower 24 shs {} {0 0 1}]
+    append c "if errp < 0.5\n let hip = lop\nend\nif errf < 0.5\n let hif = lof\nend\n"
     append c "let it = 0\nwhile it < [dict get $::opt -iter]\n"
     append c "let pp = (lop+hip)/2\nlet pf = (lof+hif)/2\n"
     append c [run_text bisect 24 shs {} {0 0 1}]
@@ -339,14 +354,25 @@ proc running {pid} {
     if {[catch {set f [open /proc/$pid/stat]; set t [read $f]; close $f}]} { return 0 }
     expr {![regexp {\) Z } $t]}
 }
+set simargs [lmap {k v} $argv { if {$k in {-doc -sim -reuse}} continue; list $k $v }]
+if {!$sim_reuse} {
+    set f [open [file join $work sim_args.txt] w]; puts $f [concat {*}$simargs]; close $f
+}
 foreach corner $clist {
-    if {$sim_reuse} break
-    while {[running [dict get $pids $corner]]} { after 5000 }
-    say "ngspice $corner: done after [expr {[clock seconds]-$tstart}] s"
+    set tf [file join $work sim_$corner time.txt]
+    if {!$sim_reuse} {
+        while {[running [dict get $pids $corner]]} { after 5000 }
+        set f [open $tf w]; puts $f [expr {[clock seconds]-$tstart}]; close $f
+    }
 }
 foreach corner $clist {
     set dir [file join $work sim_$corner]
     set text [slurp [file join $dir chain_$corner.log]]
+    if {[file exists [file join $dir time.txt]]} {
+        set secs [string trim [slurp [file join $dir time.txt]]]
+        dict set results $corner secs $secs
+        say [format "  %s session (ngspice, both chains, the corners side by side): %d s (%.0f min) wall" $corner $secs [expr {$secs/60.0}]]
+    }
     set runs {}
     foreach line [regexp -all -inline -line {^RUN .*$} $text] {
         set r [lrange $line 1 end]
@@ -360,16 +386,25 @@ foreach corner $clist {
     if {!$done} {
         # the runs that did finish are still judged below
         fail "ngspice $corner did not finish (see [file join $dir chain_$corner.log])"
-        set hip [set lop [set hif [set lof [expr {$Pstated*1e-9}]]]]
+        set hip [set lop [set hif [set lof [expr {[stated $corner]*1e-9}]]]]
     }
     if {$done} { dict set results $corner bisect [list $hip $lop $hif $lof] }
-    set lo [dict get $Plow $corner]
-    if {$done && abs($hip*1e9 - $lo) < 0.1} { say "note: $corner: chain16 still shifts near the search's lower bound $lo ns" }
-    if {$done && [dict get $opt -iter] > 0 && abs($hif*1e9 - $Pstated) < 1e-6} { say "note: $corner: dff16 never passed below the stated period" }
+    lassign [dict get $Plow $corner] lo loF
+    set lowpass {}
+    if {$done && [dict get $opt -iter] > 0 && abs($hip*1e9 - [stated $corner]) < 1e-6} { say "note: $corner: chain16 never passed below the stated period" }
+    if {$done && [dict get $opt -iter] > 0 && abs($hif*1e9 - [stated $corner]) < 1e-6} { say "note: $corner: dff16 never passed below the stated period" }
     foreach r $runs {
         lassign $r tag pp errp pf errf
-        if {$tag eq "pattern" && $errp != 0} { fail "$corner: chain16 shifts the pattern wrongly at $Pstated ns ($errp of 64 bits)" }
-        if {$tag eq "pattern" && $errf != 0} { say "note: $corner: dff16 fails the pattern at $Pstated ns ($errf of 64 bits)" }
+        if {$tag eq "lower"} {
+            foreach {ch e l} [list chain16 $errp $lo dff16 $errf $loF] {
+                if {$e == 0} {
+                    lappend lowpass $ch
+                    say "note: $corner: $ch shifts at the search's lower bound $l ns: its highest clock is at least [format %.0f [expr {1e3/$l}]] MHz, not found"
+                }
+            }
+        }
+        if {$tag eq "pattern" && $errp != 0} { fail "$corner: chain16 shifts the pattern wrongly at [stated $corner] ns ($errp of 64 bits)" }
+        if {$tag eq "pattern" && $errf != 0} { fail "$corner: dff16 shifts the pattern wrongly at [stated $corner] ns ($errf of 64 bits)" }
         if {$tag eq "energy"} {
             if {$errp != 0} { fail "$corner: chain16 shifts the energy sequence wrongly ($errp errors)" }
             lassign [lrange $r 5 end] ep0 esp0 ef0 esf0 ep1 esp1 ef1 esf1
@@ -379,31 +414,41 @@ foreach corner $clist {
         }
         if {$tag eq "fmax"} {
             if {$errp != 0} { fail "$corner: chain16 does not shift the written pattern at the bisection's period [expr {$pp*1e9}] ns" }
-            if {$errf != 0} { say "note: $corner: dff16 does not shift the written pattern at its bisection's period" }
+            if {$errf != 0} {
+                say "note: $corner: dff16 does not shift the written pattern at its bisection's period: its figure holds for the 8-bit sequence only"
+                dict set results $corner fmaxfailF 1
+            }
         }
     }
     if {$done && [dict get $opt -iter] == 0} {
-        say "  $corner highest clock: not searched (-iter 0); both chains shift the pattern at the stated [format %.3f $Pstated] ns"
-    } elseif {$done} { say [format "  %s highest clock: chain16 %.0f MHz (period %.3f ns passes, %.3f fails), dff16 %.0f MHz (%.3f passes, %.3f fails)" \
-             $corner [expr {1e-6/$hip}] [expr {$hip*1e9}] [expr {$lop*1e9}] [expr {1e-6/$hif}] [expr {$hif*1e9}] [expr {$lof*1e9}]] }
+        say "  $corner highest clock: not searched (-iter 0)"
+    } elseif {$done} {
+        set ap [expr {"chain16" in $lowpass ? ">= " : ""}]
+        set af [expr {"dff16" in $lowpass ? ">= " : ""}]
+        set qf [expr {[dict exists $results $corner fmaxfailF] ? "; 8-bit sequence only, the 64-bit pattern fails there" : ""}]
+        say [format "  %s highest clock: chain16 %s%.0f MHz (period %.3f ns passes, %.3f fails), dff16 %s%.0f MHz (%.3f passes, %.3f fails%s)" \
+             $corner $ap [expr {1e-6/$hip}] [expr {$hip*1e9}] [expr {$lop*1e9}] $af [expr {1e-6/$hif}] [expr {$hif*1e9}] [expr {$lof*1e9}] $qf]
+        if {[dict get $opt -iter] > 0} { dict set results $corner lowpass $lowpass }
+    }
     foreach tag {act05 act0} {
         if {![dict exists $results $corner energy $tag]} { fail "$corner: no energy for $tag"; continue }
         lassign [dict get $results $corner energy $tag] ep esp ef esf
         say [format "  %s energy per bit per cycle at %s ns, %s: chain16 %.2f fJ (supply %.2f), dff16 %.2f fJ (supply %.2f), ratio %.3f" \
-                 $corner $Pstated [expr {$tag eq "act05" ? "activity [format %.2f [activity [lrange $ens 0 47]]]" : "activity 0"}] \
+                 $corner [stated $corner] [expr {$tag eq "act05" ? "activity [format %.2f [activity [lrange $ens 0 47]]]" : "activity 0"}] \
                  [expr {$ep*1e15}] [expr {$esp*1e15}] [expr {$ef*1e15}] [expr {$esf*1e15}] [expr {$ep/$ef}]]
     }
 }
 
 # ---- verdict -----------------------------------------------------------------------------
-set summary [format "%s, %d-bit pattern at %.0f MHz (%.2f ns) at %s" [expr {$pgen ? "inpulse__pgen5_1" : "IDEAL phase sources (no generator)"}] \
-                 64 [expr {1e3/$Pstated}] $Pstated [join $clist /]]
+set summary [format "%s, %d-bit pattern at %s" [expr {$pgen ? "inpulse__pgen5_1" : "IDEAL phase sources (no generator)"}] \
+                 64 [join [lmap c $clist {format "%s %.0f MHz (%.2f ns)" $c [expr {1e3/[stated $c]}] [stated $c]}] {, }]]
 set fmax {}
 set worst 0
 foreach corner $clist {
     if {[dict exists $results $corner bisect]} {
-        set hip [lindex [dict get $results $corner bisect] 0]
-        lappend fmax "$corner [format %.0f [expr {1e-6/$hip}]] MHz"
+        lassign [dict get $results $corner bisect] hip - hif
+        set lp [expr {[dict exists $results $corner lowpass] ? [dict get $results $corner lowpass] : {}}]
+        lappend fmax "$corner [format %s%.0f [expr {"chain16" in $lp ? ">=" : ""}] [expr {1e-6/$hip}]] MHz (dff16 [format %s%.0f [expr {"dff16" in $lp ? ">=" : ""}] [expr {1e-6/$hif}]] MHz[expr {[dict exists $results $corner fmaxfailF] ? ", 8-bit sequence only" : ""}])"
         set worst [expr {max($worst, $hip)}]
     }
 }
@@ -411,7 +456,7 @@ if {[dict get $opt -iter] == 0} {
     append summary "; highest clock not searched (-iter 0)"
 } elseif {[llength $fmax] < [llength $clist]} {
     append summary "; highest clock $fmax (not every corner finished)"
-} elseif {$worst > 0} { append summary "; highest clock $fmax; at all corners [format %.0f [expr {1e-6/$worst}]] MHz" }
+} elseif {$worst > 0} { append summary "; highest clock chain16 [join $fmax {, }]; chain16 at all corners [format %.0f [expr {1e-6/$worst}]] MHz" }
 set resf [open [file join $work results.txt] w]; puts $resf $results; close $resf
 set verdict [expr {[llength $fails] ? "chain16 FAIL $summary; [llength $fails] failures: [lindex $fails 0]" : "chain16 ok $summary"}]
 proc write_doc {path verdict} {
@@ -424,6 +469,17 @@ proc write_doc {path verdict} {
     set f [open $path w]
     puts $f "# 16-bit chain: 4 x inpulse__sub4_1 with inpulse__pgen5_1 against 16 x sky130_fd_sc_hd__dfxtp_1\n"
     puts $f "Generated by `tclsh tests/cases/chain/run.tcl [join [concat {*}$args] { }] -doc [dict get $::opt -doc]` (do not edit by hand)."
+    set sa [file join $::work sim_args.txt]
+    if {[file exists $sa]} {
+        set secs [lmap c $::clist {
+            if {![dict exists $::results $c secs]} continue
+            format "%s %.0f min" $c [expr {[dict get $::results $c secs]/60.0}]
+        }]
+        puts $f "The simulations come from `timeout 28800 tclsh tests/cases/chain/run.tcl [string trim [slurp $sa]]`"
+        puts $f "(DRC, extraction and LVS of both chains, then one ngspice session per corner, side by side; wall"
+        puts $f "time of the sessions from their common start: [join $secs {, }], on a shared 8-core machine)."
+        puts $f "This proof is not part of `make check` (it does not fit the CI budget); run it by hand."
+    }
     puts $f "Both chains are Magic parents of abutted rows with taps (tests/cases/chain/chain16.tcl), extracted"
     puts $f "with R and C and simulated side by side in one ngspice session per corner"
     puts $f "(model library `[file tail [file dirname [model_lib ngspice]]]/[file tail [model_lib ngspice]]`)."
@@ -431,8 +487,11 @@ proc write_doc {path verdict} {
     puts $f "The pattern is tests/cases/chain/pattern.txt (64 bits); DOUT must equal the input 16 cycles earlier"
     puts $f "at 0.8/0.2 vdd, sampled 50 ps before the next rising CLK edge. Energy per bit per cycle: supply plus"
     puts $f "every driving source (clock, data), over 32 cycles, divided by 16 bits x 32 cycles; \"supply\" is VPWR"
-    puts $f "alone. Highest clock: bisection of the period on an 8-bit sequence ([dict get $::opt -iter] steps from the stated"
-    puts $f "period down to [join [lmap {c v} $::Plow {list $c $v ns}] {, }]), then the 64-bit pattern re-checked at it.\n"
+    puts $f "alone. Stated clock period: [join [lmap c $::clist {list $c [stated $c] ns}] {, }] (both chains). Highest clock: the"
+    puts $f "lower bound ([join [lmap {c v} $::Plow {format "%s chain16 %s ns, dff16 %s ns" $c {*}$v}] {; }]) is simulated first and must fail, then a bisection of each"
+    puts $f "chain's period on an 8-bit sequence ([dict get $::opt -iter] steps between the lower bound and the stated period),"
+    puts $f "then the 64-bit pattern re-checked at the period found. dff16 is clocked by an ideal source (50 ps edges)"
+    puts $f "straight into its 16 CLK pins, chain16 through inpulse__pgen5_1: the dff16 figures carry no clock tree.\n"
     puts $f "Result: **[string map [list $::repo/ {}] $verdict]**\n"
     puts $f "Run log (figures):\n"
     puts $f [join $lines \n]
