@@ -209,9 +209,12 @@ proc pg_run {cell opts dir} {
     set f [open $deck w]; puts -nonewline $f $text; close $f
     if {$mc ne ""} { set f [open [file join $dir ${name}_mc.cir] w]; puts -nonewline $f $mc; close $f }
     set cwd [pwd]; cd $dir
-    catch {exec timeout 7200 ngspice -b [file tail $deck] > $name.log 2>@1}
+    # stderr to its own file: ngspice's unbuffered warnings would otherwise land inside the long
+    # NOM/MC echo lines of the block-buffered stdout (seen: pgen5 NOM line cut at a 4 KiB boundary)
+    catch {exec timeout 7200 ngspice -b [file tail $deck] > $name.log 2> $name.err}
     cd $cwd
     set f [open [file join $dir $name.log] r]; set text [read $f]; close $f
+    set f [open [file join $dir $name.err] r]; append text \n [read $f]; close $f
     set runs {}
     foreach line [split $text \n] {
         if {[regexp {^(NOM|MC)(?:\s+([-+.0-9eE]+))?\s+(\S+=.*)$} $line -> tag seed rest]} {
