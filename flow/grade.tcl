@@ -40,7 +40,8 @@ proc grade_lab {config mag} {
     set problem [layout_problem $mag]
     set m [file join $work $ref.mag]
     if {$problem eq ""} { file copy -force $mag $m }
-    # extract first: a layout without transistors earns nothing, not even for DRC or area
+    # extract first: a layout without transistors earns nothing, not even for DRC, area, function
+    # or margin (nothing to simulate)
     if {$problem eq ""} {
         extract_cell $m $work
         set devs [check_devices [file join $work $ref.lvs.spice]]
@@ -66,6 +67,7 @@ proc grade_lab {config mag} {
     set pex [file join $work $ref.pex.spice]
     foreach corner {tt ss} {
         if {$problem ne ""} { lappend items function_$corner 0 2 $problem; continue }
+        if {[info exists empty]} { lappend items function_$corner 0 2 $empty; continue }
         set r [check_function $ref $corner $pex]
         lappend items function_$corner [points $r 2] 2 [lindex $r 1]
     }
@@ -73,6 +75,8 @@ proc grade_lab {config mag} {
     set mname [dict get $config margin_name]
     if {$problem ne ""} {
         lappend items $mname 0 2 $problem
+    } elseif {[info exists empty]} {
+        lappend items $mname 0 2 $empty
     } elseif {[catch {[dict get $config margin_proc] $ref $pex $work} v]} {
         lappend items $mname 0 2 "$mname not measurable: $v"
     } else {
