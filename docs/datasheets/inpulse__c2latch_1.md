@@ -12,15 +12,15 @@ Lab 1 reference: clocked-inverter (C2MOS) latch, transparent while GATE is high.
 
 ## Pins
 
-| pin | direction |
-|---|---|
-| VGND | inout |
-| VPWR | inout |
-| VPB | inout |
-| VNB | inout |
-| D | input |
-| GATE | input |
-| Q | output |
+| pin | direction | capacitance at tt (pF) |
+|---|---|---|
+| VGND | inout |  |
+| VPWR | inout |  |
+| VPB | inout |  |
+| VNB | inout |  |
+| D | input | 0.001707 |
+| GATE | input | 0.003429 |
+| Q | output |  |
 
 ## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)
 
@@ -28,11 +28,13 @@ Lab 1 reference: clocked-inverter (C2MOS) latch, transparent while GATE is high.
 |---|---|---|
 | GATE -> Q rise (ns) | 0.364 | 0.693 |
 | GATE -> Q fall (ns) | 0.352 | 0.720 |
+| GATE -> Q rise, slope 12-160 fF (ns/pF = ps/fF) | 16.946 | 33.204 |
+| GATE -> Q fall, slope 12-160 fF (ns/pF = ps/fF) | 5.286 | 9.417 |
 | setup, D rising (ns) | 0.336 | 0.544 |
 | setup, D falling (ns) | 0.219 | 0.419 |
-| hold, D rising (ns) | -0.227 | -0.459 |
-| hold, D falling (ns) | -0.172 | -0.347 |
-| min pulse width GATE (ns) | 0.100 | 0.203 |
+| hold, D rising (ns) | -0.227 | -0.456 |
+| hold, D falling (ns) | -0.172 | -0.344 |
+| min pulse width GATE (ns) | 0.104 | 0.203 |
 | GATE energy per cycle, internal (pJ) | 0.0093 | 0.0073 |
 | leakage, mean of states (nW) | 0.025 | 0.027 |
 

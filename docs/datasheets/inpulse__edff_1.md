@@ -12,16 +12,16 @@ Lab 8 reference, drive 1: positive-edge D flip-flop with data enable, Q <= DE ? 
 
 ## Pins
 
-| pin | direction |
-|---|---|
-| VGND | inout |
-| VPWR | inout |
-| VPB | inout |
-| VNB | inout |
-| D | input |
-| DE | input |
-| CLK | input |
-| Q | output |
+| pin | direction | capacitance at tt (pF) |
+|---|---|---|
+| VGND | inout |  |
+| VPWR | inout |  |
+| VPB | inout |  |
+| VNB | inout |  |
+| D | input | 0.008749 |
+| DE | input | 0.003574 |
+| CLK | input | 0.006341 |
+| Q | output |  |
 
 ## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)
 
@@ -29,6 +29,8 @@ Lab 8 reference, drive 1: positive-edge D flip-flop with data enable, Q <= DE ? 
 |---|---|---|
 | CLK -> Q rise (ns) | 0.277 | 0.466 |
 | CLK -> Q fall (ns) | 0.316 | 0.651 |
+| CLK -> Q rise, slope 12-160 fF (ns/pF = ps/fF) | 7.902 | 12.522 |
+| CLK -> Q fall, slope 12-160 fF (ns/pF = ps/fF) | 3.401 | 6.155 |
 | setup, D rising (ns) | 0.602 | 0.887 |
 | setup, D falling (ns) | 0.297 | 0.388 |
 | hold, D rising (ns) | -0.227 | -0.613 |

@@ -12,16 +12,16 @@ Lab 5 reference: five-phase non-overlap delayed pulse generator. One rising CLK 
 
 ## Pins
 
-| pin | direction |
-|---|---|
-| VGND | inout |
-| VPWR | inout |
-| CLK | input |
-| CKT | output |
-| CK4 | output |
-| CK3 | output |
-| CK2 | output |
-| CK1 | output |
+| pin | direction | capacitance at tt (pF) |
+|---|---|---|
+| VGND | inout |  |
+| VPWR | inout |  |
+| CLK | input | 0.003541 |
+| CKT | output |  |
+| CK4 | output |  |
+| CK3 | output |  |
+| CK2 | output |  |
+| CK1 | output |  |
 
 ## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)
 
@@ -29,6 +29,8 @@ Lab 5 reference: five-phase non-overlap delayed pulse generator. One rising CLK 
 |---|---|---|
 | CLK -> CKT rise (ns) | 0.150 | 0.276 |
 | CLK -> CKT fall (ns) | 0.695 | 1.434 |
+| CLK -> CKT rise, slope 8-30 fF (ns/pF = ps/fF) | 4.232 | 6.955 |
+| CLK -> CKT fall, slope 8-30 fF (ns/pF = ps/fF) | 2.027 | 4.118 |
 | setup, D rising (ns) | - | - |
 | setup, D falling (ns) | - | - |
 | hold, D rising (ns) | - | - |

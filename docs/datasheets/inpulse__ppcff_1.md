@@ -12,15 +12,15 @@ Lab 2 reference: PPCFF master-slave flip-flop (TG + inverter + C2MOS feedback pe
 
 ## Pins
 
-| pin | direction |
-|---|---|
-| VGND | inout |
-| VPWR | inout |
-| VPB | inout |
-| VNB | inout |
-| CLK | input |
-| D | input |
-| Q | output |
+| pin | direction | capacitance at tt (pF) |
+|---|---|---|
+| VGND | inout |  |
+| VPWR | inout |  |
+| VPB | inout |  |
+| VNB | inout |  |
+| CLK | input | 0.006085 |
+| D | input | 0.004842 |
+| Q | output |  |
 
 ## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)
 
@@ -28,6 +28,8 @@ Lab 2 reference: PPCFF master-slave flip-flop (TG + inverter + C2MOS feedback pe
 |---|---|---|
 | CLK -> Q rise (ns) | 0.367 | 0.699 |
 | CLK -> Q fall (ns) | 0.312 | 0.612 |
+| CLK -> Q rise, slope 12-160 fF (ns/pF = ps/fF) | 16.934 | 33.187 |
+| CLK -> Q fall, slope 12-160 fF (ns/pF = ps/fF) | 5.307 | 9.461 |
 | setup, D rising (ns) | 0.500 | 0.625 |
 | setup, D falling (ns) | 0.242 | 0.269 |
 | hold, D rising (ns) | -0.109 | -0.419 |

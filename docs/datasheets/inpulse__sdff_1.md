@@ -36,14 +36,14 @@ Lab 7 cell, drive 1: mux-scan D flip-flop, Q <= SE ? SI : D at the rising edge o
 | setup, D falling (ns) | 0.305 | 0.400 |
 | hold, D rising (ns) | -0.242 | -0.669 |
 | hold, D falling (ns) | -0.180 | -0.194 |
-| setup, SI rising (ns) | 0.625 | - |
-| setup, SI falling (ns) | 0.305 | - |
-| hold, SI rising (ns) | -0.242 | - |
-| hold, SI falling (ns) | -0.172 | - |
-| setup, SE rising (ns) | 0.578 | - |
-| setup, SE falling (ns) | 0.375 | - |
-| hold, SE rising (ns) | -0.336 | - |
-| hold, SE falling (ns) | -0.289 | - |
+| setup, SI rising (ns) | 0.625 | 0.931 |
+| setup, SI falling (ns) | 0.305 | 0.400 |
+| hold, SI rising (ns) | -0.242 | -0.675 |
+| hold, SI falling (ns) | -0.172 | -0.194 |
+| setup, SE rising (ns) | 0.578 | 1.012 |
+| setup, SE falling (ns) | 0.375 | 0.588 |
+| hold, SE rising (ns) | -0.336 | -0.781 |
+| hold, SE falling (ns) | -0.289 | -0.388 |
 | min pulse width CLK (ns) | 0.088 | 0.173 |
 | CLK energy per cycle, internal (pJ) | 0.015 | 0.012 |
 | leakage, mean of states (nW) | 0.061 | 0.051 |

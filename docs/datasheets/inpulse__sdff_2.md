@@ -36,14 +36,14 @@ Lab 7 cell, drive 2: mux-scan D flip-flop, Q <= SE ? SI : D at the rising edge o
 | setup, D falling (ns) | 0.297 | 0.388 |
 | hold, D rising (ns) | -0.242 | -0.656 |
 | hold, D falling (ns) | -0.180 | -0.194 |
-| setup, SI rising (ns) | 0.617 | - |
-| setup, SI falling (ns) | 0.297 | - |
-| hold, SI rising (ns) | -0.250 | - |
-| hold, SI falling (ns) | -0.180 | - |
-| setup, SE rising (ns) | 0.570 | - |
-| setup, SE falling (ns) | 0.367 | - |
-| hold, SE rising (ns) | -0.336 | - |
-| hold, SE falling (ns) | -0.289 | - |
+| setup, SI rising (ns) | 0.617 | 0.931 |
+| setup, SI falling (ns) | 0.297 | 0.381 |
+| hold, SI rising (ns) | -0.250 | -0.662 |
+| hold, SI falling (ns) | -0.180 | -0.188 |
+| setup, SE rising (ns) | 0.570 | 1.012 |
+| setup, SE falling (ns) | 0.367 | 0.569 |
+| hold, SE rising (ns) | -0.336 | -0.775 |
+| hold, SE falling (ns) | -0.289 | -0.388 |
 | min pulse width CLK (ns) | 0.104 | 0.211 |
 | CLK energy per cycle, internal (pJ) | 0.015 | 0.012 |
 | leakage, mean of states (nW) | 0.065 | 0.053 |

@@ -12,18 +12,18 @@ Lab 9 reference: scan pulsed latch. While the pulse CKP is high, Q takes (SE ? S
 
 ## Pins
 
-| pin | direction |
-|---|---|
-| VGND | inout |
-| VPWR | inout |
-| VPB | inout |
-| VNB | inout |
-| D | input |
-| SI | input |
-| SE | input |
-| CKP | input |
-| Q | output |
-| QB | output |
+| pin | direction | capacitance at tt (pF) |
+|---|---|---|
+| VGND | inout |  |
+| VPWR | inout |  |
+| VPB | inout |  |
+| VNB | inout |  |
+| D | input | 0.006145 |
+| SI | input | 0.006042 |
+| SE | input | 0.002821 |
+| CKP | input | 0.002888 |
+| Q | output |  |
+| QB | output |  |
 
 ## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)
 
@@ -31,10 +31,20 @@ Lab 9 reference: scan pulsed latch. While the pulse CKP is high, Q takes (SE ? S
 |---|---|---|
 | CKP -> Q rise (ns) | 0.298 | 0.597 |
 | CKP -> Q fall (ns) | 0.095 | 0.154 |
+| CKP -> Q rise, slope 2-5 fF (ns/pF = ps/fF) | 31.800 | 89.133 |
+| CKP -> Q fall, slope 2-5 fF (ns/pF = ps/fF) | 6.567 | 13.200 |
 | setup, D rising (ns) | 0.879 | 2.194 |
 | setup, D falling (ns) | 1.137 | 1.208 |
 | hold, D rising (ns) | -0.498 | -2.041 |
 | hold, D falling (ns) | -0.428 | -0.723 |
+| setup, SI rising (ns) | 0.885 | 2.236 |
+| setup, SI falling (ns) | 1.131 | 1.197 |
+| hold, SI rising (ns) | -0.504 | -2.078 |
+| hold, SI falling (ns) | -0.422 | -0.712 |
+| setup, SE rising (ns) | 1.230 | 2.563 |
+| setup, SE falling (ns) | 1.154 | 1.318 |
+| hold, SE rising (ns) | -0.856 | -2.426 |
+| hold, SE falling (ns) | -0.445 | -0.833 |
 | min pulse width CKP (ns) | 0.182 | 0.396 |
 | CKP energy per cycle, internal (pJ) | 0.0016 | 0.0014 |
 | leakage, mean of states (nW) | 0.032 | 0.033 |
