@@ -38,6 +38,8 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     lassign $argv cell lib
     set out [file join $::repo_dir build char fault $cell.halved.lib]
     halve_copy $cell $lib $out
+    # the table point's fresh delay from resim.tcl's run on the intact file, when it has one
+    set ::resim_reuse 1
     if {[catch {resim $cell $out} ok]} { puts "error: $ok"; exit 1 }
     if {$ok} { puts "fault_halve $cell: NOT caught"; exit 1 }
     puts "fault_halve $cell: halved delay caught"

@@ -44,11 +44,16 @@ proc resim {cell lib} {
     set load [lindex $i2 $b]
     set table [lindex $rows $a $b]
     set cl [format %.4e [expr {$load*1e-12}]]
+    set key [list $corner $slew $load [pex_file $cell] [file mtime [pex_file $cell]]]
+    if {[set fresh [reused_fresh $cell $key]] ne ""} {
+        return [resim_verdict $cell $corner $clock $o $slew $load $table $fresh]
+    }
     if {[dict get $c type] in {pulse sub}} {
         # pulse generators / sub shift register: flow/char/pulse_char.tcl (same first output,
         # same rising output arc from the clock)
         source [file join $::char_dir pulse_char.tcl]
         set fresh [pulse_fresh $cell $corner $c $slew $load]
+        keep_fresh $cell $key $fresh
         return [resim_verdict $cell $corner $clock $o $slew $load $table $fresh]
     }
     dict set c slew_index [list $slew]
@@ -68,7 +73,22 @@ proc resim {cell lib} {
         if {$pin eq $clock && $Sb >= 0 && $Sb != $Sa && [out_level $pol $Sa] == 1} { set k $kk; break }
     }
     set fresh [expr {1e9*[lindex [need $r D.0.$k.$o $cl] 0]}]
+    keep_fresh $cell $key $fresh
     return [resim_verdict $cell $corner $clock $o $slew $load $table $fresh]
+}
+
+# The fresh delay of the last run, kept with its key (corner, table point, netlist and its
+# mtime) so that fault_halve.tcl judges its damaged copy against the same simulation instead of
+# repeating it. Only a caller that sets ::resim_reuse reads it back.
+proc fresh_file {cell} { return [file join $::repo_dir build char resim $cell fresh.txt] }
+proc keep_fresh {cell key fresh} {
+    file mkdir [file dirname [fresh_file $cell]]
+    set f [open [fresh_file $cell] w]; puts $f [list $key $fresh]; close $f
+}
+proc reused_fresh {cell key} {
+    if {![info exists ::resim_reuse] || ![file exists [fresh_file $cell]]} { return "" }
+    set f [open [fresh_file $cell] r]; lassign [read $f] k fresh; close $f
+    return [expr {$k eq $key ? $fresh : ""}]
 }
 
 proc resim_verdict {cell corner clock o slew load table fresh} {
