@@ -78,6 +78,16 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   60 min. `make check` regenerates tt for every cell (byte equality); `make lib` regenerates ss and
   ff through the same deterministic code. This falls short of the mission's "committed equals
   regenerated" at ss/ff in CI; a faster characterizer is the way to close it.
+- CI time (`make check`, measured 2026-12-16 with JOBS=2 on a clean clone, the first two stages
+  sharing the machine with other runs): checks 672 s, faults 363 s, labs+robust+xor 1398 s,
+  libchecks+block 1356 s, 3789 s in all: over budget. Since then: the function tests' transient
+  step is no longer capped at the 0.01 ns print step (7x faster, levels within 0.3 mV), a
+  layout without transistors is not simulated by the grader (the nine skeleton runs took 856
+  CPU-s), fault_halve reuses resim's simulation, and JOBS defaults to `nproc`. CPU time summed
+  over the targets of that run, less those savings, is about 6000 s, i.e. about 50 min on
+  2 cores: inside 60 min but not far below it. What remains big: the tt characterization of
+  every cell (about 1600 CPU-s) and the lab reference grades (1300 CPU-s), which repeat the
+  per-cell DRC/LVS/function runs for the graders' own test.
 - Characterization tables: delay/transition 5 x 5; setup/hold and min_pulse_width 2 x 2
   (slews 0.01 and 0.5 ns), bisection to 8 ps. A third constraint slew cost 2.2 x the run time,
   and CI regenerates every Liberty at three corners on 2 cores.
