@@ -16,7 +16,7 @@ extraction against its Verilog model.
 | target | what it does |
 |---|---|
 | `make` | regenerates `lib/lef/*.lef` from the .mag sources and copies `../shared/references` into `docs/references/` |
-| `make check` | per cell, in parallel (`JOBS` jobs, default: the number of cores, `nproc`): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed`. Stages run in turn (checks, faults, labs+robust+xor, libchecks+block), each with `make -j`; the wall time of each and the total are printed and kept in build/stage_times.txt |
+| `make check` | per cell, in parallel (`JOBS` jobs, default: the number of online cores, `getconf _NPROCESSORS_ONLN`; `nproc` would say 1 because the Makefile exports OMP_NUM_THREADS=1, which nproc honours): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed`. Stages run in turn (checks, faults, labs+robust+xor, libchecks+block), each with `make -j`; the wall time of each and the total are printed and kept in build/stage_times.txt |
 | `make lab LAB=01` | grades the lab's reference cell (`tclsh labs/01_*/check.tcl [layout.mag]` grades any layout) |
 | `make lib` | regenerates `lib/lef/` and `lib/liberty/` (flow/char, one ngspice session per cell and corner) |
 | `make docs` | datasheets in `docs/datasheets/` from lib/ and the built GDS |
@@ -83,7 +83,7 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   libchecks+block 1356 s, 3789 s in all: over budget. Since then: the function tests' transient
   step is no longer capped at the 0.01 ns print step (7x faster, levels within 0.3 mV), a
   layout without transistors is not simulated by the grader (the nine skeleton runs took 856
-  CPU-s), fault_halve reuses resim's simulation, and JOBS defaults to `nproc`. CPU time summed
+  CPU-s), fault_halve reuses resim's simulation, and JOBS defaults to the number of online cores. CPU time summed
   over the targets of that run, less those savings, is about 6000 s, i.e. about 50 min on
   2 cores: inside 60 min but not far below it. What remains big: the tt characterization of
   every cell (about 1600 CPU-s) and the lab reference grades (1300 CPU-s), which repeat the
