@@ -40,7 +40,10 @@ proc corner_numbers {lib c} {
     # clock pin energy: rise + fall internal energy at the middle slew
     set cg [pin_group $t $ck]
     set e [expr {[table_value $cg rise_power 0 2] + [table_value $cg fall_power 0 2]}]
-    set r [dict create]
+    set r [dict create \
+        rise [table_value $arc cell_rise 2 2] fall [table_value $arc cell_fall 2 2] \
+        mpw [table_value $mpw rise_constraint 0 0] clk_energy $e \
+        leak [lib_scalar $t cell_leakage_power] area [lib_scalar $t area]]
     # delay slope against load at the middle slew, between the middle and the largest load
     set li [table_index $arc cell_rise 2]
     set l0 [lindex $li 2]; set l1 [lindex $li end]
@@ -48,10 +51,6 @@ proc corner_numbers {lib c} {
         dict set r slope_$d [expr {([table_value $arc cell_$d 2 end] - [table_value $arc cell_$d 2 2])/($l1 - $l0)}]
     }
     dict set r slope_loads [format "%g-%g fF" [expr {1000*$l0}] [expr {1000*$l1}]]
-    set r [dict merge $r [dict create \
-        rise [table_value $arc cell_rise 2 2] fall [table_value $arc cell_fall 2 2] \
-        mpw [table_value $mpw rise_constraint 0 0] clk_energy $e \
-        leak [lib_scalar $t cell_leakage_power] area [lib_scalar $t area]]]
     # setup/hold of the data pin and of the pins characterized in side runs (scan SI, SE)
     foreach p [constrained_pins $c] {
         set dg [pin_group $t $p]
@@ -66,7 +65,7 @@ proc corner_numbers {lib c} {
 }
 # index_<n> values of a table in a timing group
 proc table_index {group table n} {
-    if {![regexp "$table \\(\[^)\]*\\) \\{(.*?)\\}" $group -> body]} { return {} }
+    if {[set body [table_body $group $table]] eq ""} { return {} }
     if {![regexp "index_$n\\(\"(\[^\"\]*)\"\\)" $body -> v]} { return {} }
     return [lmap x [split $v ,] {string trim $x}]
 }
@@ -103,7 +102,7 @@ proc datasheet {cell} {
     set ttlib [lib_text [file join lib liberty ${cell}__tt_025C_1v80.lib]]
     foreach {p d} [lef_pins [file join lib lef $cell.lef]] {
         set cap [expr {$d eq "INPUT" ? [lib_scalar [pin_group $ttlib $p] capacitance] : ""}]
-        append md "| $p | [string tolower $d] | [expr {$cap eq "" ? "" : $cap}] |\n"
+        append md "| $p | [string tolower $d] | $cap |\n"
     }
     append md "\n## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)\n\n"
     append md "| | tt 25 C 1.80 V | ss 100 C 1.60 V |\n|---|---|---|\n"

@@ -30,8 +30,14 @@ proc timing_group {pintext related type} {
 }
 
 # value at (row, col) of a table (cell_rise, rise_constraint, ...) inside a group
-proc table_value {group table row {col 0}} {
+# text inside the braces of the named table of a group ("" when it has none)
+proc table_body {group table} {
     if {![regexp "$table \\(\[^)\]*\\) \\{(.*?)\\}" $group -> body]} { return "" }
+    return $body
+}
+
+proc table_value {group table row {col 0}} {
+    if {[set body [table_body $group $table]] eq ""} { return "" }
     if {[regexp {values\((.*)\)} $body -> vals]} {
         set rows [regexp -all -inline {"[^"]+"} $vals]
         set r [split [string trim [lindex $rows $row] \"] ,]

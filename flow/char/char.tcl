@@ -728,6 +728,13 @@ proc constraint_groups {c r type K edge swap {ck ""}} {
     return $t
 }
 
+# capacitance attributes of an input pin from its rise and fall values (pF)
+proc cap_lines {cr cf} {
+    set t "            capacitance : [fmt6 [expr {($cr+$cf)/2.0}]];\n"
+    append t "            rise_capacitance : [fmt6 $cr];\n            fall_capacitance : [fmt6 $cf];\n"
+    return $t
+}
+
 proc liberty {cell corner c r area ports {sides {}}} {
     lassign [corner_of $c $corner] sec temp vdd K
     set type [dict get $c type]
@@ -844,8 +851,7 @@ proc liberty {cell corner c r area ports {sides {}}} {
         if {[dict exists $ppow $pin]} {
             set cr [lindex [need $r C.1.[dict get $ppow $pin rise] [lindex $cons 0]] 0]
             set cf [lindex [need $r C.1.[dict get $ppow $pin fall] [lindex $cons 0]] 0]
-            append t "            capacitance : [fmt6 [expr {($cr+$cf)/2.0}]];\n"
-            append t "            rise_capacitance : [fmt6 $cr];\n            fall_capacitance : [fmt6 $cf];\n"
+            append t [cap_lines $cr $cf]
             append t "            internal_power () {\n"
             foreach dir {rise fall} {
                 set row {}
@@ -860,13 +866,11 @@ proc liberty {cell corner c r area ports {sides {}}} {
             # on the data pin
             set cr [lindex [need $r C.1.[dict get $ppow $d fall].$pin [lindex $cons 0]] 0]
             set cf [lindex [need $r C.1.[dict get $ppow $d rise].$pin [lindex $cons 0]] 0]
-            append t "            capacitance : [fmt6 [expr {($cr+$cf)/2.0}]];\n"
-            append t "            rise_capacitance : [fmt6 $cr];\n            fall_capacitance : [fmt6 $cf];\n"
+            append t [cap_lines $cr $cf]
         } elseif {[dict exists $sides $pin P.rise]} {
             set cr [lindex [need [dict get $sides $pin] P.rise] 0]
             set cf [lindex [need [dict get $sides $pin] P.fall] 0]
-            append t "            capacitance : [fmt6 [expr {($cr+$cf)/2.0}]];\n"
-            append t "            rise_capacitance : [fmt6 $cr];\n            fall_capacitance : [fmt6 $cf];\n"
+            append t [cap_lines $cr $cf]
         } else {
             append t "            capacitance : 0.000000;\n"
         }

@@ -656,8 +656,7 @@ proc sub_liberty {cell corner c r area ports spec} {
             set cf [lindex [need $r C.1.$pin.fall $cl0] 0]
             # the first data edge of the table run is a fall of $d (a rise of $db): the other
             # direction is taken as the same charge (measured once per slew)
-            append t "            capacitance : [fmt6 [expr {($cr+$cf)/2.0}]];\n"
-            append t "            rise_capacitance : [fmt6 $cr];\n            fall_capacitance : [fmt6 $cf];\n"
+            append t [cap_lines $cr $cf]
             append t "            max_transition : 1.5;\n"
             set swap [expr {$pin ne $d}]
             append t [constraint_groups $c $r sub $K falling $swap $ck1]
@@ -665,8 +664,7 @@ proc sub_liberty {cell corner c r area ports spec} {
             set cr [lindex [need $r C.1.$pin.rise $cl0] 0]
             set cf [lindex [need $r C.1.$pin.fall $cl0] 0]
             append t "            clock : \"true\";\n"
-            append t "            capacitance : [fmt6 [expr {($cr+$cf)/2.0}]];\n"
-            append t "            rise_capacitance : [fmt6 $cr];\n            fall_capacitance : [fmt6 $cf];\n"
+            append t [cap_lines $cr $cf]
             append t "            internal_power () {\n"
             set row {}
             for {set i 0} {$i < $ns} {incr i} { lappend row [fmt [lindex [need $r E.$i.$pin $cl0] 0]] }
