@@ -26,5 +26,6 @@ dict set spec vectors {
 # mux output M to the master transmission gate, so the master input floats
 dict set spec swap_pair {D DE}
 dict set spec inner_cut {{metal1 1.30 2.05 3.50 2.40}}
-# Liberty characterization: a flip-flop on CLK with data D, DE tied high (enabled)
-dict set spec char {type ff clock CLK data D tie {DE 1} next {(D&DE)|(IQ&!DE)}}
+# Liberty characterization: a flip-flop on CLK with data D, DE tied high (enabled); DE gets its
+# own run (flow/char/char.tcl deck_enable): capacitance, and setup/hold with D opposite to Q
+dict set spec char {type ff clock CLK data D tie {DE 1} enable DE next {(D&DE)|(IQ&!DE)}}

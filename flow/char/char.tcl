@@ -157,6 +157,8 @@ proc deck_header {cell corner c ports pex} {
     append t "xdut $nets $cell\n"
     append t "vdd vpwr 0 $vdd\n"
     set ins [concat [list [dict get $c clock] [dict get $c data]] [dict get $c data_bar]]
+    # aux: pins with a waveform of their own in the enable-constraint runs (0 elsewhere)
+    if {[dict exists $c aux]} { lappend ins {*}[dict get $c aux] }
     foreach p $ins {
         append t "v_[string tolower $p] [string tolower $p] 0 pwl(0 0 1 0)\n"
     }
@@ -441,6 +443,10 @@ proc emit_bisect {c corner tag b} {
         set ne [lmap e $edges {list [lindex $e 0] [expr {1-[lindex $e 1]}]}]
         append alt [alter_expr $db [expr {1-$v0}] $ne [dict get $b trd] $vdd pb]
     }
+    if {[dict exists $b aux]} {
+        lassign [dict get $b aux] pin v0 edges
+        append alt [alter_expr $pin $v0 $edges [dict get $b trd] $vdd pa]
+    }
     set t "* ---- $tag\n"
     if {[dict exists $b ref]} {
         append t "let tv = [s [expr {[dict exists $b reftv] ? [dict get $b reftv] : $hi}]]\n$alt$tran[dict get $b ref]destroy all\n"
@@ -488,90 +494,176 @@ proc deck_constraints {c corner} {
     # constraints are measured at cons_load (latch/ff: the second load index), whatever the
     # tables left behind
     set t [alter_loads $c [format %.4e [expr {[dict get $c cons_load]*1e-12}]]]
-    set ci 0
-    foreach sc [dict get $c cons_index] {
-        set trc [expr {$sc/0.6}]
-        set di 0
-        foreach sd [dict get $c cons_index] {
-            set trd [expr {$sd/0.6}]
-            set R [cons_bound $K $sc $sd]
-            set Wi [expr {1.0*$K + 1.5*max($trc, $trd)}]
-            foreach kind {setup hold} {
-                foreach dir {rise fall} {
-                    set tag $kind.$dir.$ci.$di
-                    # captured bit
+    foreach pt [cons_points $c $K] {
+        lassign $pt ci di trc trd R Wi
+        foreach kind {setup hold} {
+            foreach dir {rise fall} {
+                set tag $kind.$dir.$ci.$di
+                # captured bit
+                if {$kind eq "setup"} {
+                    set cv [expr {$dir eq "rise"}]
+                } else {
+                    set cv [expr {$dir eq "fall"}]
+                }
+                set lv [out_level $pol $cv]
+                set b [dict create lo [expr {-$R}] hi $R trc $trc trd $trd]
+                if {$type eq "ff"} {
+                    set Tc [expr {$T0 + 2*$Wi + 2*$trd + $R + 0.5*$K}]
+                    set Tc50 [expr {$Tc + $trc/2.0}]
+                    set tend [expr {$Tc + $trc + $R + $trd + 1.5*$K}]
+                    dict set b clk [list 0 [list [list [s $T0] 1] [list [s [expr {$T0+$Wi}]] 0] [list [s $Tc] 1]]]
                     if {$kind eq "setup"} {
-                        set cv [expr {$dir eq "rise"}]
+                        dict set b dat [list [expr {1-$cv}] [list [list "[s [expr {$Tc50 - $trd/2.0}]] - tv" $cv]]]
                     } else {
-                        set cv [expr {$dir eq "fall"}]
+                        set Ta [expr {$T0 + $Wi + $trc + 0.3*$K}]
+                        dict set b dat [list [expr {1-$cv}] [list [list [s $Ta] $cv] [list "[s [expr {$Tc50 - $trd/2.0}]] + tv" [expr {1-$cv}]]]]
                     }
-                    set lv [out_level $pol $cv]
-                    set b [dict create lo [expr {-$R}] hi $R trc $trc trd $trd]
-                    if {$type eq "ff"} {
-                        set Tc [expr {$T0 + 2*$Wi + 2*$trd + $R + 0.5*$K}]
-                        set Tc50 [expr {$Tc + $trc/2.0}]
-                        set tend [expr {$Tc + $trc + $R + $trd + 1.5*$K}]
-                        dict set b clk [list 0 [list [list [s $T0] 1] [list [s [expr {$T0+$Wi}]] 0] [list [s $Tc] 1]]]
-                        if {$kind eq "setup"} {
-                            dict set b dat [list [expr {1-$cv}] [list [list "[s [expr {$Tc50 - $trd/2.0}]] - tv" $cv]]]
-                        } else {
-                            set Ta [expr {$T0 + $Wi + $trc + 0.3*$K}]
-                            dict set b dat [list [expr {1-$cv}] [list [list [s $Ta] $cv] [list "[s [expr {$Tc50 - $trd/2.0}]] + tv" [expr {1-$cv}]]]]
-                        }
-                        set launch "let launch = [s $Tc50]\n"
-                        dict set b ref "${launch}meas tran m_r when v($ol)=$h [expr {$lv ? "rise" : "fall"}]=1 td=[s $Tc]\nlet ref = m_r - launch\n"
+                    set launch "let launch = [s $Tc50]\n"
+                    dict set b ref "${launch}meas tran m_r when v($ol)=$h [expr {$lv ? "rise" : "fall"}]=1 td=[s $Tc]\nlet ref = m_r - launch\n"
+                    dict set b check "${launch}let tchk = launch + 1.1*ref\n[check_pushout $o $lv $h $tend]"
+                } else {
+                    set pwe [expr {$type eq "plat" ? max([dict get $c pw], $trc) : 0}]
+                    set Tf [expr {$T0 + $Wi + $trc + $R + $trd + $pwe + 0.3*$K}]
+                    set Tf50 [expr {$Tf + $trc/2.0}]
+                    set To [expr {$type eq "plat" ? $Tf - $pwe : $T0 + $Wi}]
+                    set To50 [expr {$To + $trc/2.0}]
+                    set tend [expr {$Tf + $trc + $R + $trd + 1.5*$K}]
+                    # plat hold reference: the data edge starts after the clock edge ends
+                    set tvref [expr {$R + $trc + $trd}]
+                    if {$type eq "plat" && $kind eq "hold"} {
+                        set tend [expr {$Tf + 2*$trc + $R + 2*$trd + 1.5*$K}]
+                    }
+                    dict set b clk [list 1 [list [list [s $T0] 0] [list [s $To] 1] [list [s $Tf] 0]]]
+                    if {$kind eq "setup"} {
+                        dict set b dat [list [expr {1-$cv}] [list [list "[s [expr {$Tf50 - $trd/2.0}]] - tv" $cv]]]
+                        set launch "let launch = [s $Tf50] - tv\nif launch < [s $To50]\nlet launch = [s $To50]\nend\n"
+                        dict set b ref "${launch}meas tran m_r when v($ol)=$h [expr {$lv ? "rise" : "fall"}]=1 td=[s $T0]\nlet ref = m_r - launch\n"
                         dict set b check "${launch}let tchk = launch + 1.1*ref\n[check_pushout $o $lv $h $tend]"
                     } else {
-                        set pwe [expr {$type eq "plat" ? max([dict get $c pw], $trc) : 0}]
-                        set Tf [expr {$T0 + $Wi + $trc + $R + $trd + $pwe + 0.3*$K}]
-                        set Tf50 [expr {$Tf + $trc/2.0}]
-                        set To [expr {$type eq "plat" ? $Tf - $pwe : $T0 + $Wi}]
-                        set To50 [expr {$To + $trc/2.0}]
-                        set tend [expr {$Tf + $trc + $R + $trd + 1.5*$K}]
-                        # plat hold reference: the data edge starts after the clock edge ends
-                        set tvref [expr {$R + $trc + $trd}]
-                        if {$type eq "plat" && $kind eq "hold"} {
-                            set tend [expr {$Tf + 2*$trc + $R + 2*$trd + 1.5*$K}]
-                        }
-                        dict set b clk [list 1 [list [list [s $T0] 0] [list [s $To] 1] [list [s $Tf] 0]]]
-                        if {$kind eq "setup"} {
-                            dict set b dat [list [expr {1-$cv}] [list [list "[s [expr {$Tf50 - $trd/2.0}]] - tv" $cv]]]
-                            set launch "let launch = [s $Tf50] - tv\nif launch < [s $To50]\nlet launch = [s $To50]\nend\n"
-                            dict set b ref "${launch}meas tran m_r when v($ol)=$h [expr {$lv ? "rise" : "fall"}]=1 td=[s $T0]\nlet ref = m_r - launch\n"
-                            dict set b check "${launch}let tchk = launch + 1.1*ref\n[check_pushout $o $lv $h $tend]"
+                        dict set b dat [list $cv [list [list "[s [expr {$Tf50 - $trd/2.0}]] + tv" [expr {1-$cv}]]]]
+                        set mx [expr {$lv ? "min" : "max"}]
+                        set meas "meas tran m_x $mx v($ol) from=[s $To] to=[s $tend]\n"
+                        if {$type eq "plat"} {
+                            # the outputs of a pulsed latch are its storage nodes, wired to
+                            # the data transistors: a D/DB edge moves them even long after
+                            # the pulse (charge sharing with the foot node; at ff both data
+                            # nfets conduct during slow complementary edges), whatever the
+                            # timing. The output must move by less than 10 % of VDD beyond
+                            # that move, taken from a run with the data edge starting after
+                            # the clock edge has ended (ref: its extreme output level).
+                            dict set b ref "${meas}let ref = m_x\n"
+                            dict set b reftv $tvref
+                            set lim [expr {$lv ? "ref - [format %.6g [expr {0.1*$vdd}]]" : "ref + [format %.6g [expr {0.1*$vdd}]]"}]
                         } else {
-                            dict set b dat [list $cv [list [list "[s [expr {$Tf50 - $trd/2.0}]] + tv" [expr {1-$cv}]]]]
-                            set mx [expr {$lv ? "min" : "max"}]
-                            set meas "meas tran m_x $mx v($ol) from=[s $To] to=[s $tend]\n"
-                            if {$type eq "plat"} {
-                                # the outputs of a pulsed latch are its storage nodes, wired to
-                                # the data transistors: a D/DB edge moves them even long after
-                                # the pulse (charge sharing with the foot node; at ff both data
-                                # nfets conduct during slow complementary edges), whatever the
-                                # timing. The output must move by less than 10 % of VDD beyond
-                                # that move, taken from a run with the data edge starting after
-                                # the clock edge has ended (ref: its extreme output level).
-                                dict set b ref "${meas}let ref = m_x\n"
-                                dict set b reftv $tvref
-                                set lim [expr {$lv ? "ref - [format %.6g [expr {0.1*$vdd}]]" : "ref + [format %.6g [expr {0.1*$vdd}]]"}]
-                            } else {
-                                # output must stay within 10 % of VDD of its held level
-                                set lim [expr {$lv ? 0.9*$vdd : 0.1*$vdd}]
-                                dict set b refcheck 1
-                            }
-                            set chk "${meas}let pass = 0\nif m_x [expr {$lv ? ">" : "<"}] $lim\nlet pass = 1\nend\n"
-                            dict set b check $chk
+                            # output must stay within 10 % of VDD of its held level
+                            set lim [expr {$lv ? 0.9*$vdd : 0.1*$vdd}]
+                            dict set b refcheck 1
                         }
+                        set chk "${meas}let pass = 0\nif m_x [expr {$lv ? ">" : "<"}] $lim\nlet pass = 1\nend\n"
+                        dict set b check $chk
                     }
-                    dict set b tend $tend
-                    append t [emit_bisect $c $corner $tag $b]
                 }
+                dict set b tend $tend
+                append t [emit_bisect $c $corner $tag $b]
             }
+        }
+    }
+    return $t
+}
+
+# the setup/hold grid: {ci di trc trd R Wi} per (clock slew, data slew) of cons_index, with the
+# ramp times, the search half-width R and the first CLK high time Wi
+proc cons_points {c K} {
+    set pts {}
+    set ci 0
+    foreach sc [dict get $c cons_index] {
+        set di 0
+        foreach sd [dict get $c cons_index] {
+            set trc [expr {$sc/0.6}]
+            set trd [expr {$sd/0.6}]
+            lappend pts [list $ci $di $trc $trd [cons_bound $K $sc $sd] [expr {1.0*$K + 1.5*max($trc, $trd)}]]
             incr di
         }
         incr ci
     }
+    return $pts
+}
+
+# Setup/hold of an enable pin (c's data pin, e.g. DE) of a flip-flop whose data pin is the aux
+# pin (e.g. D): an enable edge shows only when D differs from Q, so D starts at q0 (loaded by a
+# first CLK edge with the enable high) and turns to 1-q0 while CLK is low, before the tested
+# edge. Per kind and direction, both q0 are run (tags ...q0):
+#   setup rise: enable falls with D, rises tv before CLK    -> D captured (push-out <= 10 %)
+#   setup fall: enable falls tv before CLK                  -> Q kept
+#   hold rise:  enable falls with D, rises tv after CLK     -> Q kept
+#   hold fall:  enable falls tv after CLK                   -> D captured (push-out <= 10 %)
+# Kept: Q stays within 10 % of VDD of q0 from the CLK edge to the end (and does so with tv at
+# the far bound, else the run is an error). The Liberty takes the larger value of the two q0.
+proc deck_enable {c corner} {
+    lassign [corner_of $c $corner] sec temp vdd K
+    set h [expr {$vdd/2.0}]
+    lassign [dict get $c outputs] o pol
+    set ol [string tolower $o]
+    set aux [lindex [dict get $c aux] 0]
+    set T0 0.1
+    set t [alter_loads $c [format %.4e [expr {[dict get $c cons_load]*1e-12}]]]
+    foreach pt [cons_points $c $K] {
+        lassign $pt ci di trc trd R Wi
+        set Tc [expr {$T0 + 2*$Wi + 2*$trd + $R + 0.5*$K}]
+        set Tc50 [expr {$Tc + $trc/2.0}]
+        set tend [expr {$Tc + $trc + $R + $trd + 1.5*$K}]
+        set Ta [expr {$T0 + $Wi + $trc + 0.3*$K}]
+        set edge_at [s [expr {$Tc50 - $trd/2.0}]]
+        foreach kind {setup hold} {
+            set sign [expr {$kind eq "setup" ? "-" : "+"}]
+            foreach dir {rise fall} {
+                set capture [expr {($kind eq "setup") == ($dir eq "rise")}]
+                foreach q0 {0 1} {
+                    set b [dict create lo [expr {-$R}] hi $R trc $trc trd $trd tend $tend]
+                    dict set b clk [list 0 [list [list [s $T0] 1] [list [s [expr {$T0+$Wi}]] 0] [list [s $Tc] 1]]]
+                    dict set b aux [list $aux $q0 [list [list [s $Ta] [expr {1-$q0}]]]]
+                    set tested [list "$edge_at $sign tv" [expr {$dir eq "rise"}]]
+                    if {$dir eq "rise"} {
+                        dict set b dat [list 1 [list [list [s $Ta] 0] $tested]]
+                    } else {
+                        dict set b dat [list 1 [list $tested]]
+                    }
+                    if {$capture} {
+                        set lv [out_level $pol [expr {1-$q0}]]
+                        set launch "let launch = [s $Tc50]\n"
+                        dict set b ref "${launch}meas tran m_r when v($ol)=$h [expr {$lv ? "rise" : "fall"}]=1 td=[s $Tc]\nlet ref = m_r - launch\n"
+                        dict set b check "${launch}let tchk = launch + 1.1*ref\n[check_pushout $o $lv $h $tend]"
+                    } else {
+                        set lv [out_level $pol $q0]
+                        set mx [expr {$lv ? "min" : "max"}]
+                        set lim [expr {$lv ? 0.9*$vdd : 0.1*$vdd}]
+                        dict set b refcheck 1
+                        dict set b check "meas tran m_x $mx v($ol) from=[s $Tc] to=[s $tend]\nlet pass = 0\nif m_x [expr {$lv ? ">" : "<"}] $lim\nlet pass = 1\nend\n"
+                    }
+                    append t [emit_bisect $c $corner $kind.$dir.$ci.$di.$q0 $b]
+                }
+            }
+        }
+    }
     return $t
+}
+
+# the enable runs' results as the constraint keys B.<kind>.<dir>.<ci>.<di> {hi lo ref}: the
+# larger (later-passing) of the two q0 runs; a keep run that fails at the far bound is an error
+proc enable_merge {r} {
+    set out [dict create]
+    dict for {key v} $r {
+        if {![regexp {^B\.(setup|hold)\.(rise|fall)\.(\d+)\.(\d+)\.([01])$} $key -> kind dir a b q0]} continue
+        lassign [need $r $key] hi lo ref
+        if {($kind eq "setup") != ($dir eq "rise") && $ref == 0} {
+            error "enable $kind $dir ($a,$b) q0=$q0: Q is not kept even with the enable edge at the far bound"
+        }
+        set k B.$kind.$dir.$a.$b
+        if {![dict exists $out $k] || $hi > [lindex [dict get $out $k] 0]} {
+            dict set out $k [list $hi $lo $ref]
+        }
+    }
+    return $out
 }
 
 proc deck_mpw {c corner} {
@@ -968,9 +1060,18 @@ proc side_runs {cell corner c ports pex dir} {
             dict set t2 [dict get $c data] 0
             dict set c2 tie $t2
         }
+        if {[dict exists $c enable] && [lindex [dict get $c enable] 0] eq $pin} {
+            # an enable pin over the data pin: its constraints by deck_enable (aux = data pin)
+            set dpin [dict get $c data]
+            dict set c2 tie [dict remove [dict get $c2 tie] $dpin]
+            dict set c2 aux [list $dpin]
+            lappend parts enable
+        }
         write_deck $cell $corner $c2 $ports $pex [file join $dir side_$pin.sp] $parts
         run_ngspice $dir side_$pin.sp side_$pin.log
-        dict set sides $pin [collect [file join $dir side_$pin.log]]
+        set res [collect [file join $dir side_$pin.log]]
+        if {"enable" in $parts} { set res [dict merge $res [enable_merge $res]] }
+        dict set sides $pin $res
     }
     return $sides
 }
@@ -1013,6 +1114,7 @@ proc characterize {cell corner out {parts {tables constraints mpw leakage}}} {
     set sides [side_runs $cell $corner $c $ports $pex $dir]
     set lib [liberty $cell $corner $c $r [cell_area $cell] $ports $sides]
     set f [open $out w]; puts -nonewline $f $lib; close $f
+    write_record [file rootname $out].res "$cell $corner: ngspice results of flow/char (deck digest, RES lines per session)"
     puts "char $cell $corner: [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s -> $out"
 }
 

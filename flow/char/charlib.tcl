@@ -189,7 +189,39 @@ proc pwl_text {v0 edges tr vdd} {
     return $pts
 }
 
+# ---------------------------------------------------------------- sessions, recorded
+# Every ngspice session of a characterization is recorded (::char_record): the digest of its
+# deck and the RES lines of its log. `make lib` commits the record beside the Liberty
+# (lib/liberty/<cell>__<corner>.res). With env CHAR_REPLAY=<record> run_ngspice does not
+# simulate: it writes the deck as usual, requires its digest to equal the recorded one (so the
+# recorded results belong to today's netlist, spec and code) and hands the recorded RES lines to
+# the parser. make check simulates tt afresh (record and Liberty byte-equal) and replays ss and
+# ff (Liberty byte-equal), which proves every committed corner against today's sources.
+set ::char_record {}
+
+# deck text made machine-independent: an included netlist by the digest of its content
+# (comment lines dropped), $PDK_ROOT by a token
+proc deck_digest {path} {
+    package require md5
+    set f [open $path r]; set text [read $f]; close $f
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.include "(.*)"$} $line -> inc]} {
+            set g [open $inc r]; set body [read $g]; close $g
+            set keep [lsearch -all -inline -not -regexp [split $body \n] {^\*}]
+            set line ".include md5:[md5::md5 -hex [join $keep \n]]"
+        }
+        lappend out [string map [list $::env(PDK_ROOT) {$PDK_ROOT}] $line]
+    }
+    return [md5::md5 -hex [join $out \n]]
+}
+
 proc run_ngspice {dir deck log} {
+    set dg [deck_digest [file join $dir $deck]]
+    if {[info exists ::env(CHAR_REPLAY)]} {
+        replay_session $dir $deck $log $dg
+        return
+    }
     file copy -force [spinit_file] [file join $dir .spiceinit]
     set here [pwd]
     cd $dir
@@ -199,6 +231,40 @@ proc run_ngspice {dir deck log} {
         # ngspice exits non-zero on some warnings; results are validated by the parser
         puts stderr "ngspice: [string range $msg 0 200]"
     }
+    set f [open [file join $dir $log] r]; set text [read $f]; close $f
+    lappend ::char_record [list $deck $dg [lsearch -all -inline -glob [split $text \n] "RES *"]]
+}
+
+proc write_record {path title} {
+    set t "# $title\n"
+    foreach s $::char_record {
+        lassign $s deck dg lines
+        append t "DECK $deck $dg\n[join $lines \n]\n"
+    }
+    set f [open $path w]; puts -nonewline $f $t; close $f
+}
+
+proc replay_session {dir deck log dg} {
+    if {![info exists ::char_replay]} {
+        set f [open $::env(CHAR_REPLAY) r]; set text [read $f]; close $f
+        set ::char_replay [dict create]
+        set cur ""
+        foreach line [split $text \n] {
+            if {[regexp {^DECK (\S+) (\S+)$} $line -> d g]} {
+                set cur $d
+                dict set ::char_replay $d [list $g]
+            } elseif {[string match "RES *" $line]} {
+                dict lappend ::char_replay $cur $line
+            }
+        }
+    }
+    if {![dict exists $::char_replay $deck]} { error "replay: no session $deck in $::env(CHAR_REPLAY)" }
+    set rec [dict get $::char_replay $deck]
+    if {[lindex $rec 0] ne $dg} {
+        error "replay: deck $deck differs from the recorded one (digest $dg, recorded [lindex $rec 0]): the committed results are stale, run make lib"
+    }
+    set f [open [file join $dir $log] w]; puts $f [join [lrange $rec 1 end] \n]; close $f
+    lappend ::char_record [list $deck $dg [lrange $rec 1 end]]
 }
 
 # parse "RES key v1 v2 ..." lines

@@ -743,6 +743,7 @@ proc pulse_characterize {cell corner out} {
         set lib [sub_liberty $cell $corner $c $r [cell_area $cell] $ports $spec]
     }
     set f [open $out w]; puts -nonewline $f $lib; close $f
+    write_record [file rootname $out].res "$cell $corner: ngspice results of flow/char (deck digest, RES lines per session)"
     puts "char $cell $corner: [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s -> $out"
 }
 

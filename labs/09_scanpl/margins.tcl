@@ -20,6 +20,7 @@
 #
 # usage: tclsh labs/09_scanpl/margins.tcl ?-netlist PEX? ?-out DIR? ?-corners {tt ss ff sf fs}?
 #        ?-what {mpw timing}? ?-doc FILE?
+#        tclsh labs/09_scanpl/margins.tcl -collect {DIR ...} -doc FILE   (report from per-corner runs)
 # defaults: build/inpulse__sspl_1/inpulse__sspl_1.pex.spice, build/inpulse__sspl_1/margins, all
 # five corners, both measurements. Writes OUT/margins.txt (one line per result) and prints it;
 # -doc also writes FILE: the command line and the same results as markdown tables.
@@ -28,8 +29,12 @@ source [file join $here .. .. flow corners.tcl]
 source [file join $here .. .. flow spec.tcl]
 
 set cell inpulse__sspl_1
-# pulse width (ns) of the setup/hold runs: the spec's function-test width per corner
-set ::sh_pw {tt 0.4 ss 0.5 ff 0.4 sf 0.4 fs 0.4}
+# pulse width (ns) of the setup/hold runs: the pulse the library's own generator gives the latch,
+# inpulse__pgen_1's Monte Carlo minimum at each corner rounded down to 10 ps (docs/pgen_pulse.md).
+# (The function test's narrower widths in cells/inpulse__sspl_1/spec.tcl are a stress test of
+# the write; a setup measured with a pulse just above the minimum width is not the one the cell
+# sees in a block: at ss a 0.5 ns pulse needed 1.9 ns of setup for D rising.)
+set ::sh_pw {tt 0.50 ss 1.06 ff 0.29 sf 0.55 fs 0.47}
 
 proc deck_head {corner netlist} {
     global cell
@@ -120,6 +125,12 @@ proc sh_cases {} {
     return $c
 }
 
+# setup search range (ns): from -0.5 to the latest input edge that still follows the preset pulse
+# (ends at 1.25 ns) by 0.1 ns; hold search range: from -pw (the input changes back as the pulse
+# starts) to 1.0
+proc setup_range {pw} { return [list -0.5 [expr {3.5 + $pw - 1.35}]] }
+proc hold_range {pw} { return [list [expr {-$pw}] 1.0] }
+
 proc timing_block {vdd pw} {
     set x "alterparam pw=$pw\n"
     set tf [expr {3.5 + $pw}]
@@ -131,7 +142,7 @@ proc timing_block {vdd pw} {
         append x "alterparam t2=100\n[levels $vals]"
         set body " let t1v = $tf - mid\n alterparam t1 = \$&t1v\n[run_final]"
         append body " let ok = 0\n if [good_cond qe qbe $vdd $b]\n  let ok = 1\n end\n"
-        append x [bisect setup_$tag -0.5 2.0 9 $body]
+        append x [bisect setup_$tag {*}[setup_range $pw] 9 $body]
         # hold: old value, the new value from 1.5 ns (before the pulse), back to the old value at
         # t2 = falling edge + th. Reference first: the input never changes back.
         set vals {}
@@ -157,7 +168,7 @@ proc timing_block {vdd pw} {
             set mv "(qmx < \$rq + $m) & (qbmn > \$rqb - $m)"
         }
         append body " let ok = 0\n if ([good_cond qe qbe $vdd $b]) & $mv\n  let ok = 1\n end\n"
-        append x [bisect hold_$tag -1.0 1.0 9 $body]
+        append x [bisect hold_$tag {*}[hold_range $pw] 9 $body]
     }
     return $x
 }
@@ -195,8 +206,12 @@ proc run_corner {corner netlist dir what} {
             set tag [lindex $cs 0]
             set su [dict get $res setup_$tag]; set ho [dict get $res hold_$tag]
             # a result at the end of a search range means the condition was never met inside it
-            lappend lines [format "setup %s %s %.3f ns%s" $corner $tag $su [expr {$su >= 1.99 ? " (search limit)" : ""}]]
-            lappend lines [format "hold %s %s %.3f ns%s" $corner $tag $ho [expr {$ho >= 0.99 ? " (search limit)" : ""}]]
+            # (hold at the lower end: the input may change back as soon as the pulse starts)
+            set pw [dict get $::sh_pw $corner]
+            lassign [setup_range $pw] - shi
+            lassign [hold_range $pw] hlo hhi
+            lappend lines [format "setup %s %s %.3f ns%s" $corner $tag $su [expr {$su >= $shi - 0.01 ? " (search limit)" : ""}]]
+            lappend lines [format "hold %s %s %.3f ns%s" $corner $tag $ho [expr {$ho >= $hhi - 0.01 || $ho <= $hlo + 0.01 ? " (search limit)" : ""}]]
         }
     }
     return $lines
@@ -252,6 +267,16 @@ if {[info script] eq $argv0} {
     array set opt [list -doc "" -netlist [file join build $cell $cell.pex.spice] \
         -out [file join build $cell margins] -corners {tt ss ff sf fs} -what {mpw timing}]
     array set opt $argv
+    if {[info exists opt(-collect)]} {
+        # -collect {DIR ...} -doc FILE: the report from corners run side by side, each by its own
+        # `-corners C -out DIR` process (no simulation here)
+        set all {}
+        foreach d $opt(-collect) {
+            set f [open [file join $d margins.txt] r]; lappend all {*}[split [string trim [read $f]] \n]; close $f
+        }
+        margins_doc $opt(-doc) $argv $all
+        exit 0
+    }
     set dir [file normalize $opt(-out)]
     prepare_run_dir $dir
     set all {}
