@@ -216,6 +216,9 @@ proc deck_digest {path} {
     return [md5::md5 -hex [join $out \n]]
 }
 
+# the longest session seen is about 20 min (ss, doubled windows); a hung one is stopped
+set ::ngspice_limit 5400
+
 proc run_ngspice {dir deck log} {
     set dg [deck_digest [file join $dir $deck]]
     if {[info exists ::env(CHAR_REPLAY)]} {
@@ -225,7 +228,7 @@ proc run_ngspice {dir deck log} {
     file copy -force [spinit_file] [file join $dir .spiceinit]
     set here [pwd]
     cd $dir
-    set rc [catch {exec ngspice -b $deck > $log 2>@1} msg]
+    set rc [catch {exec timeout $::ngspice_limit ngspice -b $deck > $log 2>@1} msg]
     cd $here
     if {$rc} {
         # ngspice exits non-zero on some warnings; results are validated by the parser

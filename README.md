@@ -16,9 +16,9 @@ extraction against its Verilog model.
 | target | what it does |
 |---|---|
 | `make` | regenerates `lib/lef/*.lef` from the .mag sources and copies `../shared/references` into `docs/references/` |
-| `make check` | per cell, in parallel (`JOBS` jobs, default: the number of online cores, `getconf _NPROCESSORS_ONLN`; `nproc` would say 1 because the Makefile exports OMP_NUM_THREADS=1, which nproc honours): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed`. Stages run in turn (checks, faults, labs+robust+xor, libchecks+block), each with `make -j`; the wall time of each and the total are printed and kept in build/stage_times.txt |
+| `make check` | per cell, in parallel (`JOBS` jobs, default: the number of online cores, `getconf _NPROCESSORS_ONLN`; `nproc` would say 1 because the Makefile exports OMP_NUM_THREADS=1, which nproc honours): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte with its session record, ss and ff replayed from their committed records and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed`. Stages run in turn (checks, faults, labs+robust+xor, libchecks+block), each with `make -j`; the wall time of each and the total are printed and kept in build/stage_times.txt |
 | `make lab LAB=01` | grades the lab's reference cell (`tclsh labs/01_*/check.tcl [layout.mag]` grades any layout) |
-| `make lib` | regenerates `lib/lef/` and `lib/liberty/` (flow/char, one ngspice session per cell and corner) |
+| `make lib` | regenerates `lib/lef/` and `lib/liberty/` with each Liberty's session record `.res` (flow/char, one ngspice session per cell and corner, plus one per tied input pin) |
 | `make docs` | datasheets in `docs/datasheets/` from lib/ and the built GDS |
 | `make block` | the OpenROAD (ORFS sky130hd) block with merged-GDS DRC, LVS and OpenSTA (`block/run.tcl`) |
 
@@ -74,10 +74,18 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   Magic-written parent carries its own hierarchical implant patches at cell interactions
   (seen: a 0.34 um psdm sliver inside our tap, psdm.1), which no routed block contains.
 - Liberty in CI: a characterization session costs 2-20 min of one core (ss and doubled table
-  windows are slow); every cell at three corners is about 5 CPU-hours, more than 2 cores give in
-  60 min. `make check` regenerates tt for every cell (byte equality); `make lib` regenerates ss and
-  ff through the same deterministic code. This falls short of the mission's "committed equals
-  regenerated" at ss/ff in CI; a faster characterizer is the way to close it.
+  windows are the slow ones), about 5 CPU-hours for every cell at three corners, more than 2 cores
+  give in 60 min. So every session is recorded: `make lib` commits beside each Liberty a record
+  `lib/liberty/<cell>__<corner>.res` (per ngspice session: the digest of its deck, with the
+  extracted netlist replaced by the digest of its content and `$PDK_ROOT` by a token, and the
+  `RES` lines of its log; flow/char/charlib.tcl `run_ngspice`). `make check` simulates tt afresh
+  for every cell (Liberty and record byte-equal to the committed ones: the simulation is
+  deterministic) and replays ss and ff (`CHAR_REPLAY`): every deck is written again from today's
+  extraction, spec and code, must match its recorded digest, and the Liberty written from the
+  recorded results must equal the committed file byte for byte. A replay with one capacitor added
+  to the netlist must fail (`stale_record_caught`). What replay does not re-prove at ss/ff is that
+  ngspice returns the recorded numbers for the recorded decks; the tt run proves that of the same
+  code path.
 - CI time (`make check`, measured 2026-12-16 with JOBS=2 on a clean clone, the first two stages
   sharing the machine with other runs): checks 672 s, faults 363 s, labs+robust+xor 1398 s,
   libchecks+block 1356 s, 3789 s in all: over budget. Since then: the function tests' transient
@@ -95,9 +103,12 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   flops) get a session of their own in which they are the data pin (flow/char/char.tcl,
   `side_runs`): their capacitance with the clock idle and, for SI and SE, setup/hold with the same
   bisection and criteria as D (SI with SE = 1 and D = 0; SE with D = 0 and SI = 1, so SE selects
-  the captured bit). DE has capacitance only: a DE edge changes Q only when D differs from Q,
-  which the one-data-pin sequences cannot set up; its setup/hold across five corners is in
-  docs/edff_setup_hold.md (labs/08_edff/setup_hold.tcl), not in the Liberty.
+  the captured bit). A DE edge shows only when D differs from Q, so DE's setup/hold come from
+  `deck_enable`: a first CLK edge loads Q = q0, D turns to !q0 while CLK is low, and DE rises
+  (D captured: clk-to-Q push-out at most 10 %) or falls (Q kept: within 10 % of VDD of q0) near
+  the tested edge; both q0 are run and the Liberty takes the larger value (the same cases as
+  labs/08_edff/setup_hold.tcl, whose five-corner spread is docs/edff_setup_hold.md).
+
 - Block: `make block` runs inside `make -k -j2 check`, which exports `-j`/`-k` in MAKEFLAGS.
   The ORFS Makefile is not safe under `-j` (2_1_floorplan.sdc and 5_1_grt.sdc have no rule of
   their own: "No rule to make target ...2_1_floorplan.sdc"), so `block/run.tcl` clears MAKEFLAGS,

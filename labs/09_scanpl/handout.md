@@ -21,7 +21,9 @@ Why this circuit: the mux costs 5 devices and keeps the core's pull-downs two hi
 transmission-gate mux gives full levels without the keeper but its nfet and pfet halves cross
 SE/SEB and D/SI over each other, which did not fit the cell height without a wider layout.
 The price of the keeper: M rises slowly near VDD - Vt, so the setup time of a rising selected
-input is the longest one, about 0.4 ns at tt and about 1 ns at ss (see the margins report).
+input is the longest one: about 0.4 ns at tt, 1.8-1.9 ns at ss and 2.2 ns at fs, with the pulse
+the library's generator gives (see the margins report, which shows why: M waits near VDD - Vt
+until MB falls far enough to turn the keeper on). Beating this is an open design question.
 
 Sizes: every nfet W = 0.65 um, every pfet (pfet_01v8_hvt) W = 0.42 um, L = 0.15 um.
 The ratio that matters is the same as in lab 3: a two-high stack of 0.65 um nfets against one
