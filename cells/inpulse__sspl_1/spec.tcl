@@ -9,9 +9,10 @@ dict set spec pulse_inputs {CKP}
 # pulse width (ns) per corner (minimum widths: docs/scanpl_margins.md)
 dict set spec pulse_width {tt 0.4 ss 0.5 ff 0.4 sf 0.4 fs 0.4}
 # step period (ns): D, SI and SE change at the start of a step and the pulse starts a quarter
-# period later, so an input edge precedes the end of the pulse by 0.9 ns at tt and 1.5 ns at ss,
-# more than the setup times (0.43 ns at tt, at most about 1 ns at ss: docs/scanpl_margins.md)
-dict set spec period {tt 2 ss 4}
+# period later, so an input edge precedes the end of the pulse by 0.9 ns at tt and 2.0 ns at ss,
+# more than the setup times (0.44 ns at tt; at ss a rising input needs 1.91 ns with a 0.5 ns
+# pulse: docs/scanpl_margins.md)
+dict set spec period {tt 2 ss 6}
 # nearest kit cell and its width in sites
 dict set spec kit_ref {sky130_fd_sc_hd__sdfxtp_1 21}
 # Output swing requirement: at the sample point of every step (its end, well after the pulse) an
