@@ -51,7 +51,7 @@ proc corner_numbers {lib c} {
         dict set r slope_$d [expr {([table_value $arc cell_$d 2 end] - [table_value $arc cell_$d 2 2])/($l1 - $l0)}]
     }
     dict set r slope_loads [format "%g-%g fF" [expr {1000*$l0}] [expr {1000*$l1}]]
-    # setup/hold of the data pin and of the pins characterized in side runs (scan SI, SE)
+    # setup/hold of the data pin and of the pins characterized in side runs (scan SI, SE; enable DE)
     foreach p [constrained_pins $c] {
         set dg [pin_group $t $p]
         set su [timing_group $dg $ck setup_$edge]
@@ -71,7 +71,8 @@ proc table_index {group table n} {
 }
 proc constrained_pins {c} {
     set side [expr {[dict exists $c side] ? [dict keys [dict get $c side]] : {}}]
-    return [concat [list [dict get $c data]] $side]
+    set enable [expr {[dict exists $c enable] ? [list [dict get $c enable]] : {}}]
+    return [concat [list [dict get $c data]] $side $enable]
 }
 
 # picture of the cell from the GDS that the checks built (build/<cell>/<cell>_taps.gds)

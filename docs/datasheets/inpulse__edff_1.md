@@ -35,6 +35,10 @@ Lab 8 reference, drive 1: positive-edge D flip-flop with data enable, Q <= DE ? 
 | setup, D falling (ns) | 0.297 | 0.388 |
 | hold, D rising (ns) | -0.227 | -0.613 |
 | hold, D falling (ns) | -0.164 | -0.175 |
+| setup, DE rising (ns) | 0.539 | 0.956 |
+| setup, DE falling (ns) | 0.508 | 0.975 |
+| hold, DE rising (ns) | -0.172 | -0.287 |
+| hold, DE falling (ns) | -0.281 | -0.394 |
 | min pulse width CLK (ns) | 0.104 | 0.203 |
 | CLK energy per cycle, internal (pJ) | 0.014 | 0.011 |
 | leakage, mean of states (nW) | 0.067 | 0.059 |

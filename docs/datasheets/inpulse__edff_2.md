@@ -35,6 +35,10 @@ Lab 8 reference, drive 2: positive-edge D flip-flop with data enable, Q <= DE ? 
 | setup, D falling (ns) | 0.297 | 0.388 |
 | hold, D rising (ns) | -0.219 | -0.569 |
 | hold, D falling (ns) | -0.164 | -0.175 |
+| setup, DE rising (ns) | 0.531 | 0.956 |
+| setup, DE falling (ns) | 0.492 | 0.900 |
+| hold, DE rising (ns) | -0.172 | -0.306 |
+| hold, DE falling (ns) | -0.289 | -0.375 |
 | min pulse width CLK (ns) | 0.111 | 0.225 |
 | CLK energy per cycle, internal (pJ) | 0.014 | 0.011 |
 | leakage, mean of states (nW) | 0.071 | 0.061 |
