@@ -84,8 +84,9 @@ build/libcheck/%.txt: build/liberty/%__$(CHECK_CORNER).lib $(foreach k,$(REPLAY_
 	@mkdir -p build/libcheck
 	@{ if cmp -s build/liberty/$*__$(CHECK_CORNER).lib lib/liberty/$*__$(CHECK_CORNER).lib; then echo "equal_$(CHECK_CORNER) ok"; \
 	   else echo "equal_$(CHECK_CORNER) FAIL lib/liberty/$*__$(CHECK_CORNER).lib differs from the regenerated file (or is missing)"; fi; \
-	   if cmp -s build/liberty/$*__$(CHECK_CORNER).res lib/liberty/$*__$(CHECK_CORNER).res; then echo "record_$(CHECK_CORNER) ok"; \
-	   else echo "record_$(CHECK_CORNER) FAIL lib/liberty/$*__$(CHECK_CORNER).res differs from the fresh session record (or is missing)"; fi; \
+	   if [ -n "$$(grep '^DECK' lib/liberty/$*__$(CHECK_CORNER).res 2>/dev/null)" ] && \
+	      cmp -s <(grep '^DECK' build/liberty/$*__$(CHECK_CORNER).res) <(grep '^DECK' lib/liberty/$*__$(CHECK_CORNER).res); then echo "record_$(CHECK_CORNER) ok"; \
+	   else echo "record_$(CHECK_CORNER) FAIL the fresh decks' digests differ from those recorded in lib/liberty/$*__$(CHECK_CORNER).res (or it is missing)"; fi; \
 	   for k in $(REPLAY_CORNERS); do \
 	     if [ -f build/replay/$*__$$k.lib ] && cmp -s build/replay/$*__$$k.lib lib/liberty/$*__$$k.lib; then echo "replay_$$k ok"; \
 	     else echo "replay_$$k FAIL $$(tail -1 build/replay/$*__$$k.lib.log 2>/dev/null) (lib/liberty/$*__$$k.lib not reproduced from its record)"; fi; \

@@ -199,17 +199,15 @@ proc pwl_text {v0 edges tr vdd} {
 # ff (Liberty byte-equal), which proves every committed corner against today's sources.
 set ::char_record {}
 
-# deck text made machine-independent: an included netlist by the digest of its content
-# (comment lines dropped), $PDK_ROOT by a token
+# deck text made machine-independent: an included netlist by the digest of its content,
+# $PDK_ROOT by a token
 proc deck_digest {path} {
     package require md5
     set f [open $path r]; set text [read $f]; close $f
     set out {}
     foreach line [split $text \n] {
         if {[regexp {^\.include "(.*)"$} $line -> inc]} {
-            set g [open $inc r]; set body [read $g]; close $g
-            set keep [lsearch -all -inline -not -regexp [split $body \n] {^\*}]
-            set line ".include md5:[md5::md5 -hex [join $keep \n]]"
+            set line ".include md5:[netlist_digest $inc]"
         }
         lappend out [string map [list $::env(PDK_ROOT) {$PDK_ROOT}] $line]
     }
@@ -218,6 +216,25 @@ proc deck_digest {path} {
 
 # the longest session seen is about 20 min (ss, doubled windows); a hung one is stopped
 set ::ngspice_limit 5400
+
+# digest of an extracted netlist that does not depend on the order in which Magic writes its
+# elements (the order of the coupling capacitors changes from one extraction to the next):
+# comment lines dropped, element names reduced to their type letter, the two nodes of a C or R
+# in sorted order, lines sorted
+proc netlist_digest {path} {
+    set f [open $path r]; set body [read $f]; close $f
+    set keep {}
+    foreach line [split $body \n] {
+        if {[string match {\**} $line] || [string trim $line] eq ""} continue
+        regsub {^([CRXMD])\S*} $line {\1} line
+        if {[regexp {^([CR]) (\S+) (\S+) (.*)$} $line -> k a b rest]} {
+            # a two-terminal element may be written either way round
+            set line "$k [lsort [list $a $b]] $rest"
+        }
+        lappend keep $line
+    }
+    return [md5::md5 -hex [join [lsort $keep] \n]]
+}
 
 proc run_ngspice {dir deck log} {
     set dg [deck_digest [file join $dir $deck]]

@@ -16,7 +16,7 @@ extraction against its Verilog model.
 | target | what it does |
 |---|---|
 | `make` | regenerates `lib/lef/*.lef` from the .mag sources and copies `../shared/references` into `docs/references/` |
-| `make check` | per cell, in parallel (`JOBS` jobs, default: the number of online cores, `getconf _NPROCESSORS_ONLN`; `nproc` would say 1 because the Makefile exports OMP_NUM_THREADS=1, which nproc honours): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte with its session record, ss and ff replayed from their committed records and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed`. Stages run in turn (checks, faults, labs+robust+xor, libchecks+block), each with `make -j`; the wall time of each and the total are printed and kept in build/stage_times.txt |
+| `make check` | per cell, in parallel (`JOBS` jobs, default: the number of online cores, `getconf _NPROCESSORS_ONLN`; `nproc` would say 1 because the Makefile exports OMP_NUM_THREADS=1, which nproc honours): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte (and its decks' digests with the committed session record), ss and ff replayed from their committed records and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed`. Stages run in turn (checks, faults, labs+robust+xor, libchecks+block), each with `make -j`; the wall time of each and the total are printed and kept in build/stage_times.txt |
 | `make lab LAB=01` | grades the lab's reference cell (`tclsh labs/01_*/check.tcl [layout.mag]` grades any layout) |
 | `make lib` | regenerates `lib/lef/` and `lib/liberty/` with each Liberty's session record `.res` (flow/char, one ngspice session per cell and corner, plus one per tied input pin) |
 | `make docs` | datasheets in `docs/datasheets/` from lib/ and the built GDS |
@@ -79,13 +79,17 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   `lib/liberty/<cell>__<corner>.res` (per ngspice session: the digest of its deck, with the
   extracted netlist replaced by the digest of its content and `$PDK_ROOT` by a token, and the
   `RES` lines of its log; flow/char/charlib.tcl `run_ngspice`). `make check` simulates tt afresh
-  for every cell (Liberty and record byte-equal to the committed ones: the simulation is
-  deterministic) and replays ss and ff (`CHAR_REPLAY`): every deck is written again from today's
+  for every cell (Liberty byte-equal to the committed one, and the fresh decks' digests equal to
+  the recorded ones) and replays ss and ff (`CHAR_REPLAY`): every deck is written again from today's
   extraction, spec and code, must match its recorded digest, and the Liberty written from the
   recorded results must equal the committed file byte for byte. A replay with one capacitor added
   to the netlist must fail (`stale_record_caught`). What replay does not re-prove at ss/ff is that
   ngspice returns the recorded numbers for the recorded decks; the tt run proves that of the same
-  code path.
+  code path. Magic writes the coupling capacitors of an extraction in an order that changes from
+  run to run (and a two-terminal element either way round), so the netlist's digest is taken over
+  its sorted lines with element names reduced to their type letter and C/R nodes sorted; the
+  order moves some energies in the 6th digit, below the Liberty's printed precision, which is why
+  the records' RES lines are not compared byte for byte.
 - CI time (`make check`, measured 2026-12-16 with JOBS=2 on a clean clone, the first two stages
   sharing the machine with other runs): checks 672 s, faults 363 s, labs+robust+xor 1398 s,
   libchecks+block 1356 s, 3789 s in all: over budget. Since then: the function tests' transient
