@@ -72,7 +72,7 @@ liberty: $(FRESHLIBS)
 # CI budget: one characterization session takes 2-20 min of one core (ss and doubled table
 # windows are the slow ones), about 5 CPU-hours for every cell at three corners, which 2 cores
 # cannot do inside 60 min. `make check` therefore simulates tt_025C_1v80 afresh for every cell
-# (Liberty and session record byte-equal to the committed ones) and replays ss and ff from their
+# (Liberty byte-equal to the committed one, deck digests equal to the recorded ones) and replays ss and ff from their
 # committed session records (flow/char/charlib.tcl run_ngspice): each deck is regenerated from
 # today's netlist, spec and code and must match its recorded digest, and the Liberty written
 # from the recorded results must equal the committed one byte for byte.
