@@ -75,7 +75,8 @@ proc damaged_copy {mag kind ops} {
     file delete -force $dir
     file mkdir $dir
     set ::env(OPS) $ops
-    magic_run damage_mag.tcl $mag $dir
+    set err [magic_run damage_mag.tcl $mag $dir]
+    if {![file exists [file join $dir $cell.mag]]} { error "no damaged copy of $cell written: $err (see $dir.log)" }
     return [file join $dir $cell.mag]
 }
 

@@ -15,43 +15,43 @@ NUM_CORES=2, one make job; clk period 12.5 ns.
 | magic_drc | ok | Magic DRC full on 6_final.gds: 0 errors |
 | klayout_drc | ok | KLayout sky130A_mr.drc on 6_final.gds: 0 errors |
 | lvs | ok | netgen LVS, merged GDS vs powered netlist: ok |
-| sta_tt | ok | OpenSTA tt: worst setup slack 2.886 ns, worst hold slack 1.219 ns, unconstrained endpoints 0 |
-| sta_ss | ok | OpenSTA ss: worst setup slack 1.734 ns, worst hold slack 1.367 ns, unconstrained endpoints 0 |
+| sta_tt | ok | OpenSTA tt: worst setup slack 2.912 ns, worst hold slack 0.417 ns, unconstrained endpoints 0 |
+| sta_ss | ok | OpenSTA ss: worst setup slack 1.668 ns, worst hold slack 0.84 ns, unconstrained endpoints 0 |
 
 ## Figures
 
 | item | value |
 |---|---|
 | instances of our cells (incl. taps) | 90: tap_1 76, edff_1 1, edff_2 1, c2latch_1 1, pgen_1 1, pgen5_1 1, ppcff_1 1, sdff_1 1, sdff_2 1, ssaspl_1 1, sspl_1 1, sub4_1 4 |
-| kit logic/buffer cells | 63 |
+| kit logic/buffer cells | 64 |
 | kit fill/decap cells | 676 |
 | die | 100.0 x 100.0 um |
-| cell area, utilization | 1149 um^2, 18 % |
+| cell area, utilization | 1152 um^2, 18 % |
 | route_drc | detailed routing violations: 0 |
 | magic_drc | Magic DRC full on 6_final.gds: 0 errors |
 | klayout_drc | KLayout sky130A_mr.drc on 6_final.gds: 0 errors |
 | lvs | netgen LVS, merged GDS vs powered netlist: ok |
-| sta_tt | OpenSTA tt: worst setup slack 2.886 ns, worst hold slack 1.219 ns, unconstrained endpoints 0 |
-| sta_ss | OpenSTA ss: worst setup slack 1.734 ns, worst hold slack 1.367 ns, unconstrained endpoints 0 |
-| ORFS wall time (synthesis to 6_final.gds) | 345 s |
-| whole block/run.tcl wall time | 506 s |
+| sta_tt | OpenSTA tt: worst setup slack 2.912 ns, worst hold slack 0.417 ns, unconstrained endpoints 0 |
+| sta_ss | OpenSTA ss: worst setup slack 1.668 ns, worst hold slack 0.84 ns, unconstrained endpoints 0 |
+| ORFS wall time (synthesis to 6_final.gds) | 140 s |
+| whole block/run.tcl wall time | 223 s |
 
 Pulsed clocks at tt (edges = arrival of clk at the pgen + the pgen's delays):
 
-    ckt u_pg5/CKT clk at u_pg5/CLK 0.260 + rise 0.167 fall 0.702 ns (Liberty tt_025C_1v80)
-    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.260 + rise 0.924 fall 1.456 ns (Liberty tt_025C_1v80)
-    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.260 + rise 1.678 fall 2.210 ns (Liberty tt_025C_1v80)
-    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.260 + rise 2.432 fall 2.967 ns (Liberty tt_025C_1v80)
-    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.260 + rise 3.187 fall 3.685 ns (Liberty tt_025C_1v80)
-    ckp u_pg/CKP clk at u_pg/CLK 0.260 + rise 0.122 fall 0.659 ns (Liberty tt_025C_1v80)
+    ckt u_pg5/CKT clk at u_pg5/CLK 0.258 + rise 0.166 fall 0.702 ns (Liberty tt_025C_1v80)
+    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.258 + rise 0.927 fall 1.458 ns (Liberty tt_025C_1v80)
+    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.258 + rise 1.676 fall 2.209 ns (Liberty tt_025C_1v80)
+    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.258 + rise 2.437 fall 2.970 ns (Liberty tt_025C_1v80)
+    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.258 + rise 3.189 fall 3.687 ns (Liberty tt_025C_1v80)
+    ckp u_pg/CKP clk at u_pg/CLK 0.258 + rise 0.125 fall 0.662 ns (Liberty tt_025C_1v80)
 
 Pulsed clocks at ss (edges = arrival of clk at the pgen + the pgen's delays):
 
-    ckt u_pg5/CKT clk at u_pg5/CLK 0.463 + rise 0.325 fall 1.465 ns (Liberty ss_100C_1v60)
-    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.463 + rise 1.897 fall 3.026 ns (Liberty ss_100C_1v60)
-    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.463 + rise 3.461 fall 4.587 ns (Liberty ss_100C_1v60)
-    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.463 + rise 5.023 fall 6.153 ns (Liberty ss_100C_1v60)
-    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.463 + rise 6.583 fall 7.646 ns (Liberty ss_100C_1v60)
-    ckp u_pg/CKP clk at u_pg/CLK 0.463 + rise 0.249 fall 1.382 ns (Liberty ss_100C_1v60)
+    ckt u_pg5/CKT clk at u_pg5/CLK 0.460 + rise 0.322 fall 1.464 ns (Liberty ss_100C_1v60)
+    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.460 + rise 1.902 fall 3.029 ns (Liberty ss_100C_1v60)
+    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.460 + rise 3.458 fall 4.585 ns (Liberty ss_100C_1v60)
+    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.460 + rise 5.032 fall 6.159 ns (Liberty ss_100C_1v60)
+    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.460 + rise 6.586 fall 7.647 ns (Liberty ss_100C_1v60)
+    ckp u_pg/CKP clk at u_pg/CLK 0.460 + rise 0.254 fall 1.386 ns (Liberty ss_100C_1v60)
 
-Step times (s): gds 29, orfs 345, powered 1, magic 90, klayout 35, lvs 3, sta_tt 2, sta_ss 2
+Step times (s): gds 11, orfs 140, powered 0, magic 54, klayout 16, lvs 1, sta_tt 1, sta_ss 1
