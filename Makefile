@@ -16,14 +16,18 @@ LABS := $(notdir $(wildcard labs/[0-9]*))
 LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt) \
            $(foreach l,$(LABS),$(if $(wildcard labs/$(l)/planted.tcl),build/labs/$(l).planted.txt))
 
-.PHONY: all docs check checks faults labs xor robust liberty libchecks lib lef refs lab block clean
+.PHONY: all docs compare check checks faults labs xor robust liberty libchecks lib lef refs lab block clean
 .DELETE_ON_ERROR:
 
 all: lib refs docs
 
-# one-page datasheets from lib/ (and a picture from the built GDS)
+# one-page datasheets from lib/ (and a picture from the built GDS); our cells against the kit's
 docs: lib
 	@for c in $(CELLS); do test -f lib/liberty/$${c}__tt_025C_1v80.lib && tclsh flow/datasheet.tcl $$c; done; true
+	@tclsh flow/kit_compare.tcl docs/kit_compare.md
+# only the comparison with the kit (docs/kit_compare.md), from the committed lib/
+compare:
+	@tclsh flow/kit_compare.tcl docs/kit_compare.md
 
 # --- per-cell checks (independent: make -j runs them side by side) ---
 checks: $(CHECKS)

@@ -16,3 +16,10 @@ proc planted_run {name config bad items} {
     set verdict [expr {[llength $missed] == 0 && [llength $msgs] == [llength $items] ? "caught" : "MISSED"}]
     puts "planted $name $verdict grade $total/$max; [join $msgs {; }][expr {[llength $missed] ? "; not failed: $missed" : ""}]"
 }
+
+# the lab cell with the labels of its spec's swap_pair exchanged, in build/faults/<cell>/swap_planted
+proc planted_swap_copy {cell} {
+    lassign [dict get [load_spec $cell] swap_pair] a b
+    set ::damage_suffix _planted
+    return [swapped_copy [file join $::repo cells $cell $cell.mag] $a $b]
+}

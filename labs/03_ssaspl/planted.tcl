@@ -8,11 +8,5 @@ set config {
     margin_name min_pulse_width_ss margin_proc no_margin margin_unit ns margin_band {0.05 0.45}
     kit_ref {sky130_fd_sc_hd__dlxtp_1 12}
 }
-set spec [load_spec inpulse__ssaspl_1]
-set ops {}
-foreach op [dict get $spec inner_cut] {
-    lassign $op layer x0 y0 x1 y1
-    lappend ops [list erase $layer {*}[lmap v [list $x0 $y0 $x1 $y1] {expr {round($v*200)}}]]
-}
-set bad [damaged_copy [file join $::repo cells inpulse__ssaspl_1 inpulse__ssaspl_1.mag] planted_footcut $ops]
+set bad [damaged_copy [file join $::repo cells inpulse__ssaspl_1 inpulse__ssaspl_1.mag] planted_footcut [inner_cut_ops [load_spec inpulse__ssaspl_1]]]
 planted_run foot_node_cut $config $bad {lvs function_tt function_ss}

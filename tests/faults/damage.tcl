@@ -143,15 +143,20 @@ proc damage_swap {cell check} {
     return [run_on_damaged $cell $bad $check]
 }
 
-proc damage_inner {cell check} {
-    set spec [load_spec $cell]
-    set mag [file join $::repo cells $cell $cell.mag]
+# the spec's inner_cut rectangles (um) as erase operations in internal units
+proc inner_cut_ops {spec} {
     set ops {}
     foreach op [dict get $spec inner_cut] {
         lassign $op layer x0 y0 x1 y1
         lappend ops [list erase $layer {*}[lmap v [list $x0 $y0 $x1 $y1] {expr {round($v*200)}}]]
     }
-    set bad [damaged_copy $mag inner $ops]
+    return $ops
+}
+
+proc damage_inner {cell check} {
+    set spec [load_spec $cell]
+    set mag [file join $::repo cells $cell $cell.mag]
+    set bad [damaged_copy $mag inner [inner_cut_ops $spec]]
     return [run_on_damaged $cell $bad $check]
 }
 

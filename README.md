@@ -19,7 +19,8 @@ extraction against its Verilog model.
 | `make check` | per cell, in parallel (`JOBS` jobs, default: the number of online cores, `getconf _NPROCESSORS_ONLN`; `nproc` would say 1 because the Makefile exports OMP_NUM_THREADS=1, which nproc honours): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte (and its decks' digests with the committed session record), ss and ff replayed from their committed records and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed`. Stages run in turn (checks, faults, labs+robust+xor, libchecks+block), each with `make -j`; the wall time of each and the total are printed and kept in build/stage_times.txt |
 | `make lab LAB=01` | grades the lab's reference cell (`tclsh labs/01_*/check.tcl [layout.mag]` grades any layout) |
 | `make lib` | regenerates `lib/lef/` and `lib/liberty/` with each Liberty's session record `.res` (flow/char, one ngspice session per cell and corner, plus one per tied input pin) |
-| `make docs` | datasheets in `docs/datasheets/` from lib/ and the built GDS |
+| `make docs` | datasheets in `docs/datasheets/` from lib/ and the built GDS, and `docs/kit_compare.md` |
+| `make compare` | `docs/kit_compare.md` only: each cell against its nearest sky130_fd_sc_hd cell as OpenSTA reads both Liberty files (area, clock-to-Q, setup/hold, energy per cycle, leakage at tt and ss; `flow/kit_compare.tcl`) |
 | `make block` | the OpenROAD (ORFS sky130hd) block with merged-GDS DRC, LVS and OpenSTA (`block/run.tcl`) |
 
 ## Cells and labs
