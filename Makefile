@@ -16,7 +16,7 @@ LABS := $(notdir $(wildcard labs/[0-9]*))
 LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt) \
            $(foreach l,$(LABS),$(if $(wildcard labs/$(l)/planted.tcl),build/labs/$(l).planted.txt))
 
-.PHONY: all docs compare check checks faults labs xor robust liberty libchecks lib lef refs lab block clean
+.PHONY: all docs compare kit_char check checks faults labs xor robust liberty libchecks lib lef refs lab block clean
 .DELETE_ON_ERROR:
 
 all: lib refs docs
@@ -24,10 +24,20 @@ all: lib refs docs
 # one-page datasheets from lib/ (and a picture from the built GDS); our cells against the kit's
 docs: lib
 	@for c in $(CELLS); do test -f lib/liberty/$${c}__tt_025C_1v80.lib && tclsh flow/datasheet.tcl $$c; done; true
-	@tclsh flow/kit_compare.tcl docs/kit_compare.md
-# only the comparison with the kit (docs/kit_compare.md), from the committed lib/
-compare:
-	@tclsh flow/kit_compare.tcl docs/kit_compare.md
+	@$(MAKE) --no-print-directory compare
+# the comparison with the kit (docs/kit_compare.md) from the committed lib/, with the method's offset
+# measured on kit cells that flow/char characterizes itself (extracted from the kit's .mag in build/)
+KITMAG = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag
+KITCHAR := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dlxtp_1
+compare: $(KITCHAR:%=build/kit_char/%.tt_025C_1v80.lib)
+	@tclsh flow/kit_compare.tcl -calib docs/kit_compare.md
+kit_char: $(KITCHAR:%=build/kit_char/%.tt_025C_1v80.lib)
+build/kit_char/%.tt_025C_1v80.lib: flow/char/selftest/%.spec.tcl $(wildcard flow/char/*.tcl)
+	@mkdir -p build/kit_char/$*
+	@MAG=$(KITMAG)/$*.mag MAGPATH="$(KITMAG)" OUTDIR=build/kit_char/$* magic -dnull -noconsole \
+	  -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/extract.tcl > build/kit_char/$*.ext.log 2>&1
+	@CHAR_SPEC=$< CHAR_PEX=build/kit_char/$*/$*.pex.spice CHAR_MAG=$(KITMAG)/$*.mag CHAR_WORK=build/kit_char/$*/work \
+	  tclsh flow/char/char.tcl $* tt_025C_1v80 $@ > $@.log 2>&1 || rm -f $@
 
 # --- per-cell checks (independent: make -j runs them side by side) ---
 checks: $(CHECKS)
