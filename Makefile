@@ -83,25 +83,30 @@ liberty: $(FRESHLIBS)
 
 # --- Liberty checks: committed == regenerated, OpenSTA and yosys read it, one arc re-simulated,
 #     and a copy with that delay halved must fail the re-simulation.
-# CI budget: one characterization session takes 2-20 min of one core (ss and doubled table
-# windows are the slow ones), about 5 CPU-hours for every cell at three corners, which 2 cores
-# cannot do inside 60 min. `make check` therefore simulates tt_025C_1v80 afresh for every cell
-# (Liberty byte-equal to the committed one, deck digests equal to the recorded ones) and replays ss and ff from their
-# committed session records (flow/char/charlib.tcl run_ngspice): each deck is regenerated from
-# today's netlist, spec and code and must match its recorded digest, and the Liberty written
-# from the recorded results must equal the committed one byte for byte.
+# CI budget: one characterization session takes 2-25 min of one core (ss, side runs for SI/SE/DE
+# and doubled table windows are the slow ones), about 8 CPU-hours for every cell at three corners
+# and 2-3 CPU-hours for tt alone, which 2 cores cannot do inside 60 min. `make check` therefore
+# replays every corner of every cell from its committed session record (flow/char/charlib.tcl
+# run_ngspice): each deck is written again from today's netlist, spec and code and must match its
+# recorded digest, and the Liberty written from the recorded results must equal the committed one
+# byte for byte. That ngspice returns the recorded results is proved afresh at tt for the cells in
+# flow/char/fresh_cells (Liberty byte-equal, deck digests equal) and, for every cell, by resim:
+# one arc simulated afresh within 10 % of its table value.
 CHECK_CORNER := tt_025C_1v80
-REPLAY_CORNERS := ss_100C_1v60 ff_n40C_1v95
-LIBCHECKS := $(foreach c,$(LIBCELLS),build/libcheck/$(c).txt)
+FRESH_CELLS := $(filter $(LIBCELLS),$(shell cat flow/char/fresh_cells))
+LIBCHECKS := $(foreach c,$(LIBCELLS),build/libcheck/$(c).txt) $(foreach c,$(FRESH_CELLS),build/libcheck/$(c).fresh.txt)
 libchecks: $(LIBCHECKS)
-build/libcheck/%.txt: build/liberty/%__$(CHECK_CORNER).lib $(foreach k,$(REPLAY_CORNERS),build/replay/%__$(k).lib) build/replay/%.stale.txt
+build/libcheck/%.fresh.txt: build/liberty/%__$(CHECK_CORNER).lib
 	@mkdir -p build/libcheck
 	@{ if cmp -s build/liberty/$*__$(CHECK_CORNER).lib lib/liberty/$*__$(CHECK_CORNER).lib; then echo "equal_$(CHECK_CORNER) ok"; \
 	   else echo "equal_$(CHECK_CORNER) FAIL lib/liberty/$*__$(CHECK_CORNER).lib differs from the regenerated file (or is missing)"; fi; \
 	   if [ -n "$$(grep '^DECK' lib/liberty/$*__$(CHECK_CORNER).res 2>/dev/null)" ] && \
 	      cmp -s <(grep '^DECK' build/liberty/$*__$(CHECK_CORNER).res) <(grep '^DECK' lib/liberty/$*__$(CHECK_CORNER).res); then echo "record_$(CHECK_CORNER) ok"; \
 	   else echo "record_$(CHECK_CORNER) FAIL the fresh decks' digests differ from those recorded in lib/liberty/$*__$(CHECK_CORNER).res (or it is missing)"; fi; \
-	   for k in $(REPLAY_CORNERS); do \
+	 } > $@.tmp; mv $@.tmp $@
+build/libcheck/%.txt: $(foreach k,$(CORNERS),build/replay/%__$(k).lib) build/replay/%.stale.txt
+	@mkdir -p build/libcheck
+	@{ for k in $(CORNERS); do \
 	     if [ -f build/replay/$*__$$k.lib ] && cmp -s build/replay/$*__$$k.lib lib/liberty/$*__$$k.lib; then echo "replay_$$k ok"; \
 	     else echo "replay_$$k FAIL $$(tail -1 build/replay/$*__$$k.lib.log 2>/dev/null) (lib/liberty/$*__$$k.lib not reproduced from its record)"; fi; \
 	   done; \
@@ -131,9 +136,12 @@ build/faults/%.txt: $(FLOW) tests/faults/damage.tcl
 
 # --- lab graders: the reference must score full marks, the skeleton must fail item by item ---
 labs: $(LABRUNS)
-build/labs/%.ref.txt: $(FLOW) $(wildcard labs/*/*)
+# the reference grade takes DRC, LVS and function from the per-cell checks of the same file (the
+# grader compares the digest of the .mag they checked) and measures the margin itself
+build/labs/%.ref.txt: $(FLOW) $(wildcard labs/*/*) $(CHECKS)
 	@mkdir -p build/labs
-	@tclsh labs/$*/check.tcl > $@.tmp 2>&1; echo "exit $$?" >> $@.tmp; mv $@.tmp $@
+	@c=$$(grep -o -m1 'cell inpulse__[a-z0-9_]*' labs/$*/check.tcl | cut -d' ' -f2); \
+	 GRADE_REUSE=build/$$c tclsh labs/$*/check.tcl > $@.tmp 2>&1; echo "exit $$?" >> $@.tmp; mv $@.tmp $@
 build/labs/%.skel.txt: $(FLOW) $(wildcard labs/*/*)
 	@mkdir -p build/labs
 	@tclsh labs/$*/check.tcl labs/$*/skeleton.mag > $@.tmp 2>&1; echo "exit $$?" >> $@.tmp; mv $@.tmp $@
@@ -157,7 +165,7 @@ build/xor_selftest.txt: flow/xor_kit.py
 	@klayout -b -r flow/xor_kit.py -rd kit=$(KITGDS) -rd report=$@ \
 	  -rd ours="$(KITGDS):sky130_fd_sc_hd__dlxtp_1" > $@.log 2>&1 || true
 
-build/labs/%.planted.txt: $(FLOW) $(wildcard labs/*/*) tests/faults/damage.tcl
+build/labs/%.planted.txt: $(FLOW) $(wildcard labs/*/*) tests/faults/damage.tcl $(CHECKS)
 	@mkdir -p build/labs
 	@tclsh labs/$*/planted.tcl > $@.tmp 2>&1; mv $@.tmp $@
 

@@ -30,5 +30,9 @@ proc run_cell_checks {cell} {
 if {[info script] eq $argv0} {
     set cell [lindex $argv 0]
     cd $::repo
+    set mag [file join cells $cell $cell.mag]
+    set sum [lindex [exec md5sum $mag] 0]
     write_results [file join build $cell checks.txt] $cell [run_cell_checks $cell]
+    # the layout these results belong to (the lab grader reuses them for this very file)
+    set f [open [file join build $cell checked.md5] w]; puts $f $sum; close $f
 }

@@ -4,7 +4,11 @@ source [file join [file dirname [file normalize [info script]]] grade.tcl]
 source [file join $::repo tests faults damage.tcl]
 
 # config: the lab's grader config; bad: the damaged .mag; items: the items that must score 0
+# GRADE_REUSE points at the reference's per-cell checks: the grader must see that the damaged copy
+# is another file and check it afresh (a planted fault that passed would show a broken digest guard)
 proc planted_run {name config bad items} {
+    dict set config only $items
+    set ::env(GRADE_REUSE) [file join $::repo build [dict get $config cell]]
     set result [grade_lab $config $bad]
     lassign $result total max graded
     set missed {}; set msgs {}

@@ -41,10 +41,9 @@ foreach {cell file req} [concat [join [lmap c [cells] {list $c build/$c/checks.t
     }
 }
 
-# Liberty: committed == regenerated at tt (fresh simulation: Liberty and session record), ss and ff
-# replayed from their committed records (decks match their digests, Liberty byte-equal), a stale
-# record caught, read by OpenSTA and yosys, one arc re-simulated within 10 %, and the halved-delay
-# copy caught
+# Liberty: every corner replayed from its committed record (decks match their digests, Liberty
+# byte-equal), a stale record caught, read by OpenSTA and yosys, one arc re-simulated within 10 %,
+# and the halved-delay copy caught; the fresh cells' tt Liberty simulated afresh and byte-equal
 foreach cell [cells] {
     set seen [dict create]
     if {![file exists lib/liberty/${cell}__tt_025C_1v80.lib]} {
@@ -54,11 +53,26 @@ foreach cell [cells] {
     foreach line [read_lines build/libcheck/$cell.txt] {
         if {[regexp {^(\S+) (ok|FAIL) ?(.*)$} $line -> name status detail]} { dict set seen $name [list $status $detail] }
     }
-    foreach name {equal_tt_025C_1v80 record_tt_025C_1v80 replay_ss_100C_1v60 replay_ff_n40C_1v95 stale_record_caught sta_tt_025C_1v80 sta_ss_100C_1v60 sta_ff_n40C_1v95 resim halved_delay_caught} {
+    foreach name {replay_tt_025C_1v80 replay_ss_100C_1v60 replay_ff_n40C_1v95 stale_record_caught sta_tt_025C_1v80 sta_ss_100C_1v60 sta_ff_n40C_1v95 resim halved_delay_caught} {
         if {[dict exists $seen $name]} {
             lassign [dict get $seen $name] status detail
             outcome $cell.liberty.$name [expr {$status eq "ok"}] $detail
         } else { outcome $cell.liberty.$name 0 "not run (build/libcheck/$cell.txt)" }
+    }
+}
+# the cells whose tt Liberty is simulated afresh: Liberty and deck digests equal to the committed ones
+set fresh [lsearch -all -inline -not [split [join [read_lines flow/char/fresh_cells] " "] " "] ""]
+outcome liberty.fresh_cells [expr {[llength $fresh] > 0}] "cells simulated afresh at tt: $fresh"
+foreach cell $fresh {
+    set seen [dict create]
+    foreach line [read_lines build/libcheck/$cell.fresh.txt] {
+        if {[regexp {^(\S+) (ok|FAIL) ?(.*)$} $line -> name status detail]} { dict set seen $name [list $status $detail] }
+    }
+    foreach name {equal_tt_025C_1v80 record_tt_025C_1v80} {
+        if {[dict exists $seen $name]} {
+            lassign [dict get $seen $name] status detail
+            outcome $cell.liberty.fresh.$name [expr {$status eq "ok"}] $detail
+        } else { outcome $cell.liberty.fresh.$name 0 "not run (build/libcheck/$cell.fresh.txt)" }
     }
 }
 

@@ -74,23 +74,33 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   (KLayout, Tcl cannot write GDS instances outside Magic) places them from the parent .mag. A
   Magic-written parent carries its own hierarchical implant patches at cell interactions
   (seen: a 0.34 um psdm sliver inside our tap, psdm.1), which no routed block contains.
-- Liberty in CI: a characterization session costs 2-20 min of one core (ss and doubled table
-  windows are the slow ones), about 5 CPU-hours for every cell at three corners, more than 2 cores
-  give in 60 min. So every session is recorded: `make lib` commits beside each Liberty a record
-  `lib/liberty/<cell>__<corner>.res` (per ngspice session: the digest of its deck, with the
-  extracted netlist replaced by the digest of its content and `$PDK_ROOT` by a token, and the
-  `RES` lines of its log; flow/char/charlib.tcl `run_ngspice`). `make check` simulates tt afresh
-  for every cell (Liberty byte-equal to the committed one, and the fresh decks' digests equal to
-  the recorded ones) and replays ss and ff (`CHAR_REPLAY`): every deck is written again from today's
-  extraction, spec and code, must match its recorded digest, and the Liberty written from the
-  recorded results must equal the committed file byte for byte. A replay with one capacitor added
-  to the netlist must fail (`stale_record_caught`). What replay does not re-prove at ss/ff is that
-  ngspice returns the recorded numbers for the recorded decks; the tt run proves that of the same
-  code path. Magic writes the coupling capacitors of an extraction in an order that changes from
-  run to run (and a two-terminal element either way round), so the netlist's digest is taken over
-  its sorted lines with element names reduced to their type letter and C/R nodes sorted; the
-  order moves some energies in the 6th digit, below the Liberty's printed precision, which is why
-  the records' RES lines are not compared byte for byte.
+- Liberty in CI: a characterization session costs 0.5-25 min of one core (ss, the SI/SE/DE side
+  sessions and doubled table windows are the slow ones), several CPU-hours for every cell at three
+  corners, more than 2 cores give in 60 min. So every session is recorded: `make lib` commits beside
+  each Liberty a record `lib/liberty/<cell>__<corner>.res` (per ngspice session: the digest of its
+  deck, with the extracted netlist replaced by the digest of its content and `$PDK_ROOT` by a token,
+  and the `RES` lines of its log; flow/char/charlib.tcl `run_ngspice`). `make check` replays every
+  corner of every cell (`CHAR_REPLAY`): every deck is written again from today's extraction, spec
+  and code, must match its recorded digest, and the Liberty written from the recorded results must
+  equal the committed file byte for byte. A replay with one capacitor added to the netlist must fail
+  (`stale_record_caught`). That ngspice really returns the recorded numbers is proved afresh in
+  `make check` for the cells listed in `flow/char/fresh_cells` (one per characterization path:
+  pulse generator, pulsed latch, latch), whose tt Liberty is simulated again and must be byte-equal,
+  and for every cell by `resim` (one arc simulated afresh, within 10 % of its table). A full
+  `make lib` run on this machine (2026-12-16, 14 sessions: c2latch_1, edff_1, pgen_1, pgen5_1 at
+  all three corners, edff_2 at tt and ff) regenerated every one of those Liberty files byte for
+  byte. Magic writes the coupling capacitors of an extraction in an order that changes from run to
+  run (and a two-terminal element either way round), so the netlist's digest is taken over its
+  sorted lines with element names reduced to their type letter and C/R nodes sorted; the order
+  moves some energies in the 6th digit, below the Liberty's printed precision, which is why the
+  records' RES lines are not compared byte for byte.
+- Lab reference grades in `make check` take DRC, LVS and function from the per-cell checks of the
+  same file (`GRADE_REUSE`, flow/grade.tcl `reusable_checks`: the per-cell run records the md5 of
+  the .mag it checked, and the grader reuses nothing unless the graded file has that digest); the
+  margin is always measured by the grader. The planted faults run with `GRADE_REUSE` pointing at the
+  reference's checks, so a broken digest guard would let a damaged copy pass and the planted test
+  would fail. Planted faults grade only the items they target. Run by hand (`tclsh
+  labs/NN_*/check.tcl file.mag`), the grader checks everything itself.
 - CI time (`make check`, measured 2026-12-16 with JOBS=2 on a clean clone, the first two stages
   sharing the machine with other runs): checks 672 s, faults 363 s, labs+robust+xor 1398 s,
   libchecks+block 1356 s, 3789 s in all: over budget. Since then: the function tests' transient
