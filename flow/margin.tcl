@@ -1,6 +1,7 @@
 # Setup time of D to the closing (falling) edge of a latch enable, by bisection in ONE ngspice
 # session on the extracted netlist. Criterion: after the enable closes, Q holds the new D value
 # (within 10 % of the rail 2 ns later). Both D edges are measured; the larger setup is returned.
+# 10 bisection steps over -0.3 .. 2.5 ns: 2.7 ps resolution, far below any pass band.
 source [file join [file dirname [info script]] corners.tcl]
 
 proc setup_deck {cell netlist corner d g q {load_ff 5}} {
@@ -17,7 +18,7 @@ proc setup_deck {cell netlist corner d g q {load_ff 5}} {
     append x ".control\nset noaskquit\n"
     foreach dinit {0 1} {
         append x "alterparam dinit=$dinit\nlet lo = -0.3e-9\nlet hi = 2.5e-9\nlet n = 0\n"
-        append x "while n < 14\n let mid = (lo + hi) / 2\n alterparam tsu = \$&mid\n reset\n"
+        append x "while n < 10\n let mid = (lo + hi) / 2\n alterparam tsu = \$&mid\n reset\n"
         append x " tran 5p 6.5n\n meas tran qend find v($q) at=6.2n\n"
         set good [expr {$dinit ? "qend < [expr {0.1*$vdd}]" : "qend > [expr {0.9*$vdd}]"}]
         append x " if $good\n  let hi = mid\n else\n  let lo = mid\n end\n destroy all\n let n = n + 1\nend\n"
@@ -33,7 +34,7 @@ proc measure_setup {cell netlist corner dir {d D} {g GATE} {q Q}} {
     set deck [file join $dir setup_$corner.spice]
     set f [open $deck w]; puts -nonewline $f [setup_deck $cell $netlist $corner $d $g $q]; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 600 ngspice -b [file tail $deck] > setup_$corner.log 2>@1}
+    catch {exec timeout 1800 ngspice -b [file tail $deck] > setup_$corner.log 2>@1}
     cd $cwd
     set f [open [file join $dir setup_$corner.log] r]; set text [read $f]; close $f
     if {![regexp {SETUP_0 (\S+)} $text -> s0] || ![regexp {SETUP_1 (\S+)} $text -> s1]} {
