@@ -3,7 +3,9 @@ source [file join [file dirname [file normalize [info script]]] .. .. flow grade
 source [file join [file dirname [file normalize [info script]]] setup_hold.tcl]
 
 # margin: setup time of D to the rising CLK edge at ss (ns), the larger of the D-rise and D-fall
-# cases, bisected in one ngspice session (labs/02_ppcff/setup_hold.tcl, modes sr and sf)
+# cases, bisected in one ngspice session (labs/02_ppcff/setup_hold.tcl, modes sr and sf); the
+# grader bisects 10 steps over the 2 ns window (2 ps), the report script its default 14
+set sh::iters 10
 proc setup_ss {cell pex dir} {
     set r [sh_measure $cell $pex ss [file join $dir setup_ss] {sr sf}]
     return [expr {max([lindex [dict get $r sr] 1], [lindex [dict get $r sf] 1]) * 1e9}]

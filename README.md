@@ -37,6 +37,14 @@ extraction against its Verilog model.
 | 08 enable flop | inpulse__edff_1, inpulse__edff_2 | edfxtp_1, 24 sites |
 | 09 scan pulsed latch | inpulse__sspl_1 | sdfxtp_1 21 / dlxtp_1 12 |
 
+Against the kit (`docs/kit_compare.md`, OpenSTA on both Liberty files at 0.1 ns slew, 5 fF): every
+cell is smaller than its kit counterpart; at tt the flops and the latch have 30-50 % shorter
+clock-to-Q and about half the internal energy per cycle of dfxtp/sdfxtp/edfxtp/dlxtp, but longer
+setup times (sdff_1 0.33 ns against sdfxtp_1's 0.22 ns); the pulsed latches trade a slow rising
+output (0.35-0.38 ns) and, for sspl_1, a long rising-data setup (2.06 ns at ss) for their area.
+Our characterization run on the kit's own dfxtp_1 and dlxtp_1 reproduces the kit's Liberty within
+2 % on clock-to-Q and 20 ps on setup, so these differences are the cells', not the method's.
+
 Margin reports: `docs/ssaspl_margins.md`, `docs/ppcff_setup_hold.md` and the other `docs/*_margins.md`
 / `*_setup_hold.md`; the damage catch table `docs/faults.md`; datasheets in `docs/datasheets/`.
 Liberty is committed for every row cell at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95;

@@ -1,42 +1,44 @@
 # Characterization speed (flow/char)
 
-Measured with `taskset -c 0 tclsh flow/char/bench.tcl <cell> tt_025C_1v80 3` (one core,
-ngspice 45, models `libs.tech/ngspice/sky130.lib.spice`), on the kit cell
-sky130_fd_sc_hd__dlxtp_1 extracted by flow/extract.tcl (self-test spec in
-flow/char/selftest/), since the project's own cells were not laid out yet.
+## One session against one ngspice process per point, on our own cell
 
-| cell / corner | one session (char.tcl) |
+Measured 2026-12-16 with `CHAR_PEX=build/char/inpulse__ssaspl_1/ext/inpulse__ssaspl_1.pex.spice
+taskset -c 3 tclsh flow/char/bench.tcl inpulse__ssaspl_1 tt_025C_1v80 3` (one core, ngspice 45,
+models `libs.tech/ngspice/sky130.lib.spice`, R+C extraction of the SSASPL):
+
+| | |
 |---|---|
-| dlxtp_1 (latch) tt_025C_1v80 | 70-82 s |
-| dlxtp_1 (latch) ss_100C_1v60 | 100 s |
-| dfxtp_1 (flop)  tt_025C_1v80 | 126 s (two min_pulse_width tables, more nodes) |
+| one session (char.tcl: 5 x 5 delay/power tables, setup/hold and pulse-width bisections, leakage) | 38.0 s for 178 transient runs |
+| one ngspice process per point (3 single-point decks, each loading the models) | 15.75 s per point |
+| the same 178 points one process each (178 x 15.75 s) | 2803 s |
+| ratio | **73.7** |
 
-About 15 s of each session is loading the model library (once). The session runs
-399 transients for the latch: 25 delay/power points (5 slews x 5 loads), 36 setup/hold
-bisections (3x3 clock x data slew, rise/fall, 9-11 steps plus one reference run each),
-3 pulse-width bisections and one leakage run.
+`bench.tcl` counts the transients of the session (one "No. of Data Rows" line per run in its
+char.log) and times single-point decks written by the same `write_deck`. Almost all of a
+single-point process is loading the model library, which the session does once; the scaling
+assumes a bisection step costs what a table point costs in its own process, which holds because
+the load dominates both. The earlier measurement on the kit's dlxtp_1 (before our cells existed)
+gave 81 on 399 runs.
 
-## Against one ngspice process per point
+## Characterizing everything
 
-`bench.tcl` counts the transients of the session (N = 399, one "No. of Data Rows" line per
-run in build/char/<cell>/<corner>/char.log), then runs 3 single-point decks (table points
-(2,2), (0,4), (4,0)) each in a fresh ngspice process: 14.2 s each on average, almost all of
-it model loading. Scaled: 399 x 14.2 s = 5649 s against 69.8 s for the session, a ratio of
-**about 81**. The scaling assumes a bisection step costs as much as a table point in its own
-process, which holds because the load time (about 14 s) dominates both.
+Sessions per corner: one per cell, plus one per tied input pin (SI and SE of sdff_1/2 and sspl_1,
+DE of edff_1/2): 11 cells, 33 Liberty files. Session times on one idle core of this machine:
+pgen_1 tt 27 s, ssaspl_1 tt 29-38 s, the kit's dlxtp_1 and dfxtp_1 through the same flow 399 s
+and 712 s (tt, while other runs shared the machine).
+
+A `make -j6 liberty` run (2026-12-16), sharing the 8-vCPU machine with a `make check`, finished
+14 sessions in 57 min of wall time, their session times summing to 12,330 s: c2latch_1 768-880 s,
+edff_1 1302-2017 s (main session plus the DE session), edff_2 1388-1479 s, pgen5_1 509-876 s,
+pgen_1 137-179 s per corner. Under that load a session ran about five times slower than alone
+(pgen_1: 137-179 s against 27 s), so on idle cores every cell at three corners is roughly one
+to two CPU-hours, dominated by the enable and scan flops (side sessions) and ss. Each of those
+14 files came out byte-equal to the committed one.
 
 ## CI budget
 
-Three corners x 10 cells at 70-130 s each is about 30-65 min of one core; on the CI's 2 cores
-run two cells at a time (`make -j2`): roughly 15-33 min. ngspice is faster pinned to one core
-per session than left multi-threaded (user time doubled without pinning for no gain).
-
-## Update (2x2 constraint tables, 8 ps bisection)
-
-Measured on the project's cells (2026-12-16): inpulse__sdff_1 at tt took 207 s on one idle core
-with 3x3 constraint tables and 4 ps bisection; the ss sessions and cells whose weak outputs need
-the table windows doubled (c2latch_1, ppcff_1) take several times longer, and with eight or more
-sessions sharing this 8-core machine the same sessions took 15-50 min of wall time. The
-constraint and pulse-width tables are now 2 x 2 (slews 0.01 and 0.5 ns) and the bisection stops
-at 8 ps. Even so, every cell at three corners is hours of one core, so `make check` regenerates
-the tt Liberty of every cell (byte equality with lib/) and `make lib` the ss and ff files.
+That is more than 2 cores give inside the user's 60 minutes next to everything else `make check`
+does, so `make check` replays every session from its committed record (decks must match their
+recorded digests; the Liberty written from the recorded results must equal the committed file)
+and simulates afresh only the tt Liberty of the cells in `flow/char/fresh_cells` and one arc of
+every cell (`resim`); see the Makefile and the README.
