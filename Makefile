@@ -1,6 +1,6 @@
 # inpulse: make (views, lib/, docs/), make check (what CI runs), make lab LAB=01, make block
 SHELL := /bin/bash
-# ngspice would otherwise spread each session over several threads; make -j does the parallelism
+# (ngspice ignores it: flow/spiceinit.tcl sets num_threads=1 in every run folder; make -j does the parallelism)
 export OMP_NUM_THREADS := 1
 CELLS := $(notdir $(wildcard cells/*))
 FAULT_KINDS := spacing.magic spacing.klayout contact.lvs swap.lvs swap.func inner.lvs inner.func lef.lef

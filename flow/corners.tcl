@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] spiceinit.tcl]
 # Process corners used by every simulation in the project.
 # Model libraries. Timing numbers (Liberty, margins, labs' margin items) use
 # libs.tech/ngspice/sky130.lib.spice, whose ss agrees with the kit's Liberty (the combined
@@ -19,10 +20,10 @@ proc model_lib {{kind ngspice}} {
     return [file join $::env(PDK_ROOT) sky130A libs.tech $kind sky130.lib.spice]
 }
 
-# copy the kit's ngspice init into a run folder (ngspice reads .spiceinit from its cwd)
+# the kit's ngspice init in a run folder (ngspice reads .spiceinit from its cwd), one thread
 proc prepare_run_dir {dir {kind ngspice}} {
     file mkdir $dir
-    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech $kind spinit] [file join $dir .spiceinit]
+    write_spiceinit [file join $::env(PDK_ROOT) sky130A libs.tech $kind spinit] $dir
 }
 
 # ports of the first .subckt line of a netlist, in order

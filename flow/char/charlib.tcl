@@ -1,3 +1,4 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] spiceinit.tcl]
 # Shared procedures of the characterization flow (flow/char/char.tcl, resim.tcl, bench.tcl).
 # All times in ns and capacitances in pF inside Tcl; decks are written in seconds / farads.
 
@@ -242,7 +243,7 @@ proc run_ngspice {dir deck log} {
         replay_session $dir $deck $log $dg
         return
     }
-    file copy -force [spinit_file] [file join $dir .spiceinit]
+    write_spiceinit [spinit_file] $dir
     set here [pwd]
     cd $dir
     set rc [catch {exec timeout $::ngspice_limit ngspice -b $deck > $log 2>@1} msg]
