@@ -8,10 +8,11 @@ set names {spacing.magic "spacing cut (Magic DRC)" spacing.klayout "spacing cut 
     contact.lvs "only contact removed (LVS)" swap.lvs "inputs swapped (LVS)" swap.func "inputs swapped (function)"
     inner.lvs "inner node cut (LVS)" inner.func "inner node cut (function)" lef.lef "LEF pin moved (LEF check)"}
 
-proc first_line {path {pattern *}} {
+# the first line of a result file that matches the pattern ("" when none)
+proc first_line {path {pattern ?*}} {
     if {[catch {open $path r} f]} { return "" }
     set lines [split [read $f] \n]; close $f
-    return [lindex [lsearch -all -inline $lines $pattern] end]
+    return [lsearch -inline $lines $pattern]
 }
 
 set md "# Damage harness: what caught what\n\nMade by tests/faults/table.tcl from the last `make check`. Each damaged copy is made at check time\n(tests/faults/damage.tcl) and run through the normal check named in the column.\n\n"
