@@ -83,15 +83,14 @@ liberty: $(FRESHLIBS)
 
 # --- Liberty checks: committed == regenerated, OpenSTA and yosys read it, one arc re-simulated,
 #     and a copy with that delay halved must fail the re-simulation.
-# CI budget: one characterization session takes 2-25 min of one core (ss, side runs for SI/SE/DE
-# and doubled table windows are the slow ones), about 8 CPU-hours for every cell at three corners
-# and 2-3 CPU-hours for tt alone, which 2 cores cannot do inside 60 min. `make check` therefore
-# replays every corner of every cell from its committed session record (flow/char/charlib.tcl
-# run_ngspice): each deck is written again from today's netlist, spec and code and must match its
-# recorded digest, and the Liberty written from the recorded results must equal the committed one
-# byte for byte. That ngspice returns the recorded results is proved afresh at tt for the cells in
-# flow/char/fresh_cells (Liberty byte-equal, deck digests equal) and, for every cell, by resim:
-# one arc simulated afresh within 10 % of its table value.
+# CI budget: every cell at three corners is about an hour of one core (ss and the SI/SE/DE side
+# sessions are the slow ones), tt alone about 16 CPU-minutes. `make check` simulates tt afresh for
+# the cells listed in flow/char/fresh_cells (today: every cell; Liberty byte-equal to the committed
+# one, deck digests equal to the recorded ones) and replays every corner of every cell from its
+# committed session record (flow/char/charlib.tcl run_ngspice): each deck is written again from
+# today's netlist, spec and code and must match its recorded digest, and the Liberty written from
+# the recorded results must equal the committed one byte for byte. resim simulates one arc of
+# every cell afresh (within 10 % of its table value).
 CHECK_CORNER := tt_025C_1v80
 FRESH_CELLS := $(filter $(LIBCELLS),$(shell cat flow/char/fresh_cells))
 LIBCHECKS := $(foreach c,$(LIBCELLS),build/libcheck/$(c).txt) $(foreach c,$(FRESH_CELLS),build/libcheck/$(c).fresh.txt)
