@@ -23,22 +23,31 @@ gave 81 on 399 runs.
 ## Characterizing everything
 
 Sessions per corner: one per cell, plus one per tied input pin (SI and SE of sdff_1/2 and sspl_1,
-DE of edff_1/2): 11 cells, 33 Liberty files. Session times on one idle core of this machine:
-pgen_1 tt 27 s, ssaspl_1 tt 29-38 s, the kit's dlxtp_1 and dfxtp_1 through the same flow 399 s
-and 712 s (tt, while other runs shared the machine).
+DE of edff_1/2): 11 cells, 33 Liberty files. Measured 2026-12-16 on this 8-vCPU machine with one
+ngspice thread per session (flow/spiceinit.tcl), `make -j4 libchecks` (tt) then `make -j6 liberty`
+(ss, ff), session times as char.tcl prints them:
 
-A `make -j6 liberty` run (2026-12-16), sharing the 8-vCPU machine with a `make check`, finished
-14 sessions in 57 min of wall time, their session times summing to 12,330 s: c2latch_1 768-880 s,
-edff_1 1302-2017 s (main session plus the DE session), edff_2 1388-1479 s, pgen5_1 509-876 s,
-pgen_1 137-179 s per corner. Under that load a session ran about five times slower than alone
-(pgen_1: 137-179 s against 27 s), so on idle cores every cell at three corners is roughly one
-to two CPU-hours, dominated by the enable and scan flops (side sessions) and ss. Each of those
-14 files came out byte-equal to the committed one.
+| corner | sessions | sum of session times |
+|---|---|---|
+| tt_025C_1v80 | 11 | 956 s (pgen_1, ssaspl_1 20 s; c2latch_1 59 s; ppcff_1 81 s; sspl_1 91 s; sub4_1 95 s; pgen5_1 75 s; edff_1/2 118/132 s; sdff_1/2 128/137 s) |
+| ss_100C_1v60 | 10 of 11 | 1847 s (sub4_1 still running after 305 s when this was written) |
+| ff_n40C_1v95 | 11 | 1395 s |
+
+About 4500 CPU-s for the whole library, 13-20 min of wall time on 4-6 cores. 31 of the 32
+finished files were byte-equal to the committed ones; inpulse__ppcff_1 ss differed in the last
+printed digit of two values (0.4422 against 0.4423 ns, -0.0015 against -0.0014) with identical
+deck digests: Magic writes the extraction's elements in a run-dependent order, which moves results
+in the 5th-6th digit, and a value that sits on a rounding boundary then prints differently. The tt
+files of all 11 cells came out byte-equal in every run so far (and are compared in make check);
+a canonical element order in the extracted netlist would close this, and is left open.
+
+Before one thread per session was set, ngspice ran OpenMP on every CPU it could use, and
+sessions run side by side slowed each other about 30 times (pgen_1 tt 880 s instead of 27 s).
+The earlier `make -j6 liberty` figures (12,330 s for 14 sessions) were taken in that state.
 
 ## CI budget
 
-That is more than 2 cores give inside the user's 60 minutes next to everything else `make check`
-does, so `make check` replays every session from its committed record (decks must match their
-recorded digests; the Liberty written from the recorded results must equal the committed file)
-and simulates afresh only the tt Liberty of the cells in `flow/char/fresh_cells` and one arc of
-every cell (`resim`); see the Makefile and the README.
+`make check` simulates afresh the tt Liberty of the cells in `flow/char/fresh_cells` (every cell,
+about 16 CPU-minutes) and one arc of every cell (`resim`), and replays every corner of every cell
+from its committed record (decks must match their recorded digests; the Liberty written from the
+recorded results must equal the committed file); see the Makefile and the README.
