@@ -94,9 +94,10 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   (`stale_record_caught`). That ngspice really returns the recorded numbers is proved afresh for the
   cells listed in `flow/char/fresh_cells` (every cell today; the list lets a larger library keep
   the budget), whose tt Liberty is simulated again and must be byte-equal with equal deck digests,
-  and for every cell by `resim` (one arc simulated afresh, within 10 % of its table). Full `make
-  lib` runs on this machine (2026-12-16) regenerated the Liberty files listed in
-  docs/char_speed.md byte for byte. Magic writes the coupling capacitors of an extraction in an order that changes from run to
+  and for every cell by `resim` (one arc simulated afresh, within 10 % of its table). A full
+  regeneration on this machine (2026-12-16) reproduced 31 of 32 files byte for byte; ppcff_1 at ss
+  differed by one in the last printed digit of two values (docs/char_speed.md: extraction element
+  order; a canonical order is left open). Magic writes the coupling capacitors of an extraction in an order that changes from run to
   run (and a two-terminal element either way round), so the netlist's digest is taken over its
   sorted lines with element names reduced to their type letter and C/R nodes sorted; the order
   moves some energies in the 6th digit, below the Liberty's printed precision, which is why the
