@@ -1,6 +1,8 @@
 # Extraction of one cell into env(OUTDIR): <cell>.lvs.spice (devices and connectivity, for LVS)
-# and <cell>.pex.spice (with parasitic R and C, for simulation). env: MAG, MAGPATH, OUTDIR
+# and <cell>.pex.spice (with parasitic R and C, for simulation, in the canonical element order
+# of flow/netlist.tcl). env: MAG, MAGPATH, OUTDIR
 source [file join [file dirname [info script]] magic_common.tcl]
+source [file join [file dirname [info script]] netlist.tcl]
 set out [file normalize $env(OUTDIR)]
 file mkdir $out
 set top [load_top]
@@ -26,4 +28,6 @@ ext2spice rthresh 0
 ext2spice subcircuit top on
 ext2spice extresist on
 ext2spice -o [file join $out $top.pex.spice]
+# Magic's element order changes from run to run; ngspice's results follow it in the 5th digit
+canonical_netlist_file [file join $out $top.pex.spice]
 quit -noprompt

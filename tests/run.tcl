@@ -76,6 +76,28 @@ foreach cell $fresh {
     }
 }
 
+# the extracted netlist in canonical element order (flow/netlist.tcl): the hand-written case and
+# its shuffled copy agree, a changed value does not, the form is idempotent; and every cell's two
+# extractions in make check (the checks' and the characterization's) are byte-equal
+source flow/netlist.tcl
+proc file_text {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
+set canon [canonical_netlist_text [file_text tests/cases/netlist/rc_order.spice]]
+set shuffled [canonical_netlist_text [file_text tests/cases/netlist/rc_order_shuffled.spice]]
+outcome netlist.canonical_order [expr {[lrange [split $canon \n] 1 end] eq [lrange [split $shuffled \n] 1 end]}] \
+    "rc_order.spice and its shuffled, turned-round copy have one canonical form (comment line aside)"
+outcome netlist.canonical_idempotent [expr {[canonical_netlist_text $canon] eq $canon}] "canonical form of the canonical form"
+set damaged [canonical_netlist_text [string map {" 98.25" " 98.26"} [file_text tests/cases/netlist/rc_order.spice]]]
+outcome netlist.canonical_value_change [expr {$damaged ne $canon}] "one resistor changed by 0.01 ohm gives another canonical form"
+set raw_swapped [string map {"C2 A Y" "C2 Y A"} [file_text tests/cases/netlist/rc_order.spice]]
+outcome netlist.raw_order_differs [expr {$raw_swapped ne [file_text tests/cases/netlist/rc_order.spice] && [canonical_netlist_text $raw_swapped] eq $canon}] \
+    "a capacitor turned round: bytes differ before, not after, the canonical form"
+foreach cell [cells] {
+    set a build/$cell/$cell.pex.spice
+    set b build/char/$cell/ext/$cell.pex.spice
+    set ok [expr {[file exists $a] && [file exists $b] && [file_text $a] eq [file_text $b]}]
+    outcome $cell.extraction_repeatable $ok "two extractions in make check byte-equal ($a, $b)"
+}
+
 # damaged copies: every damage of every cell caught
 foreach cell [cells] {
     foreach k $::fault_kinds {

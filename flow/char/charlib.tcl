@@ -1,4 +1,5 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] spiceinit.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] netlist.tcl]
 # Shared procedures of the characterization flow (flow/char/char.tcl, resim.tcl, bench.tcl).
 # All times in ns and capacitances in pF inside Tcl; decks are written in seconds / farads.
 
@@ -218,23 +219,12 @@ proc deck_digest {path} {
 # the longest session seen is about 20 min (ss, doubled windows); a hung one is stopped
 set ::ngspice_limit 5400
 
-# digest of an extracted netlist that does not depend on the order in which Magic writes its
-# elements (the order of the coupling capacitors changes from one extraction to the next):
-# comment lines dropped, element names reduced to their type letter, the two nodes of a C or R
-# in sorted order, lines sorted
+# digest of an extracted netlist: of its canonical form (flow/netlist.tcl), so a netlist extracted
+# before the canonical order was introduced digests like one extracted after it, and any change to
+# an element, a value or the order of the devices changes it
 proc netlist_digest {path} {
     set f [open $path r]; set body [read $f]; close $f
-    set keep {}
-    foreach line [split $body \n] {
-        if {[string match {\**} $line] || [string trim $line] eq ""} continue
-        regsub {^([CRXMD])\S*} $line {\1} line
-        if {[regexp {^([CR]) (\S+) (\S+) (.*)$} $line -> k a b rest]} {
-            # a two-terminal element may be written either way round
-            set line "$k [lsort [list $a $b]] $rest"
-        }
-        lappend keep $line
-    }
-    return [md5::md5 -hex [join [lsort $keep] \n]]
+    return [md5::md5 -hex [canonical_netlist_text $body]]
 }
 
 proc run_ngspice {dir deck log} {
