@@ -94,14 +94,15 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   (`stale_record_caught`). That ngspice really returns the recorded numbers is proved afresh for the
   cells listed in `flow/char/fresh_cells` (every cell today; the list lets a larger library keep
   the budget), whose tt Liberty is simulated again and must be byte-equal with equal deck digests,
-  and for every cell by `resim` (one arc simulated afresh, within 10 % of its table). A full
-  regeneration on this machine (2026-12-16) reproduced 31 of 32 files byte for byte; ppcff_1 at ss
-  differed by one in the last printed digit of two values (docs/char_speed.md: extraction element
-  order; a canonical order is left open). Magic writes the coupling capacitors of an extraction in an order that changes from run to
-  run (and a two-terminal element either way round), so the netlist's digest is taken over its
-  sorted lines with element names reduced to their type letter and C/R nodes sorted; the order
-  moves some energies in the 6th digit, below the Liberty's printed precision, which is why the
-  records' RES lines are not compared byte for byte.
+  and for every cell by `resim` (one arc simulated afresh, within 10 % of its table). The
+  extracted netlist is written in a canonical element order (flow/netlist.tcl, called by
+  flow/extract.tcl): Magic writes the coupling capacitors in an order that changes from run to run
+  (and a two-terminal element either way round), ngspice's results follow the element order in the
+  5th-6th digit, and a value on a rounding boundary then printed differently (a regeneration before
+  the fix reproduced 31 of 32 files). With it, two extractions of a cell are byte-equal (checked in
+  make check for every cell); ppcff_1 ss, the file that differed, came out byte-equal from two
+  separate extractions, and make check simulates the tt files afresh (docs/char_speed.md).
+  The netlist's digest in a record is the md5 of its canonical text.
 - Lab reference grades in `make check` take DRC, LVS and function from the per-cell checks of the
   same file (`GRADE_REUSE`, flow/grade.tcl `reusable_checks`: the per-cell run records the md5 of
   the .mag it checked, and the grader reuses nothing unless the graded file has that digest); the

@@ -23,23 +23,30 @@ gave 81 on 399 runs.
 ## Characterizing everything
 
 Sessions per corner: one per cell, plus one per tied input pin (SI and SE of sdff_1/2 and sspl_1,
-DE of edff_1/2): 11 cells, 33 Liberty files. Measured 2026-12-16 on this 8-vCPU machine with one
-ngspice thread per session (flow/spiceinit.tcl), `make -j4 libchecks` (tt) then `make -j6 liberty`
-(ss, ff), session times as char.tcl prints them:
+DE of edff_1/2): 11 cells, 33 Liberty files. Measured 2026-12-16 (second regeneration, after the
+canonical element order) on this 8-vCPU machine with one ngspice thread per session
+(flow/spiceinit.tcl), `time make -j8 liberty` from an empty build/: 14 min 32 s of wall time,
+4550 s of user CPU; session times as char.tcl prints them (eight sessions side by side, so each is
+slower than alone):
 
 | corner | sessions | sum of session times |
 |---|---|---|
-| tt_025C_1v80 | 11 | 956 s (pgen_1, ssaspl_1 20 s; c2latch_1 59 s; ppcff_1 81 s; sspl_1 91 s; sub4_1 95 s; pgen5_1 75 s; edff_1/2 118/132 s; sdff_1/2 128/137 s) |
-| ss_100C_1v60 | 10 of 11 | 1847 s (sub4_1 still running after 305 s when this was written) |
-| ff_n40C_1v95 | 11 | 1395 s |
+| tt_025C_1v80 | 11 | 1240 s (pgen_1 27 s, ssaspl_1 28 s, c2latch_1 55 s, pgen5_1 79 s, ppcff_1 118 s, edff_1 124 s, sspl_1 130 s, sub4_1 143 s, edff_2 147 s, sdff_1 186 s, sdff_2 202 s) |
+| ss_100C_1v60 | 11 | 2112 s (pgen_1 29 s, ssaspl_1 30 s, c2latch_1 73 s, pgen5_1 140 s, ppcff_1 176 s, sspl_1 177 s, edff_1 206 s, edff_2 244 s, sdff_1 275 s, sdff_2 306 s, sub4_1 457 s) |
+| ff_n40C_1v95 | 11 | 1240 s |
 
-About 4500 CPU-s for the whole library, 13-20 min of wall time on 4-6 cores. 31 of the 32
-finished files were byte-equal to the committed ones; inpulse__ppcff_1 ss differed in the last
-printed digit of two values (0.4422 against 0.4423 ns, -0.0015 against -0.0014) with identical
-deck digests: Magic writes the extraction's elements in a run-dependent order, which moves results
-in the 5th-6th digit, and a value that sits on a rounding boundary then prints differently. The tt
-files of all 11 cells came out byte-equal in every run so far (and are compared in make check);
-a canonical element order in the extracted netlist would close this, and is left open.
+Reproducibility. Magic writes the coupling capacitors of an extraction in an order that changes
+from run to run, and a two-terminal element either way round; ngspice builds its matrix in element
+order, so results moved in the 5th-6th digit from one extraction to the next, and a value on a
+rounding boundary printed differently (the first full regeneration reproduced 31 of 32 files;
+ppcff_1 ss differed in the last digit of two values). flow/extract.tcl now writes the netlist in a
+canonical order (flow/netlist.tcl: R and C lines sorted, their nodes sorted, renumbered; every
+other line in place), and the two extractions of each cell in make check must be byte-equal
+(tests/run.tcl `extraction_repeatable`). Regenerated from scratch with it, the 33 files differ from
+the previous ones only in the last printed digit of a few values (the element order changed once:
+c2latch_1, edff_1, ssaspl_1 and sspl_1 ss/ff, sdff_1 ff and ppcff_1 ss came out byte-equal), and
+every replay, stale-record and fresh-tt check passes on them. ppcff_1 ss simulated a second time
+from a separate extraction: byte-equal to the first.
 
 Before one thread per session was set, ngspice ran OpenMP on every CPU it could use, and
 sessions run side by side slowed each other about 30 times (pgen_1 tt 880 s instead of 27 s).
