@@ -27,11 +27,15 @@ proc spinit_file {} {
 # kit hd Liberty (dlxtp_1) spans input slew 0.01..1.5 ns and load 0.0005..0.16 pF
 set ::slew_index  {0.0100 0.0500 0.1500 0.5000 1.5000}
 set ::load_index  {0.0005 0.0030 0.0120 0.0450 0.1600}
-# constraint and pulse-width tables: 2 x 2 (linear between the ideal edge and the slow end of
-# what a placed block sees); a third point cost 2.2x the run time, which CI's budget (every
-# cell at three corners on 2 cores) cannot carry
-set ::cons_index  {0.0100 0.5000}
-set ::mpw_index   {0.0100 0.5000}
+# constraint tables: related (clock) slew 0.01 0.5 1.5 ns as the kit's hd Liberty, constrained
+# (data) slew with 0.1 ns added where the requirement bends most (the SSASPL's setup rises by
+# 0.36 ns between data slews 0.01 and 0.255 ns, then by 0.16 ns to 0.5); min_pulse_width over
+# the clock slews. The runs also sweep every interval's midpoint (char.tcl cons_sweep), and the
+# tables are raised where needed so that, interpolated, they are never below a midpoint's
+# measured requirement (char.tcl safe_table).
+set ::cons_clock_index {0.0100 0.5000 1.5000}
+set ::cons_data_index  {0.0100 0.1000 0.5000 1.5000}
+set ::mpw_index        {0.0100 0.5000 1.5000}
 # plat (pulsed latch) cells: the outputs are the storage nodes themselves (no output stage), so
 # the load they can take is set by what a nominal pulse can still write: the SSASPL fails to
 # write 9-12 fF at ss with a 0.5 ns pulse and ~20 fF at tt with 0.4 ns. Default plat load index
@@ -130,7 +134,7 @@ proc char_settings {spec corner} {
         }
         dict set c outputs $o
     }
-    if {![dict exists $c data_arc]} { dict set c data_arc [expr {$type eq "latch"}] }
+    if {![dict exists $c data_arc]} { dict set c data_arc [expr {$type in {latch plat}}] }
     if {![dict exists $c pulse_width]} { dict set c pulse_width 0.5 }
     # time_scale stretches every window and search bound for a slow cell (default 1)
     if {![dict exists $c time_scale]} { dict set c time_scale 1 }
@@ -140,7 +144,7 @@ proc char_settings {spec corner} {
     if {$type eq "plat" && ![dict exists $c load_index]} {
         dict set c load_index $::plat_load_index
     }
-    foreach k {slew_index load_index cons_index mpw_index} {
+    foreach k {slew_index load_index cons_clock_index cons_data_index mpw_index} {
         if {![dict exists $c $k]} { dict set c $k [set ::$k] }
     }
     # load (pF) of the setup/hold and pulse-width runs

@@ -66,6 +66,7 @@ proc pc_header {cell corner c spec ports pex} {
     foreach {o pol} [dict get $c outputs] { append sv " v([string tolower $o])" }
     append t ".control\nset noaskquit\nsetplot const\n"
     foreach v {lo hi tv k ref pass launch tchk} { append t "let $v = 0\n" }
+    foreach {o pol} [dict get $c outputs] { append t "let r_[string tolower $o] = 0\nlet rd_[string tolower $o] = 0\n" }
     # vectors that must outlive a `destroy all` (the runs' plots) live in the const plot
     for {set i 0} {$i < [llength [dict get $c outputs]]/2} {incr i} { append t "let wref_$i = 0\n" }
     append t "save $sv\n"
@@ -129,11 +130,8 @@ proc pulse_tables {c corner} {
         }
         # energy: rising event [Ta, Tf], falling event [Tf, tend]; baseline = last 10 % of each
         foreach {ev a b} [list r $Ta $Tf f $Tf $tend] {
-            append t "meas tran m_e integ i(vdd) from=[s $a] to=[s $b]\n"
-            append t "meas tran m_b avg i(vdd) from=[s [expr {$b - 0.1*($ev eq "r" ? $Wh : $Wl)}]] to=[s $b]\n"
             set sub [expr {$ev eq "r" ? "$nout*clv*$vdd*$vdd" : 0}]
-            append t "let m_en = (-$vdd*(m_e - m_b*[s [expr {$b-$a}]]) - $sub)*1e12\n"
-            append t "echo RES E.$si.$ev \$cl \$&m_en\n"
+            append t [event_energy $a $b [expr {0.1*($ev eq "r" ? $Wh : $Wl)}] $vdd $sub E.$si.$ev]
             set ce [expr {$a + $tr + 0.05*$K}]
             append t "meas tran m_q integ i(v_$ck) from=[s $a] to=[s $ce]\n"
             append t "let m_c = abs(m_q)/$vdd*1e12\necho RES C.$si.$ev \$cl \$&m_c\n"
@@ -152,16 +150,18 @@ proc pulse_mpw {c corner} {
     set load [format %.4e [expr {[dict get $c cons_load]*1e-12}]]
     set t ""
     foreach {o pol} [dict get $c outputs] { append t "alter c_[string tolower $o] = $load\n" }
-    set ai 0
-    foreach sc [dict get $c mpw_index] {
+    set ai -1
+    foreach sc [cons_sweep [dict get $c mpw_index]] {
+        incr ai
+        if {![mpw_selected $c high.$ai]} continue
         set tr [expr {$sc/0.6}]
         set Ta 0.2
         set hi [expr {$K*[dict get $c train] + 2.0*$tr}]
-        set lo [expr {$tr + 0.001}]
+        set lo 0.005
         set tend [expr {$Ta + 2.0*$hi + 1.0*$K}]
         set n [expr {max(1, int(ceil(log(($hi-$lo)/$::bisect_res)/log(2))))}]
-        set alt "let pc_0 = [s $Ta]\nlet pc_1 = [s [expr {$Ta+$tr}]]\nlet pc_2 = pc_0 + tv\nlet pc_3 = pc_2 + [s $tr]\n"
-        append alt "alter @v_$ck\[pwl\] = \[ 0 0 \$&pc_0 0 \$&pc_1 $vdd \$&pc_2 $vdd \$&pc_3 0 \]\n"
+        # a clock pulse narrower than its ramp is a triangle (char.tcl alter_pulse)
+        set alt [alter_pulse $ck 0 {} $Ta $tr $vdd]
         set tran "tran [format %.4fp [expr {1000*$::bisect_step}]] [s $tend]\n"
         # widths of every output pulse
         set wm ""
@@ -184,7 +184,6 @@ proc pulse_mpw {c corner} {
         }
         append t "if pass > 0\nlet hi = tv\nelse\nlet lo = tv\nend\ndestroy all\nlet k = k + 1\nend\n"
         append t "echo RES B.mpw.high.$ai \$&hi \$&lo \$&wref_0\n"
-        incr ai
     }
     return $t
 }
@@ -211,6 +210,11 @@ proc pulse_misfit {c corner r} {
     set si 0
     foreach slew [dict get $c slew_index] {
         lassign [pulse_window $c $corner $slew] tr Wh
+        foreach cl [pc_loads $c] {
+            foreach ev {r f} {
+                if {[set bad [unsettled_energy $r E.$si.$ev $cl]] ne ""} { return $bad }
+            }
+        }
         foreach {o pol} [dict get $c outputs] {
             foreach cl [pc_loads $c] {
                 lassign [need $r D.$si.$o $cl] dr df sr sf pk tf
@@ -368,10 +372,7 @@ proc sub_tables {c corner} {
                 }
             }
             if {$ekey ne ""} {
-                append t "meas tran m_e integ i(vdd) from=[s $tk] to=[s $te]\n"
-                append t "meas tran m_b avg i(vdd) from=[s [expr {$te - 0.1*$dur}]] to=[s $te]\n"
-                append t "let m_en = (-$vdd*(m_e - m_b*[s $dur]) - $nsw*0.5*clv*$vdd*$vdd)*1e12\n"
-                append t "echo RES $ekey \$cl \$&m_en\n"
+                append t [event_energy $tk $te [expr {0.1*$dur}] $vdd "$nsw*0.5*clv*$vdd*$vdd" $ekey]
             }
             incr k
         }
@@ -392,14 +393,40 @@ proc sub_plat {c} {
 }
 
 proc sub_constraints {c corner spec} {
-    set t "* ---- constraints: other pulse pins held at 0\n"
+    set t "* ---- constraints: other pulse pins held at 0, every output at the constraint load\n"
     lassign [corner_of $c $corner] sec temp vdd K
     foreach {p outs} [dict get $c latches] {
         append t "alter @v_[string tolower $p]\[pwl\] = \[ 0 0 1 0 \]\n"
     }
+    append t [alter_loads $c [format %.4e [expr {[dict get $c cons_load]*1e-12}]]]
     append t [deck_constraints [sub_plat $c] $corner]
     append t [deck_mpw [sub_plat $c] $corner]
     return $t
+}
+
+# transparent arcs of the first latch: its data pins to its output while its pulse pin is held
+# high (char.tcl's arcs-only table run, in a session of its own with the other pulse pins at 0).
+# Returns output -> {timing groups, rise and fall transition rows}
+proc sub_arcs {cell corner c ports pex dir} {
+    set c2 [sub_plat $c]
+    dict set c2 arcs_only 1
+    dict set c2 data_arc 1
+    dict set c2 tie [concat {*}[lmap l [lrange [sub_chain $c] 1 end] {list [lindex $l 0] 0}]]
+    write_deck $cell $corner $c2 $ports $pex [file join $dir arcs.sp] {tables}
+    run_ngspice $dir arcs.sp arcs.log
+    set r [fit_tables $cell $corner c2 $ports $pex $dir arcs [collect [file join $dir arcs.log]]]
+    lassign [table_events $c2] ev
+    set d [dict get $c2 data]
+    set out [dict create]
+    foreach {o pol} [dict get $c2 outputs] {
+        lassign [arc_tables $c2 $corner $r $o [dict get $ev $d $o rise] [dict get $ev $d $o fall]] tables trr trf
+        set g [timing_text $d combinational [arc_sense $d $d $pol] $tables]
+        foreach b [dict get $c2 data_bar] {
+            append g [timing_text $b combinational [arc_sense $d $d [expr {!$pol}]] $tables]
+        }
+        dict set out $o [list $g $trr $trf]
+    }
+    return $out
 }
 
 proc sub_leakage {c corner} {
@@ -428,6 +455,11 @@ proc sub_leakage {c corner} {
 }
 
 proc sub_misfit {c corner r} {
+    foreach key [lsort -dictionary [dict keys [dict filter $r key E.*]]] {
+        foreach cl [pc_loads $c] {
+            if {[set bad [unsettled_energy $r $key $cl]] ne ""} { return $bad }
+        }
+    }
     set si 0
     foreach slew [dict get $c slew_index] {
         dict for {key v} [dict filter $r key D.$si.*] {
@@ -496,11 +528,9 @@ proc pc_lib_head {cell corner c comment} {
     lassign [corner_of $c $corner] sec temp vdd K
     set ns [llength [dict get $c slew_index]]
     set nl [llength [dict get $c load_index]]
-    set nc [llength [dict get $c cons_index]]
-    set nm [llength [dict get $c mpw_index]]
     set t "/* $cell at $corner: generated by flow/char/pulse_char.tcl from the Magic-extracted netlist with\n"
     append t "   parasitics, ngspice, [file tail [file dirname [file dirname [model_lib]]]]/ngspice/sky130.lib.spice section $sec.\n"
-    append t "$comment */\n"
+    append t "$comment\n[criterion_comment] */\n"
     append t "library (\"${cell}__$corner\") \{\n"
     append t "    delay_model : \"table_lookup\";\n"
     append t "    time_unit : \"1ns\";\n    voltage_unit : \"1V\";\n    current_unit : \"1mA\";\n"
@@ -524,10 +554,9 @@ proc pc_lib_head {cell corner c comment} {
     append t "    power_lut_template (\"pwr_${ns}_${nl}\") {\n        variable_1 : \"input_transition_time\";\n        variable_2 : \"total_output_net_capacitance\";\n        $i1\n        $i2\n    }\n"
     append t "    power_lut_template (\"pwr_in_${ns}\") {\n        variable_1 : \"input_transition_time\";\n        $i1\n    }\n"
     if {[dict get $c type] eq "sub"} {
-        append t "    lu_table_template (\"vio_${nc}_${nc}\") {\n        variable_1 : \"related_pin_transition\";\n        variable_2 : \"constrained_pin_transition\";\n"
-        append t "        index_1(\"[join [lmap x [lseq 1 $nc] {format %d $x}] {, }]\");\n        index_2(\"[join [lmap x [lseq 1 $nc] {format %d $x}] {, }]\");\n    }\n"
+        append t [vio_template $c]
     }
-    append t "    lu_table_template (\"mpw_${nm}\") {\n        variable_1 : \"related_pin_transition\";\n        index_1(\"[join [lmap x [lseq 1 $nm] {format %d $x}] {, }]\");\n    }\n"
+    append t [mpw_template $c]
     return $t
 }
 
@@ -537,19 +566,6 @@ proc pc_pg_pins {ports} {
     if {"VNB" in $ports} { append t "        pg_pin (\"VNB\") {\n            pg_type : \"pwell\";\n            physical_connection : \"device_layer\";\n            voltage_name : \"VNB\";\n        }\n" }
     if {"VPB" in $ports} { append t "        pg_pin (\"VPB\") {\n            pg_type : \"nwell\";\n            physical_connection : \"device_layer\";\n            voltage_name : \"VPB\";\n        }\n" }
     if {"VPWR" in $ports} { append t "        pg_pin (\"VPWR\") {\n            pg_type : \"primary_power\";\n            voltage_name : \"VPWR\";\n        }\n" }
-    return $t
-}
-
-proc pc_mpw_group {c r ck} {
-    set nm [llength [dict get $c mpw_index]]
-    set row {}
-    for {set a 0} {$a < $nm} {incr a} {
-        lassign [need $r B.mpw.high.$a] hi lo
-        lappend row [fmt [expr {$hi*1e9}]]
-    }
-    set t "            timing () {\n                related_pin : \"$ck\";\n                timing_type : \"min_pulse_width\";\n"
-    append t [table2 "rise_constraint (\"mpw_${nm}\")" [dict get $c mpw_index] "" [list $row] "                "]
-    append t "            }\n"
     return $t
 }
 
@@ -589,12 +605,13 @@ proc pulse_liberty {cell corner c r area ports} {
     for {set i 0} {$i < $ns} {incr i} { lappend row [fmt [lindex [need $r E.$i.f $cl0] 0]] }
     append t [table2 "fall_power (\"pwr_in_${ns}\")" $si "" [list $row] "                "]
     append t "            }\n            max_transition : [fmt [lindex $si end]];\n"
-    append t [pc_mpw_group $c $r $ck]
+    append t [mpw_group $c $r $ck high]
     append t "        }\n"
     foreach o $outs {
         append t "        pin (\"$o\") {\n            direction : \"output\";\n"
         append t "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
-        append t "            max_capacitance : [fmt6 [lindex $li end]];\n"
+        set trs [list [pc_rows $c $r D.%i.$o 2] [pc_rows $c $r D.%i.$o 3]]
+        append t "            max_capacitance : [fmt6 [max_cap_for $trs $li 1.5]];\n            max_transition : 1.5;\n"
         if {$o eq [lindex $outs 0]} {
             append t "            internal_power () {\n                related_pin : \"$ck\";\n"
             append t [table2 "rise_power (\"pwr_${ns}_${nl}\")" $si $li [pc_rows $c $r E.%i.r 0 1] "                "]
@@ -613,13 +630,12 @@ proc pulse_liberty {cell corner c r area ports} {
     return $t
 }
 
-proc sub_liberty {cell corner c r area ports spec} {
+proc sub_liberty {cell corner c r area ports spec arcs} {
     lassign [corner_of $c $corner] sec temp vdd K
     set si [dict get $c slew_index]
     set li [dict get $c load_index]
     set ns [llength $si]
     set nl [llength $li]
-    set nc [llength [dict get $c cons_index]]
     set d [dict get $c data]
     set db [dict get $c data_bar]
     set chain [sub_chain $c]
@@ -633,7 +649,8 @@ proc sub_liberty {cell corner c r area ports spec} {
     append cm "   the user's. Setup/hold of $d/$db (switched together) to the falling edge of $ck1 at\n"
     append cm "   [format %.1f [expr {1000*[dict get $c cons_load]}]] fF on [lindex $outs1 0] (char.tcl plat rules); min_pulse_width on $ck1 only.\n"
     append cm "   Energy per pulse: on the arc of the output it writes, or on the pulse pin (rise_power) for a\n"
-    append cm "   pulse that rewrites the stored value. Leakage: every latch 0 or 1 with $d 0 or 1."
+    append cm "   pulse that rewrites the stored value. Leakage: every latch 0 or 1 with $d 0 or 1.\n"
+    append cm "   Transparent arcs: $d/$db to [lindex $outs1 0] with $ck1 held high (combinational), the other pulse pins low."
     set t [pc_lib_head $cell $corner $c $cm]
     append t "    cell (\"$cell\") {\n        area : [format %.4f $area];\n"
     set tot 0.0
@@ -671,7 +688,7 @@ proc sub_liberty {cell corner c r area ports spec} {
             append t [table2 "rise_power (\"pwr_in_${ns}\")" $si "" [list $row] "                "]
             append t [table2 "fall_power (\"pwr_in_${ns}\")" $si "" [list [lrepeat $ns [fmt 0]]] "                "]
             append t "            }\n            max_transition : [fmt [lindex $si end]];\n"
-            if {$pin eq $ck1} { append t [pc_mpw_group $c $r $ck1] }
+            if {$pin eq $ck1} { append t [mpw_group $c $r $ck1 high] }
         }
         append t "        }\n"
     }
@@ -680,7 +697,9 @@ proc sub_liberty {cell corner c r area ports spec} {
         foreach o $outs {
             append t "        pin (\"$o\") {\n            direction : \"output\";\n"
             append t "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
-            append t "            max_capacitance : [fmt6 [lindex $li end]];\n"
+            set trs [list [pc_rows $c $r D.%i.$o.rise 1] [pc_rows $c $r D.%i.$o.fall 1]]
+            if {[dict exists $arcs $o]} { lappend trs {*}[lrange [dict get $arcs $o] 1 end] }
+            append t "            max_capacitance : [fmt6 [max_cap_for $trs $li 1.5]];\n            max_transition : 1.5;\n"
             if {$o eq [lindex $outs 0]} {
                 append t "            internal_power () {\n                related_pin : \"$p\";\n"
                 foreach dir {rise fall} {
@@ -688,6 +707,7 @@ proc sub_liberty {cell corner c r area ports spec} {
                 }
                 append t "            }\n"
             }
+            if {[dict exists $arcs $o]} { append t [lindex [dict get $arcs $o] 0] }
             append t "            timing () {\n                related_pin : \"$p\";\n"
             append t "                timing_type : \"rising_edge\";\n                timing_sense : \"non_unate\";\n"
             foreach dir {rise fall} {
@@ -740,7 +760,8 @@ proc pulse_characterize {cell corner out} {
     if {$type eq "pulse"} {
         set lib [pulse_liberty $cell $corner $c $r [cell_area $cell] $ports]
     } else {
-        set lib [sub_liberty $cell $corner $c $r [cell_area $cell] $ports $spec]
+        set arcs [sub_arcs $cell $corner $c $ports $pex $dir]
+        set lib [sub_liberty $cell $corner $c $r [cell_area $cell] $ports $spec $arcs]
     }
     set f [open $out w]; puts -nonewline $f $lib; close $f
     write_record [file rootname $out].res "$cell $corner: ngspice results of flow/char (deck digest, RES lines per session)"
