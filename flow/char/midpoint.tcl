@@ -59,7 +59,7 @@ proc recorded_requirement {res kind dir i j} {
 }
 
 proc recorded_mpw {res kind i} {
-    set keys [lsearch -all -inline -regexp [dict keys $res] "^B\\.mpw\\.$kind\\.$i(\\.\[01\])?\$"]
+    set keys [lsearch -all -inline -regexp [dict keys $res] "^B\\.mpw\\.$kind\\.${i}(\\.\[01\])?\$"]
     if {![llength $keys]} { error "no recorded B.mpw.$kind.$i" }
     return [expr {1e9*[tcl::mathfunc::max {*}[lmap k $keys {lindex [dict get $res $k] 0}]]}]
 }
