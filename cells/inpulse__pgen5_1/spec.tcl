@@ -37,8 +37,9 @@ dict set spec inner_cut {{locali 0.325 0.085 0.495 0.33} {locali 1.205 0.085 1.3
 # Liberty (flow/char/pulse_char.tcl, type pulse): per output a rising_edge arc from CLK with
 # cell_rise = CLK rise -> pulse start and cell_fall = CLK rise -> pulse end (50 % points), the
 # outputs have no function (pulses are not Boolean functions of CLK; declare them as clocks in
-# SDC). train: length (ns at tt, scaled by the corner) of the CLK high time that holds the whole
-# pulse train; load_index: loads every pulse still drives to 90 % of VDD at every corner and slew.
+# SDC; a statetable names the node ending each pulse, so tools treat the cell as sequential).
+# train: length (ns at tt, scaled by the corner) of the CLK high time that holds the whole pulse
+# train; load_index: loads every pulse still drives to 90 % of VDD at every corner and slew.
 dict set spec char {
     type pulse
     clock CLK

@@ -30,7 +30,8 @@ dict set spec swap_pair {CLK CKP}
 dict set spec inner_cut {{locali 0.325 0.085 0.495 0.33} {locali 1.205 0.085 1.375 0.33}}
 # Liberty (flow/char/pulse_char.tcl, type pulse): per output a rising_edge arc from CLK with
 # cell_rise = CLK rise -> pulse start and cell_fall = CLK rise -> pulse end (50 % points), the
-# output has no function (a pulse is not a Boolean function of CLK; declare it as a clock in SDC).
+# output has no function (a pulse is not a Boolean function of CLK; declare it as a clock in SDC);
+# a statetable names the delayed node that ends the pulse, so tools treat the cell as sequential.
 # train: length (ns at tt, scaled by the corner) of the CLK high time that holds the whole pulse;
 # load_index: loads the pulse still drives to 90 % of VDD at every corner and input slew.
 dict set spec char {

@@ -10,7 +10,9 @@
 #          table point must give a pulse that reaches 90 % of VDD (the load index is the range
 #          the pulse still drives, spec char load_index). The outputs have no function (a pulse
 #          is not a Boolean function of CLK); they are clocks to be declared in SDC
-#          (create_clock / create_generated_clock on the pin, edges from these arcs).
+#          (create_clock / create_generated_clock on the pin, edges from these arcs). A
+#          statetable names the cell's state: per output the node that ends its pulse, the
+#          stage input after an inverting delay chain (settled value !CLK; see pc_statetable).
 #          Clock pin capacitance (rise/fall, from the charge of an edge), internal power:
 #          energy of the whole rising-edge event (pulse rise and fall) less C*V^2 per pulsing
 #          output, as rise_power of the first output's arc (its fall_power 0: the pulse end is
@@ -29,10 +31,11 @@
 #          constraint runs, reused); min_pulse_width (high) of that pulse pin (char.tcl's plat
 #          run); pin capacitances; energy per pulse (on the arc of the output it writes, and on
 #          the pulse pin for a pulse that writes the value already stored); leakage for all
-#          latches at 0 and at 1, with data 0 and 1. No state or function groups: the latches
-#          are internal and each depends on the previous latch's output, which the Liberty
-#          does not express; the order of the phases (latch k pulses after latch k+1) is the
-#          user's, checked with the pulse generator's arcs as generated clocks.
+#          latches at 0 and at 1, with data 0 and 1. A statetable gives the five latches (one
+#          node each, the outputs tied to them): with one pulse high its latch takes its data,
+#          with none high all hold; overlapping pulses are left unspecified: the order of the
+#          phases (latch k pulses after latch k+1) is the user's, checked with the pulse
+#          generator's arcs as generated clocks. No function groups.
 #
 # Result keys (RES lines): D.<slew>.<out>.<rise|fall> <load> delay transition [peak] (pulse: one
 # key per output and slew with delay_rise delay_fall tr_rise tr_fall peak).
@@ -553,6 +556,72 @@ proc pc_mpw_group {c r ck} {
     return $t
 }
 
+# statetable group of a cell with no ff or latch group. Why it is written: yosys's read_liberty
+# (ORFS synth_stdcells.tcl) marks every cell with no ff, ff_bank, latch, latch_bank or statetable
+# group as an abc9 box, a combinational cell to be timed by its combinational arcs; its -wb
+# -unit_delay read then skips a cell whose output has no function, so the box keeps no arcs and
+# abc_new (ORFS with SWAP_ARITH_OPERATORS) stops on it, used or not: "Module ... with
+# (* abc9_box *) has no timing". A statetable, as the kit writes for its clock gates (dlclkp),
+# states that the cell holds state; it changes no timing arc. rows: {inputs currents nexts}
+proc pc_statetable {inputs nodes rows} {
+    set t "        statetable (\"[join $inputs]\", \"[join $nodes]\") \{\n            table : \""
+    append t [join [lmap row $rows {join $row " : "}] ", \\\n                     "]
+    append t "\";\n        \}\n"
+    return $t
+}
+
+# pulse generator: per output the node that ends its pulse (the stage input after three
+# inverters, cells/*/<cell>.cdl d3); the pulse is the time it lags the clock, so its settled value
+# is !clock. The outputs stay without function: a pulse is not a function of these values.
+proc pulse_statetable {c} {
+    set nodes [lmap {o p} [dict get $c outputs] {string cat D_ $o}]
+    set any [join [lrepeat [llength $nodes] -]]
+    set rows [list [list L $any [join [lrepeat [llength $nodes] H]]] \
+                  [list H $any [join [lrepeat [llength $nodes] L]]]]
+    return [pc_statetable [list [dict get $c clock]] $nodes $rows]
+}
+
+# state node of the latch that drives output o
+proc sub_node {c o} {
+    foreach l [sub_chain $c] {
+        if {$o in [lindex $l 1]} { return I[lindex $l 1 0] }
+    }
+    error "output $o belongs to no latch"
+}
+
+# sub shift register: one node per latch. No pulse high: every latch holds; one pulse high: its
+# latch takes its data (the first from data/data_bar as an SSASPL: 1 0 -> H, 0 1 -> L, 0 0 holds,
+# 1 1 -> X; the others the previous latch's node); overlapping pulses are not specified.
+proc sub_statetable {c} {
+    set chain [sub_chain $c]
+    set pins [lmap l $chain {lindex $l 0}]
+    set nodes [lmap l $chain {sub_node $c [lindex $l 1 0]}]
+    set n [llength $chain]
+    set any [lrepeat $n -]
+    set rows [list [list "[lrepeat $n L] - -" $any [lrepeat $n N]]]
+    for {set k 0} {$k < $n} {incr k} {
+        set ck [lreplace [lrepeat $n L] $k $k H]
+        if {$k == 0} {
+            foreach {d db next} {H L H L H L L L N H H X} {
+                lappend rows [list "$ck $d $db" $any [lreplace [lrepeat $n N] 0 0 $next]]
+            }
+        } else {
+            foreach v {L H} {
+                lappend rows [list "$ck - -" [lreplace $any $k-1 $k-1 $v] [lreplace [lrepeat $n N] $k $k $v]]
+            }
+        }
+    }
+    set inputs [concat $pins [list [dict get $c data] [dict get $c data_bar]]]
+    return [pc_statetable $inputs $nodes $rows]
+}
+
+# output o's tie to its latch node: the node itself, or its complement (polarity 0 in the spec)
+proc sub_pin_state {c o} {
+    set node [sub_node $c $o]
+    if {[dict get [dict get $c outputs] $o]} { return "            internal_node : \"$node\";\n" }
+    return "            state_function : \"!$node\";\n"
+}
+
 proc pulse_liberty {cell corner c r area ports} {
     lassign [corner_of $c $corner] sec temp vdd K
     set ck [dict get $c clock]
@@ -563,10 +632,12 @@ proc pulse_liberty {cell corner c r area ports} {
     set outs [lmap {o p} [dict get $c outputs] {set o}]
     set cm "   Pulse generator: every rising $ck edge gives one positive pulse on [join $outs {, }]. Per output a\n"
     append cm "   rising_edge arc from $ck: cell_rise = $ck rise to pulse start, cell_fall = $ck rise to pulse end\n"
-    append cm "   (50 % points); outputs have no function (declare them as clocks in SDC). Every table point\n"
-    append cm "   gives a pulse reaching 90 % of VDD. Internal power: rising-edge event energy (both pulse edges,\n"
-    append cm "   less C*V^2 per output) as rise_power of the $ck -> [lindex $outs 0] arc; falling-edge energy on $ck.\n"
-    append cm "   min_pulse_width: narrowest $ck high time keeping every pulse at >= 90 % of VDD and of its width."
+    append cm "   (50 % points); outputs have no function (declare them as clocks in SDC). The statetable names\n"
+    append cm "   the node ending each pulse (settled value !$ck) so that tools treat the cell as sequential.\n"
+    append cm "   Every table point gives a pulse reaching 90 % of VDD. Internal power: rising-edge event energy\n"
+    append cm "   (both pulse edges, less C*V^2 per output) as rise_power of the $ck -> [lindex $outs 0] arc; falling-edge\n"
+    append cm "   energy on $ck. min_pulse_width: narrowest $ck high time keeping every pulse at >= 90 % of VDD and\n"
+    append cm "   of its width."
     set t [pc_lib_head $cell $corner $c $cm]
     append t "    cell (\"$cell\") {\n        area : [format %.4f $area];\n"
     set l0 [lindex [need $r L.0] 0]
@@ -609,6 +680,7 @@ proc pulse_liberty {cell corner c r area ports} {
         }
         append t "            }\n        }\n"
     }
+    append t [pulse_statetable $c]
     append t "    }\n\}\n"
     return $t
 }
@@ -628,9 +700,10 @@ proc sub_liberty {cell corner c r area ports spec} {
     set cm "   Pulsed-latch shift register: [llength $chain] SSASPL latches, each written while its pulse pin is high\n"
     append cm "   ([join [lmap l $chain {format %s->%s [lindex $l 0] [join [lindex $l 1] /]}] {, }]; latch k takes the output of\n"
     append cm "   latch k-1, the first $d/$db). Per output a rising_edge arc from its pulse pin (cell_rise: a 1\n"
-    append cm "   written, cell_fall: a 0 written, from the pulse's rising edge, [format %.2f [dict get $c pw]] ns pulses). No state\n"
-    append cm "   or function groups: the latch-to-latch order (phases [join [lreverse [lmap l $chain {lindex $l 0}]] {, }]) is\n"
-    append cm "   the user's. Setup/hold of $d/$db (switched together) to the falling edge of $ck1 at\n"
+    append cm "   written, cell_fall: a 0 written, from the pulse's rising edge, [format %.2f [dict get $c pw]] ns pulses). The\n"
+    append cm "   statetable gives the latches for one pulse high at a time, overlapping pulses unspecified: the\n"
+    append cm "   latch-to-latch order (phases [join [lreverse [lmap l $chain {lindex $l 0}]] {, }]) is the user's. No functions.\n"
+    append cm "   Setup/hold of $d/$db (switched together) to the falling edge of $ck1 at\n"
     append cm "   [format %.1f [expr {1000*[dict get $c cons_load]}]] fF on [lindex $outs1 0] (char.tcl plat rules); min_pulse_width on $ck1 only.\n"
     append cm "   Energy per pulse: on the arc of the output it writes, or on the pulse pin (rise_power) for a\n"
     append cm "   pulse that rewrites the stored value. Leakage: every latch 0 or 1 with $d 0 or 1."
@@ -679,6 +752,7 @@ proc sub_liberty {cell corner c r area ports spec} {
         lassign $l p outs
         foreach o $outs {
             append t "        pin (\"$o\") {\n            direction : \"output\";\n"
+            append t [sub_pin_state $c $o]
             append t "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
             append t "            max_capacitance : [fmt6 [lindex $li end]];\n"
             if {$o eq [lindex $outs 0]} {
@@ -697,6 +771,7 @@ proc sub_liberty {cell corner c r area ports spec} {
             append t "            }\n        }\n"
         }
     }
+    append t [sub_statetable $c]
     append t "    }\n\}\n"
     return $t
 }
