@@ -71,7 +71,8 @@ proc sta_check {lib} {
     set f [open [file join $dir sta.log] w]; puts -nonewline $f $out; close $f
     set ok 1
     if {$rc} { puts "FAIL sta exited with an error"; set ok 0 }
-    foreach bad {{^Error} {^Warning: .*(lib|liberty)} {unsupported} {not found}} {
+    # OpenSTA 3.1 numbers its warnings ("Warning 1303: <file> line 193, table row has ...")
+    foreach bad {{^Error} {^Warning( \d+)?: .*(lib|liberty)} {unsupported} {not found}} {
         if {[regexp -line -nocase $bad $out line]} { puts "FAIL sta: $line"; set ok 0 }
     }
     # a timed path through the cell's clock pin with a slack
