@@ -16,7 +16,7 @@ LABS := $(notdir $(wildcard labs/[0-9]*))
 LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt) \
            $(foreach l,$(LABS),$(if $(wildcard labs/$(l)/planted.tcl),build/labs/$(l).planted.txt))
 
-.PHONY: all docs compare kit_char check checks faults labs xor robust liberty libchecks lib lef refs lab block clean
+.PHONY: all docs compare kit_char check checks faults labs xor robust liberty libchecks synth lib lef refs lab block clean
 .DELETE_ON_ERROR:
 
 all: lib refs docs
@@ -92,9 +92,28 @@ liberty: $(FRESHLIBS)
 # the recorded results must equal the committed one byte for byte. resim simulates one arc of
 # every cell afresh (within 10 % of its table value).
 CHECK_CORNER := tt_025C_1v80
+# ORFS synthesis (yosys, SWAP_ARITH_OPERATORS=1 as in ORFS's gcd) of a design of ours that uses
+# none of our cells, with our tt Liberty beside the kit's (flow/synth_check.tcl): the Liberty the
+# writer gives today (replayed from the records) must synthesize; the tt files of pgen_1,
+# pgen5_1 and sub4_1 as committed before their statetable (tests/cases/synth/before/) must stop
+# synthesis with yosys's abc9_box error
+SYNTH_BEFORE := $(wildcard tests/cases/synth/before/*.lib)
+SYNTH_NOW := $(LIBCELLS:%=build/replay/%__$(CHECK_CORNER).lib)
+SYNTH_OTHERS := $(filter-out $(SYNTH_BEFORE:tests/cases/synth/before/%=lib/liberty/%),$(wildcard lib/liberty/*__$(CHECK_CORNER).lib))
+SYNTH_DEPS := flow/synth_check.tcl flow/orfs_make.tcl $(wildcard tests/cases/synth/*.*)
+SYNTHCHECKS := build/synth/synth_orfs.txt build/synth/synth_orfs_old.txt
+synth: $(SYNTHCHECKS)
+build/synth/synth_orfs.txt: $(SYNTH_NOW) $(SYNTH_DEPS)
+	@mkdir -p build/synth; rm -f $@
+	@tclsh flow/synth_check.tcl pass $@ $(SYNTH_NOW) > $@.log 2>&1 || true
+	@test -f $@ || echo "synth_orfs FAIL flow/synth_check.tcl crashed, see $@.log" > $@
+build/synth/synth_orfs_old.txt: $(SYNTH_BEFORE) $(SYNTH_OTHERS) $(SYNTH_DEPS)
+	@mkdir -p build/synth; rm -f $@
+	@tclsh flow/synth_check.tcl caught $@ $(SYNTH_BEFORE) $(SYNTH_OTHERS) > $@.log 2>&1 || true
+	@test -f $@ || echo "synth_orfs_old_caught FAIL flow/synth_check.tcl crashed, see $@.log" > $@
 FRESH_CELLS := $(filter $(LIBCELLS),$(shell cat flow/char/fresh_cells))
 LIBCHECKS := $(foreach c,$(LIBCELLS),build/libcheck/$(c).txt) $(foreach c,$(FRESH_CELLS),build/libcheck/$(c).fresh.txt)
-libchecks: $(LIBCHECKS)
+libchecks: $(LIBCHECKS) $(SYNTHCHECKS)
 build/libcheck/%.fresh.txt: build/liberty/%__$(CHECK_CORNER).lib
 	@mkdir -p build/libcheck
 	@{ if cmp -s build/liberty/$*__$(CHECK_CORNER).lib lib/liberty/$*__$(CHECK_CORNER).lib; then echo "equal_$(CHECK_CORNER) ok"; \

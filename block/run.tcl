@@ -6,6 +6,7 @@
 set repo [file dirname [file dirname [file normalize [info script]]]]
 cd $repo
 source [file join $repo flow checks.tcl]
+source [file join $repo flow orfs_make.tcl]
 set work [file join $repo build block]
 set results [file join $work results sky130hd inpulse_block base]
 set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
@@ -94,25 +95,14 @@ proc build_gds {} {
 }
 
 # ORFS is run in build/block (WORK_HOME) with its Makefile and our DESIGN_CONFIG, one make job
-# (NUM_CORES=2 gives the tools two threads). Its Makefile is not safe under make -j: 2_1_floorplan.sdc
-# and 5_1_grt.sdc are side products without a rule of their own, so a -j run (the jobserver and -k
-# that `make -k -j2 check` exports in MAKEFLAGS) stops with "No rule to make target ...sdc". The
-# parent make's variables are therefore removed from the environment of the ORFS make.
+# (NUM_CORES=2 gives the tools two threads); flow/orfs_make.tcl clears the parent make's variables.
 proc run_orfs {} {
     foreach d {results logs reports objects} { file delete -force [file join $::work $d] }
     set lefs [lmap c [concat [our_cells] inpulse__tap_1] {file normalize [file join lib lef $c.lef]}]
     set libs [flow_libs]
-    set cwd [pwd]; cd $::work
     set ::env(INPULSE) $::repo
-    set saved {}
-    foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES GNUMAKEFLAGS} {
-        if {[info exists ::env($v)]} { lappend saved $v $::env($v); unset ::env($v) }
-    }
-    set code [catch {exec timeout 2400 make -j1 -f [file join $::env(FLOW_HOME) Makefile] \
-        WORK_HOME=$::work DESIGN_CONFIG=[file join $::repo block config.mk] NUM_CORES=2 \
-        TAP_CELL_NAME=inpulse__tap_1 "ADDITIONAL_LEFS=$lefs" "ADDITIONAL_LIBS=$libs" > flow.log 2>@1} msg]
-    foreach {v x} $saved { set ::env($v) $x }
-    cd $cwd
+    set code [orfs_make $::work [file join $::repo block config.mk] [file join $::work flow.log] 2400 \
+        NUM_CORES=2 TAP_CELL_NAME=inpulse__tap_1 "ADDITIONAL_LEFS=$lefs" "ADDITIONAL_LIBS=$libs"]
     return [expr {$code == 0 && [file exists [file join $::results 6_final.gds]]}]
 }
 

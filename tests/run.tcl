@@ -76,6 +76,14 @@ foreach cell $fresh {
     }
 }
 
+# ORFS synthesis (SWAP_ARITH_OPERATORS=1) of a design of ours with our tt Liberty beside the kit's:
+# the writer's Liberty (replayed records) synthesizes; the Liberty as committed before the
+# statetable (tests/cases/synth/before/) stops synthesis with yosys's abc9_box error
+foreach {name file} {synth_orfs build/synth/synth_orfs.txt synth_orfs_old_caught build/synth/synth_orfs_old.txt} {
+    set line [lindex [read_lines $file] 0]
+    outcome liberty.$name [regexp "^$name ok " $line] [expr {$line eq "" ? "not run ($file)" : $line}]
+}
+
 # the extracted netlist in canonical element order (flow/netlist.tcl): the hand-written case and
 # its shuffled copy agree, a changed value does not, the form is idempotent; and every cell's two
 # extractions in make check (the checks' and the characterization's) are byte-equal
