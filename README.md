@@ -16,11 +16,12 @@ extraction against its Verilog model.
 | target | what it does |
 |---|---|
 | `make` | regenerates `lib/lef/*.lef` from the .mag sources and copies `../shared/references` into `docs/references/` |
-| `make check` | per cell, in parallel (`JOBS` jobs, default: the number of online cores, `getconf _NPROCESSORS_ONLN`; `nproc` would say 1 because the Makefile exports OMP_NUM_THREADS=1, which nproc honours): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte (and its decks' digests with the committed session record), ss and ff replayed from their committed records and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed`. Stages run in turn (checks, faults, labs+robust+xor, libchecks+block), each with `make -j`; the wall time of each and the total are printed and kept in build/stage_times.txt |
+| `make check` | per cell, in parallel (`JOBS` jobs, default: the number of online cores, `getconf _NPROCESSORS_ONLN`; `nproc` would say 1 because the Makefile exports OMP_NUM_THREADS=1, which nproc honours): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte (and its decks' digests with the committed session record), ss and ff replayed from their committed records and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught), ORFS synthesis with the tt Liberty (`make synth`); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed`. Stages run in turn (checks, faults, labs+robust+xor, libchecks+block), each with `make -j`; the wall time of each and the total are printed and kept in build/stage_times.txt |
 | `make lab LAB=01` | grades the lab's reference cell (`tclsh labs/01_*/check.tcl [layout.mag]` grades any layout) |
 | `make lib` | regenerates `lib/lef/` and `lib/liberty/` with each Liberty's session record `.res` (flow/char, one ngspice session per cell and corner, plus one per tied input pin) |
 | `make docs` | datasheets in `docs/datasheets/` from lib/ and the built GDS, and `docs/kit_compare.md` |
 | `make compare` | `docs/kit_compare.md` only: each cell against its nearest sky130_fd_sc_hd cell as OpenSTA reads both Liberty files (area, clock-to-Q, setup/hold, energy per cycle, leakage at tt and ss; `flow/kit_compare.tcl`) |
+| `make synth` | ORFS sky130hd synthesis (yosys only, SWAP_ARITH_OPERATORS=1 as in ORFS's gcd) of `tests/cases/synth/synth_counter.v`, which uses none of our cells, with our tt Liberty (replayed from the records) beside the kit's: `build/synth/synth_orfs.txt`; the same run with the pgen/sub Liberty as committed before their statetable (`tests/cases/synth/before/`) must stop with yosys's abc9_box error: `build/synth/synth_orfs_old.txt` (`flow/synth_check.tcl`, about 5 s each) |
 | `make block` | the OpenROAD (ORFS sky130hd) block with merged-GDS DRC, LVS and OpenSTA (`block/run.tcl`) |
 
 ## Cells and labs
@@ -132,10 +133,25 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   the tested edge; both q0 are run and the Liberty takes the larger value (the same cases as
   labs/08_edff/setup_hold.tcl, whose five-corner spread is docs/edff_setup_hold.md).
 
+- Statetables in the Liberty of pgen_1, pgen5_1 and sub4_1: yosys's `read_liberty` (ORFS
+  `synth_stdcells.tcl`) makes every cell without an ff, ff_bank, latch, latch_bank or statetable
+  group an abc9 box, timed by its combinational arcs; the `-wb -unit_delay` read skips a cell with
+  an output without function, so the box has no arcs, and abc_new (ORFS with SWAP_ARITH_OPERATORS,
+  as its own gcd config) stopped on it even when the design used none of our cells: "Module
+  'inpulse__pgen5_1' with (* abc9_box *) has no timing" (DONT_USE does not help: the check runs on
+  every box in the design; ORFS's `UNSET_ABC9_BOX_CELLS` works only as `=inpulse__pgen_1 ...`,
+  since a plain name does not select a blackbox module). A pulse is not a Boolean function of CLK, so
+  the outputs keep no function; instead flow/char/pulse_char.tcl writes a statetable, as the kit
+  does for its clock gates (dlclkp): for a pulse generator the delayed node that ends each pulse
+  (settled value !CLK), for sub4_1 its five latches (one pulse high at a time; overlapping pulses
+  unspecified), the sub4_1 outputs tied to their latch nodes. No number changed: the files were
+  rewritten by replaying the committed records, and the OpenSTA reports of `sta_check` are identical.
+
 - Block: `make block` runs inside `make -k -j2 check`, which exports `-j`/`-k` in MAKEFLAGS.
   The ORFS Makefile is not safe under `-j` (2_1_floorplan.sdc and 5_1_grt.sdc have no rule of
-  their own: "No rule to make target ...2_1_floorplan.sdc"), so `block/run.tcl` clears MAKEFLAGS,
-  MFLAGS, MAKELEVEL and MAKEOVERRIDES and runs ORFS with `-j1`, NUM_CORES=2. OpenSTA 3.1.0
+  their own: "No rule to make target ...2_1_floorplan.sdc"), so `flow/orfs_make.tcl` (used by
+  `block/run.tcl` and `flow/synth_check.tcl`) clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES
+  and runs ORFS with `-j1`; the block with NUM_CORES=2. OpenSTA 3.1.0
   crashes (signal 11) on `report_dcalc` for a cell without Liberty and when a pin's
   `arrival_max_rise` is read before the first timing update; `block/sta.tcl` avoids both. ORFS's
   floorplan dead-logic removal deletes the pgen cells; the block keeps them with a dont_touch
