@@ -112,7 +112,24 @@ build/synth/synth_orfs_old.txt: $(SYNTH_BEFORE) $(SYNTH_OTHERS) $(SYNTH_DEPS)
 	@tclsh flow/synth_check.tcl caught $@ $(SYNTH_BEFORE) $(SYNTH_OTHERS) > $@.log 2>&1 || true
 	@test -f $@ || echo "synth_orfs_old_caught FAIL flow/synth_check.tcl crashed, see $@.log" > $@
 FRESH_CELLS := $(filter $(LIBCELLS),$(shell cat flow/char/fresh_cells))
-LIBCHECKS := $(foreach c,$(LIBCELLS),build/libcheck/$(c).txt) $(foreach c,$(FRESH_CELLS),build/libcheck/$(c).fresh.txt)
+# the gates of issue 12 on every committed Liberty (flow/char/lib_gates.tcl): output limits, the
+# constraint and pulse-width tables against every recorded sweep point and the tightest
+# midpoints simulated afresh, the pulsed latches' transparent arcs against OpenSTA; and the
+# gates themselves at their limits and on the files committed before them (tests/faults/liberty_gates.tcl)
+GATECHECKS := $(foreach c,$(LIBCELLS),$(foreach k,$(CORNERS),build/libcheck/$(c).$(k).gates.txt))
+GATETESTS := $(foreach g,limits midpoint transparent,build/libcheck/gates_$(g).txt)
+define gate_rules
+build/libcheck/$(1).$(2).gates.txt: build/char/$(1)/ext/$(1).pex.spice lib/liberty/$(1)__$(2).lib lib/liberty/$(1)__$(2).res cells/$(1)/spec.tcl $(wildcard flow/char/*.tcl) flow/liberty_read.tcl
+	@mkdir -p build/libcheck
+	@CHAR_PEX=$$< tclsh flow/char/lib_gates.tcl $(1) $(2) > $$@.tmp 2>&1; mv $$@.tmp $$@
+endef
+$(foreach c,$(LIBCELLS),$(foreach k,$(CORNERS),$(eval $(call gate_rules,$(c),$(k)))))
+build/libcheck/gates_%.txt: tests/faults/liberty_gates.tcl $(wildcard flow/char/*.tcl) $(wildcard tests/cases/liberty_before/*.lib) \
+  $(wildcard lib/liberty/*.lib) build/char/inpulse__ssaspl_1/ext/inpulse__ssaspl_1.pex.spice
+	@mkdir -p build/libcheck
+	@tclsh tests/faults/liberty_gates.tcl $* > $@.tmp 2>&1; mv $@.tmp $@
+LIBCHECKS := $(foreach c,$(LIBCELLS),build/libcheck/$(c).txt) $(foreach c,$(FRESH_CELLS),build/libcheck/$(c).fresh.txt) \
+  $(GATECHECKS) $(GATETESTS)
 libchecks: $(LIBCHECKS) $(SYNTHCHECKS)
 build/libcheck/%.fresh.txt: build/liberty/%__$(CHECK_CORNER).lib
 	@mkdir -p build/libcheck

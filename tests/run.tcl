@@ -84,6 +84,48 @@ foreach {name file} {synth_orfs build/synth/synth_orfs.txt synth_orfs_old_caught
     outcome liberty.$name [regexp "^$name ok " $line] [expr {$line eq "" ? "not run ($file)" : $line}]
 }
 
+# the gates of issue 12 on every committed Liberty (flow/char/lib_gates.tcl): output limits,
+# constraint and pulse-width tables never below a measured requirement (every recorded sweep
+# point; the tightest midpoints simulated afresh), the pulsed latches' transparent arcs against
+# OpenSTA at tt and ss
+proc has_transparent_check {cell} {
+    set ip [interp create]
+    $ip eval {set spec [dict create]}
+    $ip eval [list source cells/$cell/spec.tcl]
+    set r [$ip eval {dict exists $spec transparent_check}]
+    interp delete $ip
+    return $r
+}
+foreach cell [cells] {
+    foreach k {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95} {
+        set file build/libcheck/$cell.$k.gates.txt
+        set names [list limits_$k midpoint_$k]
+        if {[has_transparent_check $cell] && $k ne "ff_n40C_1v95"} { lappend names transparent_$k }
+        set seen [dict create]
+        foreach line [read_lines $file] {
+            if {[regexp {^(\S+) (ok|FAIL) ?(.*)$} $line -> name status detail]} { dict set seen $name [list $status $detail] }
+        }
+        foreach name $names {
+            if {[dict exists $seen $name]} {
+                lassign [dict get $seen $name] status detail
+                outcome $cell.liberty.$name [expr {$status eq "ok"}] $detail
+            } else { outcome $cell.liberty.$name 0 "not run ($file)" }
+        }
+    }
+}
+# the gates at their limits and on the files committed before them (tests/faults/liberty_gates.tcl)
+foreach {kind names} {
+    limits {limits_before limits_over limits_under}
+    midpoint {midpoint_before_ppcff_1 midpoint_before_c2latch_1 midpoint_low midpoint_high}
+    transparent {transparent_before transparent_slow transparent_fast}
+} {
+    set lines [read_lines build/libcheck/gates_$kind.txt]
+    foreach name $names {
+        set line [lsearch -inline $lines "gate_$name *"]
+        outcome liberty.gate_$name [regexp "^gate_$name ok " $line] [expr {$line eq "" ? "not run (build/libcheck/gates_$kind.txt)" : $line}]
+    }
+}
+
 # the extracted netlist in canonical element order (flow/netlist.tcl): the hand-written case and
 # its shuffled copy agree, a changed value does not, the form is idempotent; and every cell's two
 # extractions in make check (the checks' and the characterization's) are byte-equal

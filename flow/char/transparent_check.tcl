@@ -2,7 +2,8 @@
 # pulse is high passes to the output, and OpenSTA (reading the cell's Liberty) must put the
 # output's arrival within 10 % of what ngspice gives on the extracted netlist. The bench is
 # written here, apart from flow/char's deck writer: one pulse writes the old value, a second
-# pulse opens the latch, and the data edge arrives a quarter of the pulse after it opens.
+# pulse opens the latch, and the data edge arrives a quarter of the pulse after it opens; the
+# data-to-output delays (output arrival less the data's) must agree within 10 %.
 #
 # usage: tclsh flow/char/transparent_check.tcl <cell> <corner> <liberty> <extracted.pex.spice>
 # cell spec (cells/<cell>/spec.tcl) `transparent_check` {clock CKP data D data_bar DB tie {}
@@ -104,10 +105,12 @@ proc run_check {cell corner libpath pex} {
             puts "[dict get $tc data] -> [dict get $tc output] $dir: ngspice [format %.4f $sim] ns; FAIL [lindex [split $sta \n] 0]"
             continue
         }
-        set err [expr {($sta - $sim)/$sim}]
+        # compared: the delay from the data edge (both arrivals less the data's arrival)
+        set ta [expr {$frac*$pw}]
+        set err [expr {($sta - $sim)/($sim - $ta)}]
         set ok [expr {abs($err) <= 0.10}]
         if {!$ok} { incr bad }
-        puts "[dict get $tc data] -> [dict get $tc output] $dir, data at [format %.3f [expr {$frac*$pw}]] ns into a $pw ns pulse: ngspice [format %.4f $sim] ns, OpenSTA [format %.4f $sta] ns ([format %+.1f [expr {100*$err}]] %) [expr {$ok ? "ok" : "FAIL"}]"
+        puts "[dict get $tc data] -> [dict get $tc output] $dir, data at [format %.3f $ta] ns into a $pw ns pulse: output at ngspice [format %.4f $sim] ns, OpenSTA [format %.4f $sta] ns after the clock (data-to-output [format %+.1f [expr {100*$err}]] %) [expr {$ok ? "ok" : "FAIL"}]"
     }
     puts "transparent [expr {$bad ? "FAIL" : "ok"}] $cell $corner: OpenSTA's output arrival within 10 % of ngspice for a data edge during the pulse"
     return $bad
