@@ -22,6 +22,7 @@ proc lef_pins {lef} {
     foreach {- name dir} [regexp -all -inline {PIN (\S+)\s+DIRECTION (\S+) ;} $t] { lappend pins $name $dir }
     return $pins
 }
+proc dict_or {d k} { return [expr {[dict exists $d $k] ? [dict get $d $k] : ""}] }
 proc ns {v} {
     if {$v eq ""} { return - }
     if {abs($v) < 0.01 && $v != 0} { return [format %.3g $v] }
@@ -42,8 +43,15 @@ proc corner_numbers {lib c} {
     set e [expr {[table_value $cg rise_power 0 2] + [table_value $cg fall_power 0 2]}]
     set r [dict create \
         rise [table_value $arc cell_rise 2 2] fall [table_value $arc cell_fall 2 2] \
-        mpw [table_value $mpw rise_constraint 0 0] clk_energy $e \
+        mpw [table_at [lib_table $mpw rise_constraint] 0.15] clk_energy $e \
         leak [lib_scalar $t cell_leakage_power] area [lib_scalar $t area]]
+    # a pulsed latch's transparent arc (data edge while the clock is high)
+    set darc [timing_group $og [dict get $c data] combinational]
+    if {$darc ne ""} {
+        dict set r drise [table_value $darc cell_rise 2 2]
+        dict set r dfall [table_value $darc cell_fall 2 2]
+    }
+    dict set r maxcap [lib_scalar $og max_capacitance]
     # delay slope against load at the middle slew, between the middle and the largest load
     set li [table_index $arc cell_rise 2]
     set l0 [lindex $li 2]; set l1 [lindex $li end]
@@ -56,10 +64,9 @@ proc corner_numbers {lib c} {
         set dg [pin_group $t $p]
         set su [timing_group $dg $ck setup_$edge]
         set ho [timing_group $dg $ck hold_$edge]
-        dict set r su_r.$p [table_value $su rise_constraint 1 1]
-        dict set r su_f.$p [table_value $su fall_constraint 1 1]
-        dict set r ho_r.$p [table_value $ho rise_constraint 1 1]
-        dict set r ho_f.$p [table_value $ho fall_constraint 1 1]
+        foreach {k g tb} [list su_r $su rise_constraint su_f $su fall_constraint ho_r $ho rise_constraint ho_f $ho fall_constraint] {
+            dict set r $k.$p [table_at [lib_table $g $tb] 0.15 0.15]
+        }
     }
     return $r
 }
@@ -105,18 +112,23 @@ proc datasheet {cell} {
         set cap [expr {$d eq "INPUT" ? [lib_scalar [pin_group $ttlib $p] capacitance] : ""}]
         append md "| $p | [string tolower $d] | $cap |\n"
     }
-    append md "\n## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)\n\n"
+    append md "\n## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints and pulse width at slews 0.15/0.15 ns, interpolated as STA does)\n\n"
     append md "| | tt 25 C 1.80 V | ss 100 C 1.60 V |\n|---|---|---|\n"
     set rows [list rise "$ck -> $o rise (ns)" fall "$ck -> $o fall (ns)" \
         slope_rise "$ck -> $o rise, slope [dict get $tt slope_loads] (ns/pF = ps/fF)" \
         slope_fall "$ck -> $o fall, slope [dict get $tt slope_loads] (ns/pF = ps/fF)"]
+    if {[dict exists $tt drise]} {
+        set d [dict get $c data]
+        lappend rows drise "$d -> $o rise while $ck is high (ns)" dfall "$d -> $o fall while $ck is high (ns)"
+    }
+    lappend rows maxcap "$o max_capacitance (pF; max_transition 1.5 ns)"
     foreach p [constrained_pins $c] {
         lappend rows su_r.$p "setup, $p rising (ns)" su_f.$p "setup, $p falling (ns)" \
             ho_r.$p "hold, $p rising (ns)" ho_f.$p "hold, $p falling (ns)"
     }
     foreach {k label} [list {*}$rows \
         mpw "min pulse width $ck (ns)" clk_energy "$ck energy per cycle, internal (pJ)" leak "leakage, mean of states (nW)"] {
-        append md "| $label | [ns [dict get $tt $k]] | [ns [dict get $ss $k]] |\n"
+        append md "| $label | [ns [dict_or $tt $k]] | [ns [dict_or $ss $k]] |\n"
     }
     set notes [spec_get $spec datasheet_notes ""]
     if {$notes ne ""} { append md "\n## What the user must guarantee\n\n$notes\n" }

@@ -64,45 +64,6 @@ proc recorded_mpw {res kind i} {
     return [expr {1e9*[tcl::mathfunc::max {*}[lmap k $keys {lindex [dict get $res $k] 0}]]}]
 }
 
-# a Liberty table as {index_1 index_2 rows} (index_2 {} for a one-dimensional table)
-proc lib_table {group table} {
-    set body [table_body $group $table]
-    if {$body eq ""} { return "" }
-    regexp {index_1\("([^"]*)"\)} $body -> i1
-    set i2 ""
-    regexp {index_2\("([^"]*)"\)} $body -> i2
-    regexp {values\((.*)\)} $body -> vals
-    set rows [lmap r [regexp -all -inline {"[^"]+"} $vals] {lmap x [split [string trim $r \"] ,] {string trim $x}}]
-    return [list [lmap x [split $i1 ,] {string trim $x}] [lmap x [split $i2 ,] {string trim $x}] $rows]
-}
-
-# position of x on an index: {k w} with x = (1-w)*idx[k] + w*idx[k+1] (extrapolated at the ends)
-proc index_pos {idx x} {
-    set n [llength $idx]
-    if {$n == 1} { return {0 0.0} }
-    set k 0
-    while {$k < $n-2 && $x > [lindex $idx $k+1]} { incr k }
-    set x0 [lindex $idx $k]; set x1 [lindex $idx $k+1]
-    return [list $k [expr {($x - $x0)/($x1 - $x0)}]]
-}
-
-# the table's value at (x1, x2) as STA interpolates it
-proc table_at {tb x1 {x2 ""}} {
-    lassign $tb i1 i2 rows
-    lassign [index_pos $i1 $x1] a wa
-    if {![llength $i2]} {
-        set row [lindex $rows 0]
-        if {[llength $i1] == 1} { return [lindex $row 0] }
-        return [expr {(1-$wa)*[lindex $row $a] + $wa*[lindex $row $a+1]}]
-    }
-    lassign [index_pos $i2 $x2] b wb
-    set a1 [expr {min($a+1, [llength $i1]-1)}]
-    set b1 [expr {min($b+1, [llength $i2]-1)}]
-    set v00 [lindex $rows $a $b]; set v01 [lindex $rows $a $b1]
-    set v10 [lindex $rows $a1 $b]; set v11 [lindex $rows $a1 $b1]
-    return [expr {(1-$wa)*((1-$wb)*$v00 + $wb*$v01) + $wa*((1-$wb)*$v10 + $wb*$v11)}]
-}
-
 # every compared point: {what tag table_value requirement margin midpoint?}
 proc compare_points {c lib rec} {
     set out {}
