@@ -117,7 +117,7 @@ FRESH_CELLS := $(filter $(LIBCELLS),$(shell cat flow/char/fresh_cells))
 # midpoints simulated afresh, the pulsed latches' transparent arcs against OpenSTA; and the
 # gates themselves at their limits and on the files committed before them (tests/faults/liberty_gates.tcl)
 GATECHECKS := $(foreach c,$(LIBCELLS),$(foreach k,$(CORNERS),build/libcheck/$(c).$(k).gates.txt))
-GATETESTS := $(foreach g,limits midpoint transparent,build/libcheck/gates_$(g).txt)
+GATETESTS := $(foreach g,limits midpoint pins transparent,build/libcheck/gates_$(g).txt)
 define gate_rules
 build/libcheck/$(1).$(2).gates.txt: build/char/$(1)/ext/$(1).pex.spice lib/liberty/$(1)__$(2).lib lib/liberty/$(1)__$(2).res cells/$(1)/spec.tcl $(wildcard flow/char/*.tcl) flow/liberty_read.tcl
 	@mkdir -p build/libcheck

@@ -99,7 +99,7 @@ proc has_transparent_check {cell} {
 foreach cell [cells] {
     foreach k {tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95} {
         set file build/libcheck/$cell.$k.gates.txt
-        set names [list limits_$k midpoint_$k]
+        set names [list limits_$k midpoint_$k pins_$k energy_$k]
         if {[has_transparent_check $cell] && $k ne "ff_n40C_1v95"} { lappend names transparent_$k }
         set seen [dict create]
         foreach line [read_lines $file] {
@@ -118,6 +118,7 @@ foreach {kind names} {
     limits {limits_before limits_over limits_under}
     midpoint {midpoint_before_ppcff_1 midpoint_before_c2latch_1 midpoint_low midpoint_high}
     transparent {transparent_before transparent_slow transparent_fast}
+    pins {pins_before_sdff_1 energy_before_pgen5_1}
 } {
     set lines [read_lines build/libcheck/gates_$kind.txt]
     foreach name $names {

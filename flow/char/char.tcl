@@ -1231,6 +1231,9 @@ proc liberty {cell corner c r area ports {sides {}}} {
     if {[dict get $c data_arc]} {
         append t "\n   Transparent arcs: each data pin to the outputs with $ck held high (combinational)."
     }
+    if {[llength [dict get $c data_bar]]} {
+        append t "\n   [join [dict get $c data_bar] /] switch with $d: the pair's energy is on $d (internal_power 0 on [join [dict get $c data_bar] /])."
+    }
     append t " */\n"
     append t "library (\"$lib\") {\n"
     append t "    delay_model : \"table_lookup\";\n"
@@ -1303,10 +1306,11 @@ proc liberty {cell corner c r area ports {sides {}}} {
             }
             append t [pin_power_text {*}$rows $si]
         } elseif {$pin in [dict get $c data_bar] && [dict exists $ppow $d.rise]} {
-            # a complementary input rises when the data pin falls; its event energy is reported
-            # on the data pin
+            # a complementary input rises when the data pin falls; the pair's event energy is
+            # reported on the data pin, none on this one (counted once)
             append t [cap_lines [max_charge $r [dict get $ppow $d.fall] .$pin [lindex $cons 0]] \
                                 [max_charge $r [dict get $ppow $d.rise] .$pin [lindex $cons 0]]]
+            append t [pin_power_text [lrepeat $ns 0.0] [lrepeat $ns 0.0] $si]
         } elseif {[dict exists $sides $pin P.rise]} {
             set res [dict get $sides $pin]
             append t [cap_lines [lindex [need $res P.rise] 0] [lindex [need $res P.fall] 0]]

@@ -1,8 +1,9 @@
 # The committed Liberty of one cell at one corner through the gates of issue 12, one line each
 # ("<gate>_<corner> ok|FAIL <detail>"): output limits (limits_check.tcl), constraint and pulse
 # width tables against every recorded sweep point and the tightest midpoints simulated afresh
-# (midpoint.tcl -fresh), and, for a pulsed latch at tt and ss, its transparent arcs against
-# OpenSTA (transparent_check.tcl).
+# (midpoint.tcl -fresh), input pins and event energies against the record (pin_check.tcl),
+# and, for a pulsed latch at tt and ss, its transparent arcs against OpenSTA
+# (transparent_check.tcl).
 # usage: CHAR_PEX=<extracted netlist> tclsh flow/char/lib_gates.tcl <cell> <corner>
 set repo [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $repo
@@ -24,6 +25,9 @@ proc gate {name logfile args} {
 
 puts [gate limits_$corner $log.limits.log tclsh flow/char/limits_check.tcl $lib]
 puts [gate midpoint_$corner $log.midpoint.log tclsh flow/char/midpoint.tcl $cell $corner $lib lib/liberty/${cell}__$corner.res -fresh]
+foreach what {pins energy} {
+    puts [gate ${what}_$corner $log.$what.log tclsh flow/char/pin_check.tcl $what $cell $corner $lib lib/liberty/${cell}__$corner.res]
+}
 set ip [interp create]
 $ip eval {set spec [dict create]}
 $ip eval [list source cells/$cell/spec.tcl]

@@ -723,7 +723,8 @@ proc sub_liberty {cell corner c r area ports spec arcs} {
     append cm "   [format %.1f [expr {1000*[dict get $c cons_load]}]] fF on [lindex $outs1 0] (char.tcl plat rules); min_pulse_width on $ck1 only.\n"
     append cm "   Energy per pulse: on the arc of the output it writes, or on the pulse pin (rise_power) for a\n"
     append cm "   pulse that rewrites the stored value. Leakage: every latch 0 or 1 with $d 0 or 1.\n"
-    append cm "   Transparent arcs: $d/$db to [lindex $outs1 0] with $ck1 held high (combinational), the other pulse pins low."
+    append cm "   Transparent arcs: $d/$db to [lindex $outs1 0] with $ck1 held high (combinational), the other pulse pins low.\n"
+    append cm "   $db switches with $d: the pair's energy is on $d (internal_power 0 on $db)."
     set t [pc_lib_head $cell $corner $c $cm]
     append t "    cell (\"$cell\") {\n        area : [format %.4f $area];\n"
     set tot 0.0
@@ -747,6 +748,12 @@ proc sub_liberty {cell corner c r area ports spec arcs} {
             # the first data edge of the table run is a fall of $d (a rise of $db): the other
             # direction is taken as the same charge (measured once per slew)
             append t [cap_lines $cr $cf]
+            # the data pair switches together: the event's energy is on the data pin, none on
+            # its complement (counted once)
+            set pe [lmap dir {rise fall} {
+                lmap i [lseq 0 [expr {$ns-1}]] {expr {$pin eq $d ? [lindex [need $r E.$i.$d.$dir $cl0] 0] : 0.0}}
+            }]
+            append t [pin_power_text {*}$pe $si]
             append t "            max_transition : 1.5;\n"
             set swap [expr {$pin ne $d}]
             append t [constraint_groups $c $r sub $K falling $swap $ck1]

@@ -3,7 +3,7 @@
 # (flow/char/midpoint.tcl) and the transparent arcs against OpenSTA
 # (flow/char/transparent_check.tcl). Each case prints "gate_<name> ok|FAIL <detail>"; ok means
 # the gate behaved as it must (a damaged or earlier file rejected, a file just inside passed).
-# usage: tclsh tests/faults/liberty_gates.tcl limits|midpoint|transparent
+# usage: tclsh tests/faults/liberty_gates.tcl limits|midpoint|pins|transparent
 set repo [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $repo
 source flow/char/midpoint.tcl
@@ -137,6 +137,18 @@ proc gate_midpoint {} {
         set copy [write_copy $name.lib [map_tables $text $a $b "related_pin : \"$ck\";\\s*timing_type : \"${kind}_$edge\"" ${dir}_constraint $f]]
         lassign [run_gate tclsh flow/char/midpoint.tcl $cell $corner $copy $rec] rc line
         report $name [expr {$must eq "fail" ? $rc != 0 : $rc == 0}] "$pin $kind $dir entry at ([lindex [cons_sweep [dict get $c cons_clock_index]] $i]/[lindex [cons_sweep [dict get $c cons_data_index]] $j] ns) $entry -> $new ns must $must: $line"
+    }
+}
+
+# ---------------------------------------------------------------- input pins, event energies
+proc gate_pins {} {
+    foreach {name what cell why} {
+        pins_before_sdff_1 pins inpulse__sdff_1 "SE/SI without internal power, CLK capacitance of the smaller state"
+        energy_before_pgen5_1 energy inpulse__pgen5_1 "CLK fall energy from an unsettled window"
+    } {
+        set f $::before/${cell}__tt_025C_1v80
+        lassign [run_gate tclsh flow/char/pin_check.tcl $what $cell tt_025C_1v80 $f.lib $f.res] rc line
+        report $name [expr {$rc != 0}] "committed before ($why): $line"
     }
 }
 
