@@ -51,8 +51,9 @@ dict set spec inner_cut {{metal1 7.44 0.30 7.94 0.70}}
 # its pulse pin (cell_rise: a 1 written, cell_fall: a 0 written, measured from the pulse's rising
 # edge with pulses of pulse_width), setup/hold of IN/INB (switched together) to the FALLING edge
 # of CK1, the pulse of the latch IN feeds (char.tcl's plat rules), min_pulse_width on CK1, pin
-# capacitances, energy per pulse, leakage with every latch 0 or 1. No state/function groups: the
-# latch-to-latch transfer (Q1 -> Q2 ...) relies on the phase order CKT, CK4, CK3, CK2, CK1, which
+# capacitances, energy per pulse, leakage in every reachable state of the pulse pins, IN and the
+# latches. No state/function groups: the latch-to-latch transfer (Q1 -> Q2 ...) relies on the
+# phase order CKT, CK4, CK3, CK2, CK1, which
 # the user's clocks (inpulse__pgen5_1 arcs as generated clocks) must provide. Loads: the outputs
 # are the storage nodes (SSASPL plat load index, up to 5 fF).
 dict set spec char {

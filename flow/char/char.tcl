@@ -53,7 +53,9 @@
 #   pin capacitance (rise/fall) from the charge an input draws on an edge that does not switch
 #   the output (slew index 2); internal power as energy per transition (supply energy over
 #   the event minus leakage, minus C*V^2/2 of each switching load, as in the kit Liberty);
-#   leakage per state (stored bit x inputs) from the supply current at rest.
+#   leakage per state: every reachable combination of every input (the tied pins included) and
+#   the stored bit, the supply power at rest with gmin 1e-15 and each state checked settled
+#   (charlib.tcl leak_*); `when` names every input and output.
 # Slew thresholds 20/80 %, delay thresholds 50 %, ramps of slew/0.6 (as the kit library).
 source [file join [file dirname [file normalize [info script]]] charlib.tcl]
 
@@ -162,8 +164,9 @@ proc deck_header {cell corner c ports pex} {
     foreach p $ins {
         append t "v_[string tolower $p] [string tolower $p] 0 pwl(0 0 1 0)\n"
     }
+    # tied pins are constant PWL sources: the leakage part visits their other value
     dict for {p v} $tie {
-        append t "v_[string tolower $p] [string tolower $p] 0 [expr {$v*$vdd}]\n"
+        append t "v_[string tolower $p] [string tolower $p] 0 pwl(0 [expr {$v*$vdd}] 1 [expr {$v*$vdd}])\n"
     }
     foreach {o pol} [dict get $c outputs] {
         append t "c_[string tolower $o] [string tolower $o] 0 1f\n"
@@ -172,15 +175,6 @@ proc deck_header {cell corner c ports pex} {
     foreach p $ins { append sv " v([string tolower $p]) i(v_[string tolower $p])" }
     foreach {o pol} [dict get $c outputs] { append sv " v([string tolower $o])" }
     return [list $t $sv]
-}
-
-proc alter_sources {src tr vdd} {
-    set t ""
-    dict for {p l} $src {
-        lassign $l v0 edges
-        append t "alter @v_[string tolower $p]\[pwl\] = \[ [pwl_text $v0 $edges $tr $vdd] \]\n"
-    }
-    return $t
 }
 
 proc alter_loads {c val} {
@@ -318,88 +312,35 @@ proc deck_tables {c corner} {
 }
 
 # ---------------------------------------------------------------- leakage
-proc leak_states {c} {
-    # visit every reachable (clock, data, S) by toggling one input at a time (BFS)
+# the leakage model (charlib leak_explore) of a latch, ff or plat cell: every input toggled (the
+# clock, the data and the pins the other runs hold tied), data_bar pins complementary, one stored
+# bit; a flop's bit is set by a first clock pulse, a latch's by its open clock at t = 0
+proc leak_model {c} {
     set ck [dict get $c clock]
     set d [dict get $c data]
-    if {[dict get $c type] eq "ff"} {
-        set cur [dict create $ck 0 $d 0]
-        set steps [list [list $ck 1] [list $ck 0]]
-        set S 0
-        set cur [dict create $ck 0 $d 0]
+    set tie [expr {[dict exists $c tie] ? [dict get $c tie] : {}}]
+    set ff [expr {[dict get $c type] eq "ff"}]
+    set init [dict merge [dict create $ck [expr {!$ff}] $d 0] $tie]
+    set m [dict create pins [dict keys $init] init $init derived {} \
+        next [list leak_next $c] outputs [list leak_outputs $c]]
+    foreach b [dict get $c data_bar] { dict lappend m derived $b $d }
+    if {$ff} {
+        dict set m bits {-1}
+        dict set m initsteps [list [list $ck 1] [list $ck 0]]
     } else {
-        set cur [dict create $ck 1 $d 0]
-        set steps {}
-        set S 0
+        dict set m bits [list [data_in $c $init -1]]
+        dict set m initsteps {}
     }
-    set visited [dict create]
-    set order {}
-    set key [list [dict get $cur $ck] [dict get $cur $d] $S]
-    dict set visited $key 1
-    lappend order [list [llength $steps] $key]
-    while 1 {
-        # BFS from current state to nearest unvisited
-        set queue [list [list $cur $S {}]]
-        set seen [dict create [list [dict get $cur $ck] [dict get $cur $d] $S] 1]
-        set found {}
-        while {[llength $queue] && $found eq ""} {
-            set queue [lassign $queue node]
-            lassign $node nc nS path
-            foreach p [list $ck $d] {
-                set nx $nc
-                dict set nx $p [expr {1-[dict get $nc $p]}]
-                set S2 [next_state $c $nc $nx $nS]
-                set kk [list [dict get $nx $ck] [dict get $nx $d] $S2]
-                if {[dict exists $seen $kk]} continue
-                dict set seen $kk 1
-                set np [concat $path [list [list $p [dict get $nx $p]]]]
-                if {![dict exists $visited $kk]} { set found [list $nx $S2 $np $kk]; break }
-                lappend queue [list $nx $S2 $np]
-            }
-        }
-        if {$found eq ""} break
-        lassign $found cur S path kk
-        set steps [concat $steps $path]
-        dict set visited $kk 1
-        lappend order [list [llength $steps] $kk]
-    }
-    return [list $steps $order]
+    return $m
+}
+proc leak_next {c prev cur bits} { return [list [next_state $c $prev $cur [lindex $bits 0]]] }
+proc leak_outputs {c cur bits} {
+    return [concat {*}[lmap {o pol} [dict get $c outputs] {list $o [out_level $pol [lindex $bits 0]]}]]
 }
 
 proc deck_leakage {c corner} {
     lassign [corner_of $c $corner] sec temp vdd K
-    set ck [dict get $c clock]
-    set d [dict get $c data]
-    lassign [leak_states $c] steps order
-    set tr [expr {0.05/0.6}]
-    set H $::leak_hold
-    set init [expr {[dict get $c type] eq "ff" ? [dict create $ck 0 $d 0] : [dict create $ck 1 $d 0]}]
-    set src [dict create $ck [list [dict get $init $ck] {}] $d [list [dict get $init $d] {}]]
-    set i 0
-    foreach st $steps {
-        incr i
-        lassign $st p v
-        set l [dict get $src $p]
-        lset l 1 end+1 [list [expr {$i*$H}] $v]
-        dict set src $p $l
-    }
-    foreach b [dict get $c data_bar] {
-        lassign [dict get $src $d] v0 edges
-        dict set src $b [list [expr {1-$v0}] [lmap e $edges {list [lindex $e 0] [expr {1-[lindex $e 1]}]}]]
-    }
-    set tend [expr {([llength $steps]+1)*$H}]
-    set t "* ---- leakage\n[alter_sources $src $tr $vdd][alter_loads $c 1e-15]"
-    # gear integration: the supply current relaxes slowly (about 1/t) to its DC value
-    append t "option method=gear\ntran 2n [s $tend]\n"
-    foreach o $order {
-        lassign $o n key
-        set te [expr {($n+1)*$H}]
-        append t "meas tran m_l avg i(vdd) from=[s [expr {$te-0.1*$H}]] to=[s $te]\n"
-        append t "let m_p = -m_l*$vdd*1e9\n"
-        append t "echo RES L.[join $key .] \$&m_p\n"
-    }
-    append t "destroy all\n"
-    return $t
+    return [leak_deck [leak_model $c] $vdd]
 }
 
 # ---------------------------------------------------------------- bisection runs
@@ -765,15 +706,6 @@ proc collect {log} {
     return $r
 }
 
-proc need {r args} {
-    if {![dict exists $r {*}$args]} { error "missing result $args" }
-    set v [dict get $r {*}$args]
-    foreach x $v {
-        if {![string is double -strict $x]} { error "bad result $args: $v" }
-    }
-    return $v
-}
-
 proc table2 {name i1 i2 rows {ind "            "}} {
     set t "$ind$name {\n"
     append t "$ind    index_1(\"[join [lmap x $i1 {fmt $x}] {, }]\");\n"
@@ -905,19 +837,8 @@ proc liberty {cell corner c r area ports {sides {}}} {
     append t "    lu_table_template (\"mpw_${nm}\") {\n        variable_1 : \"related_pin_transition\";\n        index_1(\"[join [lmap x [lseq 1 $nm] {format %d $x}] {, }]\");\n    }\n"
     append t "    cell (\"$cell\") {\n"
     append t "        area : [format %.4f $area];\n"
-    # leakage
-    set tot 0.0
-    set nleak 0
+    append t [leak_groups [leak_values [leak_model $c] $r $vdd]]
     lassign [dict get $c outputs] o0 pol0
-    foreach key [lsort [dict keys [dict filter $r key L.*]]] {
-        lassign [split [string range $key 2 end] .] vc vd vs
-        set p [lindex [need $r $key] 0]
-        set w [list [expr {$vc ? "" : "!"}]$ck [expr {$vd ? "" : "!"}]$d [expr {[out_level $pol0 $vs] ? "" : "!"}]$o0]
-        append t "        leakage_power () {\n            value : [fmt $p];\n            when : \"[join $w &]\";\n        }\n"
-        set tot [expr {$tot + $p}]
-        incr nleak
-    }
-    append t "        cell_leakage_power : [fmt [expr {$tot/$nleak}]];\n"
     # pg pins
     append t "        pg_pin (\"VGND\") {\n            pg_type : \"primary_ground\";\n            voltage_name : \"VGND\";\n        }\n"
     append t "        pg_pin (\"VNB\") {\n            pg_type : \"pwell\";\n            physical_connection : \"device_layer\";\n            voltage_name : \"VNB\";\n        }\n"

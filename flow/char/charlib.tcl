@@ -152,6 +152,7 @@ proc char_settings {spec corner} {
 
 # ---------------------------------------------------------------- number formatting
 proc s {ns} { return [format %.6e [expr {$ns*1e-9}]] }
+proc s12 {ns} { return [format %.15e [expr {$ns*1e-9}]] }
 proc fmt {v} {
     set r [format %.4f $v]
     if {$r eq "-0.0000"} { set r 0.0000 }
@@ -168,7 +169,7 @@ proc fmt6 {v} {
 proc next_state {c prev cur S} {
     set type [dict get $c type]
     set ck [dict get $c clock]
-    set d [dict get $cur [dict get $c data]]
+    set d [data_in $c $cur $S]
     if {$type eq "ff"} {
         if {[dict get $prev $ck] == 0 && [dict get $cur $ck] == 1} { return $d }
         return $S
@@ -177,18 +178,54 @@ proc next_state {c prev cur S} {
     return $S
 }
 
+# the bit an open latch or a clock edge stores: the spec's `next` (the scan mux, the enable) of
+# the inputs in cur (a pin cur does not hold at its tie value, IQ = S), else the data pin
+proc data_in {c cur S} {
+    if {![dict exists $c next]} { return [dict get $cur [dict get $c data]] }
+    set vals [expr {[dict exists $c tie] ? [dict get $c tie] : {}}]
+    return [liberty_eval [dict get $c next] [dict merge $vals $cur [dict create IQ $S]]]
+}
+
+# 0/1 value of a Liberty Boolean function (pin names, ! & | and parentheses) at vals (pin -> 0/1)
+proc liberty_eval {f vals} {
+    set e ""
+    foreach tok [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[!&|()]} $f] {
+        switch -- $tok {
+            & { append e " && " }
+            | { append e " || " }
+            ! - ( - ) { append e $tok }
+            default {
+                if {![dict exists $vals $tok]} { error "no value for $tok in $f" }
+                append e [expr {[dict get $vals $tok] > 0}]
+            }
+        }
+    }
+    return [expr "($e) ? 1 : 0"]
+}
+
 # ---------------------------------------------------------------- PWL
 # edges: list of {start_ns value}; value 0/1; full ramp time tr ns; returns spice pwl list text (s)
-proc pwl_text {v0 edges tr vdd} {
+# with times written by the command ts (s; s12 where a ramp of ps starts ms after 0)
+proc pwl_text {v0 edges tr vdd {ts s}} {
     set pts [list 0 [expr {$v0*$vdd}]]
     set v $v0
     foreach e $edges {
         lassign $e t nv
         if {$nv == $v} continue
-        lappend pts [s $t] [expr {$v*$vdd}] [s [expr {$t+$tr}]] [expr {$nv*$vdd}]
+        lappend pts [$ts $t] [expr {$v*$vdd}] [$ts [expr {$t+$tr}]] [expr {$nv*$vdd}]
         set v $nv
     }
     return $pts
+}
+
+# alter text giving every pin of src (pin -> {v0 edges}) its PWL waveform
+proc alter_sources {src tr vdd {ts s}} {
+    set t ""
+    dict for {p l} $src {
+        lassign $l v0 edges
+        append t "alter @v_[string tolower $p]\[pwl\] = \[ [pwl_text $v0 $edges $tr $vdd $ts] \]\n"
+    }
+    return $t
 }
 
 # ---------------------------------------------------------------- sessions, recorded
@@ -278,6 +315,16 @@ proc replay_session {dir deck log dg} {
     lappend ::char_record [list $deck $dg [lrange $rec 1 end]]
 }
 
+# a result's values, all numbers, or an error
+proc need {r args} {
+    if {![dict exists $r {*}$args]} { error "missing result $args" }
+    set v [dict get $r {*}$args]
+    foreach x $v {
+        if {![string is double -strict $x]} { error "bad result $args: $v" }
+    }
+    return $v
+}
+
 # parse "RES key v1 v2 ..." lines
 proc parse_results {log} {
     set f [open $log r]; set text [read $f]; close $f
@@ -290,6 +337,171 @@ proc parse_results {log} {
     }
     return $res
 }
-# time each state is held before its supply current is averaged over the last 10 % (ns);
-# with gear integration the current is then within about 10 % of its DC value
-set ::leak_hold 3000.0
+
+# ---------------------------------------------------------------- leakage
+# Leakage per state is the supply power at rest in every reachable state of the cell's inputs
+# and stored bits, one transient (gear) in which each state is held leak_hold ns. ngspice puts
+# gmin (default 1e-12 S) across every pn junction: gmin*VDD = 1.8 pA per reverse-biased junction
+# at tt, 18 times an off nfet_01v8's own 0.10 pA, so the leakage transient runs with leak_gmin and
+# restores the defaults after it (docs/leakage.md has the measurements). A state is settled when
+# the mean supply current over the last tenth of its hold agrees with the tenth before within
+# leak_settle (fraction); an unsettled state, or an output away from its level, is an error.
+set ::leak_gmin 1e-15
+set ::leak_hold 1e9
+set ::leak_settle 0.01
+set ::spice_gmin 1e-12
+
+# A leakage model is a dict:
+#   pins       the inputs toggled one at a time (every independent input of the cell)
+#   derived    {pin src ...}: pins driven with the complement of src (data_bar)
+#   init       pin -> value at t = 0, for every pin of pins
+#   bits       the stored bits at t = 0 (-1: unknown until initsteps)
+#   initsteps  {pin value} steps that set the bits before the first state (a flop's clock pulse)
+#   next       command prefix: {*}$next prev cur bits -> the bits after the inputs go prev -> cur
+#   outputs    command prefix: {*}$outputs cur bits -> {pin level ...} at rest
+# leak_explore: every reachable state, each reached from the last by the fewest single-pin
+# toggles. Returns {steps order}: steps {pin value} in turn, order {n cur bits} per state, n the
+# number of steps taken when it is entered.
+proc leak_explore {m} {
+    set cur [dict get $m init]
+    set bits [dict get $m bits]
+    set steps {}
+    foreach st [dict get $m initsteps] {
+        set prev $cur
+        dict set cur {*}$st
+        set bits [{*}[dict get $m next] $prev $cur $bits]
+        lappend steps $st
+    }
+    set visited [dict create [list $cur $bits] 1]
+    set order [list [list [llength $steps] $cur $bits]]
+    while {[set found [leak_nearest $m $cur $bits $visited]] ne ""} {
+        lassign $found cur bits path
+        lappend steps {*}$path
+        dict set visited [list $cur $bits] 1
+        lappend order [list [llength $steps] $cur $bits]
+    }
+    return [list $steps $order]
+}
+
+# the nearest state not yet visited, by breadth-first single-pin toggles: {cur bits path} or ""
+proc leak_nearest {m cur bits visited} {
+    set queue [list [list $cur $bits {}]]
+    set seen [dict create [list $cur $bits] 1]
+    while {[llength $queue]} {
+        set queue [lassign $queue node]
+        lassign $node nc nb path
+        foreach p [dict get $m pins] {
+            set nx $nc
+            dict set nx $p [expr {1 - [dict get $nc $p]}]
+            set nb2 [{*}[dict get $m next] $nc $nx $nb]
+            set key [list $nx $nb2]
+            if {[dict exists $seen $key]} continue
+            dict set seen $key 1
+            set np [concat $path [list [list $p [dict get $nx $p]]]]
+            if {![dict exists $visited $key]} { return [list $nx $nb2 $np] }
+            lappend queue [list $nx $nb2 $np]
+        }
+    }
+    return ""
+}
+
+# every input's value in a state: cur and the derived (complementary) pins
+proc leak_inputs {m cur} {
+    foreach {b src} [dict get $m derived] { dict set cur $b [expr {1 - [dict get $cur $src]}] }
+    return $cur
+}
+
+# the state as Liberty `when` terms: every input (sorted), then every output, as pin or !pin
+proc leak_terms {m cur bits} {
+    set in [leak_inputs $m $cur]
+    set terms [lmap p [lsort [dict keys $in]] {string cat [expr {[dict get $in $p] ? "" : "!"}] $p}]
+    foreach {o lv} [{*}[dict get $m outputs] $cur $bits] { lappend terms [expr {$lv ? "" : "!"}]$o }
+    return $terms
+}
+
+# input waveforms: every pin of the model, one step every H ns
+proc leak_sources {m steps H} {
+    set src [dict create]
+    dict for {p v} [dict get $m init] { dict set src $p [list $v {}] }
+    set i 0
+    foreach st $steps {
+        lassign $st p v
+        set l [dict get $src $p]
+        lset l 1 end+1 [list [expr {[incr i]*$H}] $v]
+        dict set src $p $l
+    }
+    foreach {b s} [dict get $m derived] {
+        lassign [dict get $src $s] v0 edges
+        dict set src $b [list [expr {1-$v0}] [lmap e $edges {list [lindex $e 0] [expr {1-[lindex $e 1]}]}]]
+    }
+    return $src
+}
+
+# The leakage part of a session deck: every state in turn, outputs loaded with 1 fF, gmin and
+# gear for this transient only; per state RES L.<terms joined by .> with the supply power (nW)
+# over the last tenth of its hold and over the tenth before, and each output's mean voltage over
+# the last tenth
+proc leak_deck {m vdd} {
+    lassign [leak_explore $m] steps order
+    set H $::leak_hold
+    set outs [lmap {o lv} [{*}[dict get $m outputs] [dict get $m init] [dict get $m bits]] {set o}]
+    set t "* ---- leakage: [llength $order] states, each held [s $H] s\n"
+    append t [alter_sources [leak_sources $m $steps $H] [expr {0.05/0.6}] $vdd s12]
+    foreach o $outs { append t "alter c_[string tolower $o] = 1e-15\n" }
+    # the largest step, a fiftieth of a hold (five steps per averaging tenth); the transitions
+    # take small steps (PWL breakpoints)
+    set st [s [expr {$H/50.0}]]
+    append t "option method=gear\noption gmin=$::leak_gmin\n"
+    append t "tran $st [s [expr {([llength $steps] + 1)*$H}]] 0 $st\n"
+    foreach state $order {
+        lassign $state n cur bits
+        set te [expr {($n + 1)*$H}]
+        append t "meas tran m_l avg i(vdd) from=[s [expr {$te - 0.1*$H}]] to=[s $te]\n"
+        append t "meas tran m_k avg i(vdd) from=[s [expr {$te - 0.2*$H}]] to=[s [expr {$te - 0.1*$H}]]\n"
+        append t "let m_p = -m_l*$vdd*1e9\nlet m_q = -m_k*$vdd*1e9\n"
+        set lv ""
+        foreach o $outs {
+            append t "let m_v = -1\nmeas tran m_v avg v([string tolower $o]) from=[s [expr {$te - 0.1*$H}]] to=[s $te]\nlet m_v_[string tolower $o] = m_v\n"
+            append lv " \$&m_v_[string tolower $o]"
+        }
+        append t "echo RES L.[join [leak_terms $m $cur $bits] .] \$&m_p \$&m_q$lv\n"
+    }
+    append t "destroy all\noption gmin=$::spice_gmin\noption method=trap\n"
+    return $t
+}
+
+# {when nW} per state from the results r, each checked: settled (the last tenth of the hold within
+# leak_settle of the tenth before) and every output within 10 % of VDD of its level
+proc leak_values {m r vdd} {
+    lassign [leak_explore $m] steps order
+    set vals {}
+    foreach state $order {
+        lassign $state n cur bits
+        set terms [leak_terms $m $cur $bits]
+        set v [need $r L.[join $terms .]]
+        lassign $v p q
+        if {abs($p - $q) > $::leak_settle*abs($p)} {
+            error "leakage [join $terms &]: not settled, [format %.5g $q] then [format %.5g $p] nW over the last two tenths of its [s $::leak_hold] s hold (limit [expr {100*$::leak_settle}] %)"
+        }
+        foreach {o lv} [{*}[dict get $m outputs] $cur $bits] x [lrange $v 2 end] {
+            if {$x eq "" || abs($x - $lv*$vdd) > 0.1*$vdd} {
+                error "leakage [join $terms &]: $o at $x V over the end of the hold, not at $lv"
+            }
+        }
+        lappend vals [list [join $terms &] $p]
+    }
+    return $vals
+}
+
+# Liberty text: a leakage_power group per state and cell_leakage_power, their mean
+proc leak_groups {vals} {
+    set t ""
+    set tot 0.0
+    foreach wv $vals {
+        lassign $wv when p
+        append t "        leakage_power () {\n            value : [fmt $p];\n            when : \"$when\";\n        }\n"
+        set tot [expr {$tot + $p}]
+    }
+    append t "        cell_leakage_power : [fmt [expr {$tot/[llength $vals]}]];\n"
+    return $t
+}

@@ -17,7 +17,8 @@
 #          part of that event); the falling clock edge's energy as the clock pin's fall_power.
 #          min_pulse_width (high) on the clock: the narrowest clock high time (50 %-50 %, not
 #          below the full ramp) for which every output pulse still reaches 90 % of VDD and keeps
-#          at least 90 % of its width with a long clock high time. Leakage for clock 0 and 1.
+#          at least 90 % of its width with a long clock high time. Leakage for clock 0 and 1
+#          (every output at rest, 0).
 #   sub    the 4-bit pulsed-latch sub shift register (inpulse__sub4_1): five SSASPL latches,
 #          each transparent during a positive pulse on its own clock pin (spec char latches:
 #          {pin {outputs} ...}; data of latch k is the output of latch k-1, the first takes
@@ -28,8 +29,9 @@
 #          together) to the FALLING edge of the first latch's pulse (char.tcl's plat
 #          constraint runs, reused); min_pulse_width (high) of that pulse pin (char.tcl's plat
 #          run); pin capacitances; energy per pulse (on the arc of the output it writes, and on
-#          the pulse pin for a pulse that writes the value already stored); leakage for all
-#          latches at 0 and at 1, with data 0 and 1. No state or function groups: the latches
+#          the pulse pin for a pulse that writes the value already stored); leakage in every
+#          reachable state of the pulse pins, the data and the latches' bits (an open latch
+#          takes its input: 2 x 3^5 states). No state or function groups: the latches
 #          are internal and each depends on the previous latch's output, which the Liberty
 #          does not express; the order of the phases (latch k pulses after latch k+1) is the
 #          user's, checked with the pulse generator's arcs as generated clocks.
@@ -189,20 +191,20 @@ proc pulse_mpw {c corner} {
     return $t
 }
 
+# leakage model (charlib leak_explore) of a pulse generator: the clock at 0 and at 1, every
+# output at rest (0) in both
+proc pulse_leak_model {c} {
+    set ck [dict get $c clock]
+    return [dict create pins [list $ck] init [dict create $ck 0] derived {} bits {} initsteps {} \
+        next {apply {{prev cur bits} {return {}}}} outputs [list pulse_leak_outputs $c]]
+}
+proc pulse_leak_outputs {c cur bits} {
+    return [concat {*}[lmap {o pol} [dict get $c outputs] {list $o 0}]]
+}
+
 proc pulse_leakage {c corner} {
     lassign [corner_of $c $corner] sec temp vdd K
-    set H $::leak_hold
-    set ck [string tolower [dict get $c clock]]
-    set t "* ---- leakage\n"
-    foreach {o pol} [dict get $c outputs] { append t "alter c_[string tolower $o] = 1e-15\n" }
-    append t [pc_alter $ck 0 [list [list $H 1]] [expr {0.05/0.6}] $vdd]
-    append t "option method=gear\ntran 2n [s [expr {2*$H}]]\n"
-    foreach {v te} [list 0 $H 1 [expr {2*$H}]] {
-        append t "meas tran m_l avg i(vdd) from=[s [expr {$te-0.1*$H}]] to=[s $te]\n"
-        append t "let m_p = -m_l*$vdd*1e9\necho RES L.$v \$&m_p\n"
-    }
-    append t "destroy all\n"
-    return $t
+    return [leak_deck [pulse_leak_model $c] $vdd]
 }
 
 # first table point whose pulse does not fit its window or does not reach 90 % of VDD
@@ -402,29 +404,42 @@ proc sub_constraints {c corner spec} {
     return $t
 }
 
+# leakage model of the sub shift register: every pulse pin and the data toggled (data_bar
+# complementary), one stored bit per latch; a latch whose pulse pin is high takes its input (the
+# data, or the previous latch's bit), so open latches in a row pass the data along. At t = 0
+# every pulse pin is high with the data 0: every latch holds 0.
+proc sub_leak_model {c} {
+    set d [dict get $c data]
+    set init [dict create]
+    foreach l [sub_chain $c] { dict set init [lindex $l 0] 1 }
+    dict set init $d 0
+    set derived [lmap b [dict get $c data_bar] {list $b $d}]
+    return [dict create pins [dict keys $init] init $init derived [concat {*}$derived] \
+        bits [lrepeat [llength [sub_chain $c]] 0] initsteps {} \
+        next [list sub_leak_next $c] outputs [list sub_leak_outputs $c]]
+}
+proc sub_leak_next {c prev cur bits} {
+    set v [dict get $cur [dict get $c data]]
+    set out {}
+    foreach l [sub_chain $c] b $bits {
+        if {[dict get $cur [lindex $l 0]]} { set b $v }
+        lappend out $b
+        set v $b
+    }
+    return $out
+}
+proc sub_leak_outputs {c cur bits} {
+    set pol [dict get $c outputs]
+    set lv {}
+    foreach l [sub_chain $c] b $bits {
+        foreach o [lindex $l 1] { lappend lv $o [out_level [dict get $pol $o] $b] }
+    }
+    return $lv
+}
+
 proc sub_leakage {c corner} {
     lassign [corner_of $c $corner] sec temp vdd K
-    set H $::leak_hold
-    set d [dict get $c data]
-    set db [dict get $c data_bar]
-    set ntr [expr {0.05/0.6}]
-    # states: all latches 1 with data 1, then data 0; all latches 0 (every pulse pin high together)
-    # with data 0, then data 1
-    set tw [expr {2.0*$K}]
-    set pe [list [list 10 1] [list [expr {10+$tw}] 0] [list [expr {2*$H+10}] 1] [list [expr {2*$H+10+$tw}] 0]]
-    set de [list [list $H 0] [list [expr {3*$H}] 1]]
-    set t "* ---- leakage\n"
-    foreach {o pol} [dict get $c outputs] { append t "alter c_[string tolower $o] = 1e-15\n" }
-    foreach {p outs} [dict get $c latches] { append t [pc_alter $p 0 $pe $ntr $vdd] }
-    append t [pc_alter $d 1 $de $ntr $vdd]
-    if {$db ne ""} { append t [pc_alter $db 0 [lmap e $de {list [lindex $e 0] [expr {1-[lindex $e 1]}]}] $ntr $vdd] }
-    append t "option method=gear\ntran 2n [s [expr {4*$H}]]\n"
-    foreach {key te} [list 1.1 $H 1.0 [expr {2*$H}] 0.0 [expr {3*$H}] 0.1 [expr {4*$H}]] {
-        append t "meas tran m_l avg i(vdd) from=[s [expr {$te-0.1*$H}]] to=[s $te]\n"
-        append t "let m_p = -m_l*$vdd*1e9\necho RES L.$key \$&m_p\n"
-    }
-    append t "destroy all\n"
-    return $t
+    return [leak_deck [sub_leak_model $c] $vdd]
 }
 
 proc sub_misfit {c corner r} {
@@ -569,11 +584,7 @@ proc pulse_liberty {cell corner c r area ports} {
     append cm "   min_pulse_width: narrowest $ck high time keeping every pulse at >= 90 % of VDD and of its width."
     set t [pc_lib_head $cell $corner $c $cm]
     append t "    cell (\"$cell\") {\n        area : [format %.4f $area];\n"
-    set l0 [lindex [need $r L.0] 0]
-    set l1 [lindex [need $r L.1] 0]
-    append t "        leakage_power () {\n            value : [fmt $l0];\n            when : \"!$ck\";\n        }\n"
-    append t "        leakage_power () {\n            value : [fmt $l1];\n            when : \"$ck\";\n        }\n"
-    append t "        cell_leakage_power : [fmt [expr {($l0+$l1)/2.0}]];\n"
+    append t [leak_groups [leak_values [pulse_leak_model $c] $r $vdd]]
     append t [pc_pg_pins $ports]
     # clock pin: capacitance at slew index 2 (the second entry), mid load
     set cl0 [lindex [pc_loads $c] 0]
@@ -633,19 +644,11 @@ proc sub_liberty {cell corner c r area ports spec} {
     append cm "   the user's. Setup/hold of $d/$db (switched together) to the falling edge of $ck1 at\n"
     append cm "   [format %.1f [expr {1000*[dict get $c cons_load]}]] fF on [lindex $outs1 0] (char.tcl plat rules); min_pulse_width on $ck1 only.\n"
     append cm "   Energy per pulse: on the arc of the output it writes, or on the pulse pin (rise_power) for a\n"
-    append cm "   pulse that rewrites the stored value. Leakage: every latch 0 or 1 with $d 0 or 1."
+    append cm "   pulse that rewrites the stored value. Leakage: every reachable state of the pulse pins, $d and\n"
+    append cm "   the latches (a latch whose pulse pin is high holds its input)."
     set t [pc_lib_head $cell $corner $c $cm]
     append t "    cell (\"$cell\") {\n        area : [format %.4f $area];\n"
-    set tot 0.0
-    set o1 [lindex $outs1 0]
-    foreach key {0.0 0.1 1.0 1.1} {
-        lassign [split $key .] q dv
-        set p [lindex [need $r L.$key] 0]
-        set w [join [list [expr {$dv ? "" : "!"}]$d [expr {$q ? "" : "!"}]$o1] &]
-        append t "        leakage_power () {\n            value : [fmt $p];\n            when : \"$w\";\n        }\n"
-        set tot [expr {$tot + $p}]
-    }
-    append t "        cell_leakage_power : [fmt [expr {$tot/4.0}]];\n"
+    append t [leak_groups [leak_values [sub_leak_model $c] $r $vdd]]
     append t [pc_pg_pins $ports]
     set inputs [lsort [concat [lmap l $chain {lindex $l 0}] [list $d] $db]]
     foreach pin $inputs {
