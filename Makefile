@@ -93,8 +93,14 @@ liberty: $(FRESHLIBS)
 # every cell afresh (within 10 % of its table value).
 CHECK_CORNER := tt_025C_1v80
 FRESH_CELLS := $(filter $(LIBCELLS),$(shell cat flow/char/fresh_cells))
-LIBCHECKS := $(foreach c,$(LIBCELLS),build/libcheck/$(c).txt) $(foreach c,$(FRESH_CELLS),build/libcheck/$(c).fresh.txt)
+LIBCHECKS := $(foreach c,$(LIBCELLS),build/libcheck/$(c).txt) $(foreach c,$(FRESH_CELLS),build/libcheck/$(c).fresh.txt) \
+             build/leak/off_tt_025C_1v80/off.log
 libchecks: $(LIBCHECKS)
+# one off nfet_01v8 and pfet_01v8_hvt at tt, at ngspice's default gmin and at the leakage part's
+# (flow/char/offcurrent.tcl, one session of ~15 s); tests/run.tcl asserts what gmin does
+build/leak/off_%/off.log: flow/char/offcurrent.tcl flow/char/charlib.tcl
+	@mkdir -p $(dir $@)
+	@tclsh flow/char/offcurrent.tcl $* "" $(dir $@) > $(dir $@)offcurrent.txt 2>&1 || rm -f $@
 build/libcheck/%.fresh.txt: build/liberty/%__$(CHECK_CORNER).lib
 	@mkdir -p build/libcheck
 	@{ if cmp -s build/liberty/$*__$(CHECK_CORNER).lib lib/liberty/$*__$(CHECK_CORNER).lib; then echo "equal_$(CHECK_CORNER) ok"; \

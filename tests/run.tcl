@@ -98,6 +98,114 @@ foreach cell [cells] {
     outcome $cell.extraction_repeatable $ok "two extractions in make check byte-equal ($a, $b)"
 }
 
+# leakage (flow/char/leak_check.tcl, charlib.tcl leak_*), checked in a child interpreter that
+# holds the characterization code: (a) every committed Liberty names every input and output pin in
+# every leakage `when`; (b) every cell's leakage deck sets gmin to leak_gmin for its transient only
+# (the part last in the whole deck) and measures two windows per state, an unsettled state is an
+# error; the states cover every input combination with every stored bit; (c) one off nfet at tt
+# (make: build/leak/off_tt_025C_1v80): ngspice's default gmin carries its bulk current, leak_gmin
+# does not. Each check also runs on a damaged input, which it must reject.
+set lk [interp create]
+$lk eval [list cd $repo]
+$lk eval {
+    source flow/char/leak.tcl
+    source flow/char/leak_check.tcl
+    source flow/char/offcurrent.tcl
+}
+foreach path [lsort [glob -nocomplain lib/liberty/*.lib]] {
+    set gaps [$lk eval [list liberty_when_gaps $path]]
+    outcome liberty.leak_when.[file rootname [file tail $path]] [expr {![llength $gaps]}] \
+        [expr {[llength $gaps] ? "[llength $gaps] gaps, first: [lindex $gaps 0]" : "every leakage when names every pin"}]
+}
+set fixture tests/cases/leak/complete.lib
+file mkdir build/leak
+set damaged build/leak/when_damaged.lib
+set f [open $damaged w]; puts -nonewline $f [string map {{"CLK&!D&SE&Q"} {"CLK&!D&Q"}} [file_text $fixture]]; close $f
+set twice build/leak/when_twice.lib
+set f [open $twice w]; puts -nonewline $f [string map {{"CLK&!D&SE&Q"} {"!CLK&!D&!SE&!Q"}} [file_text $fixture]]; close $f
+outcome leak.when_check [expr {![llength [$lk eval [list liberty_when_gaps $fixture]]] \
+    && [string match "*omits SE*" [$lk eval [list liberty_when_gaps $damaged]]] \
+    && [string match "*appears twice*" [$lk eval [list liberty_when_gaps $twice]]]}] \
+    "$fixture passes; a copy with SE dropped from one when, and one with a state twice, are caught"
+
+foreach cell [cells] {
+    if {[catch {$lk eval [list apply {{cell} {
+        set spec [read_spec $cell]
+        set c [char_settings $spec tt_025C_1v80]
+        set m [leak_model_of $c]
+        set n [llength [lindex [leak_explore $m] 1]]
+        set np [llength [dict get $m pins]]
+        # states: a flop 2^(n+1), a latch 3*2^(n-1) (its bit follows the data while open), a pulse
+        # generator 2^n, the sub register 2*3^k (each of k latches open, or closed at 0 or 1)
+        set want [dict get [dict create ff [expr {2 << $np}] latch [expr {3 << ($np-1)}] plat [expr {3 << ($np-1)}] \
+            pulse [expr {1 << $np}] sub [expr {2*int(pow(3, $np-1))}]] [dict get $c type]]
+        set gaps [leak_model_gaps $m [dict get $spec inputs] [dict get $spec outputs]]
+        if {$n != $want} { lappend gaps "$n states, $want expected" }
+        set text [expr {[dict get $c type] eq "pulse" ? [pulse_leakage $c tt_025C_1v80] :
+                        [dict get $c type] eq "sub" ? [sub_leakage $c tt_025C_1v80] : [deck_leakage $c tt_025C_1v80]}]
+        lappend gaps {*}[leak_deck_gaps $text $n]
+        if {[dict get $c type] ni {pulse sub}} {
+            # the whole session deck: no other part's transient after the leakage gmin
+            set ports [concat VGND VPWR VPB VNB [dict get $spec inputs] [dict get $spec outputs]]
+            write_deck $cell tt_025C_1v80 $c $ports none.spice build/leak/$cell.sp
+            set f [open build/leak/$cell.sp]; set deck [read $f]; close $f
+            lappend gaps {*}[leak_deck_gaps $deck $n]
+        }
+        return [list $n $gaps]
+    }} $cell]} res]} { set res [list 0 [list "error: $res"]] }
+    lassign $res n gaps
+    outcome $cell.leak_states [expr {![llength $gaps]}] \
+        [expr {[llength $gaps] ? [join [lrange $gaps 0 2] "; "] : "$n states over every input and stored bit, gmin set for the leakage transient only"}]
+}
+# the same checks on damaged inputs: sdff_1 without its tied pins, a deck without the gmin line,
+# one with the leakage part first, and results of an unsettled state or a wrong output level
+if {[catch {$lk eval {
+    set spec [read_spec inpulse__sdff_1]
+    set c [char_settings $spec tt_025C_1v80]
+    set m [leak_model $c]
+    # the model before this change: the clock and the data only, the tied pins at their tie values
+    set m0 [dict replace $m pins [list CLK D] init [dict create CLK 0 D 0]]
+    set n [llength [lindex [leak_explore $m] 1]]
+    set text [deck_leakage $c tt_025C_1v80]
+    set ports [concat VGND VPWR VPB VNB [dict get $spec inputs] [dict get $spec outputs]]
+    write_deck inpulse__sdff_1 tt_025C_1v80 $c $ports none.spice build/leak/first.sp {leakage tables}
+    set f [open build/leak/first.sp]; set first [read $f]; close $f
+    # results of every state settled to 1e-4 with Q at its level, then damaged
+    set r [dict create]
+    foreach st [lindex [leak_explore $m] 1] {
+        lassign $st k cur bits
+        set terms [leak_terms $m $cur $bits]
+        dict set r L.[join $terms .] [list 0.02 0.020002 [expr {[lindex $bits 0] ? 1.8 : 0.0}]]
+    }
+    set key [lindex [dict keys $r] 3]
+    set unsettled [dict replace $r $key [lreplace [dict get $r $key] 1 1 0.0204]]
+    set level [dict replace $r $key [lreplace [dict get $r $key] 2 2 0.9]]
+    list [llength [leak_model_gaps $m0 [dict get $spec inputs] [dict get $spec outputs]]] \
+        [leak_deck_gaps [string map [list "option gmin=$::leak_gmin\n" ""] $text] $n] \
+        [leak_deck_gaps $first $n] \
+        [catch {leak_values $m $r 1.8}] [catch {leak_values $m $unsettled 1.8} e1] $e1 \
+        [catch {leak_values $m $level 1.8} e2] $e2
+}} dmg]} { set dmg [list 0 {} {} 1 0 $dmg 0 {}] }
+lassign $dmg untied nogmin first okcatch c1 e1 c2 e2
+outcome leak.damaged_model [expr {$untied > 0}] "sdff_1 with SE, SI not in its model: $untied gaps"
+outcome leak.damaged_deck [expr {[llength $nogmin] && [llength $first]}] "no gmin line: [lindex $nogmin 0]; leakage part first: [lindex $first 0]"
+outcome leak.settling [expr {!$okcatch && $c1 && [string match "*not settled*" $e1] && $c2 && [string match "*Q at 0.9 V*" $e2]}] \
+    "settled results accepted; a 2 % change between the last two tenths rejected ($e1); Q at 0.9 V rejected"
+
+set offlog build/leak/off_tt_025C_1v80/off.log
+if {[file exists $offlog] && ![catch {$lk eval [list off_currents $offlog]} off]} {
+    set dflt [dict get $off [$lk eval {set ::spice_gmin}]]
+    set ours [dict get $off [$lk eval {set ::leak_gmin}]]
+    lassign [dict get $dflt nfet] s0 ch0 b0
+    lassign [dict get $ours nfet] s1 ch1 b1
+    outcome leak.gmin_offcurrent [expr {[$lk eval [list gmin_negligible $ours]] && ![$lk eval [list gmin_negligible $dflt]] \
+        && abs($ch1 - $ch0) < 0.01*$ch0}] \
+        [format "off nfet_01v8 at tt: channel %.3g pA at both gmin; bulk %.3g pA at the default gmin, %.3g pA at the leakage part's" $ch1 $b0 $b1]
+} else {
+    outcome leak.gmin_offcurrent 0 "no off-current run ($offlog)"
+}
+interp delete $lk
+
 # damaged copies: every damage of every cell caught
 foreach cell [cells] {
     foreach k $::fault_kinds {
