@@ -197,11 +197,13 @@ proc report {out calib} {
     append md "5 fF: compare them with the latch and scan flop they replace, not as equals. Each figure is ours / kit.\n"
     foreach corner $::corners { append md [pairs_section $corner] }
     if {$calib} { append md [calib_section] }
-    append md "\nLeakage is not comparable across the two methods: ours is the supply current at rest in ngspice\n"
-    append md "with the kit's device models (at tt it reads the kit's own cells several times higher than the\n"
-    append md "kit's Liberty, see the method rows), and those models' off-currents hardly rise from tt 25 C to\n"
-    append md "ss 100 C (an nfet_01v8 W 0.65 um: 1.9 pA and 4.4 pA) where the kit's ss_100C Liberty states about\n"
-    append md "1000 times its tt leakage. Compare our leakage with the method rows, not with the kit's Liberty.\n"
+    append md "\nLeakage at the hot corner is not comparable with the kit's Liberty: ours is the supply power at\n"
+    append md "rest in ngspice with the kit's device models and gmin 1e-15 (at tt it reads the kit's own cells\n"
+    append md "within a factor of 1.6 of the kit's Liberty, see the method rows), and those models' off-currents\n"
+    append md "rise about 9 times from tt 25 C to ss 100 C for an nfet_01v8 and fall for a pfet_01v8_hvt (gate-\n"
+    append md "induced drain leakage, lower at 1.6 V), where the kit's ss_100C Liberty states about 1700 times its\n"
+    append md "tt leakage. At ss compare ours with the kit cells measured by the same method in docs/leakage.md,\n"
+    append md "not with the kit's Liberty (docs/unmet.md).\n"
     set f [open $out w]; puts -nonewline $f $md; close $f
 }
 

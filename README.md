@@ -131,6 +131,15 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   (D captured: clk-to-Q push-out at most 10 %) or falls (Q kept: within 10 % of VDD of q0) near
   the tested edge; both q0 are run and the Liberty takes the larger value (the same cases as
   labs/08_edff/setup_hold.tcl, whose five-corner spread is docs/edff_setup_hold.md).
+- Leakage (docs/leakage.md): every reachable state of every input, the tied pins included, and
+  the stored bit(s) (sdff 32 states, edff 16, sspl 24, sub4 486), each held 1 s in one gear
+  transient with gmin 1e-15 (ngspice's default 1e-12 puts 1.8 pA across every reverse-biased
+  junction, 18 times an off nfet's own current; with it and 3 us holds that left some states
+  unsettled, our cells read 3 to 5 times too high at tt), and
+  checked settled (last two tenths of the hold within 1 %) with every output at its level, or
+  the run stops; each `when` names every input and output. `flow/char/leak.tcl` runs that part
+  alone. The models' leakage at ss 100 C is 1-2.5 times tt; the kit's ss_100C Liberty states
+  about 1700 times, which stays open (docs/unmet.md).
 
 - Block: `make block` runs inside `make -k -j2 check`, which exports `-j`/`-k` in MAKEFLAGS.
   The ORFS Makefile is not safe under `-j` (2_1_floorplan.sdc and 5_1_grt.sdc have no rule of
