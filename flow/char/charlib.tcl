@@ -347,6 +347,9 @@ proc parse_results {log} {
 # the mean supply current over the last tenth of its hold agrees with the tenth before within
 # leak_settle (fraction); an unsettled state, or an output away from its level, is an error.
 set ::leak_gmin 1e-15
+# 1 s: a node that charges through a transistor in subthreshold (the SSASPL's foot node with D
+# opposite to the stored bit) still draws ~7 times its settled current after 3 us; the time steps
+# grow to a fiftieth of the hold, so a long hold costs no more steps than a short one
 set ::leak_hold 1e9
 set ::leak_settle 0.01
 set ::spice_gmin 1e-12
