@@ -8,8 +8,8 @@
 # STA interpolates (bilinear in clock and data slew); any table value below a requirement fails.
 # No simulation: it proves how the tables were built from the measurements (and, run on an older
 # Liberty, that its tables were optimistic).
-# With -fresh: for every constrained pin, kind and data edge, and for every pulse-width kind, the
-# midpoint where the table's margin over the record is smallest is simulated afresh (one ngspice
+# With -fresh: for every constrained pin and data edge (setup or hold), and for every pulse-width
+# kind, the midpoint where the table's margin over the record is smallest is simulated afresh (one ngspice
 # session for the cell and corner, the pins' own ties) and must not exceed the table either.
 # Prints one line per compared point and ends with "midpoint ok ..." or "midpoint FAIL ...".
 set here [file dirname [file normalize [info script]]]
@@ -105,13 +105,16 @@ proc compare_points {c lib rec} {
     return $out
 }
 
-# the midpoint of smallest margin per compared quantity (pin, kind, edge / pulse kind)
-proc tightest_midpoints {points} {
+# the midpoint of smallest margin per constrained pin and data edge (setup or hold, whichever is
+# tighter) and per pulse kind; a complementary pin's points are its data pin's runs, not repeated
+proc tightest_midpoints {points swapped} {
     set best [dict create]
     foreach p $points {
         lassign $p what tag tv req margin mid
-        if {!$mid} continue
-        if {![dict exists $best $what] || $margin < [lindex [dict get $best $what] 4]} { dict set best $what $p }
+        if {!$mid || [lindex $what 0] in $swapped} continue
+        set key [lreplace $what 1 1]
+        if {[lindex $tag 0] eq "mpw"} { set key $what }
+        if {![dict exists $best $key] || $margin < [lindex [dict get $best $key] 4]} { dict set best $key $p }
     }
     return [dict values $best]
 }
@@ -187,7 +190,7 @@ proc run_midpoint {cell corner libpath recpath fresh} {
         puts "midpoint ok $msg"
         return 0
     }
-    set chosen [tightest_midpoints $points]
+    set chosen [tightest_midpoints $points [lmap p [constrained_pins $c] {expr {[lindex $p 4] ? [lindex $p 0] : [continue]}}]]
     set pex [pex_file $cell]
     set dir [file join $::repo_dir build midpoint $cell $corner]
     file mkdir $dir

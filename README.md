@@ -121,9 +121,37 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   labs+robust+xor 139 s, libchecks+block 218 s, 673 s in all, 378 passed, 0 failed. Simulating
   the tt Liberty of every cell afresh adds about 950 CPU-s (docs/char_speed.md). Before the
   thread fix the same check took over an hour here (checks 626 s, faults 520 s, labs 1458 s).
-- Characterization tables: delay/transition 5 x 5; setup/hold and min_pulse_width 2 x 2
-  (slews 0.01 and 0.5 ns), bisection to 8 ps. A third constraint slew cost 2.2 x the run time,
-  and CI regenerates every Liberty at three corners on 2 cores.
+- Characterization tables: delay/transition 5 x 5 (slew x load). Constraints (issue 12) are
+  indexed by clock slew 0.01/0.5/1.5 ns (the kit's) and data slew 0.01/0.1/0.5/1.5 ns (0.1 added
+  where the requirement bends most: the SSASPL's setup rises by 0.36 ns between data slews 0.01
+  and 0.255 ns); min_pulse_width by clock slew 0.01/0.5/1.5 ns. The runs also measure the
+  midpoint of every index interval (a 5 x 7 sweep per kind and data edge; 5 pulse widths), and
+  flow/char/char.tcl `safe_table` raises the entries (the slowest around a midpoint first, so the
+  fast end keeps its measured values) until the table, interpolated as STA does, is nowhere below
+  a measured requirement; values are rounded up. Bisection to 8 ps.
+- Pass criterion of every setup, hold and pulse-width run (char.tcl `check_captured`,
+  `check_kept`, `check_kept_plat`; stated in every Liberty header): the right value is stored,
+  no output (Q and QB both) crosses back over 50 % of VDD afterwards, and clock-to-output is
+  pushed out by at most 10 % over its reference run. For the setup of a latch or pulsed latch the
+  launch is the later of the data and the opening edge and the reference the longer of the
+  output's opening-to-output and data-to-output delays (with one reference for both launches the
+  pass region is one interval, which a bisection needs: taking each launch's own reference made a
+  fail island at the opening edge, measured on ssaspl_1). A kept value: every output within 10 %
+  of VDD of its level (pulsed latch: within 10 % beyond the move of a data edge long after the
+  pulse, and never past 50 %). min_pulse_width: both values written (c2latch_1 needs twice the
+  pulse to write a 0), both levels for a flop, pulses narrower than their ramp drawn as triangles
+  so that slow slews are measured rather than floored at the ramp.
+- Transparent arcs (issue 12): a pulsed latch (ssaspl_1, sspl_1, and IN/INB -> Q1 of sub4_1) has
+  combinational arcs from every data pin to its outputs, characterized with the pulse pin held
+  high (sspl_1's SI and SE in their side sessions: SE non_unate from the `next` function), so
+  that OpenSTA sees a data edge that arrives during the pulse.
+- Output limits: every output states max_transition 1.5 ns (the kit's) and max_capacitance the
+  load at which any of its transition tables reaches it at that corner (char.tcl `max_cap_for`).
+- Event energies are checked settled: each is also taken with the leakage of the stretch before
+  the window's last one, and the two must agree within 1 % or 1 fJ, or the table windows are
+  doubled (pgen5_1's falling-clock energy read -0.0025 pJ at 0.01 ns slew in a window that ended
+  while the delay chain was still switching). A complementary data pin (DB, INB) switches with
+  its data pin, so the pair's energy is on the data pin and its own internal_power is 0.
 - Pins the main characterization run holds tied (SI and SE of the scan cells, DE of the enable
   flops) get a session of their own in which they are the data pin (flow/char/char.tcl,
   `side_runs`): their capacitance with the clock idle and, for SI and SE, setup/hold with the same
