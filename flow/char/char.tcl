@@ -551,8 +551,11 @@ proc check_kept_plat {c cv h vdd from tend} {
     return $t
 }
 
-# half width of the setup/hold search interval (ns); a result at the bound is an error
-proc cons_bound {K sc sd} { return [expr {0.5*$K + 0.5*($sc + $sd)}] }
+# half width of the setup/hold search interval (ns): the cell's own time plus half of both ramps
+# (slew/0.6; a slow clock edge can sample anywhere along its ramp: edff_1 at ff with a 1.0 ns
+# clock slew still glitched Q by 12 % of VDD with DE falling 0.8 ns before the clock, past a
+# bound taken from the slews). A result at the bound is an error.
+proc cons_bound {K sc sd} { return [expr {0.5*$K + 0.5*($sc + $sd)/0.6}] }
 
 # bisection runs of one setup/hold point of a latch, ff or plat cell (tag kind.dir.ci.di)
 proc cons_run {c corner kind dir pt} {
