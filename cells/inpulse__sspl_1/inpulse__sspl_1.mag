@@ -1,11 +1,11 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797392685
+timestamp 1797465144
 << checkpaint >>
 rect -902 1437 2336 1754
-rect -1174 -1210 2336 1437
-rect -1174 -1213 1460 -1210
+rect -1174 -1212 2336 1437
+rect -1174 -1213 1460 -1212
 << nwell >>
 rect -38 261 1234 582
 << pwell >>
@@ -13,14 +13,14 @@ rect 20 -20 60 20
 << scnmos >>
 rect 86 47 116 177
 rect 170 47 200 177
-rect 358 50 388 180
-rect 442 50 472 180
-rect 548 50 578 180
-rect 658 50 688 180
-rect 742 50 772 180
-rect 852 50 882 180
-rect 962 50 992 180
-rect 1046 50 1076 180
+rect 358 48 388 178
+rect 442 48 472 178
+rect 548 48 578 178
+rect 658 48 688 178
+rect 742 48 772 178
+rect 852 48 882 178
+rect 962 48 992 178
+rect 1046 48 1076 178
 << scpmoshvt >>
 rect 358 410 388 494
 rect 658 410 688 494
@@ -40,42 +40,42 @@ rect 200 106 252 177
 rect 200 72 210 106
 rect 244 72 252 106
 rect 200 47 252 72
-rect 306 101 358 180
+rect 306 101 358 178
 rect 306 67 314 101
 rect 348 67 358 101
-rect 306 50 358 67
-rect 388 101 442 180
+rect 306 48 358 67
+rect 388 101 442 178
 rect 388 67 398 101
 rect 432 67 442 101
-rect 388 50 442 67
-rect 472 50 548 180
-rect 578 169 658 180
+rect 388 48 442 67
+rect 472 48 548 178
+rect 578 169 658 178
 rect 578 135 588 169
 rect 622 135 658 169
 rect 578 101 658 135
 rect 578 67 588 101
 rect 622 67 658 101
-rect 578 50 658 67
-rect 688 101 742 180
+rect 578 48 658 67
+rect 688 101 742 178
 rect 688 67 698 101
 rect 732 67 742 101
-rect 688 50 742 67
-rect 772 169 852 180
+rect 688 48 742 67
+rect 772 169 852 178
 rect 772 135 808 169
 rect 842 135 852 169
 rect 772 101 852 135
 rect 772 67 808 101
 rect 842 67 852 101
-rect 772 50 852 67
-rect 882 50 962 180
-rect 992 101 1046 180
+rect 772 48 852 67
+rect 882 48 962 178
+rect 992 101 1046 178
 rect 992 67 1002 101
 rect 1036 67 1046 101
-rect 992 50 1046 67
-rect 1076 101 1128 180
+rect 992 48 1046 67
+rect 1076 101 1128 178
 rect 1076 67 1086 101
 rect 1120 67 1128 101
-rect 1076 50 1128 67
+rect 1076 48 1128 67
 << pdiff >>
 rect 306 469 358 494
 rect 306 435 314 469
@@ -150,7 +150,7 @@ rect 118 218 128 252
 rect 74 202 128 218
 rect 86 177 116 202
 rect 170 177 200 310
-rect 358 180 388 328
+rect 358 178 388 328
 rect 510 360 578 376
 rect 510 326 520 360
 rect 554 326 578 360
@@ -159,8 +159,8 @@ rect 430 252 484 268
 rect 430 218 440 252
 rect 474 218 484 252
 rect 430 202 484 218
-rect 442 180 472 202
-rect 548 180 578 310
+rect 442 178 472 202
+rect 548 178 578 310
 rect 658 268 688 410
 rect 742 376 772 410
 rect 962 376 992 410
@@ -176,30 +176,30 @@ rect 646 252 700 268
 rect 646 218 656 252
 rect 690 218 700 252
 rect 646 202 700 218
-rect 658 180 688 202
-rect 742 180 772 310
+rect 658 178 688 202
+rect 742 178 772 310
 rect 852 252 920 268
 rect 852 218 876 252
 rect 910 218 920 252
 rect 852 202 920 218
-rect 852 180 882 202
-rect 962 180 992 310
+rect 852 178 882 202
+rect 962 178 992 310
 rect 1046 268 1076 410
 rect 1034 252 1088 268
 rect 1034 218 1044 252
 rect 1078 218 1088 252
 rect 1034 202 1088 218
-rect 1046 180 1076 202
+rect 1046 178 1076 202
 rect 86 21 116 47
 rect 170 21 200 47
-rect 358 24 388 50
-rect 442 24 472 50
-rect 548 24 578 50
-rect 658 24 688 50
-rect 742 24 772 50
-rect 852 24 882 50
-rect 962 24 992 50
-rect 1046 24 1076 50
+rect 358 22 388 48
+rect 442 22 472 48
+rect 548 22 578 48
+rect 658 22 688 48
+rect 742 22 772 48
+rect 852 22 882 48
+rect 962 22 992 48
+rect 1046 22 1076 48
 << polycont >>
 rect 168 326 202 360
 rect 84 218 118 252

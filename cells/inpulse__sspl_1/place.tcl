@@ -27,7 +27,8 @@ wells $w
 
 # ---------------- diffusion
 r ndiffusion 0.17 0.235 1.26 0.885      ;# pass strip (W 0.65)
-r ndiffusion 1.53 0.25 5.64 0.90        ;# main strip
+r ndiffusion 1.53 0.24 5.64 0.89        ;# main strip, 0.24 to 0.89: the derived nsdm stays
+                                        ;# inside the template's 1.015 band (nsdm.1 beside any cell)
 r pdiffusion 1.53 2.05 2.20 2.47        ;# SEB inverter pfet
 r pdiffusion 2.90 2.05 4.25 2.47        ;# latch pfets
 r pdiffusion 4.55 2.05 5.64 2.47        ;# keeper + MB inverter pfets
@@ -40,25 +41,25 @@ r poly 0.85 0.105 1.00 1.88             ;# B: SE (pass SI)
 r poly 0.79 1.55 1.06 1.88              ;#   pad H
 r poly 1.00 1.64 1.94 1.79              ;# SE bar to the SEB inverter gate
 # main strip
-r poly 1.79 0.12 1.94 2.60              ;# C: SE (SEB inverter)
-r poly 2.21 0.12 2.36 1.34              ;# pull-down M
+r poly 1.79 0.11 1.94 2.60              ;# C: SE (SEB inverter)
+r poly 2.21 0.11 2.36 1.34              ;# pull-down M
 r poly 2.15 1.01 2.42 1.34              ;#   pad L
-r poly 2.74 0.12 2.89 1.88              ;# CKP (QB side)
+r poly 2.74 0.11 2.89 1.88              ;# CKP (QB side)
 r poly 2.55 1.55 2.89 1.88              ;#   pad H, offset left
-r poly 3.29 0.12 3.44 2.60              ;# gate Q (QB side latch inverter)
+r poly 3.29 0.11 3.44 2.60              ;# gate Q (QB side latch inverter)
 r poly 3.23 1.01 3.50 1.34              ;#   pad L
-r poly 3.71 0.12 3.86 2.60              ;# gate QB (Q side latch inverter)
+r poly 3.71 0.11 3.86 2.60              ;# gate QB (Q side latch inverter)
 r poly 3.65 1.55 3.92 1.88              ;#   pad H
-r poly 4.26 0.12 4.41 1.34              ;# CKP (Q side)
+r poly 4.26 0.11 4.41 1.34              ;# CKP (Q side)
 r poly 4.26 1.01 4.60 1.34              ;#   pad L, offset right
-r poly 4.81 0.12 4.96 2.60              ;# MB: pull-down and keeper
+r poly 4.81 0.11 4.96 2.60              ;# MB: pull-down and keeper
 r poly 4.75 1.55 5.02 1.88              ;#   pad H
-r poly 5.23 0.12 5.38 2.60              ;# M: MB inverter
+r poly 5.23 0.11 5.38 2.60              ;# M: MB inverter
 r poly 5.17 1.01 5.44 1.34              ;#   pad L
 
 # ---------------- channels
 foreach x {0.43 0.85} { channel scnfet $x 0.235 [expr {$x+0.15}] 0.885 }
-foreach x {1.79 2.21 2.74 3.29 3.71 4.26 4.81 5.23} { channel scnfet $x 0.25 [expr {$x+0.15}] 0.90 }
+foreach x {1.79 2.21 2.74 3.29 3.71 4.26 4.81 5.23} { channel scnfet $x 0.24 [expr {$x+0.15}] 0.89 }
 foreach x {1.79 3.29 3.71 4.81 5.23} { channel scpfethvt $x 2.05 [expr {$x+0.15}] 2.47 }
 
 # ---------------- diffusion contacts

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797392168
+timestamp 1797465069
 << nwell >>
 rect -38 261 3442 582
 << pwell >>
@@ -11,31 +11,31 @@ rect 1308 -20 1348 20
 rect 2136 -20 2176 20
 rect 2780 -20 2820 20
 << scnmos >>
-rect 112 50 142 180
-rect 223 50 253 180
-rect 309 50 339 180
-rect 420 50 450 180
-rect 506 50 536 180
-rect 756 50 786 180
-rect 867 50 897 180
-rect 953 50 983 180
-rect 1064 50 1094 180
-rect 1150 50 1180 180
-rect 1400 50 1430 180
-rect 1511 50 1541 180
-rect 1597 50 1627 180
-rect 1708 50 1738 180
-rect 1794 50 1824 180
-rect 2228 50 2258 180
-rect 2339 50 2369 180
-rect 2425 50 2455 180
-rect 2536 50 2566 180
-rect 2622 50 2652 180
-rect 2872 50 2902 180
-rect 2983 50 3013 180
-rect 3069 50 3099 180
-rect 3180 50 3210 180
-rect 3266 50 3296 180
+rect 112 48 142 178
+rect 223 48 253 178
+rect 309 48 339 178
+rect 420 48 450 178
+rect 506 48 536 178
+rect 756 48 786 178
+rect 867 48 897 178
+rect 953 48 983 178
+rect 1064 48 1094 178
+rect 1150 48 1180 178
+rect 1400 48 1430 178
+rect 1511 48 1541 178
+rect 1597 48 1627 178
+rect 1708 48 1738 178
+rect 1794 48 1824 178
+rect 2228 48 2258 178
+rect 2339 48 2369 178
+rect 2425 48 2455 178
+rect 2536 48 2566 178
+rect 2622 48 2652 178
+rect 2872 48 2902 178
+rect 2983 48 3013 178
+rect 3069 48 3099 178
+rect 3180 48 3210 178
+rect 3266 48 3296 178
 << scpmoshvt >>
 rect 223 410 253 494
 rect 309 410 339 494
@@ -48,216 +48,216 @@ rect 2425 410 2455 494
 rect 2983 410 3013 494
 rect 3069 410 3099 494
 << ndiff >>
-rect 55 160 112 180
+rect 55 160 112 178
 rect 55 126 67 160
 rect 101 126 112 160
 rect 55 92 112 126
 rect 55 58 67 92
 rect 101 58 112 92
-rect 55 50 112 58
-rect 142 172 223 180
-rect 142 138 153 172
-rect 187 138 223 172
-rect 142 101 223 138
+rect 55 48 112 58
+rect 142 170 223 178
+rect 142 136 153 170
+rect 187 136 223 170
+rect 142 101 223 136
 rect 142 67 153 101
 rect 187 67 223 101
-rect 142 50 223 67
-rect 253 160 309 180
+rect 142 48 223 67
+rect 253 160 309 178
 rect 253 126 264 160
 rect 298 126 309 160
 rect 253 92 309 126
 rect 253 58 264 92
 rect 298 58 309 92
-rect 253 50 309 58
-rect 339 172 420 180
-rect 339 138 375 172
-rect 409 138 420 172
-rect 339 101 420 138
+rect 253 48 309 58
+rect 339 170 420 178
+rect 339 136 375 170
+rect 409 136 420 170
+rect 339 101 420 136
 rect 339 67 375 101
 rect 409 67 420 101
-rect 339 50 420 67
-rect 450 160 506 180
+rect 339 48 420 67
+rect 450 160 506 178
 rect 450 126 461 160
 rect 495 126 506 160
 rect 450 92 506 126
 rect 450 58 461 92
 rect 495 58 506 92
-rect 450 50 506 58
-rect 536 160 593 180
+rect 450 48 506 58
+rect 536 160 593 178
 rect 536 126 547 160
 rect 581 126 593 160
 rect 536 92 593 126
 rect 536 58 547 92
 rect 581 58 593 92
-rect 536 50 593 58
-rect 699 160 756 180
+rect 536 48 593 58
+rect 699 160 756 178
 rect 699 126 711 160
 rect 745 126 756 160
 rect 699 92 756 126
 rect 699 58 711 92
 rect 745 58 756 92
-rect 699 50 756 58
-rect 786 172 867 180
-rect 786 138 797 172
-rect 831 138 867 172
-rect 786 101 867 138
+rect 699 48 756 58
+rect 786 170 867 178
+rect 786 136 797 170
+rect 831 136 867 170
+rect 786 101 867 136
 rect 786 67 797 101
 rect 831 67 867 101
-rect 786 50 867 67
-rect 897 160 953 180
+rect 786 48 867 67
+rect 897 160 953 178
 rect 897 126 908 160
 rect 942 126 953 160
 rect 897 92 953 126
 rect 897 58 908 92
 rect 942 58 953 92
-rect 897 50 953 58
-rect 983 172 1064 180
-rect 983 138 1019 172
-rect 1053 138 1064 172
-rect 983 101 1064 138
+rect 897 48 953 58
+rect 983 170 1064 178
+rect 983 136 1019 170
+rect 1053 136 1064 170
+rect 983 101 1064 136
 rect 983 67 1019 101
 rect 1053 67 1064 101
-rect 983 50 1064 67
-rect 1094 160 1150 180
+rect 983 48 1064 67
+rect 1094 160 1150 178
 rect 1094 126 1105 160
 rect 1139 126 1150 160
 rect 1094 92 1150 126
 rect 1094 58 1105 92
 rect 1139 58 1150 92
-rect 1094 50 1150 58
-rect 1180 160 1237 180
+rect 1094 48 1150 58
+rect 1180 160 1237 178
 rect 1180 126 1191 160
 rect 1225 126 1237 160
 rect 1180 92 1237 126
 rect 1180 58 1191 92
 rect 1225 58 1237 92
-rect 1180 50 1237 58
-rect 1343 160 1400 180
+rect 1180 48 1237 58
+rect 1343 160 1400 178
 rect 1343 126 1355 160
 rect 1389 126 1400 160
 rect 1343 92 1400 126
 rect 1343 58 1355 92
 rect 1389 58 1400 92
-rect 1343 50 1400 58
-rect 1430 172 1511 180
-rect 1430 138 1441 172
-rect 1475 138 1511 172
-rect 1430 101 1511 138
+rect 1343 48 1400 58
+rect 1430 170 1511 178
+rect 1430 136 1441 170
+rect 1475 136 1511 170
+rect 1430 101 1511 136
 rect 1430 67 1441 101
 rect 1475 67 1511 101
-rect 1430 50 1511 67
-rect 1541 160 1597 180
+rect 1430 48 1511 67
+rect 1541 160 1597 178
 rect 1541 126 1552 160
 rect 1586 126 1597 160
 rect 1541 92 1597 126
 rect 1541 58 1552 92
 rect 1586 58 1597 92
-rect 1541 50 1597 58
-rect 1627 172 1708 180
-rect 1627 138 1663 172
-rect 1697 138 1708 172
-rect 1627 101 1708 138
+rect 1541 48 1597 58
+rect 1627 170 1708 178
+rect 1627 136 1663 170
+rect 1697 136 1708 170
+rect 1627 101 1708 136
 rect 1627 67 1663 101
 rect 1697 67 1708 101
-rect 1627 50 1708 67
-rect 1738 160 1794 180
+rect 1627 48 1708 67
+rect 1738 160 1794 178
 rect 1738 126 1749 160
 rect 1783 126 1794 160
 rect 1738 92 1794 126
 rect 1738 58 1749 92
 rect 1783 58 1794 92
-rect 1738 50 1794 58
-rect 1824 160 1881 180
+rect 1738 48 1794 58
+rect 1824 160 1881 178
 rect 1824 126 1835 160
 rect 1869 126 1881 160
 rect 1824 92 1881 126
 rect 1824 58 1835 92
 rect 1869 58 1881 92
-rect 2171 160 2228 180
+rect 2171 160 2228 178
 rect 2171 126 2183 160
 rect 2217 126 2228 160
 rect 2171 92 2228 126
-rect 1824 50 1881 58
+rect 1824 48 1881 58
 rect 2171 58 2183 92
 rect 2217 58 2228 92
-rect 2171 50 2228 58
-rect 2258 172 2339 180
-rect 2258 138 2269 172
-rect 2303 138 2339 172
-rect 2258 101 2339 138
+rect 2171 48 2228 58
+rect 2258 170 2339 178
+rect 2258 136 2269 170
+rect 2303 136 2339 170
+rect 2258 101 2339 136
 rect 2258 67 2269 101
 rect 2303 67 2339 101
-rect 2258 50 2339 67
-rect 2369 160 2425 180
+rect 2258 48 2339 67
+rect 2369 160 2425 178
 rect 2369 126 2380 160
 rect 2414 126 2425 160
 rect 2369 92 2425 126
 rect 2369 58 2380 92
 rect 2414 58 2425 92
-rect 2369 50 2425 58
-rect 2455 172 2536 180
-rect 2455 138 2491 172
-rect 2525 138 2536 172
-rect 2455 101 2536 138
+rect 2369 48 2425 58
+rect 2455 170 2536 178
+rect 2455 136 2491 170
+rect 2525 136 2536 170
+rect 2455 101 2536 136
 rect 2455 67 2491 101
 rect 2525 67 2536 101
-rect 2455 50 2536 67
-rect 2566 160 2622 180
+rect 2455 48 2536 67
+rect 2566 160 2622 178
 rect 2566 126 2577 160
 rect 2611 126 2622 160
 rect 2566 92 2622 126
 rect 2566 58 2577 92
 rect 2611 58 2622 92
-rect 2566 50 2622 58
-rect 2652 160 2709 180
+rect 2566 48 2622 58
+rect 2652 160 2709 178
 rect 2652 126 2663 160
 rect 2697 126 2709 160
 rect 2652 92 2709 126
 rect 2652 58 2663 92
 rect 2697 58 2709 92
-rect 2652 50 2709 58
-rect 2815 160 2872 180
+rect 2652 48 2709 58
+rect 2815 160 2872 178
 rect 2815 126 2827 160
 rect 2861 126 2872 160
 rect 2815 92 2872 126
 rect 2815 58 2827 92
 rect 2861 58 2872 92
-rect 2815 50 2872 58
-rect 2902 172 2983 180
-rect 2902 138 2913 172
-rect 2947 138 2983 172
-rect 2902 101 2983 138
+rect 2815 48 2872 58
+rect 2902 170 2983 178
+rect 2902 136 2913 170
+rect 2947 136 2983 170
+rect 2902 101 2983 136
 rect 2902 67 2913 101
 rect 2947 67 2983 101
-rect 2902 50 2983 67
-rect 3013 160 3069 180
+rect 2902 48 2983 67
+rect 3013 160 3069 178
 rect 3013 126 3024 160
 rect 3058 126 3069 160
 rect 3013 92 3069 126
 rect 3013 58 3024 92
 rect 3058 58 3069 92
-rect 3013 50 3069 58
-rect 3099 172 3180 180
-rect 3099 138 3135 172
-rect 3169 138 3180 172
-rect 3099 101 3180 138
+rect 3013 48 3069 58
+rect 3099 170 3180 178
+rect 3099 136 3135 170
+rect 3169 136 3180 170
+rect 3099 101 3180 136
 rect 3099 67 3135 101
 rect 3169 67 3180 101
-rect 3099 50 3180 67
-rect 3210 160 3266 180
+rect 3099 48 3180 67
+rect 3210 160 3266 178
 rect 3210 126 3221 160
 rect 3255 126 3266 160
 rect 3210 92 3266 126
 rect 3210 58 3221 92
 rect 3255 58 3266 92
-rect 3210 50 3266 58
-rect 3296 160 3353 180
+rect 3210 48 3266 58
+rect 3296 160 3353 178
 rect 3296 126 3307 160
 rect 3341 126 3353 160
 rect 3296 92 3353 126
 rect 3296 58 3307 92
 rect 3341 58 3353 92
-rect 3296 50 3353 58
+rect 3296 48 3353 58
 << pdiff >>
 rect 145 469 223 494
 rect 145 435 153 469
@@ -322,11 +322,11 @@ rect 3099 410 3177 435
 << ndiffc >>
 rect 67 126 101 160
 rect 67 58 101 92
-rect 153 138 187 172
+rect 153 136 187 170
 rect 153 67 187 101
 rect 264 126 298 160
 rect 264 58 298 92
-rect 375 138 409 172
+rect 375 136 409 170
 rect 375 67 409 101
 rect 461 126 495 160
 rect 461 58 495 92
@@ -334,11 +334,11 @@ rect 547 126 581 160
 rect 547 58 581 92
 rect 711 126 745 160
 rect 711 58 745 92
-rect 797 138 831 172
+rect 797 136 831 170
 rect 797 67 831 101
 rect 908 126 942 160
 rect 908 58 942 92
-rect 1019 138 1053 172
+rect 1019 136 1053 170
 rect 1019 67 1053 101
 rect 1105 126 1139 160
 rect 1105 58 1139 92
@@ -346,11 +346,11 @@ rect 1191 126 1225 160
 rect 1191 58 1225 92
 rect 1355 126 1389 160
 rect 1355 58 1389 92
-rect 1441 138 1475 172
+rect 1441 136 1475 170
 rect 1441 67 1475 101
 rect 1552 126 1586 160
 rect 1552 58 1586 92
-rect 1663 138 1697 172
+rect 1663 136 1697 170
 rect 1663 67 1697 101
 rect 1749 126 1783 160
 rect 1749 58 1783 92
@@ -358,11 +358,11 @@ rect 1835 126 1869 160
 rect 1835 58 1869 92
 rect 2183 126 2217 160
 rect 2183 58 2217 92
-rect 2269 138 2303 172
+rect 2269 136 2303 170
 rect 2269 67 2303 101
 rect 2380 126 2414 160
 rect 2380 58 2414 92
-rect 2491 138 2525 172
+rect 2491 136 2525 170
 rect 2491 67 2525 101
 rect 2577 126 2611 160
 rect 2577 58 2611 92
@@ -370,11 +370,11 @@ rect 2663 126 2697 160
 rect 2663 58 2697 92
 rect 2827 126 2861 160
 rect 2827 58 2861 92
-rect 2913 138 2947 172
+rect 2913 136 2947 170
 rect 2913 67 2947 101
 rect 3024 126 3058 160
 rect 3024 58 3058 92
-rect 3135 138 3169 172
+rect 3135 136 3169 170
 rect 3135 67 3169 101
 rect 3221 126 3255 160
 rect 3221 58 3255 92
@@ -435,10 +435,10 @@ rect 211 252 265 268
 rect 211 218 221 252
 rect 255 218 265 252
 rect 211 202 265 218
-rect 112 180 142 202
-rect 223 180 253 202
-rect 309 180 339 310
-rect 420 180 450 310
+rect 112 178 142 202
+rect 223 178 253 202
+rect 309 178 339 310
+rect 420 178 450 310
 rect 867 268 897 410
 rect 953 376 983 410
 rect 941 360 995 376
@@ -456,16 +456,16 @@ rect 494 211 560 221
 rect 719 252 786 268
 rect 719 218 729 252
 rect 763 218 786 252
-rect 506 180 536 211
+rect 506 178 536 211
 rect 719 202 786 218
 rect 855 252 909 268
 rect 855 218 865 252
 rect 899 218 909 252
 rect 855 202 909 218
-rect 756 180 786 202
-rect 867 180 897 202
-rect 953 180 983 310
-rect 1064 180 1094 310
+rect 756 178 786 202
+rect 867 178 897 202
+rect 953 178 983 310
+rect 1064 178 1094 310
 rect 1511 268 1541 410
 rect 1597 376 1627 410
 rect 1585 360 1639 376
@@ -483,16 +483,16 @@ rect 1138 211 1204 221
 rect 1363 252 1430 268
 rect 1363 218 1373 252
 rect 1407 218 1430 252
-rect 1150 180 1180 211
+rect 1150 178 1180 211
 rect 1363 202 1430 218
 rect 1499 252 1553 268
 rect 1499 218 1509 252
 rect 1543 218 1553 252
 rect 1499 202 1553 218
-rect 1400 180 1430 202
-rect 1511 180 1541 202
-rect 1597 180 1627 310
-rect 1708 180 1738 310
+rect 1400 178 1430 202
+rect 1511 178 1541 202
+rect 1597 178 1627 310
+rect 1708 178 1738 310
 rect 2339 268 2369 410
 rect 2425 376 2455 410
 rect 2413 360 2467 376
@@ -510,16 +510,16 @@ rect 1782 211 1848 221
 rect 2191 252 2258 268
 rect 2191 218 2201 252
 rect 2235 218 2258 252
-rect 1794 180 1824 211
+rect 1794 178 1824 211
 rect 2191 202 2258 218
 rect 2327 252 2381 268
 rect 2327 218 2337 252
 rect 2371 218 2381 252
 rect 2327 202 2381 218
-rect 2228 180 2258 202
-rect 2339 180 2369 202
-rect 2425 180 2455 310
-rect 2536 180 2566 310
+rect 2228 178 2258 202
+rect 2339 178 2369 202
+rect 2425 178 2455 310
+rect 2536 178 2566 310
 rect 2983 268 3013 410
 rect 3069 376 3099 410
 rect 3057 360 3111 376
@@ -537,46 +537,46 @@ rect 2610 211 2676 221
 rect 2835 252 2902 268
 rect 2835 218 2845 252
 rect 2879 218 2902 252
-rect 2622 180 2652 211
+rect 2622 178 2652 211
 rect 2835 202 2902 218
 rect 2971 252 3025 268
 rect 2971 218 2981 252
 rect 3015 218 3025 252
 rect 2971 202 3025 218
-rect 2872 180 2902 202
-rect 2983 180 3013 202
-rect 3069 180 3099 310
-rect 3180 180 3210 310
+rect 2872 178 2902 202
+rect 2983 178 3013 202
+rect 3069 178 3099 310
+rect 3180 178 3210 310
 rect 3254 255 3320 265
 rect 3254 221 3270 255
 rect 3304 221 3320 255
 rect 3254 211 3320 221
-rect 3266 180 3296 211
-rect 112 24 142 50
-rect 223 24 253 50
-rect 309 24 339 50
-rect 420 24 450 50
-rect 506 24 536 50
-rect 756 24 786 50
-rect 867 24 897 50
-rect 953 24 983 50
-rect 1064 24 1094 50
-rect 1150 24 1180 50
-rect 1400 24 1430 50
-rect 1511 24 1541 50
-rect 1597 24 1627 50
-rect 1708 24 1738 50
-rect 1794 24 1824 50
-rect 2228 24 2258 50
-rect 2339 24 2369 50
-rect 2425 24 2455 50
-rect 2536 24 2566 50
-rect 2622 24 2652 50
-rect 2872 24 2902 50
-rect 2983 24 3013 50
-rect 3069 24 3099 50
-rect 3180 24 3210 50
-rect 3266 24 3296 50
+rect 3266 178 3296 211
+rect 112 22 142 48
+rect 223 22 253 48
+rect 309 22 339 48
+rect 420 22 450 48
+rect 506 22 536 48
+rect 756 22 786 48
+rect 867 22 897 48
+rect 953 22 983 48
+rect 1064 22 1094 48
+rect 1150 22 1180 48
+rect 1400 22 1430 48
+rect 1511 22 1541 48
+rect 1597 22 1627 48
+rect 1708 22 1738 48
+rect 1794 22 1824 48
+rect 2228 22 2258 48
+rect 2339 22 2369 48
+rect 2425 22 2455 48
+rect 2536 22 2566 48
+rect 2622 22 2652 48
+rect 2872 22 2902 48
+rect 2983 22 3013 48
+rect 3069 22 3099 48
+rect 3180 22 3210 48
+rect 3266 22 3296 48
 << polycont >>
 rect 307 326 341 360
 rect 443 326 477 360
@@ -654,7 +654,7 @@ rect 307 360 341 376
 rect 153 326 307 360
 rect 153 287 187 326
 rect 307 310 341 326
-rect 153 172 187 253
+rect 153 170 187 253
 rect 221 256 255 268
 rect 375 256 409 435
 rect 443 360 527 391
@@ -673,7 +673,7 @@ rect 51 116 117 126
 rect 51 58 67 116
 rect 101 58 117 116
 rect 51 51 117 58
-rect 375 172 409 218
+rect 375 170 409 218
 rect 729 202 763 218
 rect 797 469 831 485
 rect 797 373 831 435
@@ -684,7 +684,7 @@ rect 1053 451 1407 469
 rect 951 360 985 376
 rect 831 339 951 360
 rect 797 326 951 339
-rect 153 101 187 138
+rect 153 101 187 136
 rect 153 51 187 67
 rect 248 126 264 160
 rect 298 126 314 160
@@ -692,7 +692,7 @@ rect 248 92 314 126
 rect 248 58 264 92
 rect 298 58 314 92
 rect 248 51 314 58
-rect 375 101 409 138
+rect 375 101 409 136
 rect 375 51 409 67
 rect 445 160 511 168
 rect 445 126 461 160
@@ -702,7 +702,7 @@ rect 445 58 461 116
 rect 495 58 511 116
 rect 445 51 511 58
 rect 547 160 581 176
-rect 797 172 831 326
+rect 797 170 831 326
 rect 951 310 985 326
 rect 865 256 899 268
 rect 1019 256 1053 435
@@ -729,7 +729,7 @@ rect 695 116 761 126
 rect 695 58 711 116
 rect 745 58 761 116
 rect 695 51 761 58
-rect 1019 172 1053 218
+rect 1019 170 1053 218
 rect 1373 202 1407 218
 rect 1441 469 1475 485
 rect 1441 360 1475 435
@@ -741,7 +741,7 @@ rect 1595 360 1629 376
 rect 1441 326 1595 360
 rect 1441 287 1475 326
 rect 1595 310 1629 326
-rect 797 101 831 138
+rect 797 101 831 136
 rect 797 51 831 67
 rect 892 126 908 160
 rect 942 126 958 160
@@ -749,7 +749,7 @@ rect 892 92 958 126
 rect 892 58 908 92
 rect 942 58 958 92
 rect 892 51 958 58
-rect 1019 101 1053 138
+rect 1019 101 1053 136
 rect 1019 51 1053 67
 rect 1089 160 1155 168
 rect 1089 126 1105 160
@@ -759,7 +759,7 @@ rect 1089 58 1105 116
 rect 1139 58 1155 116
 rect 1089 51 1155 58
 rect 1191 160 1225 176
-rect 1441 172 1475 253
+rect 1441 170 1475 253
 rect 1509 256 1543 268
 rect 1663 256 1697 435
 rect 1731 373 1815 391
@@ -783,7 +783,7 @@ rect 1339 116 1405 126
 rect 1339 58 1355 116
 rect 1389 58 1405 116
 rect 1339 51 1405 58
-rect 1663 172 1697 218
+rect 1663 170 1697 218
 rect 2201 202 2235 218
 rect 2269 469 2303 485
 rect 2269 373 2303 435
@@ -794,7 +794,7 @@ rect 2525 451 2879 469
 rect 2423 360 2457 376
 rect 2303 339 2423 360
 rect 2269 326 2423 339
-rect 1441 101 1475 138
+rect 1441 101 1475 136
 rect 1441 51 1475 67
 rect 1536 126 1552 160
 rect 1586 126 1602 160
@@ -802,7 +802,7 @@ rect 1536 92 1602 126
 rect 1536 58 1552 92
 rect 1586 58 1602 92
 rect 1536 51 1602 58
-rect 1663 101 1697 138
+rect 1663 101 1697 136
 rect 1663 51 1697 67
 rect 1733 160 1799 168
 rect 1733 126 1749 160
@@ -812,7 +812,7 @@ rect 1733 58 1749 116
 rect 1783 58 1799 116
 rect 1733 51 1799 58
 rect 1835 160 1869 176
-rect 2269 172 2303 326
+rect 2269 170 2303 326
 rect 2423 310 2457 326
 rect 2337 256 2371 268
 rect 2491 256 2525 435
@@ -841,7 +841,7 @@ rect 2167 116 2233 126
 rect 2167 58 2183 116
 rect 2217 58 2233 116
 rect 2167 51 2233 58
-rect 2491 172 2525 218
+rect 2491 170 2525 218
 rect 2845 202 2879 218
 rect 2913 469 2947 485
 rect 3024 469 3058 527
@@ -851,7 +851,7 @@ rect 3024 419 3058 435
 rect 3135 469 3169 485
 rect 3067 360 3101 376
 rect 2913 326 3067 360
-rect 2269 101 2303 138
+rect 2269 101 2303 136
 rect 2269 51 2303 67
 rect 2364 126 2380 160
 rect 2414 126 2430 160
@@ -859,7 +859,7 @@ rect 2364 92 2430 126
 rect 2364 58 2380 92
 rect 2414 58 2430 92
 rect 2364 51 2430 58
-rect 2491 101 2525 138
+rect 2491 101 2525 136
 rect 2491 51 2525 67
 rect 2561 160 2627 168
 rect 2561 126 2577 160
@@ -869,7 +869,7 @@ rect 2561 58 2577 116
 rect 2611 58 2627 116
 rect 2561 51 2627 58
 rect 2663 160 2697 176
-rect 2913 172 2947 326
+rect 2913 170 2947 326
 rect 3067 310 3101 326
 rect 2981 256 3015 268
 rect 3135 256 3169 435
@@ -891,8 +891,8 @@ rect 2811 116 2877 126
 rect 2811 58 2827 116
 rect 2861 58 2877 116
 rect 2811 51 2877 58
-rect 3135 172 3169 218
-rect 2913 101 2947 138
+rect 3135 170 3169 218
+rect 2913 101 2947 136
 rect 2913 51 2947 67
 rect 3008 126 3024 160
 rect 3058 126 3074 160
@@ -900,7 +900,7 @@ rect 3008 92 3074 126
 rect 3008 58 3024 92
 rect 3058 58 3074 92
 rect 3008 51 3074 58
-rect 3135 101 3169 138
+rect 3135 101 3169 136
 rect 3135 51 3169 67
 rect 3205 160 3271 168
 rect 3205 126 3221 160
