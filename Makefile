@@ -167,7 +167,16 @@ build/tap/checks.txt: tech/inpulse__tap_1.mag $(FLOW)
 	@test -f $@ || echo "checks FAIL check_tap.tcl crashed, see build/tap/checks.log" > $@
 
 # --- damaged copies that the checks must catch ---
-faults: $(FAULTS)
+# the template band check and the rebuild check at their limits (tests/faults/template_damage.tcl,
+# rebuild_damage.tcl); the template cases read ssaspl_1's GDS from its checks
+GATEFAULTS := build/gatefaults/template.txt build/gatefaults/rebuild.txt
+faults: $(FAULTS) $(GATEFAULTS)
+build/gatefaults/template.txt: tests/faults/template_damage.tcl flow/template_check.py build/inpulse__ssaspl_1/checks.txt $(wildcard tests/cases/layout_before/*)
+	@mkdir -p $(dir $@)
+	@tclsh tests/faults/template_damage.tcl > $@.tmp 2>&1; mv $@.tmp $@
+build/gatefaults/rebuild.txt: tests/faults/rebuild_damage.tcl flow/rebuild.tcl flow/draw.tcl $(wildcard cells/inpulse__c2latch_1/*)
+	@mkdir -p $(dir $@)
+	@tclsh tests/faults/rebuild_damage.tcl > $@.tmp 2>&1; mv $@.tmp $@
 build/faults/%.txt: $(FLOW) tests/faults/damage.tcl
 	@mkdir -p $(dir $@)
 	@c=$$(basename $$(dirname $@)); k=$$(basename $@ .txt); \

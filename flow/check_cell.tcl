@@ -14,6 +14,8 @@ proc run_cell_checks {cell} {
         lappend results drc_$which [timed_check {check_magic_drc $mag $dir $which}]
         lappend results klayout_$which [timed_check {check_klayout_drc $mag $dir $which}]
     }
+    lappend results template [check_template $mag $dir]
+    lappend results rebuild [check_rebuild $cell]
     extract_cell $mag $dir
     lappend results devices [check_devices [file join $dir $cell.lvs.spice]]
     lappend results lvs [timed_check {check_lvs $mag $dir [file join $::repo cells $cell $cell.cdl] $cell}]

@@ -33,6 +33,8 @@ proc run_tap_checks {} {
         lappend results drc_$which [check_magic_drc $mag $dir $which]
         lappend results klayout_$which [check_klayout_drc $mag $dir $which]
     }
+    lappend results template [check_template $mag $dir]
+    lappend results rebuild [check_rebuild inpulse__tap_1]
     lappend results dc_ties [check_tap_ties [file join $dir ties]]
     lappend results lef [check_lef $mag $dir [file join $::repo lib lef inpulse__tap_1.lef]]
     lappend results lef_equal [check_file_equal [file join $dir inpulse__tap_1.lef] [file join $::repo lib lef inpulse__tap_1.lef] "LEF"]

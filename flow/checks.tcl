@@ -75,6 +75,28 @@ proc check_klayout_drc {mag dir which} {
     return [list [expr {$n == 0 ? "ok" : "FAIL"}] "KLayout sky130A_mr.drc, $which: $n errors"]
 }
 
+# the cell's GDS layers inside the template bands (flow/template_check.py), on the cell as the
+# taps arrangement's GDS holds it (check_klayout_drc taps writes it first)
+proc check_template {mag dir} {
+    set cell [file rootname [file tail $mag]]
+    set gds [file join $dir ${cell}_taps.cells.gds]
+    if {![file exists $gds]} { return [list FAIL "template: no GDS of the cell ($gds)"] }
+    catch {exec klayout -b -r [file join $::flowdir template_check.py] -rd gds=[file normalize $gds] -rd cell=$cell 2>@1} out
+    set lines [split [string trim $out] \n]
+    set bad [lsearch -all -inline $lines "template FAIL *"]
+    if {[llength $bad]} { return [list FAIL "[string range [lindex $bad 0] 9 end] ([llength $bad] rules)"] }
+    if {[set ok [lsearch -inline $lines "template ok *"]] eq ""} { return [list FAIL "template check did not run: [lindex $lines end]"] }
+    return [list ok [string range $ok 12 end]]
+}
+
+# the committed .mag equals what its placement script writes (flow/rebuild.tcl)
+proc check_rebuild {cell} {
+    catch {exec tclsh [file join $::flowdir rebuild.tcl] $cell 2>@1} out
+    set line [lindex [split [string trim $out] \n] end]
+    if {![regexp {^rebuild (ok|FAIL) (.*)$} $line -> status detail]} { return [list FAIL "rebuild did not run: $line"] }
+    return [list $status $detail]
+}
+
 proc extract_cell {mag dir} {
     set cell [file rootname [file tail $mag]]
     foreach f [glob -nocomplain [file join $dir $cell.*spice]] { file delete $f }

@@ -87,7 +87,10 @@ proc start_cell {name} {
     cellname rename (UNNAMED) $name
 }
 
+# saves the cell into dir (the cell's source folder), or into env(CELL_OUT) when set (make check
+# rebuilds every cell into build/ and compares it with the committed .mag: flow/rebuild.tcl)
 proc finish_cell {name dir} {
+    if {[info exists ::env(CELL_OUT)]} { set dir $::env(CELL_OUT) }
     select top cell
     save [file join $dir $name]
     append_hints [file join $dir $name.mag]

@@ -13,8 +13,8 @@ proc read_lines {path} {
 }
 proc cells {} { lsort [lmap d [glob -nocomplain -type d cells/*] {file tail $d}] }
 set fault_kinds {spacing.magic spacing.klayout contact.lvs swap.lvs swap.func inner.lvs inner.func lef.lef}
-set required_checks {drc_taps klayout_taps drc_array klayout_array devices lvs func_tt func_ss lef lef_equal lef_size}
-set tap_checks {drc_taps klayout_taps drc_array klayout_array dc_ties lef lef_equal lef_size}
+set required_checks {drc_taps klayout_taps drc_array klayout_array template rebuild devices lvs func_tt func_ss lef lef_equal lef_size}
+set tap_checks {drc_taps klayout_taps drc_array klayout_array template rebuild dc_ties lef lef_equal lef_size}
 
 set ::passed 0; set ::failed 0
 proc outcome {name ok detail} {
@@ -262,6 +262,20 @@ foreach cell [cells] {
     foreach k $::fault_kinds {
         set line [lindex [read_lines build/faults/$cell/$k.txt] 0]
         outcome $cell.fault.$k [regexp { caught } $line] [expr {$line eq "" ? "damage run missing" : $line}]
+    }
+}
+
+# the template band check and the rebuild check at their limits: a shape 5 nm past each band
+# fails, at the edge passes; the layouts committed before fail; a place.tcl copy rebuilds the
+# committed .mag, the copy with one rectangle 5 nm taller does not
+set cases {}
+foreach rule {nwell hvtp nsdm psdm ndiff pdiff poly} { lappend cases template_${rule}_past template_${rule}_inside }
+lappend cases template_before_sub4_1 template_before_sspl_1
+foreach {file names} [list build/gatefaults/template.txt $cases build/gatefaults/rebuild.txt {rebuild_copy rebuild_damage_caught}] {
+    set lines [read_lines $file]
+    foreach name $names {
+        set line [lsearch -inline $lines "$name *"]
+        outcome gate.$name [regexp "^$name ok " $line] [expr {$line eq "" ? "not run ($file)" : $line}]
     }
 }
 
