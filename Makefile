@@ -169,7 +169,7 @@ build/tap/checks.txt: tech/inpulse__tap_1.mag $(FLOW)
 # --- damaged copies that the checks must catch ---
 # the template band check and the rebuild check at their limits (tests/faults/template_damage.tcl,
 # rebuild_damage.tcl); the template cases read ssaspl_1's GDS from its checks
-GATEFAULTS := build/gatefaults/template.txt build/gatefaults/rebuild.txt
+GATEFAULTS := build/gatefaults/template.txt build/gatefaults/rebuild.txt build/gatefaults/lef_rules.txt
 faults: $(FAULTS) $(GATEFAULTS)
 build/gatefaults/template.txt: tests/faults/template_damage.tcl flow/template_check.py build/inpulse__ssaspl_1/checks.txt $(wildcard tests/cases/layout_before/*)
 	@mkdir -p $(dir $@)
@@ -177,6 +177,9 @@ build/gatefaults/template.txt: tests/faults/template_damage.tcl flow/template_ch
 build/gatefaults/rebuild.txt: tests/faults/rebuild_damage.tcl flow/rebuild.tcl flow/draw.tcl $(wildcard cells/inpulse__c2latch_1/*)
 	@mkdir -p $(dir $@)
 	@tclsh tests/faults/rebuild_damage.tcl > $@.tmp 2>&1; mv $@.tmp $@
+build/gatefaults/lef_rules.txt: tests/faults/lef_rules.tcl flow/pingrid.tcl flow/checks.tcl lib/lef/inpulse__c2latch_1.lef lib/lef/inpulse__tap_1.lef
+	@mkdir -p $(dir $@)
+	@tclsh tests/faults/lef_rules.tcl > $@.tmp 2>&1; mv $@.tmp $@
 build/faults/%.txt: $(FLOW) tests/faults/damage.tcl
 	@mkdir -p $(dir $@)
 	@c=$$(basename $$(dirname $@)); k=$$(basename $@ .txt); \

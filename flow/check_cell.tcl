@@ -26,6 +26,7 @@ proc run_cell_checks {cell} {
     lappend results lef [check_lef $mag $dir $committed]
     lappend results lef_equal [check_file_equal [file join $dir $cell.lef] $committed "LEF"]
     lappend results lef_size [check_lef_size [file join $dir $cell.lef]]
+    lappend results pingrid [check_pingrid [file join $dir $cell.lef]]
     return $results
 }
 

@@ -38,7 +38,7 @@ proc run_tap_checks {} {
     lappend results dc_ties [check_tap_ties [file join $dir ties]]
     lappend results lef [check_lef $mag $dir [file join $::repo lib lef inpulse__tap_1.lef]]
     lappend results lef_equal [check_file_equal [file join $dir inpulse__tap_1.lef] [file join $::repo lib lef inpulse__tap_1.lef] "LEF"]
-    lappend results lef_size [check_lef_size [file join $dir inpulse__tap_1.lef]]
+    lappend results lef_size [check_lef_size [file join $dir inpulse__tap_1.lef] "CORE WELLTAP"]
     return $results
 }
 

@@ -163,13 +163,23 @@ proc check_lef {mag dir committed} {
     return [list ok "LEF: [dict size $a] pins, every shape equals the layout's"]
 }
 
-proc check_lef_size {lef} {
+# SIZE on the site grid, one row high, SITE unithd and the expected CLASS (a tap: CORE WELLTAP)
+proc check_lef_size {lef {class CORE}} {
     set f [open $lef r]; set text [read $f]; close $f
     if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)} $text -> w h]} { return [list FAIL "LEF: no SIZE"] }
     set sites [expr {$w / 0.46}]
+    set got [expr {[regexp {CLASS ([^;]*[^ ;]) ;} $text -> cl] ? $cl : ""}]
     set ok [expr {abs($sites - round($sites)) < 1e-6 && abs($h - 2.72) < 1e-6
-                  && [regexp {SITE unithd} $text] && [regexp {CLASS CORE} $text]}]
-    return [list [expr {$ok ? "ok" : "FAIL"}] "LEF: SIZE $w BY $h ([format %.2f $sites] sites), SITE unithd, CLASS CORE"]
+                  && [regexp {SITE unithd} $text] && $got eq $class}]
+    return [list [expr {$ok ? "ok" : "FAIL"}] "LEF: SIZE $w BY $h ([format %.2f $sites] sites), SITE unithd, CLASS $got (expected $class)"]
+}
+
+# every signal pin holds an mcon position on a horizontal met1 track (flow/pingrid.tcl)
+proc check_pingrid {lef} {
+    catch {exec tclsh [file join $::flowdir pingrid.tcl] $lef 2>@1} out
+    set line [lindex [split [string trim $out] \n] 0]
+    if {![regexp {^pingrid (ok|FAIL) (.*)$} $line -> status detail]} { return [list FAIL "pin grid check did not run: $line"] }
+    return [list $status $detail]
 }
 
 proc cell_sites {mag} {

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797387945
+timestamp 1797465675
 << nwell >>
 rect -38 261 130 582
 << psubdiff >>
@@ -45,7 +45,7 @@ flabel metal1 0 496 92 592 0 FreeSans 320 0 0 0 VPWR
 port 2 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 92 544
-string LEFclass CORE
+string LEFclass CORE WELLTAP
 string LEFsite unithd
 string LEFsymmetry X Y R90
 string MASKHINTS_HVTP 0 250 92 544

@@ -15,6 +15,8 @@ r nsubdiffcont 0.145 2.1 0.315 2.27
 r locali 0.145 1.68 0.315 2.805
 power_pins $w 0
 std_props $w
+# a tap cell: placers and checkers find it by this class (hd's tapvpwrvgnd_1 has it too)
+property LEFclass "CORE WELLTAP"
 set_hint MASKHINTS_PSDM "0 38 92 195 0 506 92 582"
 set_hint MASKHINTS_NSDM "0 -38 92 38 0 279 92 506"
 finish_cell inpulse__tap_1 [file join [file dirname [info script]]]

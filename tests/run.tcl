@@ -13,7 +13,7 @@ proc read_lines {path} {
 }
 proc cells {} { lsort [lmap d [glob -nocomplain -type d cells/*] {file tail $d}] }
 set fault_kinds {spacing.magic spacing.klayout contact.lvs swap.lvs swap.func inner.lvs inner.func lef.lef}
-set required_checks {drc_taps klayout_taps drc_array klayout_array template rebuild devices lvs func_tt func_ss lef lef_equal lef_size}
+set required_checks {drc_taps klayout_taps drc_array klayout_array template rebuild devices lvs func_tt func_ss lef lef_equal lef_size pingrid}
 set tap_checks {drc_taps klayout_taps drc_array klayout_array template rebuild dc_ties lef lef_equal lef_size}
 
 set ::passed 0; set ::failed 0
@@ -271,7 +271,8 @@ foreach cell [cells] {
 set cases {}
 foreach rule {nwell hvtp nsdm psdm ndiff pdiff poly} { lappend cases template_${rule}_past template_${rule}_inside }
 lappend cases template_before_sub4_1 template_before_sspl_1
-foreach {file names} [list build/gatefaults/template.txt $cases build/gatefaults/rebuild.txt {rebuild_copy rebuild_damage_caught}] {
+foreach {file names} [list build/gatefaults/template.txt $cases build/gatefaults/rebuild.txt {rebuild_copy rebuild_damage_caught} \
+                          build/gatefaults/lef_rules.txt {pingrid_inside pingrid_past pingrid_before tapclass_core}] {
     set lines [read_lines $file]
     foreach name $names {
         set line [lsearch -inline $lines "$name *"]

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388301
+timestamp 1797465584
 << checkpaint >>
 rect -1150 -1213 1978 1752
 << nwell >>
@@ -185,15 +185,16 @@ rect 156 17 190 72
 rect 397 106 431 253
 rect 574 240 590 274
 rect 624 240 640 274
+rect 574 221 640 240
 rect 476 203 510 219
 rect 686 203 720 219
-rect 510 169 686 203
-rect 476 153 510 169
-rect 686 153 720 169
-rect 397 56 431 72
-rect 638 106 672 122
-rect 638 17 672 72
+rect 510 169 686 187
+rect 476 153 720 169
 rect 754 106 788 327
+rect 622 72 638 106
+rect 672 72 688 106
+rect 397 56 431 72
+rect 638 17 672 72
 rect 754 56 788 72
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -260,7 +261,7 @@ rect 707 -17 765 17
 rect 799 -17 828 17
 rect 0 -48 828 -17
 << labels >>
-flabel locali 574 240 640 274 0 FreeSans 320 0 0 0 D
+flabel locali 574 221 640 274 0 FreeSans 320 0 0 0 D
 port 5 nsew signal input
 flabel locali 686 153 720 219 0 FreeSans 320 0 0 0 GATE
 port 6 nsew signal input

@@ -53,7 +53,8 @@ pcont 3.38 0.765 3.65 1.095 3.515 $L ;# c0 (GATE)
 
 # li1: source contacts to the rails
 r locali 0.78 -0.085 0.95 0.61
-r locali 3.19 -0.085 3.36 0.61
+r locali 3.19 -0.085 3.36 0.36
+r locali 3.11 0.36 3.44 0.53           ;# enclosing its contact in x keeps it 0.235 below the GATE bar
 r locali 0.70 2.165 1.03 2.805
 r locali 3.11 2.165 3.44 2.805
 # Q column and Q to the feedback gate
@@ -66,13 +67,13 @@ r locali 0.54 1.265 2.155 1.435
 # GN column and GN to s2 top
 r locali 3.77 0.28 3.94 2.415
 r locali 2.39 1.635 3.94 1.805
-# GATE: c0 pad to s2 bottom
+# GATE: c0 pad to s2 bottom (the bar low, 0.17 below the D pad)
 r locali 3.43 0.765 3.60 1.095
 r locali 2.38 0.765 2.55 1.095
-r locali 2.38 0.845 3.60 1.015
-# s1 bottom pad, D pad
+r locali 2.38 0.765 3.60 0.935
+# s1 bottom pad, D pad (down to 1.105: an mcon on the met1 track y = 1.19 fits in it)
 r locali 1.64 0.765 1.81 1.095
-r locali 2.87 1.20 3.20 1.37
+r locali 2.87 1.105 3.20 1.37
 # met1: GN from s2 top to s1 bottom
 r viali 2.47 1.635 2.64 1.805
 r viali 1.64 0.845 1.81 1.015
@@ -80,7 +81,7 @@ r metal1 2.44 0.785 2.67 1.865
 r metal1 1.61 0.785 2.67 1.075
 
 # pins
-pin D locali 2.87 1.20 3.20 1.37 5 input signal
+pin D locali 2.87 1.105 3.20 1.37 5 input signal
 pin GATE locali 3.43 0.765 3.60 1.095 6 input signal
 pin Q locali 0.20 0.28 0.37 2.415 7 output signal
 power_pins $w

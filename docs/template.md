@@ -10,7 +10,7 @@ All numbers in um; Magic internal units are 5 nm (`magscale 1 2`), so 1 um = 200
 | VGND rail | met1, y -0.24..0.24 (0.48 wide, centred on y=0), full width | -48..48 |
 | VPWR rail | met1, y 2.48..2.96, centred on y=2.72 | 496..592 |
 | li1 rails | y -0.085..0.085 and 2.635..2.805, full width, mcon every 0.46 at x=0.23+0.46k | |
-| signal pins | li1, each covering at least one met1 track crossing (x=0.17+0.34k, y=0.17+0.34k) with room for an mcon | |
+| signal pins | li1, each holding an mcon (0.17 x 0.17) centred on a horizontal met1 track, y = 0.17+0.34k (the x free, on the 5 nm grid), as the router reaches pins on met1's preferred direction (checked from the LEF by `flow/pingrid.tcl`, make check `pingrid`; c2latch_1's D pad reaches down to 1.105 for the track at 1.19) | |
 
 ## Well and implant edges (fixed, so that any cell abuts any hd cell, also across a flipped row)
 
@@ -37,7 +37,19 @@ and its nsdm covers the nwell tap at the top (as in hd's tap cells), via its own
 
 ## Devices
 `nfet_01v8` (Magic type `scnfet`, written `scnmos`) and `pfet_01v8_hvt` (`scpfethvt`, written `scpmoshvt`)
-only, L = 0.15, W >= 0.42. nmos diffusion sits in y 0.25..0.92 and pmos in 1.45..2.47
-(taller devices use the band up to those limits). A poly contact (licon) keeps 0.19 um from
-n diffusion and 0.235 um from p diffusion (licon.9 with psdm.5a in Magic's deck). Poly stays within
-y 0.105 .. 2.615 so that a row flipped about a shared rail keeps poly spacing.
+only, L = 0.15, W >= 0.42. n diffusion sits in y 0.235..0.89 (Magic derives nsdm 0.125 around it,
+so the top 0.89 keeps the derived nsdm inside the 1.015 band: a diffusion up to 0.90, as sub4_1 and
+sspl_1 had, left a 0.26-0.365 um nsdm notch beside a neighbour, nsdm.1) and p diffusion in
+1.48..2.485 (derived psdm from 1.355); taller devices use the band up to those limits. A poly
+contact (licon) keeps 0.19 um from n diffusion and 0.235 um from p diffusion (licon.9 with psdm.5a
+in Magic's deck). Poly stays within y 0.105 .. 2.615 so that a row flipped about a shared rail keeps
+poly spacing.
+
+## Checked
+`make check` runs `flow/template_check.py` on every cell's GDS (check `template`): nwell, hvtp,
+nsdm, psdm, n and p diffusion (diffusion under nsdm / psdm) and poly must lie inside the bands
+above (diffusion and poly also inside the x keep-outs), a tap column's implants excepted (nsdm
+y 1.395..2.53 over an nwell tap, psdm y 0.19..0.975 over a substrate tap, within 0.4 um of the tap,
+as the tap cell and the tap columns of pgen5_1 and sub4_1 draw them). Its limit cases
+(tests/faults/template_damage.tcl): a shape 5 nm past each band fails, the same shape at the edge
+passes, and the sub4_1 and sspl_1 layouts committed before the fix fail.
