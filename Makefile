@@ -40,7 +40,14 @@ build/kit_char/%.tt_025C_1v80.lib: flow/char/selftest/%.spec.tcl $(wildcard flow
 	  tclsh flow/char/char.tcl $* tt_025C_1v80 $@ > $@.log 2>&1 || rm -f $@
 
 # --- per-cell checks (independent: make -j runs them side by side) ---
-checks: $(CHECKS)
+# abutment arrays of every ordered pair of our cells and of each beside twenty kit cells
+# (flow/pairs.tcl), Magic full DRC and the KLayout deck
+PAIRS := build/pairs/ours.txt build/pairs/kit.txt
+checks: $(CHECKS) $(PAIRS)
+build/pairs/%.txt: flow/pairs.tcl flow/pairs_kit.txt $(FLOW) $(wildcard cells/*/*.mag) tech/inpulse__tap_1.mag
+	@mkdir -p build/pairs
+	@tclsh flow/pairs.tcl $* > build/pairs/$*.log 2>&1 || true
+	@test -f $@ || echo "pairs_$*_complete FAIL flow/pairs.tcl crashed, see build/pairs/$*.log" > $@
 define cell_rules
 build/$(1)/checks.txt: $(wildcard cells/$(1)/*) $(FLOW)
 	@mkdir -p build/$(1)
@@ -169,7 +176,7 @@ build/tap/checks.txt: tech/inpulse__tap_1.mag $(FLOW)
 # --- damaged copies that the checks must catch ---
 # the template band check and the rebuild check at their limits (tests/faults/template_damage.tcl,
 # rebuild_damage.tcl); the template cases read ssaspl_1's GDS from its checks
-GATEFAULTS := build/gatefaults/template.txt build/gatefaults/rebuild.txt build/gatefaults/lef_rules.txt
+GATEFAULTS := build/gatefaults/template.txt build/gatefaults/rebuild.txt build/gatefaults/lef_rules.txt build/gatefaults/pairs_before.txt
 faults: $(FAULTS) $(GATEFAULTS)
 build/gatefaults/template.txt: tests/faults/template_damage.tcl flow/template_check.py build/inpulse__ssaspl_1/checks.txt $(wildcard tests/cases/layout_before/*)
 	@mkdir -p $(dir $@)
@@ -177,6 +184,13 @@ build/gatefaults/template.txt: tests/faults/template_damage.tcl flow/template_ch
 build/gatefaults/rebuild.txt: tests/faults/rebuild_damage.tcl flow/rebuild.tcl flow/draw.tcl $(wildcard cells/inpulse__c2latch_1/*)
 	@mkdir -p $(dir $@)
 	@tclsh tests/faults/rebuild_damage.tcl > $@.tmp 2>&1; mv $@.tmp $@
+# the pair arrays with sub4_1 and sspl_1 as committed before their nsdm fix must fail the KLayout deck
+build/gatefaults/pairs_before.txt: flow/pairs.tcl $(FLOW) $(wildcard tests/cases/layout_before/*.mag)
+	@mkdir -p $(dir $@)
+	@tclsh flow/pairs.tcl ours $(wildcard tests/cases/layout_before/*.mag) > $@.log 2>&1 || true
+	@if grep -q "^pairs_ours_klayout FAIL" build/pairs_replaced/ours.txt 2>/dev/null; then \
+	   echo "pairs_before_caught ok $$(grep '^pairs_ours_klayout' build/pairs_replaced/ours.txt)"; \
+	 else echo "pairs_before_caught FAIL the arrays with the layouts committed before passed or did not run: $$(tail -1 $@.log)"; fi > $@
 build/gatefaults/lef_rules.txt: tests/faults/lef_rules.tcl flow/pingrid.tcl flow/checks.tcl lib/lef/inpulse__c2latch_1.lef lib/lef/inpulse__tap_1.lef
 	@mkdir -p $(dir $@)
 	@tclsh tests/faults/lef_rules.tcl > $@.tmp 2>&1; mv $@.tmp $@

@@ -272,11 +272,23 @@ set cases {}
 foreach rule {nwell hvtp nsdm psdm ndiff pdiff poly} { lappend cases template_${rule}_past template_${rule}_inside }
 lappend cases template_before_sub4_1 template_before_sspl_1
 foreach {file names} [list build/gatefaults/template.txt $cases build/gatefaults/rebuild.txt {rebuild_copy rebuild_damage_caught} \
-                          build/gatefaults/lef_rules.txt {pingrid_inside pingrid_past pingrid_before tapclass_core}] {
+                          build/gatefaults/lef_rules.txt {pingrid_inside pingrid_past pingrid_before tapclass_core} \
+                          build/gatefaults/pairs_before.txt {pairs_before_caught}] {
     set lines [read_lines $file]
     foreach name $names {
         set line [lsearch -inline $lines "$name *"]
         outcome gate.$name [regexp "^$name ok " $line] [expr {$line eq "" ? "not run ($file)" : $line}]
+    }
+}
+
+# abutment arrays (flow/pairs.tcl): every ordered pair of our cells and each of ours beside twenty
+# kit cells, every required pair present, Magic full DRC and the KLayout deck clean
+foreach which {ours kit} {
+    set lines [read_lines build/pairs/$which.txt]
+    foreach k {complete magic klayout} {
+        set name pairs_${which}_$k
+        set line [lsearch -inline $lines "$name *"]
+        outcome $name [regexp "^$name ok " $line] [expr {$line eq "" ? "not run (build/pairs/$which.txt)" : $line}]
     }
 }
 
