@@ -83,6 +83,18 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   (KLayout, Tcl cannot write GDS instances outside Magic) places them from the parent .mag. A
   Magic-written parent carries its own hierarchical implant patches at cell interactions
   (seen: a 0.34 um psdm sliver inside our tap, psdm.1), which no routed block contains.
+- Pair arrays (docs/abutment.md, flow/pairs.tcl): every ordered pair of our cells (de Bruijn rows,
+  plain and mirrored, normal and flipped rows) and every cell beside 22 kit cells chosen by what
+  reaches their edges (flow/pairs_kit.txt, measured by flow/kit_edges.py), taps every 27 um at
+  most where a placer puts them, in Magic full DRC and the kit deck: 0 errors. sub4_1 and sspl_1
+  as committed before gave 8 nsdm.1 errors there (Magic's full DRC did not see them).
+- Rebuilt from source: make check runs every cell's place.tcl (the tap's tech/place_tap.tcl) with
+  the output sent to build/rebuild/ (flow/draw.tcl `finish_cell` honours CELL_OUT) and compares
+  the .mag with the committed one, the timestamp line aside (check `rebuild`).
+- Template bands (docs/template.md): flow/template_check.py reads each cell's GDS and requires
+  nwell, hvtp, nsdm, psdm, n and p diffusion and poly inside the stated bands (check `template`);
+  the pin-grid rule (an mcon on a horizontal met1 track in every signal pin) is checked from the
+  LEF (check `pingrid`); our tap's LEF is CLASS CORE WELLTAP (check `lef_size`).
 - Liberty in CI: a characterization session costs 0.5-25 min of one core (ss, the SI/SE/DE side
   sessions and doubled table windows are the slow ones), several CPU-hours for every cell at three
   corners, more than 2 cores give in 60 min. So every session is recorded: `make lib` commits beside
