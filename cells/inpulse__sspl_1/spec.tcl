@@ -48,5 +48,7 @@ dict set spec inner_cut {{locali 2.90 1.00 3.15 1.50}}
 # the data with D = 0 and SI = 1 (SE = 1 selects a 1)
 dict set spec char {type plat clock CKP data D outputs {Q 1 QB 0} tie {SE 0 SI 0} side {SI {SE 1 D 0} SE {D 0 SI 1}} next {(D&!SE)|(SI&SE)} pulse_width {tt 0.4 ss 0.6 ff 0.4} time_scale 2}
 # transparent-arc check (flow/char/transparent_check.tcl): a D edge during the pulse (SE = 0),
-# Q's arrival in OpenSTA against ngspice
-dict set spec transparent_check {clock CKP data D data_bar {} tie {SE 0 SI 0} output Q outputs {Q QB}}
+# Q's arrival in OpenSTA against ngspice. A rising D needs about 0.37 ns (tt) and 1.9 ns (ss) of
+# setup before the pulse ends (docs/scanpl_margins.md), most of the characterization's pulse, so
+# the check uses pulses wide enough to write a D that arrives a quarter into them
+dict set spec transparent_check {clock CKP data D data_bar {} tie {SE 0 SI 0} output Q outputs {Q QB} pulse {tt 1.0 ss 3.0}}

@@ -7,7 +7,8 @@
 #
 # usage: tclsh flow/char/transparent_check.tcl <cell> <corner> <liberty> <extracted.pex.spice>
 # cell spec (cells/<cell>/spec.tcl) `transparent_check` {clock CKP data D data_bar DB tie {}
-# output Q}; every case prints a line, the last line is "transparent ok|FAIL ...".
+# output Q outputs {Q QB} [pulse {tt ns ss ns}]}; every case prints a line, the last line is
+# "transparent ok|FAIL ...".
 set here [file dirname [file normalize [info script]]]
 source [file join $here charlib.tcl]
 
@@ -86,14 +87,21 @@ proc sta_arrival {cell libpath tc pw frac dir} {
     set f [open [file join $dirp sta_$dir.tcl] w]; puts $f $s; close $f
     set out [exec sta -no_splash -exit [file join $dirp sta_$dir.tcl] 2>@1]
     if {![regexp {(\S+)\s+data arrival time} $out -> arr]} { error "OpenSTA gave no arrival:\n$out" }
-    if {![regexp {v [^\n]*\((in)\)} $out] && ![regexp {\^ [^\n]*\((in)\)} $out]} { error "OpenSTA's path does not start at a data input:\n$out" }
+    # the path runs through a data pin (from the input port, or from the latch with the time the
+    # data borrowed), not from the clock pin
+    set through 0
+    foreach p $data { if {[regexp "\[v^\] (u0/)?$p \\(" $out]} { set through 1 } }
+    if {!$through} { error "OpenSTA's path does not run through a data pin ([join $data /]):\n$out" }
     return $arr
 }
 
 proc run_check {cell corner libpath pex} {
     set tc [bench_settings $cell]
     set spec [read_spec $cell]
+    # the pulse: the characterization's, or the spec's own where the cell needs a wider one to
+    # write data that arrives inside it (sspl_1's rising setup is most of its 0.4 ns pulse)
     set pw [dict get [char_settings $spec $corner] pw]
+    if {[dict exists $tc pulse]} { set pw [dict get [dict get $tc pulse] [lindex [split $corner _] 0]] }
     set frac 0.25
     set bad 0
     foreach dv {1 0} {
