@@ -41,6 +41,7 @@ dict set spec inner_cut {{metal1 1.0 0.30 1.5 0.70}}
 dict set spec char {type plat clock CKP data D data_bar DB outputs {Q 1 QB 0} pulse_width {tt 0.4 ss 0.5 ff 0.4}}
 # what a user of the cell must guarantee (printed in the datasheet)
 dict set spec datasheet_notes {The pulse on CKP must be at least the Liberty min_pulse_width (0.162 ns tt, 0.363 ns ss, 0.094 ns ff) and, for mismatch margin, 0.50 ns at ss (no failure in 500 Monte Carlo samples; docs/ssaspl_margins.md). D and DB must be complementary and stable from the setup time before the falling edge of CKP to the hold time after it. Liberty models the cell as a latch() enabled by CKP, with D's constraints copied to DB (rise and fall swapped). While CKP is low a D/DB edge disturbs Q by about 10 % of VDD (charge sharing with the floating foot node); loads below 3 fF make this worse.}
-# transparent-arc check (flow/char/transparent_check.tcl): a D/DB edge during the pulse, Q's
+# transparent-arc check (flow/char/transparent_check.tcl), with pulses wide enough that a data
+# edge a quarter into them still meets the setup before their end: a D/DB edge during the pulse, Q's
 # arrival in OpenSTA against ngspice
-dict set spec transparent_check {clock CKP data D data_bar DB tie {} output Q outputs {Q QB}}
+dict set spec transparent_check {clock CKP data D data_bar DB tie {} output Q outputs {Q QB} pulse {tt 1.0 ss 1.5}}

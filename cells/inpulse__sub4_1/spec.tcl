@@ -73,6 +73,7 @@ dict set spec char {
 # inpulse__pgen5_1, whose outputs rise in at most ~0.3 ns at its 30 fF max_capacitance (and a
 # 1.5 ns slew would stretch a 0.4 ns pulse past its phase slot); this also keeps the run short
 dict set spec char slew_index {0.0100 0.0500 0.1500 0.3000 0.5000}
-# transparent-arc check (flow/char/transparent_check.tcl): an IN/INB edge during the CK1 pulse,
+# transparent-arc check (flow/char/transparent_check.tcl), with pulses wide enough that a data
+# edge a quarter into them still meets the setup before their end: an IN/INB edge during the CK1 pulse,
 # Q1's arrival in OpenSTA against ngspice (the other pulse pins low)
-dict set spec transparent_check {clock CK1 data IN data_bar INB tie {CK2 0 CK3 0 CK4 0 CKT 0} output Q1 outputs {Q1 Q2 Q3 Q4 T TB}}
+dict set spec transparent_check {clock CK1 data IN data_bar INB tie {CK2 0 CK3 0 CK4 0 CKT 0} output Q1 outputs {Q1 Q2 Q3 Q4 T TB} pulse {tt 1.0 ss 1.5}}

@@ -98,8 +98,9 @@ proc sta_arrival {cell libpath tc pw frac dir} {
 proc run_check {cell corner libpath pex} {
     set tc [bench_settings $cell]
     set spec [read_spec $cell]
-    # the pulse: the characterization's, or the spec's own where the cell needs a wider one to
-    # write data that arrives inside it (sspl_1's rising setup is most of its 0.4 ns pulse)
+    # the pulse: the spec's (wide enough that data arriving a quarter into it meets the cell's
+    # setup before its end: the characterization's pulses leave no such room at ss, where
+    # ssaspl_1's rising setup is 0.49 of its 0.5 ns), else the characterization's
     set pw [dict get [char_settings $spec $corner] pw]
     if {[dict exists $tc pulse]} { set pw [dict get [dict get $tc pulse] [lindex [split $corner _] 0]] }
     set frac 0.25
