@@ -55,7 +55,10 @@ dict set spec inner_cut {{metal1 7.44 0.30 7.94 0.70}}
 # latches. A statetable gives the five latches for one pulse high at a time (overlapping pulses
 # unspecified), no function groups: the transfer Q1 -> Q2 ... relies on the phase order CKT, CK4,
 # CK3, CK2, CK1, which the user's clocks (inpulse__pgen5_1 arcs as generated clocks) must provide.
-# Loads: the outputs are the storage nodes (SSASPL plat load index, up to 5 fF).
+# Loads: the outputs are the storage nodes (SSASPL plat load index, up to 5 fF; at ss up to 3.5 fF:
+# the T latch, both of whose storage nodes are pins, wrote 5 fF on each only marginally with a
+# 0.3 ns pulse slew at ss, T rising 2.7 to 5.2 ns after the pulse and later still as the table
+# windows grew, against 0.85 ns at 3.5 fF).
 dict set spec char {
     type sub
     clock CK1
@@ -64,7 +67,7 @@ dict set spec char {
     latches {CK1 {Q1} CK2 {Q2} CK3 {Q3} CK4 {Q4} CKT {T TB}}
     outputs {Q1 1 Q2 1 Q3 1 Q4 1 T 1 TB 0}
     pulse_width {tt 0.4 ss 0.6 ff 0.4}
-    load_index {0.0005 0.0010 0.0020 0.0035 0.0050}
+    load_index {tt {0.0005 0.0010 0.0020 0.0035 0.0050} ff {0.0005 0.0010 0.0020 0.0035 0.0050} ss {0.0005 0.0010 0.0020 0.0030 0.0035}}
     cons_load 0.0030
 }
 # ss pulses of 0.6 ns (pgen5 gives wider ones at ss; lab 5 band 0.56..2.5 ns): with 0.5 ns and

@@ -225,7 +225,7 @@ proc table_window {c corner slew} {
 }
 
 # a measured table point {delay transition} (s), checked: the output must have crossed 50 %
-# after the input did and finished its 20-80 % swing inside the event's window (a failed
+# after the input edge began and finished its 20-80 % swing inside the event's window (a failed
 # measurement leaves no value or the -1 sentinel; a swing cut by the next event gives a
 # transition that is far too long or negative).
 # first table point that does not fit its window, or ""
@@ -255,7 +255,10 @@ proc need_delay {c corner r i k o cl} {
     set win [lindex $e 8]
     if {$k+1 < [llength $ev] && [lindex $ev $k+1 7]} { set win [expr {$win + [lindex $ev $k+1 8]}] }
     set tr [expr {$slew/0.6}]
-    if {$d <= 0 || $sl <= 0 || 1e9*($d + $sl) + $tr/2.0 > $win} {
+    # a slow input edge can switch a fast output before the input reaches 50 % (sspl_1's D -> QB
+    # at ff with a 1.5 ns slew: -62 ps): a negative delay is kept as measured (as the kit's
+    # tables have them); only an output that crossed before the input edge began is a misfit
+    if {1e9*$d + $tr/2.0 <= 0 || $sl <= 0 || 1e9*($d + $sl) + $tr/2.0 > $win} {
         error "[lindex $e 2] -> $o at slew $slew ns, load $cl F: delay $d s, transition $sl s do not fit the [format %.3f $win] ns window"
     }
     return $v

@@ -146,6 +146,9 @@ proc char_settings {spec corner} {
     }
     foreach k {slew_index load_index cons_clock_index cons_data_index mpw_index} {
         if {![dict exists $c $k]} { dict set c $k [set ::$k] }
+        # an index given per corner: {tt {...} ss {...} ff {...}}
+        set v [dict get $c $k]
+        if {![string is double -strict [lindex $v 0]]} { dict set c $k [dict get $v [lindex [split $corner _] 0]] }
     }
     # load (pF) of the setup/hold and pulse-width runs
     if {![dict exists $c cons_load]} {
