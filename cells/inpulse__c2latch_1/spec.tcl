@@ -19,3 +19,6 @@ dict set spec inner_cut {{locali 0.80 1.265 1.90 1.435}}
 # characterization: a level latch on GATE; minimum-size devices make it slower than the kit's
 # latches (no window stretch needed)
 dict set spec char {type latch clock GATE data D}
+# table windows' starting scale per corner (flow/char: the scale the 2026-12-17 regeneration
+# needed, so the table runs are not repeated at x1, x2, ... first)
+dict set spec char table_scale {tt 8 ss 4 ff 8}

@@ -29,3 +29,6 @@ dict set spec inner_cut {{metal1 1.30 2.05 3.50 2.40}}
 # Liberty characterization: a flip-flop on CLK with data D, DE tied high (enabled); DE gets its
 # own run (flow/char/char.tcl deck_enable): capacitance, and setup/hold with D opposite to Q
 dict set spec char {type ff clock CLK data D tie {DE 1} enable DE next {(D&DE)|(IQ&!DE)}}
+# table windows' starting scale per corner (flow/char: the scale the 2026-12-17 regeneration
+# needed, so the table runs are not repeated at x1, x2, ... first)
+dict set spec char table_scale {tt 2 ss 1 ff 2}

@@ -52,3 +52,6 @@ dict set spec char {
 # are interpolated between steps; the pulse edges are 25-200 ps)
 dict set spec char low 1.5
 dict set spec char max_step 0.02
+# table windows' starting scale per corner (flow/char: the scale the 2026-12-17 regeneration
+# needed, so the table runs are not repeated at x1, x2, ... first)
+dict set spec char table_scale {tt 2 ss 2 ff 2}

@@ -20,3 +20,6 @@ dict set spec vectors {
 # damage harness: the inner node cut removes a piece of the met1 row that carries the master
 # latch node X from its strap (c1) to the gate of the master inverter (g4)
 dict set spec inner_cut {{metal1 1.30 1.60 1.55 1.84}}
+# table windows' starting scale per corner (flow/char: the scale the 2026-12-17 regeneration
+# needed, so the table runs are not repeated at x1, x2, ... first)
+dict set spec char table_scale {tt 8 ss 4 ff 8}

@@ -27,3 +27,6 @@ dict set spec char {type ff clock CLK data D tie {SE 0 SI 0} side {SI {SE 1 D 0}
 # the li row that carries X from the master to the master inverter's gate (between the chains)
 dict set spec swap_pair {D SI}
 dict set spec inner_cut {{locali 5.45 1.645 5.65 1.815}}
+# table windows' starting scale per corner (flow/char: the scale the 2026-12-17 regeneration
+# needed, so the table runs are not repeated at x1, x2, ... first)
+dict set spec char table_scale {tt 4 ss 2 ff 4}

@@ -45,3 +45,6 @@ dict set spec datasheet_notes {The pulse on CKP must be at least the Liberty min
 # edge a quarter into them still meets the setup before their end: a D/DB edge during the pulse, Q's
 # arrival in OpenSTA against ngspice
 dict set spec transparent_check {clock CKP data D data_bar DB tie {} output Q outputs {Q QB} pulse {tt 1.0 ss 1.5}}
+# table windows' starting scale per corner (flow/char: the scale the 2026-12-17 regeneration
+# needed, so the table runs are not repeated at x1, x2, ... first)
+dict set spec char table_scale {tt 2 ss 2 ff 2}

@@ -52,3 +52,6 @@ dict set spec char {type plat clock CKP data D outputs {Q 1 QB 0} tie {SE 0 SI 0
 # setup before the pulse ends (docs/scanpl_margins.md), most of the characterization's pulse, so
 # the check uses pulses wide enough to write a D that arrives a quarter into them
 dict set spec transparent_check {clock CKP data D data_bar {} tie {SE 0 SI 0} output Q outputs {Q QB} pulse {tt 1.0 ss 3.0}}
+# table windows' starting scale per corner (flow/char: the scale the 2026-12-17 regeneration
+# needed, so the table runs are not repeated at x1, x2, ... first)
+dict set spec char table_scale {tt 2 ss 2 ff 1}

@@ -80,3 +80,6 @@ dict set spec char slew_index {0.0100 0.0500 0.1500 0.3000 0.5000}
 # edge a quarter into them still meets the setup before their end: an IN/INB edge during the CK1 pulse,
 # Q1's arrival in OpenSTA against ngspice (the other pulse pins low)
 dict set spec transparent_check {clock CK1 data IN data_bar INB tie {CK2 0 CK3 0 CK4 0 CKT 0} output Q1 outputs {Q1 Q2 Q3 Q4 T TB} pulse {tt 1.0 ss 1.5}}
+# table windows' starting scale per corner (flow/char: the scale the 2026-12-17 regeneration
+# needed, so the table runs are not repeated at x1, x2, ... first)
+dict set spec char table_scale {tt 2 ss 2 ff 2}

@@ -454,16 +454,26 @@ proc emit_bisect {c corner tag b} {
         append t "let ref = 0\n"
     }
     append t "let lo = [s $lo]\nlet hi = [s $hi]\n"
+    append t "let k = 0\n"
     if {[dict exists $b pretest]} {
-        # the lower bound itself may pass (pulse width limited by the ramp)
+        # the lower bound itself may pass (a pulse width too small to matter)
         append t "let tv = lo\n$alt$tran[dict get $b check]"
-        append t "let k = 0\nif pass > 0\nlet hi = lo\nlet k = $n\nend\ndestroy all\n"
-    } else {
-        append t "let k = 0\n"
+        append t "if pass > 0\nlet hi = lo\nlet k = $n\nend\ndestroy all\n"
     }
-    append t "while k < $n\nlet tv = (lo + hi)/2\n$alt$tran[dict get $b check]"
-    append t "if pass > 0\nlet hi = tv\nelse\nlet lo = tv\nend\ndestroy all\nlet k = k + 1\nend\n"
-    append t "echo RES B.$tag \$&hi \$&lo \$&ref\n"
+    set bisect "while k < $n\nlet tv = (lo + hi)/2\n$alt$tran[dict get $b check]"
+    append bisect "if pass > 0\nlet hi = tv\nelse\nlet lo = tv\nend\ndestroy all\nlet k = k + 1\nend\n"
+    append t $bisect
+    # a bisection trusts that every tv above a passing one passes; near the boundary a cell's
+    # pass/fail can alternate in islands a few ps wide (ppcff_1 hold at ss: 2.5 to 5 ps), so four
+    # probes 4 ps apart above the result check it, and a failing probe restarts the search above
+    # itself (at most twice: the count is fixed); `unsafe` 1 reports a probe still failing
+    set res [s [expr {$::bisect_res/2.0}]]
+    set probes "let fail = 0\nlet pk = 1\nwhile pk < 5\nlet tv = hi + pk*$res\n$alt$tran[dict get $b check]"
+    append probes "if pass < 1\nlet fail = tv\nlet unsafe = 1\nend\ndestroy all\nlet pk = pk + 1\nend\n"
+    append t "let round = 0\nlet unsafe = 1\nwhile round < 3\nif unsafe > 0\nlet unsafe = 0\n$probes"
+    append t "if unsafe > 0\nif round < 2\nlet lo = fail\nlet hi = [s [dict get $b hi]]\nlet k = 0\n$bisect"
+    append t "end\nend\nend\nlet round = round + 1\nend\n"
+    append t "echo RES B.$tag \$&hi \$&lo \$&ref \$&unsafe\n"
     return $t
 }
 
@@ -743,8 +753,10 @@ proc enable_merge {r} {
         }
         set k B.$kind.$dir.$a.$b
         if {![dict exists $out $k] || $hi > [lindex [dict get $out $k] 0]} {
-            dict set out $k [list $hi $lo $ref]
+            dict set out $k [need $r $key]
         }
+        # an unsettled run of either starting value makes the point unsafe
+        if {[lindex [need $r $key] 3] eq "1"} { dict set out $k [lreplace [dict get $out $k] 3 3 1] }
     }
     return $out
 }
@@ -867,7 +879,7 @@ proc deck_open {cell corner c ports pex} {
     lassign [deck_header $cell $corner $c $ports $pex] head save
     set t $head
     append t ".control\nset noaskquit\nsetplot const\n"
-    foreach v {lo hi tv k ref pass launch tchk} { append t "let $v = 0\n" }
+    foreach v {lo hi tv k ref pass launch tchk fail pk round unsafe} { append t "let $v = 0\n" }
     # each output's reference delay or level outlives the reference run's `destroy all`
     foreach {o pol} [dict get $c outputs] { append t "let r_[string tolower $o] = 0\nlet rd_[string tolower $o] = 0\n" }
     return "${t}save $save\n"
@@ -936,7 +948,10 @@ proc cons_requirements {c r type K kind dir} {
     set out [dict create]
     for {set i 0} {$i < [llength $swc]} {incr i} {
         for {set j 0} {$j < [llength $swd]} {incr j} {
-            lassign [need $r B.$kind.$dir.$i.$j] hi lo ref
+            lassign [need $r B.$kind.$dir.$i.$j] hi lo ref unsafe
+            if {$unsafe eq "1"} {
+                error "$kind $dir ($i,$j): a tv above the bisection's result still fails after two restarts (the pass region is not one interval)"
+            }
             set v [expr {$hi*1e9}]
             set R [cons_bound $K [lindex $swc $i] [lindex $swd $j]]
             if {$kind eq "hold" && $type eq "latch" && $ref == 0} {
@@ -1016,6 +1031,9 @@ proc mpw_group {c r ck kinds} {
         set meas [dict create]
         for {set i 0} {$i < [llength [cons_sweep $im]]} {incr i} {
             set keys [expr {[dict exists $r B.mpw.$kind.$i.0] ? [list B.mpw.$kind.$i.0 B.mpw.$kind.$i.1] : [list B.mpw.$kind.$i]}]
+            foreach k $keys {
+                if {[lindex [need $r $k] 3] eq "1"} { error "$k: a wider pulse than the bisection's result still fails after two restarts" }
+            }
             dict set meas [list $i 0] [expr {1e9*[tcl::mathfunc::max {*}[lmap k $keys {lindex [need $r $k] 0}]]}]
         }
         set row [lmap v [safe_table $meas [llength $im] 1] {fmt_up [lindex $v 0]}]
@@ -1371,7 +1389,7 @@ proc side_settings {c pin} {
 # caller's settings (table_scale is set in them); returns the results with the refit tables
 proc fit_tables {cell corner cvar ports pex dir name r} {
     upvar $cvar c
-    set ts 1
+    set ts [expr {[dict exists $c table_scale] ? [dict get $c table_scale] : 1}]
     while {[set bad [table_misfit $c $corner $r]] ne ""} {
         if {$ts >= 16} { error "$bad (table windows x$ts)" }
         set ts [expr {2*$ts}]

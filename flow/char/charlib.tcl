@@ -46,8 +46,13 @@ set ::plat_load_index {0.0005 0.0010 0.0020 0.0035 0.0050}
 set ::cons_load 0.0030
 # bisection resolution (ns)
 set ::bisect_res 0.008
-# output / largest time step of the bisection runs (ns)
-set ::bisect_step 0.02
+# output / largest time step of the bisection runs (ns): 10 ps. Near a flop's hold boundary the
+# pass/fail alternates in islands whose extent follows the time step (ppcff_1 at ss, clock slew
+# 0.06-0.09 ns, data 0.1 ns: islands up to 20 ps wide with 20 ps steps, the last failure 12 ps
+# below where 5 and 10 ps steps put it; 2.5-5 ps wide with 5-10 ps steps), and a bisection landed
+# on an island 40-80 ps below the requirement; the probes after each bisection (char.tcl
+# emit_bisect) climb over the islands that remain. 5 ps cost 4.4 times the run time of 20 ps.
+set ::bisect_step 0.010
 
 # ---------------------------------------------------------------- inputs
 proc read_spec {cell} {
@@ -143,6 +148,11 @@ proc char_settings {spec corner} {
     dict set c pw $pw
     if {$type eq "plat" && ![dict exists $c load_index]} {
         dict set c load_index $::plat_load_index
+    }
+    # table_scale: the table windows' starting scale (a weak output needs longer windows; the
+    # runs double them from there until every point fits), scalar or per corner
+    if {[dict exists $c table_scale] && [llength [dict get $c table_scale]] > 1} {
+        dict set c table_scale [dict get [dict get $c table_scale] [lindex [split $corner _] 0]]
     }
     foreach k {slew_index load_index cons_clock_index cons_data_index mpw_index} {
         if {![dict exists $c $k]} { dict set c $k [set ::$k] }

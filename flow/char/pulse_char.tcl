@@ -71,7 +71,7 @@ proc pc_header {cell corner c spec ports pex} {
     foreach p [dict get $spec inputs] { append sv " v([string tolower $p]) i(v_[string tolower $p])" }
     foreach {o pol} [dict get $c outputs] { append sv " v([string tolower $o])" }
     append t ".control\nset noaskquit\nsetplot const\n"
-    foreach v {lo hi tv k ref pass launch tchk} { append t "let $v = 0\n" }
+    foreach v {lo hi tv k ref pass launch tchk fail pk round unsafe} { append t "let $v = 0\n" }
     foreach {o pol} [dict get $c outputs] { append t "let r_[string tolower $o] = 0\nlet rd_[string tolower $o] = 0\n" }
     # vectors that must outlive a `destroy all` (the runs' plots) live in the const plot
     for {set i 0} {$i < [llength [dict get $c outputs]]/2} {incr i} { append t "let wref_$i = 0\n" }
@@ -831,7 +831,7 @@ proc pulse_characterize {cell corner out} {
     set t0 [clock milliseconds]
     run_ngspice $dir char.sp char.log
     set r [pc_collect [file join $dir char.log]]
-    set ts 1
+    set ts [expr {[dict exists $c table_scale] ? [dict get $c table_scale] : 1}]
     while {[set bad [pc_misfit $c $corner $r]] ne ""} {
         if {[string match FATAL* $bad] || $ts >= 16} { error "$bad (table windows x$ts)" }
         set ts [expr {2*$ts}]

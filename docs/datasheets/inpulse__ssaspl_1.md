@@ -18,27 +18,30 @@ Lab 3 reference: 7-transistor SSASPL pulsed latch. While the pulse CKP is high, 
 | VPWR | inout |  |
 | VPB | inout |  |
 | VNB | inout |  |
-| D | input | 0.000991 |
-| DB | input | 0.001283 |
+| D | input | 0.000987 |
+| DB | input | 0.001279 |
 | CKP | input | 0.001138 |
 | Q | output |  |
 | QB | output |  |
 
-## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints at slews 0.5/0.5 ns)
+## Timing and power (Liberty, slew 0.15 ns, load 0.012 pF; constraints and pulse width at slews 0.15/0.15 ns, interpolated as STA does)
 
 | | tt 25 C 1.80 V | ss 100 C 1.60 V |
 |---|---|---|
-| CKP -> Q rise (ns) | 0.275 | 0.558 |
-| CKP -> Q fall (ns) | 0.095 | 0.164 |
-| CKP -> Q rise, slope 2-5 fF (ns/pF = ps/fF) | 31.400 | 164.833 |
+| CKP -> Q rise (ns) | 0.275 | 0.559 |
+| CKP -> Q fall (ns) | 0.095 | 0.165 |
+| CKP -> Q rise, slope 2-5 fF (ns/pF = ps/fF) | 31.433 | 166.267 |
 | CKP -> Q fall, slope 2-5 fF (ns/pF = ps/fF) | 6.367 | 13.167 |
-| setup, D rising (ns) | 0.539 | 0.819 |
-| setup, D falling (ns) | 0.438 | 0.875 |
-| hold, D rising (ns) | -0.398 | -0.644 |
-| hold, D falling (ns) | -0.109 | -0.269 |
-| min pulse width CKP (ns) | 0.166 | 0.366 |
+| D -> Q rise while CKP is high (ns) | 0.277 | 0.542 |
+| D -> Q fall while CKP is high (ns) | 0.092 | 0.150 |
+| Q max_capacitance (pF; max_transition 1.5 ns) | 0.005 | 0.005 |
+| setup, D rising (ns) | 0.280 | 0.483 |
+| setup, D falling (ns) | 0.276 | 0.477 |
+| hold, D rising (ns) | -0.041 | -0.103 |
+| hold, D falling (ns) | -0.040 | -0.103 |
+| min pulse width CKP (ns) | 0.234 | 0.468 |
 | CKP energy per cycle, internal (pJ) | 0.0001 | 0.0001 |
-| leakage, mean of states (nW) | 0.026 | 0.028 |
+| leakage, mean of states (nW) | 0.005 | 0.0079 |
 
 ## What the user must guarantee
 
