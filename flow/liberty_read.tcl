@@ -1,15 +1,20 @@
 # Small reader for our own Liberty files (the format flow/char writes).
 proc lib_text {path} { set f [open $path r]; set t [read $f]; close $f; return $t }
 
-# text of the group that starts at index i (from its opening brace to the matching close)
-proc group_at {text i} {
+# {open close}: the indices of the braces of the group that starts at or after index i
+proc group_span {text i} {
     set open [string first "\{" $text $i]
     set depth 0
     for {set k $open} {$k < [string length $text]} {incr k} {
         set ch [string index $text $k]
         if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {$depth == 0} break }
     }
-    return [string range $text $open $k]
+    return [list $open $k]
+}
+
+# text of the group that starts at index i (from its opening brace to the matching close)
+proc group_at {text i} {
+    return [string range $text {*}[group_span $text $i]]
 }
 
 proc pin_group {text pin} {

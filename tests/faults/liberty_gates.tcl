@@ -11,17 +11,6 @@ set before tests/cases/liberty_before
 set work build/liberty_gates
 file mkdir $work
 
-# [start end] of the group (braces included) that begins at or after index i
-proc group_span {text i} {
-    set open [string first "\{" $text $i]
-    set depth 0
-    for {set k $open} {$k < [string length $text]} {incr k} {
-        set ch [string index $text $k]
-        if {$ch eq "\{"} { incr depth } elseif {$ch eq "\}"} { incr depth -1; if {$depth == 0} break }
-    }
-    return [list $open $k]
-}
-
 # span of pin p's group
 proc pin_span {text p} {
     set i [string first "pin (\"$p\")" $text]
