@@ -464,14 +464,16 @@ proc emit_bisect {c corner tag b} {
     append bisect "if pass > 0\nlet hi = tv\nelse\nlet lo = tv\nend\ndestroy all\nlet k = k + 1\nend\n"
     append t $bisect
     # a bisection trusts that every tv above a passing one passes; near the boundary a cell's
-    # pass/fail can alternate in islands a few ps wide (ppcff_1 hold at ss: 2.5 to 5 ps), so four
-    # probes 4 ps apart above the result check it, and a failing probe restarts the search above
-    # itself (at most twice: the count is fixed); `unsafe` 1 reports a probe still failing
+    # pass/fail can alternate in islands a few ps wide, over a band up to 40 ps (ppcff_1 hold at
+    # ss: islands 2.5 to 5 ps wide; c2latch_1 setup at ff with 1.0 ns slews: 2 ps islands from 0.44
+    # to 0.478 ns), so four probes 4 ps apart above the result check it, and a failing probe
+    # restarts the search above itself (at most six times: the count is fixed); `unsafe` 1 reports
+    # a probe still failing
     set res [s [expr {$::bisect_res/2.0}]]
     set probes "let fail = 0\nlet pk = 1\nwhile pk < 5\nlet tv = hi + pk*$res\n$alt$tran[dict get $b check]"
     append probes "if pass < 1\nlet fail = tv\nlet unsafe = 1\nend\ndestroy all\nlet pk = pk + 1\nend\n"
-    append t "let round = 0\nlet unsafe = 1\nwhile round < 3\nif unsafe > 0\nlet unsafe = 0\n$probes"
-    append t "if unsafe > 0\nif round < 2\nlet lo = fail\nlet hi = [s [dict get $b hi]]\nlet k = 0\n$bisect"
+    append t "let round = 0\nlet unsafe = 1\nwhile round < 7\nif unsafe > 0\nlet unsafe = 0\n$probes"
+    append t "if unsafe > 0\nif round < 6\nlet lo = fail\nlet hi = [s [dict get $b hi]]\nlet k = 0\n$bisect"
     append t "end\nend\nend\nlet round = round + 1\nend\n"
     append t "echo RES B.$tag \$&hi \$&lo \$&ref \$&unsafe\n"
     return $t
@@ -950,7 +952,7 @@ proc cons_requirements {c r type K kind dir} {
         for {set j 0} {$j < [llength $swd]} {incr j} {
             lassign [need $r B.$kind.$dir.$i.$j] hi lo ref unsafe
             if {$unsafe eq "1"} {
-                error "$kind $dir ($i,$j): a tv above the bisection's result still fails after two restarts (the pass region is not one interval)"
+                error "$kind $dir ($i,$j): a tv above the bisection's result still fails after six restarts (the pass region is not one interval)"
             }
             set v [expr {$hi*1e9}]
             set R [cons_bound $K [lindex $swc $i] [lindex $swd $j]]
@@ -1032,7 +1034,7 @@ proc mpw_group {c r ck kinds} {
         for {set i 0} {$i < [llength [cons_sweep $im]]} {incr i} {
             set keys [expr {[dict exists $r B.mpw.$kind.$i.0] ? [list B.mpw.$kind.$i.0 B.mpw.$kind.$i.1] : [list B.mpw.$kind.$i]}]
             foreach k $keys {
-                if {[lindex [need $r $k] 3] eq "1"} { error "$k: a wider pulse than the bisection's result still fails after two restarts" }
+                if {[lindex [need $r $k] 3] eq "1"} { error "$k: a wider pulse than the bisection's result still fails after six restarts" }
             }
             dict set meas [list $i 0] [expr {1e9*[tcl::mathfunc::max {*}[lmap k $keys {lindex [need $r $k] 0}]]}]
         }
