@@ -176,7 +176,8 @@ build/tap/checks.txt: tech/inpulse__tap_1.mag $(FLOW)
 # --- damaged copies that the checks must catch ---
 # the template band check and the rebuild check at their limits (tests/faults/template_damage.tcl,
 # rebuild_damage.tcl); the template cases read ssaspl_1's GDS from its checks
-GATEFAULTS := build/gatefaults/template.txt build/gatefaults/rebuild.txt build/gatefaults/lef_rules.txt build/gatefaults/pairs_before.txt
+GATEFAULTS := build/gatefaults/template.txt build/gatefaults/rebuild.txt build/gatefaults/lef_rules.txt build/gatefaults/pairs_before.txt \
+  build/gatefaults/stub_tools.txt
 faults: $(FAULTS) $(GATEFAULTS)
 build/gatefaults/template.txt: tests/faults/template_damage.tcl flow/template_check.py build/inpulse__ssaspl_1/checks.txt $(wildcard tests/cases/layout_before/*)
 	@mkdir -p $(dir $@)
@@ -191,6 +192,11 @@ build/gatefaults/pairs_before.txt: flow/pairs.tcl $(FLOW) $(wildcard tests/cases
 	@if grep -q "^pairs_ours_klayout FAIL" build/pairs_replaced/ours.txt 2>/dev/null; then \
 	   echo "pairs_before_caught ok $$(grep '^pairs_ours_klayout' build/pairs_replaced/ours.txt)"; \
 	 else echo "pairs_before_caught FAIL the arrays with the layouts committed before passed or did not run: $$(tail -1 $@.log)"; fi > $@
+# a broken tool is never a pass: the damage stage with klayout, netgen or ngspice a stub that
+# exits 1 (in a copy of the tracked sources) must miss what that tool catches
+build/gatefaults/stub_tools.txt: tests/faults/stub_tools.tcl tests/faults/damage.tcl $(FLOW) Makefile
+	@mkdir -p $(dir $@)
+	@tclsh tests/faults/stub_tools.tcl > $@.tmp 2>&1; mv $@.tmp $@
 build/gatefaults/lef_rules.txt: tests/faults/lef_rules.tcl flow/pingrid.tcl flow/checks.tcl lib/lef/inpulse__c2latch_1.lef lib/lef/inpulse__tap_1.lef
 	@mkdir -p $(dir $@)
 	@tclsh tests/faults/lef_rules.tcl > $@.tmp 2>&1; mv $@.tmp $@

@@ -49,7 +49,17 @@ proc check_magic_drc {mag dir which} {
     set err [magic_run magic_drc.tcl $parent $rpt]
     set n [last_count $rpt drc_errors]
     if {$n < 0} { return [list FAIL "Magic DRC ($which) did not run $err"] }
-    return [list [expr {$n == 0 ? "ok" : "FAIL"}] "Magic DRC full, $which: $n errors"]
+    return [list [expr {$n == 0 ? "ok" : "FAIL"}] "Magic DRC full, $which: $n errors[rule_counts $rpt {^(\d+) .*\(([^()]+)\)$}]"]
+}
+
+# " (rule n, ...)" from a DRC report's "<n> <text>" lines (the rule name as pattern's second
+# group), "" when there is none
+proc rule_counts {report pattern} {
+    if {![file exists $report]} { return "" }
+    set f [open $report r]; set lines [split [read $f] \n]; close $f
+    set out {}
+    foreach l $lines { if {[regexp $pattern $l -> n rule]} { lappend out "$rule $n" } }
+    return [expr {[llength $out] ? " ([join $out {, }])" : ""}]
 }
 
 proc write_gds {mag dir which} {
@@ -72,7 +82,7 @@ proc check_klayout_drc {mag dir which} {
     if {[catch {klayout_drc $gds ${cell}_$which [file join $dir kl_$which.rpt]} n]} {
         return [list FAIL "KLayout DRC ($which) did not run: $n"]
     }
-    return [list [expr {$n == 0 ? "ok" : "FAIL"}] "KLayout sky130A_mr.drc, $which: $n errors"]
+    return [list [expr {$n == 0 ? "ok" : "FAIL"}] "KLayout sky130A_mr.drc, $which: $n errors[rule_counts [file join $dir kl_$which.rpt] {^(\d+) (\S+)$}]"]
 }
 
 # the cell's GDS layers inside the template bands (flow/template_check.py), on the cell as the

@@ -14,11 +14,24 @@ proc planted_run {name config bad items} {
     set missed {}; set msgs {}
     foreach {n p mx msg} $graded {
         if {$n in $items} {
-            if {$p != 0} { lappend missed $n } else { lappend msgs "$n: $msg" }
+            # a zero counts only for the reason the fault must cause, never for a check that
+            # did not run (a broken tool, a crash)
+            if {$p != 0 || ![regexp [planted_reason $n [dict get $config margin_name]] $msg]} { lappend missed $n } else { lappend msgs "$n: $msg" }
         }
     }
     set verdict [expr {[llength $missed] == 0 && [llength $msgs] == [llength $items] ? "caught" : "MISSED"}]
     puts "planted $name $verdict grade $total/$max; [join $msgs {; }][expr {[llength $missed] ? "; not failed: $missed" : ""}]"
+}
+
+# the reason an item must fail for: LVS mismatches, logic-level mismatches, a measured margin
+# outside its band, DRC rule names
+proc planted_reason {item margin} {
+    if {$item eq "lvs"} { return {circuits do not match|property errors} }
+    if {[string match function_* $item]} { return {[0-9]+ mismatches, first: step} }
+    # a margin measured outside its band, or a simulation that ran and found the pulse gone
+    if {$item eq $margin} { return {= -?[0-9.]+ \S+, pass band|not measurable: (no \S+ pulse at|\S+ pulse peaks at)} }
+    if {[string match drc_* $item]} { return {errors \([a-z0-9.]+ [0-9]+} }
+    return {^$-never}
 }
 
 # the lab cell with the labels of its spec's swap_pair exchanged, in build/faults/<cell>/swap_planted

@@ -273,7 +273,8 @@ foreach rule {nwell hvtp nsdm psdm ndiff pdiff poly} { lappend cases template_${
 lappend cases template_before_sub4_1 template_before_sspl_1
 foreach {file names} [list build/gatefaults/template.txt $cases build/gatefaults/rebuild.txt {rebuild_copy rebuild_damage_caught} \
                           build/gatefaults/lef_rules.txt {pingrid_inside pingrid_past pingrid_before tapclass_core} \
-                          build/gatefaults/pairs_before.txt {pairs_before_caught}] {
+                          build/gatefaults/pairs_before.txt {pairs_before_caught} \
+                          build/gatefaults/stub_tools.txt {stub_klayout_spacing.klayout stub_netgen_contact.lvs stub_ngspice_swap.func stub_ngspice_planted}] {
     set lines [read_lines $file]
     foreach name $names {
         set line [lsearch -inline $lines "$name *"]

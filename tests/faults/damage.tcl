@@ -113,8 +113,23 @@ proc moved_pin_lef {lef pin out} {
 }
 
 # --- the damage runs -------------------------------------------------------------
-# each returns {caught detail}: caught=1 when the named check reports FAIL
-proc caught {r} { expr {[lindex $r 0] eq "FAIL"} }
+# each returns {caught detail}: caught=1 when the named check reports FAIL for the reason the
+# damage must cause (a rule name, an LVS mismatch, logic-level mismatches, a LEF pin shape); a
+# FAIL for any other reason, a tool that did not run or crashed, is not a catch
+set ::expected_reason {
+    spacing.magic   {[(,] (?:li\.3|m1\.2) [0-9]+[,)]|\((?:li\.3|m1\.2) [0-9]+[,)]}
+    spacing.klayout {[(,] (?:li\.3|m1\.2) [0-9]+[,)]|\((?:li\.3|m1\.2) [0-9]+[,)]}
+    contact.lvs     {circuits do not match|property errors}
+    swap.lvs        {circuits do not match|property errors}
+    inner.lvs       {circuits do not match|property errors}
+    swap.func       {[0-9]+ mismatches, first: step}
+    inner.func      {[0-9]+ mismatches, first: step}
+    lef.lef         {pin \S+ shapes differ}
+}
+proc caught {r} {
+    set want [dict get $::expected_reason $::damage_kind]
+    return [expr {[lindex $r 0] eq "FAIL" && [regexp $want [lindex $r 1]]}]
+}
 
 proc damage_spacing {cell check} {
     set mag [file join $::repo cells $cell $cell.mag]
@@ -185,6 +200,7 @@ if {[info script] eq $argv0} {
     cd $::repo
     lassign $argv cell kind check
     set ::damage_suffix .$check
+    set ::damage_kind $kind.$check
     switch $kind {
         spacing { set r [damage_spacing $cell $check] }
         contact { set r [damage_contact $cell] }
@@ -192,7 +208,7 @@ if {[info script] eq $argv0} {
         inner   { set r [damage_inner $cell $check] }
         lef     { set r [damage_lef $cell] }
     }
-    set line "$cell $kind $check [expr {[lindex $r 0] ? "caught" : "MISSED"}] [lindex $r 1]"
+    set line "$cell $kind $check [expr {[lindex $r 0] ? "caught" : "MISSED"}] [lindex $r 1][expr {[lindex $r 0] ? "" : " (expected: [dict get $::expected_reason $::damage_kind])"}]"
     puts $line
     set f [open [file join build faults $cell $kind.$check.txt] w]; puts $f $line; close $f
 }
