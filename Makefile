@@ -227,10 +227,15 @@ build/robust/%.txt: tests/cases/robust.tcl $(FLOW)
 
 # --- no cell equals a kit cell: KLayout XOR of diff, poly, li1, met1 (needs the GDS from checks) ---
 KITGDS = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
-xor: build/xor.txt build/xor_selftest.txt
+xor: build/xor.txt build/xor_selftest.txt build/xor_window.txt
 build/xor.txt: $(CHECKS) flow/xor_kit.py
 	@klayout -b -r flow/xor_kit.py -rd kit=$(KITGDS) -rd report=$@ \
 	  -rd ours="$(foreach c,$(CELLS),build/$(c)/$(c)_taps.gds:$(c)) build/tap/inpulse__tap_1_taps.gds:inpulse__tap_1" > $@.log 2>&1 || true
+# test of the window search: the kit's dlxtp_1 between two fill cells must be found at x 0.92
+build/xor_window.txt: flow/xor_kit.py tests/faults/xor_window.py
+	@mkdir -p build
+	@klayout -b -r tests/faults/xor_window.py -rd kit=$(KITGDS) -rd out=build/xor_window.gds > $@.log 2>&1 || true
+	@klayout -b -r flow/xor_kit.py -rd kit=$(KITGDS) -rd report=$@ -rd ours="build/xor_window.gds:xor_window_case" >> $@.log 2>&1 || true
 # test of the test: a kit cell compared with the kit must give an XOR of zero
 build/xor_selftest.txt: flow/xor_kit.py
 	@mkdir -p build

@@ -313,15 +313,19 @@ foreach f [lsort [glob -nocomplain labs/*/planted.tcl]] {
     outcome lab.$lab.planted [regexp {^planted \S+ caught } $line] [expr {$line eq "" ? "planted fault did not run" : $line}]
 }
 
-# no cell equals a kit cell (KLayout XOR of diff, poly, li1, met1, four orientations)
+# no cell equals a kit cell, nor holds one in a window of its width (KLayout XOR of diff, poly,
+# li1, met1, four orientations, flow/xor_kit.py)
 set xor [read_lines build/xor.txt]
 foreach cell [concat [cells] inpulse__tap_1] {
     set line [lsearch -inline $xor "$cell *"]
-    set ok [expr {[regexp {xor_min_um2 (none|[0-9.]+)} $line -> a] && ($a eq "none" || $a > 0)}]
+    # a cell compared with no kit cell is not run, never a pass
+    set ok [expr {[regexp {xor_min_um2 ([0-9.]+)} $line -> a] && $a > 0}]
     outcome xor.$cell $ok [expr {$line eq "" ? "not compared" : $line}]
 }
 set self [lindex [read_lines build/xor_selftest.txt] 0]
-outcome xor.selftest [regexp {xor_min_um2 0\.0000 \(sky130_fd_sc_hd__dlxtp_1 R0\)} $self] "kit dlxtp_1 against the kit finds itself: $self"
+outcome xor.selftest [regexp {xor_min_um2 0\.0000 \(sky130_fd_sc_hd__dlxtp_1 R0 at x 0\.00\)} $self] "kit dlxtp_1 against the kit finds itself: $self"
+set win [lindex [read_lines build/xor_window.txt] 0]
+outcome xor.window [regexp {xor_min_um2 0\.0000 \(sky130_fd_sc_hd__dlxtp_1 R0 at x 0\.92\)} $win] "the kit's dlxtp_1 between two fill cells is found in its window: $win"
 
 # grader robustness: clear message and a zero, never a crash
 foreach case {missing empty garbled wrongtop labels nonconverge} {
