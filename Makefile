@@ -19,12 +19,16 @@ LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt)
 .PHONY: all docs compare kit_char check checks faults labs xor robust liberty libchecks synth lib lef refs lab block clean
 .DELETE_ON_ERROR:
 
-all: lib refs docs
+# the main job, in minutes: LEF views, the reference copies, datasheets and the kit comparison from
+# the committed Liberty (`make lib` is the hour-long characterization)
+all: lef refs docs
 
-# one-page datasheets from lib/ (and a picture from the built GDS); our cells against the kit's
-docs: lib
-	@for c in $(CELLS); do test -f lib/liberty/$${c}__tt_025C_1v80.lib && tclsh flow/datasheet.tcl $$c; done; true
+# one-page datasheets from lib/ (and a picture from the built GDS); our cells against the kit's;
+# the gate table of the last make check (build/gates.md)
+docs: lef
+	@for c in $(CELLS); do tclsh flow/datasheet.tcl $$c || exit 1; done
 	@$(MAKE) --no-print-directory compare
+	@if [ -f build/gates.md ]; then cp build/gates.md docs/gates.md; fi
 # the comparison with the kit (docs/kit_compare.md) from the committed lib/, with the method's offset
 # measured on kit cells that flow/char characterizes itself (extracted from the kit's .mag in build/)
 KITMAG = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag
@@ -136,7 +140,10 @@ build/libcheck/gates_%.txt: tests/faults/liberty_gates.tcl $(wildcard flow/char/
 	@mkdir -p build/libcheck
 	@tclsh tests/faults/liberty_gates.tcl $* > $@.tmp 2>&1; mv $@.tmp $@
 LIBCHECKS := $(foreach c,$(LIBCELLS),build/libcheck/$(c).txt) $(foreach c,$(FRESH_CELLS),build/libcheck/$(c).fresh.txt) \
-  $(GATECHECKS) $(GATETESTS) build/leak/off_tt_025C_1v80/off.log
+  $(GATECHECKS) $(GATETESTS) build/leak/off_tt_025C_1v80/off.log build/libcheck/gate_resim.txt
+# resim's 10 % gate at +-11 % and +-9 % (the fresh delay of ssaspl_1's resim run reused)
+build/libcheck/gate_resim.txt: build/libcheck/inpulse__ssaspl_1.txt tests/faults/gate_limits.tcl tests/faults/lib_edit.tcl
+	@tclsh tests/faults/gate_limits.tcl resim > $@.tmp 2>&1; mv $@.tmp $@
 libchecks: $(LIBCHECKS) $(SYNTHCHECKS)
 # one off nfet_01v8 and pfet_01v8_hvt at tt, at ngspice's default gmin and at the leakage part's
 # (flow/char/offcurrent.tcl, one session of ~15 s); tests/run.tcl asserts what gmin does
@@ -177,7 +184,7 @@ build/tap/checks.txt: tech/inpulse__tap_1.mag $(FLOW)
 # the template band check and the rebuild check at their limits (tests/faults/template_damage.tcl,
 # rebuild_damage.tcl); the template cases read ssaspl_1's GDS from its checks
 GATEFAULTS := build/gatefaults/template.txt build/gatefaults/rebuild.txt build/gatefaults/lef_rules.txt build/gatefaults/pairs_before.txt \
-  build/gatefaults/stub_tools.txt
+  build/gatefaults/stub_tools.txt build/gatefaults/drc_limits.txt $(foreach g,lvs lef func bands block,build/gatefaults/gate_$(g).txt)
 faults: $(FAULTS) $(GATEFAULTS)
 build/gatefaults/template.txt: tests/faults/template_damage.tcl flow/template_check.py build/inpulse__ssaspl_1/checks.txt $(wildcard tests/cases/layout_before/*)
 	@mkdir -p $(dir $@)
@@ -197,6 +204,15 @@ build/gatefaults/pairs_before.txt: flow/pairs.tcl $(FLOW) $(wildcard tests/cases
 build/gatefaults/stub_tools.txt: tests/faults/stub_tools.tcl tests/faults/damage.tcl $(FLOW) Makefile
 	@mkdir -p $(dir $@)
 	@tclsh tests/faults/stub_tools.tcl > $@.tmp 2>&1; mv $@.tmp $@
+# DRC width and spacing 5 nm under and exactly at the rule, li1/met1/poly/diff, both decks
+build/gatefaults/drc_limits.txt: tests/faults/drc_limits.tcl $(FLOW)
+	@mkdir -p $(dir $@)
+	@tclsh tests/faults/drc_limits.tcl > $@.tmp 2>&1; mv $@.tmp $@
+# LVS device size, LEF pin position, logic levels, lab bands, block slack at their limits
+# (tests/faults/gate_limits.tcl; LVS and the bands read ssaspl_1's and every lab cell's checks)
+build/gatefaults/gate_%.txt: tests/faults/gate_limits.tcl tests/faults/lib_edit.tcl $(FLOW) $(CHECKS) block/sta_verdict.tcl
+	@mkdir -p $(dir $@)
+	@tclsh tests/faults/gate_limits.tcl $* > $@.tmp 2>&1; mv $@.tmp $@
 build/gatefaults/lef_rules.txt: tests/faults/lef_rules.tcl flow/pingrid.tcl flow/checks.tcl lib/lef/inpulse__c2latch_1.lef lib/lef/inpulse__tap_1.lef
 	@mkdir -p $(dir $@)
 	@tclsh tests/faults/lef_rules.tcl > $@.tmp 2>&1; mv $@.tmp $@

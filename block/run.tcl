@@ -7,6 +7,7 @@ set repo [file dirname [file dirname [file normalize [info script]]]]
 cd $repo
 source [file join $repo flow checks.tcl]
 source [file join $repo flow orfs_make.tcl]
+source [file join $repo block sta_verdict.tcl]
 set work [file join $repo build block]
 set results [file join $work results sky130hd inpulse_block base]
 set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
@@ -275,7 +276,7 @@ if {$ok} {
     lappend checks lvs [list [expr {$lvs eq "ok" ? "ok" : "FAIL"}] "netgen LVS, merged GDS vs powered netlist: $lvs"]
     foreach corner {tt ss} {
         lassign [timed sta_$corner { sta_corner $corner }] setup hold uncon nolib
-        set good [expr {$nolib eq "" && $setup ne "none" && $hold ne "none" && $setup >= 0 && $hold >= 0 && $uncon == 0}]
+        set good [sta_good $setup $hold $uncon $nolib]
         set detail "OpenSTA $corner: worst setup slack $setup ns, worst hold slack $hold ns, unconstrained endpoints $uncon"
         if {$nolib ne ""} { append detail "; no Liberty at $corner for [join $nolib {, }]" }
         lappend checks sta_$corner [list [expr {$good ? "ok" : "FAIL"}] $detail]

@@ -61,6 +61,9 @@ proc reusable_checks {mag} {
     return $r
 }
 
+# a margin inside its pass band, the edges included
+proc in_band {v lo hi} { return [expr {$v >= $lo && $v <= $hi}] }
+
 proc grade_lab {config mag} {
     set ref [dict get $config cell]
     set work [file join $::repo build grades [dict get $config lab].[pid]]
@@ -130,8 +133,7 @@ proc grade_lab {config mag} {
         lappend items $mname 0 2 "$mname not measurable: $v"
     } else {
         lassign [dict get $config margin_band] lo hi
-        set ok [expr {$v >= $lo && $v <= $hi}]
-        lappend items $mname [expr {$ok ? 2 : 0}] 2 [format "%s = %.3f %s, pass band %s..%s" $mname $v [dict get $config margin_unit] $lo $hi]
+        lappend items $mname [expr {[in_band $v $lo $hi] ? 2 : 0}] 2 [format "%s = %.4f %s, pass band %s..%s" $mname $v [dict get $config margin_unit] $lo $hi]
     }
     # area against the nearest kit cell
     lassign [dict get $config kit_ref] kit kitsites

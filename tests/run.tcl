@@ -113,20 +113,6 @@ foreach cell [cells] {
         }
     }
 }
-# the gates at their limits and on the files committed before them (tests/faults/liberty_gates.tcl)
-foreach {kind names} {
-    limits {limits_before limits_over limits_under}
-    midpoint {midpoint_before_ppcff_1 midpoint_before_c2latch_1 midpoint_low midpoint_high}
-    transparent {transparent_before transparent_slow transparent_fast}
-    pins {pins_before_sdff_1 energy_before_pgen5_1}
-} {
-    set lines [read_lines build/libcheck/gates_$kind.txt]
-    foreach name $names {
-        set line [lsearch -inline $lines "gate_$name *"]
-        outcome liberty.gate_$name [regexp "^gate_$name ok " $line] [expr {$line eq "" ? "not run (build/libcheck/gates_$kind.txt)" : $line}]
-    }
-}
-
 # the extracted netlist in canonical element order (flow/netlist.tcl): the hand-written case and
 # its shuffled copy agree, a changed value does not, the form is idempotent; and every cell's two
 # extractions in make check (the checks' and the characterization's) are byte-equal
@@ -265,23 +251,6 @@ foreach cell [cells] {
     }
 }
 
-# the template band check and the rebuild check at their limits: a shape 5 nm past each band
-# fails, at the edge passes; the layouts committed before fail; a place.tcl copy rebuilds the
-# committed .mag, the copy with one rectangle 5 nm taller does not
-set cases {}
-foreach rule {nwell hvtp nsdm psdm ndiff pdiff poly} { lappend cases template_${rule}_past template_${rule}_inside }
-lappend cases template_before_sub4_1 template_before_sspl_1
-foreach {file names} [list build/gatefaults/template.txt $cases build/gatefaults/rebuild.txt {rebuild_copy rebuild_damage_caught} \
-                          build/gatefaults/lef_rules.txt {pingrid_inside pingrid_past pingrid_before tapclass_core} \
-                          build/gatefaults/pairs_before.txt {pairs_before_caught} \
-                          build/gatefaults/stub_tools.txt {stub_klayout_spacing.klayout stub_netgen_contact.lvs stub_ngspice_swap.func stub_ngspice_planted}] {
-    set lines [read_lines $file]
-    foreach name $names {
-        set line [lsearch -inline $lines "$name *"]
-        outcome gate.$name [regexp "^$name ok " $line] [expr {$line eq "" ? "not run ($file)" : $line}]
-    }
-}
-
 # abutment arrays (flow/pairs.tcl): every ordered pair of our cells and each of ours beside twenty
 # kit cells, every required pair present, Magic full DRC and the KLayout deck clean
 foreach which {ours kit} {
@@ -350,6 +319,48 @@ foreach f [glob -nocomplain docs/references/*.txt] {
     set idx [join [read_lines docs/references/INDEX.md] \n]
     outcome refs.[file tail $f] [string match *[file tail $f]* $idx] "listed in docs/references/INDEX.md"
 }
+
+# Every gate at its limits, both sides, and on the values committed before it; one table of the
+# gates and their cases, build/gates.md (make docs copies it to docs/gates.md). Each row: the
+# gate, the file its cases come from, the cases (a line "<case> ok|FAIL <detail>" each)
+set template_cases {}
+foreach rule {nwell hvtp nsdm psdm ndiff pdiff poly} { lappend template_cases template_${rule}_past template_${rule}_inside }
+lappend template_cases template_before_sub4_1 template_before_sspl_1
+set drc_cases {drc_at_rule_magic drc_at_rule_klayout}
+foreach layer {li1 met1 poly diff} { foreach k {width spacing} { foreach deck {magic klayout} { lappend drc_cases drc_${layer}_${k}_$deck } } }
+set band_cases {}
+foreach lab [lsort [lmap d [glob -type d labs/\[0-9\]*] {file tail $d}]] { foreach t {lo_minus lo hi hi_plus} { lappend band_cases band_${lab}_$t } }
+set gates [list \
+    "DRC width and spacing, li1/met1/poly/diff, Magic and KLayout" build/gatefaults/drc_limits.txt $drc_cases \
+    "template bands" build/gatefaults/template.txt $template_cases \
+    "rebuild from place.tcl" build/gatefaults/rebuild.txt {rebuild_copy rebuild_damage_caught} \
+    "pin grid, tap LEF class" build/gatefaults/lef_rules.txt {pingrid_inside pingrid_past pingrid_before tapclass_core} \
+    "pair arrays with the earlier sub4_1/sspl_1" build/gatefaults/pairs_before.txt {pairs_before_caught} \
+    "a broken tool is not a pass" build/gatefaults/stub_tools.txt {stub_klayout_spacing.klayout stub_netgen_contact.lvs stub_ngspice_swap.func stub_ngspice_planted} \
+    "LVS device size" build/gatefaults/gate_lvs.txt {lvs_exact lvs_w_off lvs_l_off} \
+    "LEF pin position" build/gatefaults/gate_lef.txt {lef_same lef_one_step} \
+    "function logic levels" build/gatefaults/gate_func.txt {func_high_081 func_high_079 func_low_019 func_low_021} \
+    "lab margin bands" build/gatefaults/gate_bands.txt $band_cases \
+    "block slack" build/gatefaults/gate_block.txt {block_setup_minus1ps block_hold_minus1ps block_zero} \
+    "resim 10 % gate" build/libcheck/gate_resim.txt {resim_x1.11 resim_x0.89 resim_x1.09 resim_x0.91} \
+    "output limits" build/libcheck/gates_limits.txt {gate_limits_before gate_limits_over gate_limits_under} \
+    "constraint tables against the sweep" build/libcheck/gates_midpoint.txt {gate_midpoint_before_ppcff_1 gate_midpoint_before_c2latch_1 gate_midpoint_low gate_midpoint_high} \
+    "transparent arcs against OpenSTA" build/libcheck/gates_transparent.txt {gate_transparent_before gate_transparent_slow gate_transparent_fast} \
+    "input pins and event energies" build/libcheck/gates_pins.txt {gate_pins_before_sdff_1 gate_energy_before_pgen5_1} \
+]
+set md "# Gates at their limits\n\nGenerated by tests/run.tcl from make check's results (make docs copies it here). Every case must\nbehave as stated: a case past a limit fails the gate, a case at or inside it passes.\n\n| gate | case | behaved | detail |\n|---|---|---|---|\n"
+foreach {title file names} $gates {
+    set lines [read_lines $file]
+    foreach name $names {
+        set line [lsearch -inline $lines "$name *"]
+        set ok [regexp "^[string map [list . {\.}] $name] ok " $line]
+        outcome gate.$name $ok [expr {$line eq "" ? "not run ($file)" : $line}]
+        regexp "^\\S+ \\S+ (.*)$" $line -> detail
+        append md "| $title | $name | [expr {$ok ? "yes" : "NO"}] | [expr {$line eq "" ? "not run" : [string map {| /} $detail]}] |\n"
+    }
+}
+file mkdir build
+set f [open build/gates.md w]; puts -nonewline $f $md; close $f
 
 foreach line [read_lines build/stage_times.txt] { puts $line }
 cleanupTests

@@ -97,13 +97,13 @@ proc swapped_copy {mag a b} {
     return [file join $dir $cell.mag]
 }
 
-proc moved_pin_lef {lef pin out} {
+proc moved_pin_lef {lef pin out {d 0.5}} {
     set f [open $lef r]; set text [read $f]; close $f
     set lines {}; set in 0; set done 0
     foreach l [split $text \n] {
         if {[regexp {^\s*PIN\s+(\S+)} $l -> p]} { set in [expr {$p eq $pin}] }
-        if {$in && !$done && [regexp {^(\s*RECT\s+)(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $l -> pre a b c d post]} {
-            set l [format "%s%.3f %s %.3f %s%s" $pre [expr {$a+0.5}] $b [expr {$c+0.5}] $d $post]
+        if {$in && !$done && [regexp {^(\s*RECT\s+)(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $l -> pre a b c post2 post]} {
+            set l [format "%s%.3f %s %.3f %s%s" $pre [expr {$a+$d}] $b [expr {$c+$d}] $post2 $post]
             set done 1
         }
         lappend lines $l
