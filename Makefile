@@ -283,8 +283,8 @@ STAGES := checks faults labs+robust+xor libchecks+block
 check:
 	@rm -f build/stage_times.txt; mkdir -p build; all=$$(date +%s); \
 	 for st in $(STAGES); do t=$$(date +%s); \
-	   $(MAKE) --no-print-directory -k -j$${JOBS:-$$(getconf _NPROCESSORS_ONLN)} $$(echo $$st | tr + ' '); \
-	   echo "stage $$st: $$(( $$(date +%s) - t )) s" | tee -a build/stage_times.txt; \
+	   $(MAKE) --no-print-directory -k -j$${JOBS:-$$(getconf _NPROCESSORS_ONLN)} $$(echo $$st | tr + ' '); rc=$$?; \
+	   echo "stage $$st: $$(( $$(date +%s) - t )) s, exit $$rc" | tee -a build/stage_times.txt; \
 	 done; \
 	 echo "stages total: $$(( $$(date +%s) - all )) s" | tee -a build/stage_times.txt; \
 	 tclsh tests/faults/table.tcl; \

@@ -362,6 +362,12 @@ foreach {title file names} $gates {
 file mkdir build
 set f [open build/gates.md w]; puts -nonewline $f $md; close $f
 
+# every stage of make check ran to its end: a recipe that crashed is a failure, whatever it wrote
+foreach line [read_lines build/stage_times.txt] {
+    if {[regexp {^stage (\S+): \d+ s, exit (\d+)$} $line -> st rc]} { outcome stage.$st [expr {$rc == 0}] $line }
+}
+set nstages [llength [lsearch -all -regexp [read_lines build/stage_times.txt] {^stage \S+: \d+ s, exit}]]
+outcome stage.all_ran [expr {$nstages == 4}] "$nstages of 4 stages recorded their exit status in build/stage_times.txt"
 foreach line [read_lines build/stage_times.txt] { puts $line }
 cleanupTests
 puts "$::passed passed, $::failed failed"
