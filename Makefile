@@ -28,7 +28,7 @@ all: lef refs docs
 docs: lef
 	@for c in $(CELLS); do tclsh flow/datasheet.tcl $$c || exit 1; done
 	@$(MAKE) --no-print-directory compare
-	@if [ -f build/gates.md ]; then cp build/gates.md docs/gates.md; fi
+	@for f in gates faults block/block; do if [ -f build/$$f.md ]; then cp build/$$f.md docs/$$(basename $$f).md; fi; done
 # the comparison with the kit (docs/kit_compare.md) from the committed lib/, with the method's offset
 # measured on kit cells that flow/char characterizes itself (extracted from the kit's .mag in build/)
 KITMAG = $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag

@@ -1,4 +1,4 @@
-# Writes docs/faults.md from the last `make check`: cell x damage -> the check that caught it
+# Writes build/faults.md (make docs copies it to docs/faults.md) from the last `make check`: cell x damage -> the check that caught it
 # (build/faults/*/*.txt), the planted lab faults (build/labs/*.planted.txt) and the smallest kit
 # XOR area of each cell (build/xor.txt).
 set repo [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -41,4 +41,4 @@ catch {set f [open build/xor.txt r]; set xor [split [string trim [read $f]] \n];
 foreach line $xor {
     if {[regexp {^(\S+) (.*)$} $line -> cell rest]} { append md "| $cell | $rest |\n" }
 }
-set f [open docs/faults.md w]; puts -nonewline $f $md; close $f
+set f [open build/faults.md w]; puts -nonewline $f $md; close $f
