@@ -1,5 +1,13 @@
 # inpulse: make (views, lib/, docs/), make check (what CI runs), make lab LAB=01, make block
 SHELL := /bin/bash
+# the one process kit this library is drawn for; anything else stops here with its name
+PDK ?= sky130A
+ifneq ($(PDK),sky130A)
+$(error PDK=$(PDK): inpulse is drawn for sky130A only; there is no kit "$(PDK)" for it)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
+$(error no kit $(PDK) under PDK_ROOT="$(PDK_ROOT)": set PDK_ROOT to the folder that holds $(PDK)/libs.tech)
+endif
 # (ngspice ignores it: flow/spiceinit.tcl sets num_threads=1 in every run folder; make -j does the parallelism)
 export OMP_NUM_THREADS := 1
 CELLS := $(notdir $(wildcard cells/*))

@@ -103,7 +103,7 @@ proc run_orfs {} {
     set lefs [lmap c [concat [our_cells] inpulse__tap_1] {file normalize [file join lib lef $c.lef]}]
     set libs [flow_libs]
     set ::env(INPULSE) $::repo
-    set code [orfs_make $::work [file join $::repo block config.mk] [file join $::work flow.log] 2400 \
+    set code [orfs_make $::work [file join $::repo block config.mk] [file join $::work flow.log] $::hang_guard \
         NUM_CORES=2 TAP_CELL_NAME=inpulse__tap_1 "ADDITIONAL_LEFS=$lefs" "ADDITIONAL_LIBS=$libs"]
     return [expr {$code == 0 && [file exists [file join $::results 6_final.gds]]}]
 }
@@ -122,7 +122,7 @@ proc powered_netlist {} {
     set f [open $s w]
     puts $f "read_db [file join $::results 6_final.odb]\nwrite_verilog -include_pwr_gnd [file join $::work powered.v]"
     close $f
-    catch {exec timeout 300 openroad -no_init -exit $s >& [file join $::work powered.log]}
+    catch {exec timeout $::hang_guard openroad -no_init -exit $s >& [file join $::work powered.log]}
     return [file join $::work powered.v]
 }
 
@@ -131,7 +131,7 @@ proc magic_on_gds {} {
     set ::env(TOP) inpulse_block
     set ::env(OUTDIR) [file join $::work magic]
     file delete -force $::env(OUTDIR); file mkdir $::env(OUTDIR)
-    catch {exec timeout 1800 magic -dnull -noconsole -rcfile $::rc [file join $::repo block magic_gds.tcl] \
+    catch {exec timeout $::hang_guard magic -dnull -noconsole -rcfile $::rc [file join $::repo block magic_gds.tcl] \
                < /dev/null >& [file join $::work magic.log]}
     return [last_count [file join $::work magic magic_drc.rpt] drc_errors]
 }
@@ -142,7 +142,7 @@ proc block_lvs {powered} {
     set ::env(CDLS) [concat [lmap c [our_cells] {file normalize [file join cells $c $c.cdl]}] [file normalize [file join tech inpulse__tap_1.cdl]]]
     set ::env(REPORT) [file join $::work lvs.rpt]
     file delete $::env(REPORT)
-    catch {exec timeout 1200 netgen -batch source [file join $::repo block netgen_lvs.tcl] >& [file join $::work lvs.log]}
+    catch {exec timeout $::hang_guard netgen -batch source [file join $::repo block netgen_lvs.tcl] >& [file join $::work lvs.log]}
     if {![file exists $::env(REPORT)]} { return "no report" }
     set f [open $::env(REPORT) r]; set t [read $f]; close $f
     set final ""
@@ -158,7 +158,7 @@ proc sta_corner {corner} {
     set ::env(CELLS) [our_cells]
     set ::env(REPORT) [file join $::work sta_$corner]
     foreach x {setup hold unconstrained missing pulses} { file delete $::env(REPORT).$x }
-    catch {exec timeout 600 sta -no_init -exit [file join $::repo block sta.tcl] >& [file join $::work sta_$corner.log]}
+    catch {exec timeout $::hang_guard sta -no_init -exit [file join $::repo block sta.tcl] >& [file join $::work sta_$corner.log]}
     set r {}
     foreach k {setup hold} {
         set t ""

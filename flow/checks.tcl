@@ -3,14 +3,16 @@
 # {status detail} with status ok or FAIL; nothing here raises on a bad layout.
 set ::flowdir [file dirname [file normalize [info script]]]
 set ::repo [file dirname $::flowdir]
+source [file join $::flowdir guard.tcl]
 source [file join $::flowdir corners.tcl]
 source [file join $::flowdir spec.tcl]
 source [file join $::flowdir arrange.tcl]
 source [file join $::flowdir klayout_drc.tcl]
 source [file join $::flowdir lvs.tcl]
 
-# run one of the Magic batch scripts in flow/ with env settings; bounded by a timeout
-proc magic_run {script mag out {timeout 300}} {
+# run one of the Magic batch scripts in flow/ with env settings (flow/guard.tcl: hang guard)
+proc magic_run {script mag out {timeout ""}} {
+    if {$timeout eq ""} { set timeout $::hang_guard }
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set ::env(MAG) [file normalize $mag]
     set ::env(MAGPATH) [list [file join $::repo tech] [file dirname [file normalize $mag]]]
@@ -69,7 +71,7 @@ proc write_gds {mag dir which} {
     file delete $gds $parts
     magic_run gds_cells.tcl [file join $dir ${cell}_$which.mag] $parts
     if {![file exists $parts]} { return $gds }
-    catch {exec timeout 120 klayout -b -r [file join $::flowdir place_gds.py] \
+    catch {exec timeout $::hang_guard klayout -b -r [file join $::flowdir place_gds.py] \
                -rd mag=[file normalize [file join $dir ${cell}_$which.mag]] \
                -rd cells=[file normalize $parts] -rd out=[file normalize $gds] >& $gds.log}
     return $gds

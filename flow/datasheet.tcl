@@ -1,5 +1,6 @@
 # One-page datasheet per cell: docs/datasheets/<cell>.md (+ <cell>.png rendered from the built GDS).
 # usage: tclsh flow/datasheet.tcl CELL     (needs lib/liberty/<cell>__{tt,ss}*.lib and lib/lef/<cell>.lef)
+source [file join [file dirname [file normalize [info script]]] guard.tcl]
 set flowdir [file dirname [file normalize [info script]]]
 set repo [file dirname $flowdir]
 source [file join $flowdir spec.tcl]
@@ -87,7 +88,7 @@ proc render_png {cell} {
     set gds [file join build $cell ${cell}_taps.gds]
     if {![file exists $gds]} { puts "no $gds: picture not updated"; return }
     set lyp [file join $::env(PDK_ROOT) sky130A libs.tech klayout tech sky130A.lyp]
-    exec timeout 120 klayout -zz -r [file join $::flowdir render.py] -rd gds=$gds -rd cell=$cell \
+    exec timeout $::hang_guard klayout -zz -r [file join $::flowdir render.py] -rd gds=$gds -rd cell=$cell \
         -rd png=[file join docs datasheets $cell.png] -rd lyp=$lyp
 }
 

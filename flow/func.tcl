@@ -2,6 +2,7 @@
 # outputs as the Verilog model (Icarus) on the spec's vectors.
 # usage: tclsh flow/func.tcl CELL CORNER [NETLIST] ; writes build/<cell>/func_<corner>.rpt
 # exit 0 only when every output of every step agrees (and stated swings are met).
+source [file join [file dirname [file normalize [info script]]] guard.tcl]
 if {![info exists ::repo]} { set ::repo [file dirname [file dirname [file normalize [info script]]]] }
 source [file join [file dirname [info script]] corners.tcl]
 source [file join [file dirname [info script]] spec.tcl]
@@ -50,8 +51,8 @@ proc verilog_expected {spec steps dir} {
     set tb [file join $dir tb_func.v]
     set f [open $tb w]; puts -nonewline $f [verilog_tb $spec $steps]; close $f
     set vfile [file join [spec_dir $spec] $cell.v]
-    exec timeout 60 iverilog -o [file join $dir tb_func.vvp] $tb $vfile
-    set out [exec timeout 60 vvp -n [file join $dir tb_func.vvp]]
+    exec timeout $::hang_guard iverilog -o [file join $dir tb_func.vvp] $tb $vfile
+    set out [exec timeout $::hang_guard vvp -n [file join $dir tb_func.vvp]]
     set rows {}
     foreach line [split $out \n] {
         if {[regexp {^STEP (.*)$} $line -> vals]} { lappend rows $vals }
@@ -122,7 +123,7 @@ proc spice_levels {spec steps corner netlist dir} {
     set deck [file join $dir func_$corner.spice]
     set f [open $deck w]; puts -nonewline $f [spice_deck $spec $steps $corner $netlist $dir]; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 900 ngspice -b [file tail $deck] > [file join $dir func_$corner.log] 2>@1}
+    catch {exec timeout $::hang_guard ngspice -b [file tail $deck] > [file join $dir func_$corner.log] 2>@1}
     cd $cwd
     set mf [file join $dir func_$corner.log]
     if {![file exists $mf]} { error "ngspice gave no measurements (see [file join $dir func_$corner.log])" }

@@ -5,6 +5,7 @@
 # (build/kit_char/<kit>.tt_025C_1v80.lib, `make kit_char`) are timed with that file and with
 # the kit's, which measures how far our characterization method lies from the kit's.
 # usage: tclsh flow/kit_compare.tcl [-calib] [out.md]      scratch: build/kit_compare/
+source [file join [file dirname [file normalize [info script]]] guard.tcl]
 source [file join [file dirname [file normalize [info script]]] spec.tcl]
 source [file join [file dirname [file normalize [info script]]] arrange.tcl]
 set ::repo [file dirname [file dirname [file normalize [info script]]]]
@@ -115,7 +116,7 @@ proc cell_timing {libs master roles dir} {
     set v [file join $dir dut.v]
     set f [open $v w]; puts -nonewline $f [netlist $master $roles]; close $f
     set f [open [file join $dir sta.tcl] w]; puts -nonewline $f [sta_script $libs $v $roles]; close $f
-    if {[catch {exec timeout 120 sta -no_init -exit [file join $dir sta.tcl] 2>@1} out]} { error "sta on $master in $dir: $out" }
+    if {[catch {exec timeout $::hang_guard sta -no_init -exit [file join $dir sta.tcl] 2>@1} out]} { error "sta on $master in $dir: $out" }
     set f [open [file join $dir sta.log] w]; puts -nonewline $f $out; close $f
     if {[catch {parse_sta $out} r]} { error "$master in $dir: $r" }
     return $r

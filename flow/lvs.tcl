@@ -1,10 +1,11 @@
 # netgen LVS of an extracted netlist against a hand-written CDL.
 # usage: tclsh flow/lvs.tcl LAYOUT_SPICE REF_CDL CELL REPORT
 # exit 0 only when netgen reports "Circuits match uniquely" with no property errors.
+source [file join [file dirname [file normalize [info script]]] guard.tcl]
 proc run_lvs {layout ref cell report} {
     set setup [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
     file delete $report
-    catch {exec timeout 300 netgen -batch lvs "$layout $cell" "$ref $cell" $setup $report >& $report.log}
+    catch {exec timeout $::hang_guard netgen -batch lvs "$layout $cell" "$ref $cell" $setup $report >& $report.log}
     if {![file exists $report]} { return "no report" }
     set f [open $report r]; set text [read $f]; close $f
     # the verdict is netgen's last "Final result" line; pin-matching failures count as mismatch

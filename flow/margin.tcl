@@ -2,6 +2,7 @@
 # session on the extracted netlist. Criterion: after the enable closes, Q holds the new D value
 # (within 10 % of the rail 2 ns later). Both D edges are measured; the larger setup is returned.
 # 10 bisection steps over -0.3 .. 2.5 ns: 2.7 ps resolution, far below any pass band.
+source [file join [file dirname [file normalize [info script]]] guard.tcl]
 source [file join [file dirname [info script]] corners.tcl]
 
 proc setup_deck {cell netlist corner d g q {load_ff 5}} {
@@ -34,7 +35,7 @@ proc measure_setup {cell netlist corner dir {d D} {g GATE} {q Q}} {
     set deck [file join $dir setup_$corner.spice]
     set f [open $deck w]; puts -nonewline $f [setup_deck $cell $netlist $corner $d $g $q]; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 1800 ngspice -b [file tail $deck] > setup_$corner.log 2>@1}
+    catch {exec timeout $::hang_guard ngspice -b [file tail $deck] > setup_$corner.log 2>@1}
     cd $cwd
     set f [open [file join $dir setup_$corner.log] r]; set text [read $f]; close $f
     if {![regexp {SETUP_0 (\S+)} $text -> s0] || ![regexp {SETUP_1 (\S+)} $text -> s1]} {

@@ -11,6 +11,7 @@
 #           synthesis stops with that abc9_box error
 # scratch: build/synth/<mode>/ (ORFS WORK_HOME)
 set repo [file dirname [file dirname [file normalize [info script]]]]
+source [file join $repo flow guard.tcl]
 source [file join $repo flow orfs_make.tcl]
 set case [file join $repo tests cases synth]
 set abc9_error {Module '[^']+' with \(\* abc9_box \*\) has no timing[^\n]*}
@@ -27,7 +28,7 @@ proc netlist_path {work} { file join $work results sky130hd synth_counter base 1
 proc orfs_synth {work libs} {
     file delete -force $work
     file mkdir $work
-    orfs_make $work [file join $::case config.mk] [file join $work synth.log] 600 NUM_CORES=1 \
+    orfs_make $work [file join $::case config.mk] [file join $work synth.log] $::hang_guard NUM_CORES=1 \
         SYNTH_CASE=$::case "SYNTH_LIBS=$libs" [netlist_path $work]
 }
 

@@ -314,6 +314,12 @@ foreach name {orfs route_drc uses_every_cell magic_drc klayout_drc lvs sta_tt st
     } else { outcome block.$name 0 "not run (build/block/checks.txt)" }
 }
 
+# a wrong kit name, or a kit root without sky130A, stops make with a message that names it
+foreach {name envset want} [list kit_name {PDK=nokit} {nokit} kit_root [list PDK_ROOT=[file normalize build/no_such_root]] {no kit sky130A under PDK_ROOT}] {
+    set rc [catch {exec env {*}$envset make -n lef 2>@1} out]
+    outcome pdk.$name [expr {$rc != 0 && [string first $want $out] >= 0}] "make with [join $envset]: [lindex [split [string trim $out] \n] 0]"
+}
+
 # reference documents: the committed copies are listed in their index
 foreach f [glob -nocomplain docs/references/*.txt] {
     set idx [join [read_lines docs/references/INDEX.md] \n]

@@ -270,8 +270,10 @@ proc deck_digest {path} {
     return [md5::md5 -hex [join $out \n]]
 }
 
-# the longest session seen is about 20 min (ss, doubled windows); a hung one is stopped
-set ::ngspice_limit 5400
+# a hung session is stopped by the hang guard (flow/guard.tcl), far above the longest session
+# (about 1.5 h: a scan flop's side session at ss with the constraint sweep)
+source [file join [file dirname [file dirname [file normalize [info script]]]] guard.tcl]
+set ::ngspice_limit $::hang_guard
 
 # digest of an extracted netlist: of its canonical form (flow/netlist.tcl), so a netlist extracted
 # before the canonical order was introduced digests like one extracted after it, and any change to

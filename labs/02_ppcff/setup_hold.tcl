@@ -7,6 +7,7 @@
 # usage (repo root): tclsh labs/02_ppcff/setup_hold.tcl [CELL] [corners...]
 # writes build/<cell>/setup_hold/<corner>.{spice,log} and build/<cell>/setup_hold/summary.txt
 # Sourced by labs/02_ppcff/check.tcl, which calls sh_measure for the setup modes at ss only.
+source [file join [file dirname [file normalize [info script]]] .. .. flow guard.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. flow corners.tcl]
 
 namespace eval sh {
@@ -90,7 +91,7 @@ proc sh_measure {cell netlist corner dir {modes {sr sf hr hf}}} {
     prepare_run_dir $dir
     set f [open [file join $dir $corner.spice] w]; puts -nonewline $f [sh_deck $cell $netlist $corner $modes]; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 1200 ngspice -b $corner.spice > $corner.log 2>@1}
+    catch {exec timeout $::hang_guard ngspice -b $corner.spice > $corner.log 2>@1}
     cd $cwd
     set f [open [file join $dir $corner.log] r]; set log [read $f]; close $f
     set r [dict create]

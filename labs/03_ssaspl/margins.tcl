@@ -17,6 +17,7 @@
 #           500 samples, pulse 0.4 ns for the Monte Carlo (the lab's nominal pulse), and also the
 #           corner's own nominal minimum width plus 20 %.
 # writes OUT/margins.txt (one line per result) and prints it.
+source [file join [file dirname [file normalize [info script]]] .. .. flow guard.tcl]
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. flow corners.tcl]
 source [file join $here .. .. flow spec.tcl]
@@ -105,7 +106,7 @@ proc run_corner {corner netlist dir mm samples seed pw} {
     set deck [file join $dir margins_$corner.spice]
     set f [open $deck w]; puts -nonewline $f $x; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 3000 ngspice -b [file tail $deck] > margins_$corner.log 2>@1}
+    catch {exec timeout $::hang_guard ngspice -b [file tail $deck] > margins_$corner.log 2>@1}
     cd $cwd
     set f [open [file join $dir margins_$corner.log] r]; set text [read $f]; close $f
     set res {}

@@ -25,6 +25,7 @@
 # writes OUT/pulse.txt (tables) and OUT/<corner>.{spice,log}; extracts the cell and the SSASPL
 # load into OUT first. -jobs: at most N corner sessions at once (default 0: all corners at once).
 # -doc: also writes FILE (markdown: the command line and the tables as they are printed).
+source [file join [file dirname [file normalize [info script]]] .. .. flow guard.tcl]
 set ::pg_here [file dirname [file normalize [info script]]]
 source [file join $::pg_here .. .. flow checks.tcl]
 
@@ -211,7 +212,7 @@ proc pg_run {cell opts dir} {
     set cwd [pwd]; cd $dir
     # stderr to its own file: ngspice's unbuffered warnings would otherwise land inside the long
     # NOM/MC echo lines of the block-buffered stdout (seen: pgen5 NOM line cut at a 4 KiB boundary)
-    catch {exec timeout 7200 ngspice -b [file tail $deck] > $name.log 2> $name.err}
+    catch {exec timeout $::hang_guard ngspice -b [file tail $deck] > $name.log 2> $name.err}
     cd $cwd
     set f [open [file join $dir $name.log] r]; set text [read $f]; close $f
     set f [open [file join $dir $name.err] r]; append text \n [read $f]; close $f

@@ -7,6 +7,7 @@
 # with the gap under test, IN = 0 and then IN = 1, after which every latch must have flipped
 # (0 1 0 1 0, then 1 0 1 0 1), each output within 10 % of its rail at 9 ns into the 10 ns shift.
 # usage: tclsh labs/06_sub4/margins.tcl [NETLIST] [CORNER]
+source [file join [file dirname [file normalize [info script]]] .. .. flow guard.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. flow corners.tcl]
 
 proc gap_deck {cell netlist corner {pw 0.5}} {
@@ -76,7 +77,7 @@ proc measure_min_gap {cell netlist corner dir} {
     set deck [file join $dir gap_$corner.spice]
     set f [open $deck w]; puts -nonewline $f [gap_deck $cell $netlist $corner]; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 3600 ngspice -b [file tail $deck] > gap_$corner.log 2>@1}
+    catch {exec timeout $::hang_guard ngspice -b [file tail $deck] > gap_$corner.log 2>@1}
     cd $cwd
     set f [open [file join $dir gap_$corner.log] r]; set text [read $f]; close $f
     if {[regexp {GAPFAIL_UPPER} $text]} { error "the block does not shift even with 1.0 ns between the phase pulses" }

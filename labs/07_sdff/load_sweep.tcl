@@ -4,6 +4,7 @@
 # usage (repo root): tclsh labs/07_sdff/load_sweep.tcl [CELL] [corner] ; loads 2 20 50 100 160 fF
 # prints "<cell> <corner> load <fF> rise <ps> fall <ps>" per load, then the slopes (ps/fF) between
 # consecutive loads; writes build/<cell>/load_sweep/<corner>.{spice,log}
+source [file join [file dirname [file normalize [info script]]] .. .. flow guard.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. flow corners.tcl]
 
 proc sweep_deck {cell netlist corner loads} {
@@ -42,7 +43,7 @@ if {[info script] eq $argv0} {
     prepare_run_dir $dir
     set f [open [file join $dir $corner.spice] w]; puts -nonewline $f [sweep_deck $cell $netlist $corner $loads]; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 7200 ngspice -b $corner.spice > $corner.log 2>@1}
+    catch {exec timeout $::hang_guard ngspice -b $corner.spice > $corner.log 2>@1}
     cd $cwd
     set f [open [file join $dir $corner.log] r]; set log [read $f]; close $f
     set prev {}

@@ -16,6 +16,7 @@
 # usage (repo root): tclsh labs/07_sdff/setup_hold.tcl [CELL] [corners...]
 # writes build/<cell>/setup_hold/<corner>.{spice,log} and build/<cell>/setup_hold/summary.txt
 # Sourced by labs/07_sdff/check.tcl, which measures the setup of D (modes sDr sDf) at ss only.
+source [file join [file dirname [file normalize [info script]]] .. .. flow guard.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. flow corners.tcl]
 
 namespace eval sdsh {
@@ -139,7 +140,7 @@ proc sdsh_measure {cell netlist corner dir {modes ""} {withloads 1}} {
     prepare_run_dir $dir
     set f [open [file join $dir $corner.spice] w]; puts -nonewline $f [sdsh_deck $cell $netlist $corner $modes $withloads]; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 14400 ngspice -b $corner.spice > $corner.log 2>@1}
+    catch {exec timeout $::hang_guard ngspice -b $corner.spice > $corner.log 2>@1}
     cd $cwd
     set f [open [file join $dir $corner.log] r]; set log [read $f]; close $f
     set r [dict create]

@@ -21,6 +21,7 @@
 #   tclsh labs/08_edff/setup_hold.tcl report CELL...           (markdown tables from the logs)
 # writes build/<cell>/setup_hold/<corner>.{spice,log} and build/<cell>/setup_hold/summary.txt
 # The lab grader sources this file for setup_d_ss (setup of D to the rising CLK edge at ss).
+source [file join [file dirname [file normalize [info script]]] .. .. flow guard.tcl]
 set ::sh_repo [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $::sh_repo flow corners.tcl]
 
@@ -164,7 +165,7 @@ proc sh_run {cell netlist corner dir {which all} {iters 14} {loads {}}} {
     set f [open [file join $dir $corner.spice] w]
     puts -nonewline $f [sh_deck $cell $netlist $corner $cases $iters $loads]; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 7200 ngspice -b $corner.spice > $corner.log 2>@1}
+    catch {exec timeout $::hang_guard ngspice -b $corner.spice > $corner.log 2>@1}
     cd $cwd
     set f [open [file join $dir $corner.log] r]; set log [read $f]; close $f
     set r [dict create]

@@ -24,6 +24,7 @@
 # defaults: build/inpulse__sspl_1/inpulse__sspl_1.pex.spice, build/inpulse__sspl_1/margins, all
 # five corners, both measurements. Writes OUT/margins.txt (one line per result) and prints it;
 # -doc also writes FILE: the command line and the same results as markdown tables.
+source [file join [file dirname [file normalize [info script]]] .. .. flow guard.tcl]
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. flow corners.tcl]
 source [file join $here .. .. flow spec.tcl]
@@ -185,7 +186,7 @@ proc run_corner {corner netlist dir what} {
     set deck [file join $dir margins_$corner.spice]
     set f [open $deck w]; puts -nonewline $f $x; close $f
     set cwd [pwd]; cd $dir
-    catch {exec timeout 14400 ngspice -b [file tail $deck] > margins_$corner.log 2>@1}
+    catch {exec timeout $::hang_guard ngspice -b [file tail $deck] > margins_$corner.log 2>@1}
     cd $cwd
     set f [open [file join $dir margins_$corner.log] r]; set text [read $f]; close $f
     set res {}
