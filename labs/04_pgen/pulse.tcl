@@ -357,13 +357,10 @@ if {[info script] eq $argv0} {
         set o [dict create corner $c netlist $pex lat $lat nper 2 samples $opt(-samples) seed $opt(-seed)]
         set f [open [file join $out $c.opts] w]; puts $f $o; close $f
     }
-    proc corner_result {cell c out} {
-        set f [open [file join $out $c.opts] r]; set o [read $f]; close $f
-        return [pg_run $cell $o $out]
-    }
-    # run the corners in parallel child tclsh processes (each is one ngspice session)
+    # run the corners in parallel child tclsh processes (each is one ngspice session, in a run
+    # folder of its own)
     foreach c $opt(-corners) {
-        set script "source [list [file join $::pg_here pulse.tcl]]\nset f \[open [list [file join $out $c.opts]]\]\nset o \[read \$f\]\nclose \$f\npg_run $cell \$o [list $out]\n"
+        set script "source [list [file join $::pg_here pulse.tcl]]\nset f \[open [list [file join $out $c.opts]]\]\nset o \[read \$f\]\nclose \$f\npg_run $cell \$o [list [file join $out $c]]\n"
         set sf [file join $out $c.run.tcl]
         set f [open $sf w]; puts $f $script; close $f
         pg_throttle $pids $opt(-jobs)
@@ -380,7 +377,7 @@ if {[info script] eq $argv0} {
         set vdd [corner $c vdd]
         set mpw [dict get $::ssaspl_mpw $c]
         set band [list [expr {$::pg_ratio*$mpw}] 10.0]
-        set log [file join $out $c.log]
+        set log [file join $out $c $c.log]
         set runs {}
         # parse the session log written by the child
         set f [open $log r]; set text [read $f]; close $f
@@ -399,7 +396,11 @@ if {[info script] eq $argv0} {
         set tclk [expr {[pg_tk [pg_get $cell period] 2] + 0.05}]
         lappend lines [format "%-6s %8.3f %8.3f %8.3f %8.2f %8.3f %8.2f %7s %s" $c $w $wc [expr {$r - $tclk}] [expr {$pk/$vdd}] $mpw [expr {$w/$mpw}] \
             [expr {[llength $errs] ? "FAIL" : "ok"}] [join [lrange $errs 0 2] {; }]]
-        # Monte Carlo
+        # Monte Carlo: every requested sample or none (a session cut short is an error, never a
+        # smaller sample)
+        if {$opt(-samples) > 0 && [llength $runs] - 1 != $opt(-samples)} {
+            error "$c: [expr {[llength $runs] - 1}] of $opt(-samples) Monte Carlo samples in $log: the session did not finish"
+        }
         set ws {}; set nbad 0; set firstbad ""
         foreach run [lrange $runs 1 end] {
             lassign $run tag seed vals

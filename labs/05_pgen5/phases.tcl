@@ -77,7 +77,7 @@ if {[info script] eq $argv0} {
     set pids {}
     foreach c $opt(-corners) {
         set o [dict create corner $c netlist $pex lat $lat nper 2 mc_nper 1 samples $opt(-samples) seed $opt(-seed)]
-        set script "source [list [file join $::pg_here pulse.tcl]]\npg_run $cell [list $o] [list $out]\n"
+        set script "source [list [file join $::pg_here pulse.tcl]]\npg_run $cell [list $o] [list [file join $out $c]]\n"
         set sf [file join $out $c.run.tcl]
         set f [open $sf w]; puts $f $script; close $f
         pg_throttle $pids $opt(-jobs)
@@ -99,7 +99,7 @@ if {[info script] eq $argv0} {
         set vdd [corner $c vdd]
         set mpw [dict get $::ssaspl_mpw $c]
         set band [list [expr {$::pg_ratio*$mpw}] 10.0]
-        set log [file join $out $c.log]
+        set log [file join $out $c $c.log]
         set runs {}
         if {[file exists $log]} {
             set f [open $log r]; set text [read $f]; close $f
@@ -112,6 +112,10 @@ if {[info script] eq $argv0} {
             }
         }
         if {![llength $runs]} { lappend lines "$c: no results (see $log)"; continue }
+        # every requested Monte Carlo sample or none: a session cut short is an error
+        if {$opt(-samples) > 0 && [llength $runs] - 1 != $opt(-samples)} {
+            error "$c: [expr {[llength $runs] - 1}] of $opt(-samples) Monte Carlo samples in $log: the session did not finish"
+        }
         lassign [lindex $runs 0] tag seed vals
         set tclk [expr {[pg_tk [pg_get $cell period] 2] + 0.05}]
         set row [format "%-6s %6.3f" $c [expr {[lindex [pg_pulse $vals CKT 2] 1] - $tclk}]]
