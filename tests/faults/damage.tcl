@@ -126,8 +126,17 @@ set ::expected_reason {
     inner.func      {[0-9]+ mismatches, first: step}
     lef.lef         {pin \S+ shapes differ}
 }
+# a cell whose outputs are pulses (spec pulse_check) reports its function mismatches as pulse
+# problems (a missing pulse, pulses out of order or overlapping), which count as logic mismatches
+proc expected_reason {kind} {
+    set want [dict get $::expected_reason $kind]
+    if {[string match *.func $kind] && [dict exists [load_spec $::damage_cell] pulse_check]} {
+        set want {[0-9]+ mismatches, first: (?:step|pulse: \S+ period)}
+    }
+    return $want
+}
 proc caught {r} {
-    set want [dict get $::expected_reason $::damage_kind]
+    set want [expected_reason $::damage_kind]
     return [expr {[lindex $r 0] eq "FAIL" && [regexp $want [lindex $r 1]]}]
 }
 
@@ -201,6 +210,7 @@ if {[info script] eq $argv0} {
     lassign $argv cell kind check
     set ::damage_suffix .$check
     set ::damage_kind $kind.$check
+    set ::damage_cell $cell
     switch $kind {
         spacing { set r [damage_spacing $cell $check] }
         contact { set r [damage_contact $cell] }
@@ -208,7 +218,7 @@ if {[info script] eq $argv0} {
         inner   { set r [damage_inner $cell $check] }
         lef     { set r [damage_lef $cell] }
     }
-    set line "$cell $kind $check [expr {[lindex $r 0] ? "caught" : "MISSED"}] [lindex $r 1][expr {[lindex $r 0] ? "" : " (expected: [dict get $::expected_reason $::damage_kind])"}]"
+    set line "$cell $kind $check [expr {[lindex $r 0] ? "caught" : "MISSED"}] [lindex $r 1][expr {[lindex $r 0] ? "" : " (expected: [expected_reason $::damage_kind])"}]"
     puts $line
     set f [open [file join build faults $cell $kind.$check.txt] w]; puts $f $line; close $f
 }
