@@ -350,7 +350,7 @@ set gates [list \
     "block slack" build/gatefaults/gate_block.txt {block_setup_minus1ps block_hold_minus1ps block_zero} \
     "resim 10 % gate" build/libcheck/gate_resim.txt {resim_x1.11 resim_x0.89 resim_x1.09 resim_x0.91} \
     "output limits" build/libcheck/gates_limits.txt {gate_limits_before gate_limits_over gate_limits_under} \
-    "constraint tables against the sweep" build/libcheck/gates_midpoint.txt {gate_midpoint_before_ppcff_1 gate_midpoint_before_c2latch_1 gate_midpoint_low gate_midpoint_high} \
+    "constraint tables against the sweep" build/libcheck/gates_midpoint.txt {gate_midpoint_before_ppcff_1 gate_midpoint_before_c2latch_1 gate_midpoint_low gate_midpoint_high gate_midpoint_variants} \
     "transparent arcs against OpenSTA" build/libcheck/gates_transparent.txt {gate_transparent_before gate_transparent_slow gate_transparent_fast} \
     "input pins and event energies" build/libcheck/gates_pins.txt {gate_pins_before_sdff_1 gate_energy_before_pgen5_1} \
 ]

@@ -147,7 +147,7 @@ proc fresh_deck {cell corner c ports pex chosen path} {
         if {$variant eq "mpw"} {
             set cv $c
             dict set cv mpw_only $tags
-            append t [tie_alters $cv $vdd] [deck_mpw $cv $corner]
+            append t [variant_results $variant "[tie_alters $cv $vdd][deck_mpw $cv $corner]"]
             continue
         }
         if {$variant eq "main"} {
@@ -157,14 +157,30 @@ proc fresh_deck {cell corner c ports pex chosen path} {
             lassign [side_settings $c $variant] cv parts
         }
         dict set cv cons_only $tags
-        append t [tie_alters $cv $vdd]
-        foreach part {constraints enable} { if {$part in $parts} { append t [deck_$part $cv $corner] } }
+        set vt [tie_alters $cv $vdd]
+        foreach part {constraints enable} { if {$part in $parts} { append vt [deck_$part $cv $corner] } }
+        append t [variant_results $variant $vt]
     }
     write_text $path "$t[deck_close]"
 }
 
+# the variants of one fresh deck measure the same sweep points (D and SE of a scan cell both at
+# B.setup.rise.3.6), so each variant's results are printed under its own name: "RES <variant>:B..."
+proc variant_results {variant text} {
+    return [string map [list "echo RES B." "echo RES $variant:B."] $text]
+}
+# the results of one variant, under their plain names
+proc results_of {res variant} {
+    set out [dict create]
+    dict for {k v} $res {
+        if {[string match "$variant:*" $k]} { dict set out [string range $k [string length $variant:] end] $v }
+    }
+    return $out
+}
+
 proc fresh_requirement {res tag} {
     lassign $tag variant kind dir i j
+    if {[lsearch -glob [dict keys $res] "$variant:*"] >= 0} { set res [results_of $res $variant] }
     if {$variant eq "mpw"} { return [recorded_mpw $res $kind $dir] }
     return [recorded_requirement $res $kind $dir $i $j]
 }

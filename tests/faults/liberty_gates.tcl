@@ -81,6 +81,19 @@ proc gate_midpoint {} {
     }
 }
 
+# the variants of one fresh midpoint deck (D and SE of sspl_1 both at B.setup.rise.3.6) print their
+# results under their own names, and each point reads its own variant's value: before the names,
+# the later SE value (2.75 ns) was read for D (0.62 ns) as well
+proc gate_midpoint_variants {} {
+    set deck "[variant_results main {echo RES B.setup.rise.3.6 $&hi}]\n[variant_results SE {echo RES B.setup.rise.3.6 $&hi}]"
+    set res [dict create main:B.setup.rise.3.6 {6.2028E-10 6.14258E-10 5.9678E-10 0} \
+                         SE:B.setup.rise.3.6 {2.75172E-09 2.7514E-09 5.9694E-10 0}]
+    set d [fresh_requirement $res {main setup rise 3 6}]
+    set se [fresh_requirement $res {SE setup rise 3 6}]
+    set ok [expr {[regexp {RES main:B\.setup} $deck] && [regexp {RES SE:B\.setup} $deck] && abs($d - 0.62028) < 1e-6 && abs($se - 2.75172) < 1e-6}]
+    report midpoint_variants $ok "D and SE at one sweep point read apart: D [format %.4f $d] ns, SE [format %.4f $se] ns"
+}
+
 # ---------------------------------------------------------------- input pins, event energies
 proc gate_pins {} {
     foreach {name what cell why} {
@@ -110,3 +123,4 @@ proc gate_transparent {} {
 }
 
 gate_[lindex $argv 0]
+if {[lindex $argv 0] eq "midpoint"} { gate_midpoint_variants }
