@@ -78,6 +78,8 @@ proc table_index {group table n} {
     return [lmap x [split $v ,] {string trim $x}]
 }
 proc constrained_pins {c} {
+    # a pulse generator has no data pin and no setup or hold
+    if {[dict get $c type] eq "pulse"} { return {} }
     set side [expr {[dict exists $c side] ? [dict keys [dict get $c side]] : {}}]
     set enable [expr {[dict exists $c enable] ? [list [dict get $c enable]] : {}}]
     return [concat [list [dict get $c data]] $side $enable]
