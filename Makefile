@@ -102,9 +102,9 @@ liberty: $(FRESHLIBS)
 
 # --- Liberty checks: committed == regenerated, OpenSTA and yosys read it, one arc re-simulated,
 #     and a copy with that delay halved must fail the re-simulation.
-# CI budget: every cell at three corners is about an hour of one core (ss and the SI/SE/DE side
-# sessions are the slow ones), tt alone about 16 CPU-minutes. `make check` simulates tt afresh for
-# the cells listed in flow/char/fresh_cells (today: every cell; Liberty byte-equal to the committed
+# CI budget: every cell at three corners is about 34 CPU-hours (the SI/SE/DE side sessions of the
+# scan and enable flops are the slow ones; docs/char_speed.md). `make check` simulates tt afresh for
+# the cells listed in flow/char/fresh_cells (pgen_1 and ssaspl_1; Liberty byte-equal to the committed
 # one, deck digests equal to the recorded ones) and replays every corner of every cell from its
 # committed session record (flow/char/charlib.tcl run_ngspice): each deck is written again from
 # today's netlist, spec and code and must match its recorded digest, and the Liberty written from

@@ -113,9 +113,9 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   nwell, hvtp, nsdm, psdm, n and p diffusion and poly inside the stated bands (check `template`);
   the pin-grid rule (an mcon on a horizontal met1 track in every signal pin) is checked from the
   LEF (check `pingrid`); our tap's LEF is CLASS CORE WELLTAP (check `lef_size`).
-- Liberty in CI: a characterization session costs 0.5-25 min of one core (ss, the SI/SE/DE side
-  sessions and doubled table windows are the slow ones), several CPU-hours for every cell at three
-  corners, more than 2 cores give in 60 min. So every session is recorded: `make lib` commits beside
+- Liberty in CI: a characterization session costs 1 to 160 min (the scan and enable flops, whose
+  SI/SE/DE side sessions repeat the constraint sweep, are the slow ones), 34 CPU-hours for every
+  cell at three corners (docs/char_speed.md), far more than 2 cores give in 60 min (docs/unmet.md). So every session is recorded: `make lib` commits beside
   each Liberty a record `lib/liberty/<cell>__<corner>.res` (per ngspice session: the digest of its
   deck, with the extracted netlist replaced by the digest of its content and `$PDK_ROOT` by a token,
   and the `RES` lines of its log; flow/char/charlib.tcl `run_ngspice`). `make check` replays every
@@ -123,8 +123,8 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   and code, must match its recorded digest, and the Liberty written from the recorded results must
   equal the committed file byte for byte. A replay with one capacitor added to the netlist must fail
   (`stale_record_caught`). That ngspice really returns the recorded numbers is proved afresh for the
-  cells listed in `flow/char/fresh_cells` (every cell today; the list lets a larger library keep
-  the budget), whose tt Liberty is simulated again and must be byte-equal with equal deck digests,
+  cells listed in `flow/char/fresh_cells` (pgen_1 and ssaspl_1, about 7 CPU-minutes; every cell
+  would be about 10 CPU-hours at tt), whose tt Liberty is simulated again and must be byte-equal with equal deck digests,
   and for every cell by `resim` (one arc simulated afresh, within 10 % of its table). The
   extracted netlist is written in a canonical element order (flow/netlist.tcl, called by
   flow/extract.tcl): Magic writes the coupling capacitors in an order that changes from run to run

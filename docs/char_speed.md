@@ -23,38 +23,60 @@ gave 81 on 399 runs.
 ## Characterizing everything
 
 Sessions per corner: one per cell, plus one per tied input pin (SI and SE of sdff_1/2 and sspl_1,
-DE of edff_1/2): 11 cells, 33 Liberty files. Measured 2026-12-16 (second regeneration, after the
-canonical element order) on this 8-vCPU machine with one ngspice thread per session
-(flow/spiceinit.tcl), `time make -j8 liberty` from an empty build/: 14 min 32 s of wall time,
-4550 s of user CPU; session times as char.tcl prints them (eight sessions side by side, so each is
-slower than alone):
+DE of edff_1/2), run one after the other inside the cell's char.tcl: 11 cells, 33 Liberty files.
 
-| corner | sessions | sum of session times |
-|---|---|---|
-| tt_025C_1v80 | 11 | 1240 s (pgen_1 27 s, ssaspl_1 28 s, c2latch_1 55 s, pgen5_1 79 s, ppcff_1 118 s, edff_1 124 s, sspl_1 130 s, sub4_1 143 s, edff_2 147 s, sdff_1 186 s, sdff_2 202 s) |
-| ss_100C_1v60 | 11 | 2112 s (pgen_1 29 s, ssaspl_1 30 s, c2latch_1 73 s, pgen5_1 140 s, ppcff_1 176 s, sspl_1 177 s, edff_1 206 s, edff_2 244 s, sdff_1 275 s, sdff_2 306 s, sub4_1 457 s) |
-| ff_n40C_1v95 | 11 | 1240 s |
+Measured 2026-12-17 with the constraint method of issue 12 (a 5 x 7 sweep of clock and data slews
+per constrained pin, kind and data edge, every point bisected to 8 ps and then probed four times
+above its result, restarting above a failing probe at most six times; min_pulse_width of both
+written values): `make -k -j8 build/liberty/<cell>__<corner>.lib ...` on this 8-vCPU machine, eight
+sessions side by side (nine for a while), one ngspice thread each. Session times as char.tcl prints
+them (`grep -h '^char ' build/liberty/*.lib.log`); each is slower than it would be alone:
 
-Reproducibility. Magic writes the coupling capacitors of an extraction in an order that changes
+| cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| inpulse__pgen_1 | 52 s | 82 s | 64 s |
+| inpulse__ssaspl_1 | 354 s | 446 s | 321 s |
+| inpulse__pgen5_1 | 478 s | 725 s | 400 s |
+| inpulse__c2latch_1 | 687 s | 892 s | 714 s |
+| inpulse__ppcff_1 | 1616 s | 2151 s | 1655 s |
+| inpulse__sub4_1 | 3337 s | 4417 s | 3251 s |
+| inpulse__sspl_1 | 3489 s | 4828 s | 3223 s |
+| inpulse__edff_1 | 5439 s | 7767 s | 5541 s |
+| inpulse__edff_2 | 6758 s | 9147 s | 6814 s |
+| inpulse__sdff_1 | 6791 s | 8686 s | 7273 s |
+| inpulse__sdff_2 | 7024 s | 9602 s | 7509 s |
+| sum | 36,024 s | 48,742 s | 36,766 s |
+
+121,531 s in all (33.8 CPU-hours), against 4,550 s with the 2 x 2 tables before issue 12: 27 times
+as much. The 22 files of edff_1/2, sdff_1/2, ssaspl_1, sspl_1, sub4_1 and ppcff_1 ff took 4 h 18 min
+of wall time on 8 cores; the scan flops' sessions (main run, then the SE and SI side runs) are the
+critical path. An edff_1 tt session ran 2,439 transients in its main deck and 4,083 in the DE side
+deck. This is in docs/unmet.md: the whole characterization does not fit CI's budget.
+
+Reproducibility: the 11 files regenerated in an earlier session (c2latch_1, pgen_1 ss/ff, pgen5_1,
+ppcff_1 tt/ss) were simulated again from a fresh extraction in this run: all 11 Liberty files and
+their records came out byte-equal to the committed ones, as did pgen_1 and ssaspl_1 tt in make check.
+
+Earlier (2026-12-16, 2 x 2 constraint tables): 14 min 32 s of wall time and 4,550 s of user CPU for
+the 33 files (tt 1,240 s, ss 2,112 s, ff 1,240 s of session time).
+
+Reproducibility of the extraction. Magic writes the coupling capacitors of an extraction in an order that changes
 from run to run, and a two-terminal element either way round; ngspice builds its matrix in element
 order, so results moved in the 5th-6th digit from one extraction to the next, and a value on a
 rounding boundary printed differently (the first full regeneration reproduced 31 of 32 files;
 ppcff_1 ss differed in the last digit of two values). flow/extract.tcl now writes the netlist in a
 canonical order (flow/netlist.tcl: R and C lines sorted, their nodes sorted, renumbered; every
 other line in place), and the two extractions of each cell in make check must be byte-equal
-(tests/run.tcl `extraction_repeatable`). Regenerated from scratch with it, the 33 files differ from
-the previous ones only in the last printed digit of a few values (the element order changed once:
-c2latch_1, edff_1, ssaspl_1 and sspl_1 ss/ff, sdff_1 ff and ppcff_1 ss came out byte-equal), and
-every replay, stale-record and fresh-tt check passes on them. ppcff_1 ss simulated a second time
-from a separate extraction: byte-equal to the first.
+(tests/run.tcl `extraction_repeatable`).
 
 Before one thread per session was set, ngspice ran OpenMP on every CPU it could use, and
 sessions run side by side slowed each other about 30 times (pgen_1 tt 880 s instead of 27 s).
-The earlier `make -j6 liberty` figures (12,330 s for 14 sessions) were taken in that state.
 
 ## CI budget
 
-`make check` simulates afresh the tt Liberty of the cells in `flow/char/fresh_cells` (every cell,
-about 16 CPU-minutes) and one arc of every cell (`resim`), and replays every corner of every cell
-from its committed record (decks must match their recorded digests; the Liberty written from the
-recorded results must equal the committed file); see the Makefile and the README.
+`make check` simulates afresh the tt Liberty of the cells in `flow/char/fresh_cells` (pgen_1 and
+ssaspl_1: about 7 CPU-minutes; with the method above every cell would be about 10 CPU-hours) and
+one arc of every cell (`resim`), runs the tightest midpoints of every constrained pin, edge and
+corner afresh (flow/char/midpoint.tcl -fresh), and replays every corner of every cell from its
+committed record (decks must match their recorded digests; the Liberty written from the recorded
+results must equal the committed file); see the Makefile and the README.
