@@ -8,3 +8,4 @@ One row each: what is unmet, the figure, the issue.
 - The 16-bit chain of lab 6 blocks (docs/chain16.md) shifts its pattern at tt and ss, but takes about 1 h (tt) and 1.7 h (ss) of simulation, so it is not in make check; target: the proof in CI on every landing. Issue 21.
 - Setup against the kit: every flop and latch of ours needs a longer setup than its kit cell at tt (sdff_1 0.33 ns against sdfxtp_1's 0.22 ns; docs/kit_compare.md); target: at most the kit's. Issue 18.
 - Clock pin load against the kit: CLK 6.0-6.35 fF against the kit flops' 1.8-2.1 fF, D 4.9-10 fF against about 2 fF; target: the kit's or less, so that a block's clock tree does not pay for our cells. Issue 18.
+- Constraint tables between their index points: the tables are built and checked against the sweep's index points and interval midpoints only. An independent spot check off both (`tclsh tests/cases/indep/hold_spot.tcl sspl_1 build/char/inpulse__sspl_1/ext/inpulse__sspl_1.pex.spice`, ss_100C_1v60, clock and data slew 0.12 ns, 1 fF) finds sspl_1's hold for a rising D 33 ps below the requirement of the Liberty's own 10 % criterion (table -1.413 ns as OpenSTA interpolates it, requirement -1.38 ns; the bit stays right down to -1.54 ns, so no wrong bit is stored); ppcff_1's is safe (table -0.047 ns, requirement -0.19 ns). Target: no point of any table below the criterion's requirement (a denser clock-slew index or checks between the midpoints). Issue 16.
