@@ -302,7 +302,11 @@ lab:
 	@tclsh labs/$(LAB)_*/check.tcl
 
 # the OpenROAD block that uses every row cell; merged-GDS DRC, LVS and STA (block/run.tcl)
-block: build/block/checks.txt
+block: build/block/checks.txt build/block/spec.txt
+# the block's spec (block/spec.tcl) against what OpenSTA applied at each corner, and damaged SDC
+# copies and a wrong RC pairing timed afresh, which must be reported (tests/block_spec.tcl)
+build/block/spec.txt: build/block/checks.txt tests/block_spec.tcl block/spec.tcl block/sta.tcl block/constraint.sdc
+	@tclsh tests/block_spec.tcl > $@.tmp 2>&1; mv $@.tmp $@
 build/block/checks.txt: $(wildcard block/*) $(wildcard lib/lef/*.lef) $(wildcard lib/liberty/*.lib) $(wildcard cells/*/*.mag) $(FLOW)
 	@mkdir -p build/block
 	@tclsh block/run.tcl > build/block/run.log 2>&1 || true

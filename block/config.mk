@@ -14,6 +14,14 @@ export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 10 10 90 90
 export PLACE_DENSITY = 0.45
 export SKIP_INCREMENTAL_REPAIR = 1
+# our pulsed latches' outputs have a small max_capacitance (sub4_1 Q: 5 fF at tt, 3.5 fF at ss):
+# the ports are not buffered at the die edge, so repair_design puts the buffer an output port
+# needs next to the driver
+export DONT_BUFFER_PORTS = 1
+# the flow repairs with the tt Liberty only; a slew is about 1.7 times longer at ss, so max
+# transition (0.75 ns, block/spec.tcl) is over-fixed by 40 % (edff_1 on the eq1 port reached 0.78
+# ns at ss without it)
+export SLEW_MARGIN = 40
 # keep the hand-instantiated cells through the floorplan's dead-logic removal
 export PRE_FLOORPLAN_TCL  = $(INPULSE)/block/pre_floorplan.tcl
 export POST_FLOORPLAN_TCL = $(INPULSE)/block/post_floorplan.tcl

@@ -2,9 +2,6 @@
 # name, pulse output pin, its pgen's CLK pin, and the model's tt_025C_1v80 delays (ns) from a
 # rising CLK edge to the pulse's rise and fall (the specify blocks of
 # cells/inpulse__pgen5_1/inpulse__pgen5_1.v and cells/inpulse__pgen_1/inpulse__pgen_1.v).
-# 12.5 ns (80 MHz): at ss the pgen5 pulse train ends about 7-8 ns after the clock edge (CK1
-# last), so a Q1 launched by CK1 reaches an output port only after ~9.6 ns at ss
-set period 12.5
 set pulses {
     ckt u_pg5/CKT u_pg5/CLK 0.15 0.70
     ck4 u_pg5/CK4 u_pg5/CLK 0.95 1.50

@@ -1,6 +1,6 @@
 # The inpulse block, end to end: GDS of our cells from the .mag sources, ORFS (sky130hd) place and
 # route, then on the merged final GDS: Magic DRC (full), the kit's KLayout deck, Magic extraction
-# and netgen LVS against the powered gate-level netlist; OpenSTA at tt and ss.
+# and netgen LVS against the powered gate-level netlist; OpenSTA at tt, ss and ff with the kit's RC corners (block/spec.tcl).
 # usage: tclsh block/run.tcl   -> build/block/checks.txt (one "<check> ok|FAIL detail" per line)
 #                                 and build/block/block.md (summary with figures; make docs
 #                                 copies it to docs/block.md)
@@ -22,12 +22,9 @@ proc timed {name script} {
 }
 
 # every row cell of the library (cells/*/) is used by block/inpulse_block.v
-# the clock period stated in block/pulses.tcl (read by the SDC and by sta.tcl)
-proc clk_period {} {
-    set f [open [file join $::repo block pulses.tcl] r]; set t [read $f]; close $f
-    regexp {\nset period ([0-9.]+)} $t -> p
-    return $p
-}
+source [file join $repo block spec.tcl]
+# the clock period stated in block/spec.tcl (read by the SDC and by sta.tcl)
+proc clk_period {} { dict get $::block_spec period }
 
 proc our_cells {} {
     lsort [lmap d [glob -type d cells/*] {file tail $d}]
@@ -39,10 +36,13 @@ proc liberty_of {cell tag} {
     expr {[file exists $f] ? $f : ""}
 }
 
-# cells used by the block that have no committed Liberty at the tt or ss corner
+# cells used by the block that have no committed Liberty at some corner of block/spec.tcl
 proc missing_liberty {} {
+    set tags [lmap {k cs} $::block_corners {dict get $cs ours}]
     lmap c [our_cells] {
-        expr {[liberty_of $c tt_025C_1v80] ne "" && [liberty_of $c ss_100C_1v60] ne "" ? [continue] : $c}
+        set n 0
+        foreach tag $tags { if {[liberty_of $c $tag] ne ""} { incr n } }
+        expr {$n == [llength $tags] ? [continue] : $c}
     }
 }
 
@@ -151,13 +151,34 @@ proc block_lvs {powered} {
     return "circuits do not match ($final)"
 }
 
+# SPEF of the routed block at the kit's RC corners (OpenRCX with the kit's rules, min/nom/max):
+# build/block/rc_<rc>.spef; returns the corners written
+proc extract_rc {} {
+    set done {}
+    foreach rc {min nom max} {
+        set out [file join $::work rc_$rc.spef]
+        file delete $out
+        set s [file join $::work rc_$rc.tcl]
+        set f [open $s w]
+        puts $f "read_db [file join $::results 6_final.odb]"
+        puts $f "define_process_corner -ext_model_index 0 X"
+        puts $f "extract_parasitics -ext_model_file [rcx_rules $rc]"
+        puts $f "write_spef $out"
+        close $f
+        catch {exec timeout $::hang_guard openroad -no_init -exit $s >& [file join $::work rc_$rc.log]}
+        if {[file exists $out]} { lappend done $rc }
+    }
+    return $done
+}
+
 proc sta_corner {corner} {
     set ::env(CORNER) $corner
+    set ::env(SPEF_DIR) $::work
     set ::env(INPULSE) $::repo
     set ::env(RESULTS) $::results
     set ::env(CELLS) [our_cells]
     set ::env(REPORT) [file join $::work sta_$corner]
-    foreach x {setup hold unconstrained missing pulses} { file delete $::env(REPORT).$x }
+    foreach x {setup hold unconstrained missing pulses limits sdc libs wire} { file delete $::env(REPORT).$x }
     catch {exec timeout $::hang_guard sta -no_init -exit [file join $::repo block sta.tcl] >& [file join $::work sta_$corner.log]}
     set r {}
     foreach k {setup hold} {
@@ -174,7 +195,7 @@ proc sta_corner {corner} {
     }
     set missing "?"
     catch {set f [open $::env(REPORT).missing r]; set missing [string trim [read $f]]; close $f}
-    return [list {*}$r $n $missing]
+    return [list {*}$r $n $missing [limit_violations $::env(REPORT).limits]]
 }
 
 proc cell_stats {} {
@@ -234,13 +255,13 @@ proc write_doc {checks stats} {
         puts $f "| kit fill/decap cells | $nfill |"
         if {[dict exists $a die]} { puts $f "| die | [dict get $a die] |" }
         if {[dict exists $a design]} { puts $f "| cell area, utilization | [dict get $a design] um^2, [dict get $a util] % |" }
-        foreach k {route_drc magic_drc klayout_drc lvs sta_tt sta_ss} {
+        foreach k {route_drc magic_drc klayout_drc lvs rcx sta_tt sta_ss sta_ff} {
             if {[dict exists $fig $k]} { puts $f "| $k | [dict get $fig $k] |" }
         }
         puts $f [format "| ORFS wall time (synthesis to 6_final.gds) | %.0f s |" $orfs]
         puts $f [format "| whole block/run.tcl wall time | %.0f s |" $total]
         puts $f ""
-        foreach corner {tt ss} {
+        foreach corner [dict keys $::block_corners] {
             set pf [file join $::work sta_$corner.pulses]
             if {![file exists $pf]} { continue }
             set ff [open $pf r]; set t [string trim [read $ff]]; close $ff
@@ -256,7 +277,7 @@ proc write_doc {checks stats} {
 file mkdir $work
 set checks {}
 set nolib [missing_liberty]
-lappend checks liberty [list [expr {[llength $nolib] ? "FAIL" : "ok"}] [expr {[llength $nolib] ? "used cells without committed Liberty (tt and ss) in lib/liberty/: [join $nolib {, }]; the flow ran on placeholders (pins only, build/block/stub/), STA fails" : "every used cell has Liberty at tt and ss"}]]
+lappend checks liberty [list [expr {[llength $nolib] ? "FAIL" : "ok"}] [expr {[llength $nolib] ? "used cells without committed Liberty (tt, ss and ff) in lib/liberty/: [join $nolib {, }]; the flow ran on placeholders (pins only, build/block/stub/), STA fails" : "every used cell has Liberty at tt, ss and ff"}]]
 timed gds { build_gds }
 set ok [timed orfs { run_orfs }]
 lappend checks orfs [list [expr {$ok ? "ok" : "FAIL"}] "ORFS sky130hd flow to 6_final.gds: [expr {$ok ? "done" : "failed, see build/block/flow.log"}]"]
@@ -275,10 +296,13 @@ if {$ok} {
     lappend checks klayout_drc [list [expr {$kn eq "0" ? "ok" : "FAIL"}] "KLayout sky130A_mr.drc on 6_final.gds: $kn errors"]
     set lvs [timed lvs { block_lvs $powered }]
     lappend checks lvs [list [expr {$lvs eq "ok" ? "ok" : "FAIL"}] "netgen LVS, merged GDS vs powered netlist: $lvs"]
-    foreach corner {tt ss} {
-        lassign [timed sta_$corner { sta_corner $corner }] setup hold uncon nolib
-        set good [sta_good $setup $hold $uncon $nolib]
-        set detail "OpenSTA $corner: worst setup slack $setup ns, worst hold slack $hold ns, unconstrained endpoints $uncon"
+    set rcs [timed rcx { extract_rc }]
+    lappend checks rcx [list [expr {[llength $rcs] == 3 ? "ok" : "FAIL"}] "OpenRCX SPEF at the kit's RC corners: [expr {[llength $rcs] ? [join $rcs {, }] : "none"}] of min, nom, max written"]
+    foreach corner [dict keys $block_corners] {
+        lassign [timed sta_$corner { sta_corner $corner }] setup hold uncon nolib limits
+        set good [sta_good $setup $hold $uncon $nolib $limits]
+        set cs [dict get $block_corners $corner]
+        set detail "OpenSTA $corner ([dict get $cs kit], RC [dict get $cs rc]): worst setup slack $setup ns, worst hold slack $hold ns, unconstrained endpoints $uncon, limit violations $limits"
         if {$nolib ne ""} { append detail "; no Liberty at $corner for [join $nolib {, }]" }
         lappend checks sta_$corner [list [expr {$good ? "ok" : "FAIL"}] $detail]
     }

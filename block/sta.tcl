@@ -1,11 +1,18 @@
-# OpenSTA on the routed block at one corner. env: CORNER (tt|ss), INPULSE (repo), RESULTS, REPORT,
-# CELLS (our cells the block uses).
-# Writes REPORT.setup, .hold, .unconstrained, .paths, .pulses, and REPORT.missing (cells without
-# Liberty at this corner; the run fails STA when it is not empty).
+# OpenSTA on the routed block at one corner of block/spec.tcl. env: CORNER (tt|ss|ff), INPULSE
+# (repo), RESULTS, SPEF_DIR (rc_<min|nom|max>.spef from block/run.tcl), REPORT, CELLS (our cells
+# the block uses); SDC (default block/constraint.sdc) and RC (default the corner's RC corner) only
+# to time a damaged copy (tests/block_spec.tcl).
+# Writes REPORT.setup, .hold, .unconstrained, .paths, .pulses, .limits, REPORT.missing (cells
+# without Liberty at this corner; STA fails when it is not empty) and, for tests/block_spec.tcl,
+# what OpenSTA applied: REPORT.sdc (its write_sdc), .libs (libraries loaded), .wire (annotated
+# wire capacitance of the net ck1).
 set corner $::env(CORNER)
-set kitlib [dict get {tt sky130_fd_sc_hd__tt_025C_1v80.lib ss sky130_fd_sc_hd__ss_100C_1v60.lib} $corner]
-set ourtag [dict get {tt tt_025C_1v80 ss ss_100C_1v60} $corner]
-read_liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib $kitlib]
+source [file join $::env(INPULSE) block spec.tcl]
+set cs [dict get $block_corners $corner]
+set rc [expr {[info exists ::env(RC)] ? $::env(RC) : [dict get $cs rc]}]
+set sdc [expr {[info exists ::env(SDC)] ? $::env(SDC) : [file join $::env(INPULSE) block constraint.sdc]}]
+set ourtag [dict get $cs ours]
+read_liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get $cs kit].lib]
 set missing {}
 foreach cell $::env(CELLS) {
     set lib [file join $::env(INPULSE) lib liberty ${cell}__$ourtag.lib]
@@ -14,8 +21,11 @@ foreach cell $::env(CELLS) {
 set f [open $::env(REPORT).missing w]; puts $f [join $missing \n]; close $f
 read_verilog [file join $::env(RESULTS) 6_final.v]
 link_design inpulse_block
-read_sdc [file join $::env(RESULTS) 6_final.sdc]
-read_spef [file join $::env(RESULTS) 6_final.spef]
+read_sdc $sdc
+# the routed clock tree: clk's latency is propagated (the pulsed clocks are replaced below)
+set_propagated_clock [get_clocks clk]
+read_spef [file join $::env(SPEF_DIR) rc_$rc.spef]
+set period [dict get $block_spec period]
 
 # Pulsed clocks at this corner. The generated clocks of the flow's SDC carry the tt model's
 # figures and no insertion delay (a pgen's Liberty arc CLK -> pulse is edge-triggered, so no
@@ -66,6 +76,8 @@ foreach {name pin r f} $edges {
     delete_generated_clock [get_clocks $name]
     create_clock -name $name -period $period -waveform [list $r $f] [get_pins $pin]
     set_propagated_clock [get_clocks $name]
+    set_clock_uncertainty -setup [dict get $block_spec uncertainty_setup] [get_clocks $name]
+    set_clock_uncertainty -hold [dict get $block_spec uncertainty_hold] [get_clocks $name]
 }
 
 report_worst_slack -max -digits 3 > $::env(REPORT).setup
@@ -75,3 +87,11 @@ check_setup -verbose -unconstrained_endpoints > $::env(REPORT).unconstrained
 report_checks -path_delay min_max -format full_clock_expanded -digits 3 > $::env(REPORT).paths
 report_checks -path_delay max -group_path_count 20 -digits 3 > $::env(REPORT).paths_all
 report_clock_properties > $::env(REPORT).clocks
+# design limits (max transition, capacitance, fanout) from the SDC and the Liberty files
+report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 3 > $::env(REPORT).limits
+# what was applied, for tests/block_spec.tcl
+write_sdc -no_timestamp $::env(REPORT).sdc
+set f [open $::env(REPORT).libs w]
+foreach lib [get_libs *] { puts $f [get_full_name $lib] }
+close $f
+report_net -digits 6 ck1 > $::env(REPORT).wire

@@ -307,11 +307,17 @@ set seen [dict create]
 foreach line [read_lines build/block/checks.txt] {
     if {[regexp {^(\S+) (ok|FAIL) (.*)$} $line -> name status detail]} { dict set seen $name [list $status $detail] }
 }
-foreach name {orfs route_drc uses_every_cell magic_drc klayout_drc lvs sta_tt sta_ss} {
+foreach name {liberty orfs route_drc uses_every_cell magic_drc klayout_drc lvs rcx sta_tt sta_ss sta_ff} {
     if {[dict exists $seen $name]} {
         lassign [dict get $seen $name] status detail
         outcome block.$name [expr {$status eq "ok"}] $detail
     } else { outcome block.$name 0 "not run (build/block/checks.txt)" }
+}
+
+# the block's spec at every corner: what OpenSTA applied equals block/spec.tcl (tests/block_spec.tcl)
+foreach corner {tt ss ff} {
+    set line [lsearch -inline [read_lines build/block/spec.txt] "spec_$corner *"]
+    outcome block.spec_$corner [regexp "^spec_$corner ok " $line] [expr {$line eq "" ? "not run (build/block/spec.txt)" : $line}]
 }
 
 # a wrong kit name, or a kit root without sky130A, stops make with a message that names it
@@ -347,7 +353,8 @@ set gates [list \
     "LEF pin position" build/gatefaults/gate_lef.txt {lef_same lef_one_step} \
     "function logic levels" build/gatefaults/gate_func.txt {func_high_081 func_high_079 func_low_019 func_low_021} \
     "lab margin bands" build/gatefaults/gate_bands.txt $band_cases \
-    "block slack" build/gatefaults/gate_block.txt {block_setup_minus1ps block_hold_minus1ps block_zero} \
+    "block slack and limits" build/gatefaults/gate_block.txt {block_setup_minus1ps block_hold_minus1ps block_one_limit block_zero block_limits_read block_limits_none} \
+    "block spec (SDC values one step off, RC pairing)" build/block/spec.txt {spec_tt spec_damage_period spec_damage_uncertainty spec_damage_derate spec_damage_max_transition spec_damage_max_fanout spec_damage_output_load spec_damage_rc_swap} \
     "resim 10 % gate" build/libcheck/gate_resim.txt {resim_x1.11 resim_x0.89 resim_x1.09 resim_x0.91} \
     "output limits" build/libcheck/gates_limits.txt {gate_limits_before gate_limits_over gate_limits_under} \
     "constraint tables against the sweep" build/libcheck/gates_midpoint.txt {gate_midpoint_before_ppcff_1 gate_midpoint_before_c2latch_1 gate_midpoint_low gate_midpoint_high gate_midpoint_variants} \

@@ -4,7 +4,7 @@
 #   lef       a pin moved one grid step (5 nm) must fail
 #   func      an output at 0.79 / 0.21 VDD reads as neither level (fail), 0.81 / 0.19 as 1 / 0
 #   bands     each lab's margin 1 ps outside its pass band fails, exactly at either edge passes
-#   block     a worst setup or hold slack of -1 ps fails, 0 passes
+#   block     a worst setup or hold slack of -1 ps fails, so does one limit violation; 0 passes
 # usage: tclsh tests/faults/gate_limits.tcl lvs|resim|lef|func|bands|block
 set repo [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 cd $repo
@@ -100,9 +100,16 @@ proc gate_bands {} {
 
 proc gate_block {} {
     use block/sta_verdict.tcl
-    foreach {name setup hold must} {block_setup_minus1ps -0.001 0.1 fail block_hold_minus1ps 0.1 -0.001 fail block_zero 0 0 pass} {
-        set good [sta_good $setup $hold 0 ""]
-        report $name [expr {$must eq "fail" ? !$good : $good}] "worst setup $setup ns, hold $hold ns must $must"
+    foreach {name setup hold limits must} {block_setup_minus1ps -0.001 0.1 0 fail block_hold_minus1ps 0.1 -0.001 0 fail
+                                           block_one_limit 0.1 0.1 1 fail block_zero 0 0 0 pass} {
+        set good [sta_good $setup $hold 0 "" $limits]
+        report $name [expr {$must eq "fail" ? !$good : $good}] "worst setup $setup ns, hold $hold ns, $limits limit violations must $must"
+    }
+    # the count read from OpenSTA's report_check_types -violators: a report of a routed block at ss
+    # with two max slew violations, and an empty one (tests/cases/block/)
+    foreach {name file want} {block_limits_read tests/cases/block/limits_violated.txt 2 block_limits_none tests/cases/block/limits_none.txt 0} {
+        set n [limit_violations $file]
+        report $name [expr {$n == $want}] "$file: $n violations read, $want in the report"
     }
 }
 

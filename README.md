@@ -224,6 +224,27 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   `arrival_max_rise` is read before the first timing update; `block/sta.tcl` avoids both. ORFS's
   floorplan dead-logic removal deletes the pgen cells; the block keeps them with a dont_touch
   lifted after the floorplan.
+- Block timing spec (`block/spec.tcl`): clock period 12.5 ns, clock uncertainty 0.25 ns (setup)
+  and 0.05 ns (hold), a 5 % derate (late 1.05, early 0.95), and the kit's own OpenLane limits for
+  sky130_fd_sc_hd (`$PDK_ROOT/sky130A/libs.tech/openlane/sky130_fd_sc_hd/config.tcl`: max
+  transition 0.75 ns, max capacitance 0.2 pF, max fanout 10, output load 33.442 fF). Sign-off STA
+  runs at three corners, each Liberty corner with the kit's OpenRCX rules
+  (`rules.openrcx.sky130A.{min,nom,max}.calibre`, extracted by OpenROAD from the routed block):
+  tt with nom, ss (setup) with max, ff (hold) with min. A corner passes only with no negative
+  slack, no unconstrained endpoint and no pin over a limit (`report_check_types -violators`).
+  `tests/block_spec.tcl` compares what OpenSTA applied (its own `write_sdc`, the libraries it
+  loaded, the wire capacitance it annotated on net ck1 against each SPEF) with the spec, and
+  times damaged copies afresh: each kind of SDC value one printed step off, and ss with min RC,
+  must be reported.
+- With the limits checked, sub4_1's outputs were over their max_capacitance in the block
+  (5 fF at tt, 3.5 fF at ss: Q1..Q4 are the latch nodes), whether ORFS buffered the ports at the
+  die edge (6-7 fF on the nets to those buffers), repaired with `CAP_MARGIN` (chains of up to 13
+  delay buffers, setup slack -6.6 ns at ss) or repaired after global routing. The block now does
+  what a designer does with such a cell: `block/tapcell.tcl` fixes the four sub4_1 abutted in one
+  row (T/TB meet the next IN/INB: 0.5 fF of wire) and a kit buf_2 over each Q pin in the row
+  above (0.8-1.1 fF of wire); ports are not buffered at the edge (`DONT_BUFFER_PORTS`), and
+  `SLEW_MARGIN` 40 over-fixes slews, since the flow repairs with the tt Liberty only and a slew is
+  about 1.7 times longer at ss (edff_1 on port eq1 reached 0.78 ns at ss without it).
 
 - Defect found by the placer-style array GDS, fixed: two inpulse__ssaspl_1 abutted left a
   0.28 um nsdm notch (nsdm.1) because the nfet diffusion reached y 0.90 and the derived nsdm rose
