@@ -236,6 +236,8 @@ proc write_doc {checks stats} {
     puts $f "(scan out), \`edff_1\`, \`edff_2\`, \`ppcff_1\`, \`c2latch_1\`, and by \`sspl_1\` and \`ssaspl_1\` on the pulse of"
     puts $f "\`pgen_1\`. Glue is kit sky130_fd_sc_hd; the well taps are our \`inpulse__tap_1\`. ORFS sky130hd,"
     puts $f "NUM_CORES=2, one make job; clk period [clk_period] ns.\n"
+    puts $f "Timing spec (block/spec.tcl, checked by tests/block_spec.tcl): [join [lmap {k v} $::block_spec {string cat $k " " $v}] {, }]."
+    puts $f "Corners: [join [lmap {c cs} $::block_corners {string cat $c ": " [dict get $cs kit] " with RC " [dict get $cs rc]}] {; }] (the kit's OpenRCX rules).\n"
     puts $f "| check | result | figures |"
     puts $f "|---|---|---|"
     foreach {name r} $checks { puts $f "| $name | [lindex $r 0] | [string map {| /} [lindex $r 1]] |" }

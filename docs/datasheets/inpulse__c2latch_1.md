@@ -33,11 +33,11 @@ Lab 1 reference: clocked-inverter (C2MOS) latch, transparent while GATE is high.
 | D -> Q rise while GATE is high (ns) | 0.371 | 0.710 |
 | D -> Q fall while GATE is high (ns) | 0.375 | 0.727 |
 | Q max_capacitance (pF; max_transition 1.5 ns) | 0.060 | 0.030 |
-| setup, D rising (ns) | 0.204 | 0.328 |
-| setup, D falling (ns) | 0.208 | 0.433 |
+| setup, D rising (ns) | 0.197 | 0.329 |
+| setup, D falling (ns) | 0.210 | 0.437 |
 | hold, D rising (ns) | -0.125 | -0.234 |
-| hold, D falling (ns) | -0.145 | -0.331 |
-| min pulse width GATE (ns) | 0.209 | 0.446 |
+| hold, D falling (ns) | -0.147 | -0.328 |
+| min pulse width GATE (ns) | 0.212 | 0.448 |
 | GATE energy per cycle, internal (pJ) | 0.0089 | 0.0073 |
 | leakage, mean of states (nW) | 0.0064 | 0.010 |
 

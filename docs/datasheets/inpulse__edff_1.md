@@ -32,15 +32,15 @@ Lab 8 reference, drive 1: positive-edge D flip-flop with data enable, Q <= DE ? 
 | CLK -> Q rise, slope 12-160 fF (ns/pF = ps/fF) | 7.902 | 12.522 |
 | CLK -> Q fall, slope 12-160 fF (ns/pF = ps/fF) | 3.401 | 6.156 |
 | Q max_capacitance (pF; max_transition 1.5 ns) | 0.127 | 0.078 |
-| setup, D rising (ns) | 0.302 | 0.606 |
-| setup, D falling (ns) | 0.192 | 0.336 |
-| hold, D rising (ns) | -0.081 | -0.203 |
-| hold, D falling (ns) | -0.051 | -0.055 |
-| setup, DE rising (ns) | 0.339 | 0.678 |
+| setup, D rising (ns) | 0.311 | 0.617 |
+| setup, D falling (ns) | 0.196 | 0.344 |
+| hold, D rising (ns) | -0.068 | -0.165 |
+| hold, D falling (ns) | -0.043 | -0.052 |
+| setup, DE rising (ns) | 0.345 | 0.689 |
 | setup, DE falling (ns) | 0.299 | 0.660 |
 | hold, DE rising (ns) | -0.121 | -0.229 |
-| hold, DE falling (ns) | -0.160 | -0.259 |
-| min pulse width CLK (ns) | 0.180 | 0.390 |
+| hold, DE falling (ns) | -0.156 | -0.259 |
+| min pulse width CLK (ns) | 0.178 | 0.402 |
 | CLK energy per cycle, internal (pJ) | 0.014 | 0.011 |
 | leakage, mean of states (nW) | 0.019 | 0.025 |
 

@@ -32,15 +32,15 @@ Lab 8 reference, drive 2: positive-edge D flip-flop with data enable, Q <= DE ? 
 | CLK -> Q rise, slope 12-160 fF (ns/pF = ps/fF) | 3.864 | 6.184 |
 | CLK -> Q fall, slope 12-160 fF (ns/pF = ps/fF) | 2.053 | 3.789 |
 | Q max_capacitance (pF; max_transition 1.5 ns) | 0.160 | 0.160 |
-| setup, D rising (ns) | 0.314 | 0.614 |
-| setup, D falling (ns) | 0.194 | 0.343 |
-| hold, D rising (ns) | -0.058 | -0.086 |
-| hold, D falling (ns) | -0.041 | -0.049 |
-| setup, DE rising (ns) | 0.341 | 0.684 |
-| setup, DE falling (ns) | 0.271 | 0.577 |
+| setup, D rising (ns) | 0.320 | 0.639 |
+| setup, D falling (ns) | 0.191 | 0.342 |
+| hold, D rising (ns) | -0.050 | -0.069 |
+| hold, D falling (ns) | -0.040 | -0.044 |
+| setup, DE rising (ns) | 0.353 | 0.712 |
+| setup, DE falling (ns) | 0.271 | 0.579 |
 | hold, DE rising (ns) | -0.131 | -0.252 |
-| hold, DE falling (ns) | -0.152 | -0.239 |
-| min pulse width CLK (ns) | 0.216 | 0.475 |
+| hold, DE falling (ns) | -0.148 | -0.230 |
+| min pulse width CLK (ns) | 0.219 | 0.481 |
 | CLK energy per cycle, internal (pJ) | 0.014 | 0.011 |
 | leakage, mean of states (nW) | 0.020 | 0.024 |
 

@@ -31,11 +31,11 @@ Lab 2 reference: PPCFF master-slave flip-flop (TG + inverter + C2MOS feedback pe
 | CLK -> Q rise, slope 12-160 fF (ns/pF = ps/fF) | 16.934 | 33.187 |
 | CLK -> Q fall, slope 12-160 fF (ns/pF = ps/fF) | 5.307 | 9.460 |
 | Q max_capacitance (pF; max_transition 1.5 ns) | 0.059 | 0.030 |
-| setup, D rising (ns) | 0.187 | 0.289 |
-| setup, D falling (ns) | 0.131 | 0.217 |
-| hold, D rising (ns) | -0.017 | -0.085 |
-| hold, D falling (ns) | 0.00197 | 0.018 |
-| min pulse width CLK (ns) | 0.164 | 0.345 |
+| setup, D rising (ns) | 0.191 | 0.300 |
+| setup, D falling (ns) | 0.141 | 0.220 |
+| hold, D rising (ns) | -0.012 | -0.055 |
+| hold, D falling (ns) | -0.00153 | 0.020 |
+| min pulse width CLK (ns) | 0.170 | 0.353 |
 | CLK energy per cycle, internal (pJ) | 0.015 | 0.012 |
 | leakage, mean of states (nW) | 0.014 | 0.015 |
 

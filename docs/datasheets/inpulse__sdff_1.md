@@ -33,19 +33,19 @@ Lab 7 cell, drive 1: mux-scan D flip-flop, Q <= SE ? SI : D at the rising edge o
 | CLK -> Q rise, slope 12-160 fF (ns/pF = ps/fF) | 8.211 | 12.647 |
 | CLK -> Q fall, slope 12-160 fF (ns/pF = ps/fF) | 3.390 | 6.164 |
 | Q max_capacitance (pF; max_transition 1.5 ns) | 0.125 | 0.081 |
-| setup, D rising (ns) | 0.320 | 0.655 |
-| setup, D falling (ns) | 0.224 | 0.390 |
-| hold, D rising (ns) | -0.099 | -0.305 |
-| hold, D falling (ns) | -0.067 | -0.090 |
-| setup, SI rising (ns) | 0.322 | 0.663 |
-| setup, SI falling (ns) | 0.224 | 0.382 |
-| hold, SI rising (ns) | -0.099 | -0.317 |
-| hold, SI falling (ns) | -0.063 | -0.081 |
-| setup, SE rising (ns) | 0.364 | 0.739 |
-| setup, SE falling (ns) | 0.306 | 0.556 |
-| hold, SE rising (ns) | -0.176 | -0.412 |
-| hold, SE falling (ns) | -0.159 | -0.263 |
-| min pulse width CLK (ns) | 0.184 | 0.384 |
+| setup, D rising (ns) | 0.335 | 0.667 |
+| setup, D falling (ns) | 0.215 | 0.398 |
+| hold, D rising (ns) | -0.102 | -0.291 |
+| hold, D falling (ns) | -0.060 | -0.072 |
+| setup, SI rising (ns) | 0.338 | 0.674 |
+| setup, SI falling (ns) | 0.215 | 0.388 |
+| hold, SI rising (ns) | -0.101 | -0.304 |
+| hold, SI falling (ns) | -0.058 | -0.070 |
+| setup, SE rising (ns) | 0.378 | 0.746 |
+| setup, SE falling (ns) | 0.301 | 0.563 |
+| hold, SE rising (ns) | -0.179 | -0.401 |
+| hold, SE falling (ns) | -0.160 | -0.257 |
+| min pulse width CLK (ns) | 0.186 | 0.391 |
 | CLK energy per cycle, internal (pJ) | 0.015 | 0.012 |
 | leakage, mean of states (nW) | 0.021 | 0.020 |
 

@@ -33,19 +33,19 @@ Lab 7 cell, drive 2: mux-scan D flip-flop, Q <= SE ? SI : D at the rising edge o
 | CLK -> Q rise, slope 12-160 fF (ns/pF = ps/fF) | 3.964 | 6.189 |
 | CLK -> Q fall, slope 12-160 fF (ns/pF = ps/fF) | 2.051 | 3.805 |
 | Q max_capacitance (pF; max_transition 1.5 ns) | 0.160 | 0.160 |
-| setup, D rising (ns) | 0.344 | 0.685 |
-| setup, D falling (ns) | 0.203 | 0.367 |
-| hold, D rising (ns) | -0.091 | -0.270 |
-| hold, D falling (ns) | -0.052 | -0.079 |
-| setup, SI rising (ns) | 0.344 | 0.694 |
-| setup, SI falling (ns) | 0.197 | 0.357 |
-| hold, SI rising (ns) | -0.103 | -0.277 |
-| hold, SI falling (ns) | -0.052 | -0.070 |
-| setup, SE rising (ns) | 0.386 | 0.769 |
-| setup, SE falling (ns) | 0.289 | 0.532 |
-| hold, SE rising (ns) | -0.175 | -0.373 |
-| hold, SE falling (ns) | -0.156 | -0.257 |
-| min pulse width CLK (ns) | 0.218 | 0.477 |
+| setup, D rising (ns) | 0.336 | 0.675 |
+| setup, D falling (ns) | 0.221 | 0.371 |
+| hold, D rising (ns) | -0.086 | -0.257 |
+| hold, D falling (ns) | -0.058 | -0.066 |
+| setup, SI rising (ns) | 0.338 | 0.683 |
+| setup, SI falling (ns) | 0.216 | 0.362 |
+| hold, SI rising (ns) | -0.090 | -0.264 |
+| hold, SI falling (ns) | -0.056 | -0.064 |
+| setup, SE rising (ns) | 0.377 | 0.757 |
+| setup, SE falling (ns) | 0.307 | 0.537 |
+| hold, SE rising (ns) | -0.166 | -0.366 |
+| hold, SE falling (ns) | -0.159 | -0.249 |
+| min pulse width CLK (ns) | 0.228 | 0.480 |
 | CLK energy per cycle, internal (pJ) | 0.015 | 0.012 |
 | leakage, mean of states (nW) | 0.022 | 0.020 |
 

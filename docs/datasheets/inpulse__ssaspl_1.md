@@ -35,11 +35,11 @@ Lab 3 reference: 7-transistor SSASPL pulsed latch. While the pulse CKP is high, 
 | D -> Q rise while CKP is high (ns) | 0.277 | 0.542 |
 | D -> Q fall while CKP is high (ns) | 0.092 | 0.150 |
 | Q max_capacitance (pF; max_transition 1.5 ns) | 0.005 | 0.005 |
-| setup, D rising (ns) | 0.280 | 0.483 |
-| setup, D falling (ns) | 0.276 | 0.477 |
+| setup, D rising (ns) | 0.283 | 0.491 |
+| setup, D falling (ns) | 0.280 | 0.482 |
 | hold, D rising (ns) | -0.041 | -0.103 |
 | hold, D falling (ns) | -0.040 | -0.103 |
-| min pulse width CKP (ns) | 0.234 | 0.468 |
+| min pulse width CKP (ns) | 0.237 | 0.475 |
 | CKP energy per cycle, internal (pJ) | 0.0001 | 0.0001 |
 | leakage, mean of states (nW) | 0.005 | 0.0079 |
 

@@ -36,18 +36,18 @@ Lab 9 reference: scan pulsed latch. While the pulse CKP is high, Q takes (SE ? S
 | D -> Q rise while CKP is high (ns) | 0.456 | 2.023 |
 | D -> Q fall while CKP is high (ns) | 0.244 | 0.450 |
 | Q max_capacitance (pF; max_transition 1.5 ns) | 0.005 | 0.005 |
-| setup, D rising (ns) | 0.698 | 2.156 |
-| setup, D falling (ns) | 0.700 | 0.961 |
-| hold, D rising (ns) | -0.158 | -1.423 |
-| hold, D falling (ns) | -0.221 | -0.409 |
-| setup, SI rising (ns) | 0.715 | 2.228 |
-| setup, SI falling (ns) | 0.603 | 0.949 |
-| hold, SI rising (ns) | -0.175 | -1.500 |
-| hold, SI falling (ns) | -0.213 | -0.398 |
-| setup, SE rising (ns) | 0.813 | 2.316 |
-| setup, SE falling (ns) | 0.748 | 1.094 |
-| hold, SE rising (ns) | -0.282 | -1.619 |
-| hold, SE falling (ns) | -0.277 | -0.544 |
+| setup, D rising (ns) | 0.733 | 2.184 |
+| setup, D falling (ns) | 0.725 | 0.988 |
+| hold, D rising (ns) | -0.162 | -1.428 |
+| hold, D falling (ns) | -0.219 | -0.414 |
+| setup, SI rising (ns) | 0.750 | 2.222 |
+| setup, SI falling (ns) | 0.620 | 0.978 |
+| hold, SI rising (ns) | -0.178 | -1.499 |
+| hold, SI falling (ns) | -0.213 | -0.399 |
+| setup, SE rising (ns) | 0.855 | 2.314 |
+| setup, SE falling (ns) | 0.768 | 1.121 |
+| hold, SE rising (ns) | -0.283 | -1.619 |
+| hold, SE falling (ns) | -0.277 | -0.547 |
 | min pulse width CKP (ns) | 0.264 | 0.507 |
 | CKP energy per cycle, internal (pJ) | 0.0016 | 0.0014 |
 | leakage, mean of states (nW) | 0.012 | 0.014 |
