@@ -24,17 +24,20 @@ LABS := $(notdir $(wildcard labs/[0-9]*))
 LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt) \
            $(foreach l,$(LABS),$(if $(wildcard labs/$(l)/planted.tcl),build/labs/$(l).planted.txt))
 
-.PHONY: all docs compare kit_char check checks faults labs xor robust liberty libchecks synth lib lef refs lab block clean
+.PHONY: all datasheets docs compare kit_char check checks faults labs xor robust liberty libchecks synth lib lef refs lab block clean
 .DELETE_ON_ERROR:
 
-# the main job, in minutes: LEF views, the reference copies, datasheets and the kit comparison from
-# the committed Liberty (`make lib` is the hour-long characterization)
-all: lef refs docs
+# the main job, in minutes: LEF views, the reference copies and the datasheets (with a picture
+# from the GDS) from the committed Liberty; `make docs` adds the kit comparison, whose method
+# check characterizes two kit cells (about half an hour), and `make lib` is the hours-long
+# characterization
+all: refs lef datasheets
 
-# one-page datasheets from lib/ (and a picture from the built GDS); our cells against the kit's;
-# the gate table of the last make check (build/gates.md)
-docs: lef
+# one-page datasheets from lib/ (and a picture from the built GDS)
+datasheets: lef
 	@for c in $(CELLS); do tclsh flow/datasheet.tcl $$c || exit 1; done
+# datasheets, our cells against the kit's, and the reports of the last make check
+docs: datasheets
 	@$(MAKE) --no-print-directory compare
 	@for f in gates faults block/block; do if [ -f build/$$f.md ]; then cp build/$$f.md docs/$$(basename $$f).md; fi; done
 # the comparison with the kit (docs/kit_compare.md) from the committed lib/, with the method's offset
@@ -282,8 +285,9 @@ lib/lef/inpulse__tap_1.lef: tech/inpulse__tap_1.mag flow/lef.tcl
 
 # reference documents, copied by command (nothing retyped)
 refs:
-	@mkdir -p docs/references
-	@cp ../shared/references/*.txt ../shared/references/INDEX.md docs/references/
+	@if [ -d ../shared/references ]; then mkdir -p docs/references; \
+	   cp ../shared/references/*.txt ../shared/references/INDEX.md docs/references/; \
+	 else echo "refs: no ../shared/references beside this clone; the committed copies in docs/references/ stand"; fi
 
 # stages run one after another, each with make -j inside; the block (one serial ORFS run) shares
 # the last stage with the Liberty checks so both cores stay busy
