@@ -39,16 +39,20 @@ them (`grep -h '^char ' build/liberty/*.lib.log`); each is slower than it would 
 | inpulse__pgen5_1 | 478 s | 725 s | 400 s |
 | inpulse__c2latch_1 | 687 s | 892 s | 714 s |
 | inpulse__ppcff_1 | 1616 s | 2151 s | 1655 s |
-| inpulse__sub4_1 | 3337 s | 4417 s | 3251 s |
+| inpulse__sub4_1 | 3519 s | 4377 s | 3286 s |
 | inpulse__sspl_1 | 3489 s | 4828 s | 3223 s |
 | inpulse__edff_1 | 5439 s | 7767 s | 5541 s |
 | inpulse__edff_2 | 6758 s | 9147 s | 6814 s |
 | inpulse__sdff_1 | 6791 s | 8686 s | 7273 s |
 | inpulse__sdff_2 | 7024 s | 9602 s | 7509 s |
-| sum | 36,024 s | 48,742 s | 36,766 s |
+| sum | 36,207 s | 48,703 s | 36,800 s |
 
-121,531 s in all (33.8 CPU-hours), against 4,550 s with the 2 x 2 tables before issue 12: 27 times
-as much. The 22 files of edff_1/2, sdff_1/2, ssaspl_1, sspl_1, sub4_1 and ppcff_1 ff took 4 h 18 min
+121,710 s in all (33.8 CPU-hours), against 4,550 s with the 2 x 2 tables before issue 12: 27 times
+as much. The sub4_1 row is a second run (2026-12-17, three sessions beside the kit-cell
+characterization and make check, on the same machine): the first run's records did not replay in a
+clean clone, whose extraction of sub4_1 differs from the one that run used in the 6th digit of some
+results (the Liberty came out byte-equal at ff, with one value moved in its last digit at tt and
+at ss); the records committed now replay in a clean clone. The 22 files of edff_1/2, sdff_1/2, ssaspl_1, sspl_1, sub4_1 and ppcff_1 ff took 4 h 18 min
 of wall time on 8 cores; the scan flops' sessions (main run, then the SE and SI side runs) are the
 critical path. An edff_1 tt session ran 2,439 transients in its main deck and 4,083 in the DE side
 deck. This is in docs/unmet.md: the whole characterization does not fit CI's budget.
