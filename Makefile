@@ -24,17 +24,19 @@ LABS := $(notdir $(wildcard labs/[0-9]*))
 LABRUNS := $(foreach l,$(LABS),build/labs/$(l).ref.txt build/labs/$(l).skel.txt) \
            $(foreach l,$(LABS),$(if $(wildcard labs/$(l)/planted.tcl),build/labs/$(l).planted.txt))
 
-.PHONY: all datasheets docs compare kit_char check checks faults labs xor robust liberty libchecks synth lib lef refs lab block clean
+.PHONY: all gds datasheets docs compare kit_char check checks faults labs xor robust liberty libchecks synth lib lef refs lab block clean
 .DELETE_ON_ERROR:
 
 # the main job, in minutes: LEF views, the reference copies and the datasheets (with a picture
 # from the GDS) from the committed Liberty; `make docs` adds the kit comparison, whose method
 # check characterizes two kit cells (about half an hour), and `make lib` is the hours-long
 # characterization
-all: refs lef datasheets
+all: refs lef gds datasheets
 
-# one-page datasheets from lib/ (and a picture from the built GDS)
-datasheets: lef
+# the GDS view of every cell (build/gds/, never committed)
+gds: $(CELLS:%=build/gds/%.gds)
+# one-page datasheets from lib/ (and a picture from the GDS view)
+datasheets: lef gds
 	@for c in $(CELLS); do tclsh flow/datasheet.tcl $$c || exit 1; done
 # datasheets, our cells against the kit's, and the reports of the last make check
 docs: datasheets
@@ -72,6 +74,10 @@ lib/lef/$(1).lef: cells/$(1)/$(1).mag flow/lef.tcl
 	@mkdir -p lib/lef build/$(1)
 	@MAG=$$< MAGPATH="tech cells/$(1)" OUT=$$@ magic -dnull -noconsole \
 	  -rcfile $$$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/lef.tcl > build/$(1)/lef.log 2>&1
+build/gds/$(1).gds: cells/$(1)/$(1).mag flow/gds.tcl
+	@mkdir -p build/gds
+	@MAG=$$< MAGPATH="tech cells/$(1)" OUT=$$@ magic -dnull -noconsole \
+	  -rcfile $$$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/gds.tcl > $$@.log 2>&1
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 

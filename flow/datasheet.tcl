@@ -85,9 +85,9 @@ proc constrained_pins {c} {
     return [concat [list [dict get $c data]] $side $enable]
 }
 
-# picture of the cell from the GDS that the checks built (build/<cell>/<cell>_taps.gds)
+# picture of the cell from its GDS view (build/gds/<cell>.gds, make gds)
 proc render_png {cell} {
-    set gds [file join build $cell ${cell}_taps.gds]
+    set gds [file join build gds $cell.gds]
     if {![file exists $gds]} { puts "no $gds: picture not updated"; return }
     set lyp [file join $::env(PDK_ROOT) sky130A libs.tech klayout tech sky130A.lyp]
     exec timeout $::hang_guard klayout -zz -r [file join $::flowdir render.py] -rd gds=$gds -rd cell=$cell \

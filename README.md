@@ -8,14 +8,14 @@ extraction against its Verilog model.
 
 ## Set-up (a fresh machine of this kind: PDK_ROOT set, tools on PATH)
 
-    make          # the main job, in minutes: LEF views, reference copies, datasheets
+    make          # the main job, in minutes: LEF and GDS views, reference copies, datasheets
     make check    # the full check that CI runs (bash .ci/run calls it)
 
 ## Targets
 
 | target | what it does |
 |---|---|
-| `make` | regenerates `lib/lef/*.lef` from the .mag sources, copies `../shared/references` into `docs/references/`, and writes the datasheets from the committed Liberty with a picture rendered from each cell's GDS (`make datasheets`); the kit comparison is `make docs`, the hours-long characterization `make lib` |
+| `make` | regenerates `lib/lef/*.lef` from the .mag sources, writes each cell's GDS view into `build/gds/` (`make gds`), copies `../shared/references` into `docs/references/` when it is there, and writes the datasheets from the committed Liberty with a picture rendered from the GDS view (`make datasheets`); the kit comparison is `make docs`, the hours-long characterization `make lib` |
 | `make check` | per cell, in parallel (`JOBS` jobs, default: the number of online cores, `getconf _NPROCESSORS_ONLN`; `nproc` would say 1 because the Makefile exports OMP_NUM_THREADS=1, which nproc honours): Magic DRC full and KLayout DRC of the cell between taps and in an abutment array with kit cells, extraction, LVS, ngspice function test at tt and ss on the R+C extraction vs Icarus on the Verilog model, LEF pin shapes and byte equality with `lib/`; the tt Liberty of every cell regenerated and compared byte for byte (and its decks' digests with the committed session record), ss and ff replayed from their committed records and compared byte for byte, all three corners read by OpenSTA and yosys, one arc re-simulated (and a halved copy caught), ORFS synthesis with the tt Liberty (`make synth`); the lab graders, planted faults, the kit XOR and the block (`make block`); the damage harness (tests/faults/) on every cell; then `tests/run.tcl` (tcltest) asserts all of it and prints `N passed, N failed`. Stages run in turn (checks, faults, labs+robust+xor, libchecks+block), each with `make -j`; the wall time of each and the total are printed and kept in build/stage_times.txt |
 | `make lab LAB=01` | grades the lab's reference cell (`tclsh labs/01_*/check.tcl [layout.mag]` grades any layout) |
 | `make lib` | regenerates `lib/lef/` and `lib/liberty/` with each Liberty's session record `.res` (flow/char, one ngspice session per cell and corner, plus one per tied input pin) |
