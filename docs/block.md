@@ -6,52 +6,68 @@ A scan-testable 16-bit pulsed-latch shift register (`block/inpulse_block.v`): `s
 `pgen_1`. Glue is kit sky130_fd_sc_hd; the well taps are our `inpulse__tap_1`. ORFS sky130hd,
 NUM_CORES=2, one make job; clk period 12.5 ns.
 
+Timing spec (block/spec.tcl, checked by tests/block_spec.tcl): period 12.5, uncertainty_setup 0.25, uncertainty_hold 0.05, derate_late 1.05, derate_early 0.95, max_transition 0.75, max_capacitance 0.2, max_fanout 10, input_delay 1.0, output_delay 1.0, output_load 0.033442.
+Corners: tt: sky130_fd_sc_hd__tt_025C_1v80 with RC nom; ss: sky130_fd_sc_hd__ss_100C_1v60 with RC max; ff: sky130_fd_sc_hd__ff_n40C_1v95 with RC min (the kit's OpenRCX rules).
+
 | check | result | figures |
 |---|---|---|
-| liberty | ok | every used cell has Liberty at tt and ss |
+| liberty | ok | every used cell has Liberty at tt, ss and ff |
 | orfs | ok | ORFS sky130hd flow to 6_final.gds: done |
 | route_drc | ok | detailed routing violations: 0 |
-| uses_every_cell | ok | instances of our cells: inpulse__tap_1 76 inpulse__edff_1 1 inpulse__edff_2 1 inpulse__c2latch_1 1 inpulse__pgen_1 1 inpulse__pgen5_1 1 inpulse__ppcff_1 1 inpulse__sdff_1 1 inpulse__sdff_2 1 inpulse__ssaspl_1 1 inpulse__sspl_1 1 inpulse__sub4_1 4 |
+| uses_every_cell | ok | instances of our cells: inpulse__tap_1 74 inpulse__edff_1 1 inpulse__edff_2 1 inpulse__c2latch_1 1 inpulse__pgen_1 1 inpulse__pgen5_1 1 inpulse__ppcff_1 1 inpulse__sdff_1 1 inpulse__sdff_2 1 inpulse__ssaspl_1 1 inpulse__sspl_1 1 inpulse__sub4_1 4 |
 | magic_drc | ok | Magic DRC full on 6_final.gds: 0 errors |
 | klayout_drc | ok | KLayout sky130A_mr.drc on 6_final.gds: 0 errors |
 | lvs | ok | netgen LVS, merged GDS vs powered netlist: ok |
-| sta_tt | ok | OpenSTA tt: worst setup slack 2.912 ns, worst hold slack 0.417 ns, unconstrained endpoints 0 |
-| sta_ss | ok | OpenSTA ss: worst setup slack 1.668 ns, worst hold slack 0.84 ns, unconstrained endpoints 0 |
+| rcx | ok | OpenRCX SPEF at the kit's RC corners: min, nom, max of min, nom, max written |
+| sta_tt | ok | OpenSTA tt (sky130_fd_sc_hd__tt_025C_1v80, RC nom): worst setup slack 2.76 ns, worst hold slack 0.409 ns, unconstrained endpoints 0, limit violations 0 |
+| sta_ss | ok | OpenSTA ss (sky130_fd_sc_hd__ss_100C_1v60, RC max): worst setup slack 2.912 ns, worst hold slack 0.503 ns, unconstrained endpoints 0, limit violations 0 |
+| sta_ff | ok | OpenSTA ff (sky130_fd_sc_hd__ff_n40C_1v95, RC min): worst setup slack 1.678 ns, worst hold slack 0.237 ns, unconstrained endpoints 0, limit violations 0 |
 
 ## Figures
 
 | item | value |
 |---|---|
-| instances of our cells (incl. taps) | 90: tap_1 76, edff_1 1, edff_2 1, c2latch_1 1, pgen_1 1, pgen5_1 1, ppcff_1 1, sdff_1 1, sdff_2 1, ssaspl_1 1, sspl_1 1, sub4_1 4 |
-| kit logic/buffer cells | 64 |
-| kit fill/decap cells | 676 |
+| instances of our cells (incl. taps) | 88: tap_1 74, edff_1 1, edff_2 1, c2latch_1 1, pgen_1 1, pgen5_1 1, ppcff_1 1, sdff_1 1, sdff_2 1, ssaspl_1 1, sspl_1 1, sub4_1 4 |
+| kit logic/buffer cells | 30 |
+| kit fill/decap cells | 697 |
 | die | 100.0 x 100.0 um |
-| cell area, utilization | 1152 um^2, 18 % |
+| cell area, utilization | 742 um^2, 12 % |
 | route_drc | detailed routing violations: 0 |
 | magic_drc | Magic DRC full on 6_final.gds: 0 errors |
 | klayout_drc | KLayout sky130A_mr.drc on 6_final.gds: 0 errors |
 | lvs | netgen LVS, merged GDS vs powered netlist: ok |
-| sta_tt | OpenSTA tt: worst setup slack 2.912 ns, worst hold slack 0.417 ns, unconstrained endpoints 0 |
-| sta_ss | OpenSTA ss: worst setup slack 1.668 ns, worst hold slack 0.84 ns, unconstrained endpoints 0 |
-| ORFS wall time (synthesis to 6_final.gds) | 140 s |
-| whole block/run.tcl wall time | 223 s |
+| rcx | OpenRCX SPEF at the kit's RC corners: min, nom, max of min, nom, max written |
+| sta_tt | OpenSTA tt (sky130_fd_sc_hd__tt_025C_1v80, RC nom): worst setup slack 2.76 ns, worst hold slack 0.409 ns, unconstrained endpoints 0, limit violations 0 |
+| sta_ss | OpenSTA ss (sky130_fd_sc_hd__ss_100C_1v60, RC max): worst setup slack 2.912 ns, worst hold slack 0.503 ns, unconstrained endpoints 0, limit violations 0 |
+| sta_ff | OpenSTA ff (sky130_fd_sc_hd__ff_n40C_1v95, RC min): worst setup slack 1.678 ns, worst hold slack 0.237 ns, unconstrained endpoints 0, limit violations 0 |
+| ORFS wall time (synthesis to 6_final.gds) | 112 s |
+| whole block/run.tcl wall time | 164 s |
 
 Pulsed clocks at tt (edges = arrival of clk at the pgen + the pgen's delays):
 
-    ckt u_pg5/CKT clk at u_pg5/CLK 0.258 + rise 0.166 fall 0.702 ns (Liberty tt_025C_1v80)
-    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.258 + rise 0.927 fall 1.458 ns (Liberty tt_025C_1v80)
-    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.258 + rise 1.676 fall 2.209 ns (Liberty tt_025C_1v80)
-    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.258 + rise 2.437 fall 2.970 ns (Liberty tt_025C_1v80)
-    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.258 + rise 3.189 fall 3.687 ns (Liberty tt_025C_1v80)
-    ckp u_pg/CKP clk at u_pg/CLK 0.258 + rise 0.125 fall 0.662 ns (Liberty tt_025C_1v80)
+    ckt u_pg5/CKT clk at u_pg5/CLK 0.270 + rise 0.179 fall 0.707 ns (Liberty tt_025C_1v80)
+    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.270 + rise 0.926 fall 1.457 ns (Liberty tt_025C_1v80)
+    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.270 + rise 1.685 fall 2.213 ns (Liberty tt_025C_1v80)
+    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.270 + rise 2.436 fall 2.969 ns (Liberty tt_025C_1v80)
+    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.270 + rise 3.210 fall 3.697 ns (Liberty tt_025C_1v80)
+    ckp u_pg/CKP clk at u_pg/CLK 0.264 + rise 0.125 fall 0.661 ns (Liberty tt_025C_1v80)
 
 Pulsed clocks at ss (edges = arrival of clk at the pgen + the pgen's delays):
 
-    ckt u_pg5/CKT clk at u_pg5/CLK 0.460 + rise 0.322 fall 1.464 ns (Liberty ss_100C_1v60)
-    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.460 + rise 1.902 fall 3.029 ns (Liberty ss_100C_1v60)
-    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.460 + rise 3.458 fall 4.585 ns (Liberty ss_100C_1v60)
-    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.460 + rise 5.032 fall 6.159 ns (Liberty ss_100C_1v60)
-    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.460 + rise 6.586 fall 7.647 ns (Liberty ss_100C_1v60)
-    ckp u_pg/CKP clk at u_pg/CLK 0.460 + rise 0.254 fall 1.386 ns (Liberty ss_100C_1v60)
+    ckt u_pg5/CKT clk at u_pg5/CLK 0.486 + rise 0.349 fall 1.478 ns (Liberty ss_100C_1v60)
+    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.486 + rise 1.903 fall 3.029 ns (Liberty ss_100C_1v60)
+    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.486 + rise 3.478 fall 4.597 ns (Liberty ss_100C_1v60)
+    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.486 + rise 5.034 fall 6.160 ns (Liberty ss_100C_1v60)
+    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.486 + rise 6.627 fall 7.672 ns (Liberty ss_100C_1v60)
+    ckp u_pg/CKP clk at u_pg/CLK 0.475 + rise 0.254 fall 1.386 ns (Liberty ss_100C_1v60)
 
-Step times (s): gds 11, orfs 140, powered 0, magic 54, klayout 16, lvs 1, sta_tt 1, sta_ss 1
+Pulsed clocks at ff (edges = arrival of clk at the pgen + the pgen's delays):
+
+    ckt u_pg5/CKT clk at u_pg5/CLK 0.182 + rise 0.114 fall 0.437 ns (Liberty ff_n40C_1v95)
+    ck4 u_pg5/CK4 clk at u_pg5/CLK 0.182 + rise 0.593 fall 0.912 ns (Liberty ff_n40C_1v95)
+    ck3 u_pg5/CK3 clk at u_pg5/CLK 0.182 + rise 1.073 fall 1.390 ns (Liberty ff_n40C_1v95)
+    ck2 u_pg5/CK2 clk at u_pg5/CLK 0.182 + rise 1.548 fall 1.868 ns (Liberty ff_n40C_1v95)
+    ck1 u_pg5/CK1 clk at u_pg5/CLK 0.182 + rise 2.037 fall 2.327 ns (Liberty ff_n40C_1v95)
+    ckp u_pg/CKP clk at u_pg/CLK 0.179 + rise 0.079 fall 0.402 ns (Liberty ff_n40C_1v95)
+
+Step times (s): gds 9, orfs 112, powered 0, magic 24, klayout 13, lvs 1, rcx 1, sta_tt 2, sta_ss 1, sta_ff 1
