@@ -41,10 +41,11 @@ extraction against its Verilog model.
 Against the kit (`docs/kit_compare.md`, OpenSTA on both Liberty files at 0.1 ns slew, 5 fF): every
 cell is smaller than its kit counterpart; at tt the flops and the latch have 30-50 % shorter
 clock-to-Q and about half the internal energy per cycle of dfxtp/sdfxtp/edfxtp/dlxtp, but longer
-setup times (sdff_1 0.33 ns against sdfxtp_1's 0.22 ns); the pulsed latches trade a slow rising
-output (0.35-0.38 ns) and, for sspl_1, a long rising-data setup (2.06 ns at ss) for their area.
-Our characterization run on the kit's own dfxtp_1 and dlxtp_1 reproduces the kit's Liberty within
-2 % on clock-to-Q and 20 ps on setup, so these differences are the cells', not the method's.
+setup times (sdff_1 0.29 ns against sdfxtp_1's 0.22 ns, the worse edge of each); the pulsed latches
+trade a slow rising output (0.35-0.38 ns) and, for sspl_1, a long rising-data setup (2.18 ns at ss)
+for their area. Our characterization run on the kit's own dfxtp_1 and dlxtp_1 reproduces the kit's
+Liberty within 2 % on clock-to-Q and within 32 ps on setup (ours reads dfxtp_1's rising setup 0.091
+ns against the kit's 0.059 ns), so the larger differences are the cells', not the method's.
 
 Margin reports: `docs/ssaspl_margins.md`, `docs/ppcff_setup_hold.md` and the other `docs/*_margins.md`
 / `*_setup_hold.md`; the damage catch table `docs/faults.md`; datasheets in `docs/datasheets/`.
