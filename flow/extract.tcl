@@ -16,6 +16,7 @@ ext2spice -o [file join $out $top.lvs.spice]
 # parasitic R and C
 extract do resistance
 extract all
+sort_ext_caps [file join $out $top.ext]
 ext2sim labels on
 ext2sim
 extresist tolerance 10

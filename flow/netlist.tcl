@@ -63,3 +63,22 @@ proc canonical_netlist_file {path} {
     set f [open $path r]; set text [read $f]; close $f
     set f [open $path w]; puts -nonewline $f [canonical_netlist_text $text]; close $f
 }
+
+# Magic's .ext file lists the coupling capacitors ("cap" lines) in an order that follows the
+# memory layout of the run (it changes with the number of environment variables, among others).
+# extresist and ext2spice sum them in that order, so a node's capacitance could differ in its
+# last printed digit from one run to the next (sub4_1: 0.09594f or 0.09595f on one node, which
+# moved one Liberty value at tt and one at ss). Sorting the cap lines in place, before anything
+# reads the file, makes the order, and so the sums, the same in every run.
+proc ext_caps_sorted_text {text} {
+    set lines [split $text \n]
+    set slots [lsearch -all -regexp $lines {^cap }]
+    set caps [lsort [lmap i $slots {lindex $lines $i}]]
+    foreach i $slots c $caps { lset lines $i $c }
+    return [join $lines \n]
+}
+
+proc sort_ext_caps {path} {
+    set f [open $path r]; set text [read $f]; close $f
+    set f [open $path w]; puts -nonewline $f [ext_caps_sorted_text $text]; close $f
+}
