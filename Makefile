@@ -60,7 +60,10 @@ build/kit_char/%.tt_025C_1v80.lib: flow/char/selftest/%.spec.tcl $(wildcard flow
 # abutment arrays of every ordered pair of our cells and of each beside twenty kit cells
 # (flow/pairs.tcl), Magic full DRC and the KLayout deck
 PAIRS := build/pairs/ours.txt build/pairs/kit.txt
-checks: $(CHECKS) $(PAIRS)
+checks: $(CHECKS) $(PAIRS) build/extract_env.txt
+# extraction independent of the environment it runs in (tests/extract_env.tcl, about 5 s)
+build/extract_env.txt: tests/extract_env.tcl flow/extract.tcl flow/netlist.tcl flow/magic_common.tcl cells/inpulse__sub4_1/inpulse__sub4_1.mag
+	@tclsh tests/extract_env.tcl > $@.tmp 2>&1; mv $@.tmp $@
 build/pairs/%.txt: flow/pairs.tcl flow/pairs_kit.txt $(FLOW) $(wildcard cells/*/*.mag) tech/inpulse__tap_1.mag
 	@mkdir -p build/pairs
 	@tclsh flow/pairs.tcl $* > build/pairs/$*.log 2>&1 || true

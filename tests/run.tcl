@@ -135,6 +135,14 @@ foreach cell [cells] {
     outcome $cell.extraction_repeatable $ok "two extractions in make check byte-equal ($a, $b)"
 }
 
+# extraction independent of the environment (tests/extract_env.tcl): the sort of the .ext cap
+# lines (unit test and a damaged identity), Magic's order shown to change with the environment, and
+# flow/extract.tcl giving one .ext and one netlist in two environments
+foreach name {ext_sort_unit ext_sort_damaged extract_env_unsorted extract_env} {
+    set line [lsearch -inline [read_lines build/extract_env.txt] "$name *"]
+    outcome extraction.$name [regexp "^$name ok " $line] [expr {$line eq "" ? "not run (build/extract_env.txt)" : $line}]
+}
+
 # leakage (flow/char/leak_check.tcl, charlib.tcl leak_*), checked in a child interpreter that
 # holds the characterization code: (a) every committed Liberty names every input and output pin in
 # every leakage `when`; (b) every cell's leakage deck sets gmin to leak_gmin for its transient only
@@ -346,6 +354,7 @@ set gates [list \
     "DRC width and spacing, li1/met1/poly/diff, Magic and KLayout" build/gatefaults/drc_limits.txt $drc_cases \
     "template bands" build/gatefaults/template.txt $template_cases \
     "rebuild from place.tcl" build/gatefaults/rebuild.txt {rebuild_copy rebuild_damage_caught} \
+    "extraction independent of the environment" build/extract_env.txt {ext_sort_unit ext_sort_damaged extract_env_unsorted extract_env} \
     "pin grid, tap LEF class" build/gatefaults/lef_rules.txt {pingrid_inside pingrid_past pingrid_before tapclass_core} \
     "pair arrays with the earlier sub4_1/sspl_1" build/gatefaults/pairs_before.txt {pairs_before_caught} \
     "a broken tool is not a pass" build/gatefaults/stub_tools.txt {stub_klayout_spacing.klayout stub_netgen_contact.lvs stub_ngspice_swap.func stub_ngspice_planted} \

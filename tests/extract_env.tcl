@@ -1,0 +1,73 @@
+# Extraction does not depend on the environment it runs in (flow/netlist.tcl sort_ext_caps).
+# Magic wrote the coupling capacitors of a .ext in an order that followed the run's memory layout,
+# and extresist summed them in that order: sub4_1 extracted with 40 or with 120 more environment
+# variables (address randomization off, so the layout follows the environment alone) gave
+# 0.09594f or 0.09595f on one node. Here:
+#   ext_sort_unit       two orders of the same cap lines sort to one text, other lines in place
+#   ext_sort_damaged    the same with the sort replaced by the identity must differ
+#   extract_env         sub4_1 extracted by flow/extract.tcl under both environments: byte-equal
+# usage: tclsh tests/extract_env.tcl -> one "<name> ok|FAIL detail" line each
+set repo [file dirname [file dirname [file normalize [info script]]]]
+cd $repo
+source flow/netlist.tcl
+source flow/guard.tcl
+
+proc report {name ok detail} { puts "$name [expr {$ok ? "ok" : "FAIL"}] $detail" }
+
+set a "timestamp 0\nnode \"A\" 1 2 0 0\ncap \"B\" \"A\" 2.5\ncap \"A\" \"C\" 1.5\nnode \"B\" 1 2 0 0\ncap \"C\" \"B\" 0.5\n"
+set b "timestamp 0\nnode \"A\" 1 2 0 0\ncap \"C\" \"B\" 0.5\ncap \"B\" \"A\" 2.5\nnode \"B\" 1 2 0 0\ncap \"A\" \"C\" 1.5\n"
+set sa [ext_caps_sorted_text $a]
+set sb [ext_caps_sorted_text $b]
+set kept 1
+foreach la [split $a \n] ls [split $sa \n] {
+    if {![string match "cap *" $la] && $la ne $ls} { set kept 0 }
+}
+report ext_sort_unit [expr {$sa eq $sb && $kept && [lsort [split $sa \n]] eq [lsort [split $a \n]]}] \
+    "two orders of three cap lines sort to one text; node lines in their places"
+rename ext_caps_sorted_text ext_caps_sorted_text_real
+proc ext_caps_sorted_text {text} { return $text }
+report ext_sort_damaged [expr {[ext_caps_sorted_text $a] ne [ext_caps_sorted_text $b]}] \
+    "with the sort replaced by the identity the two orders stay different"
+rename ext_caps_sorted_text ""
+rename ext_caps_sorted_text_real ext_caps_sorted_text
+
+set cell inpulse__sub4_1
+set arch [exec uname -m]
+set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set work build/extract_env
+file delete -force $work; file mkdir $work
+
+# flow/extract.tcl without the sort (a damaged copy, made here and never committed)
+proc unsorted_script {} {
+    set f [open flow/extract.tcl r]; set t [read $f]; close $f
+    set line "sort_ext_caps \[file join \$out \$top.ext\]\n"
+    if {[string first $line $t] < 0} { error "flow/extract.tcl has no sort_ext_caps line" }
+    set t [string map [list $line "" {[file dirname [info script]]} "{[file normalize flow]}"] $t]
+    set out [file join $::work extract_unsorted.tcl]
+    set f [open $out w]; puts -nonewline $f $t; close $f
+    return $out
+}
+
+# extract the cell with n more environment variables, address randomization off; returns the
+# md5 of the .ext and of the .pex.spice
+proc extract_with {script n} {
+    set out [file join $::work [file rootname [file tail $script]]_$n]
+    file mkdir $out
+    set vars {}
+    for {set i 1} {$i <= $n} {incr i} { lappend vars INPULSE_PAD$i=$i }
+    catch {exec env {*}$vars MAG=cells/$::cell/$::cell.mag "MAGPATH=tech cells/$::cell" OUTDIR=$out \
+        timeout $::hang_guard setarch $::arch -R magic -dnull -noconsole -rcfile $::rc $script > $out/log 2>@1}
+    lmap x {ext pex.spice} {
+        set p [file join $out $::cell.$x]
+        expr {[file exists $p] ? [lindex [exec md5sum $p] 0] : "none"}
+    }
+}
+
+lassign [extract_with [unsorted_script] 40] ue40 -
+lassign [extract_with [unsorted_script] 80] ue80 -
+report extract_env_unsorted [expr {$ue40 ne "none" && $ue80 ne "none" && $ue40 ne $ue80}] \
+    "without the sort, Magic's $cell.ext with 40 and with 80 more environment variables: $ue40 / $ue80 (must differ)"
+lassign [extract_with flow/extract.tcl 40] e40 p40
+lassign [extract_with flow/extract.tcl 80] e80 p80
+report extract_env [expr {$p40 ne "none" && $e40 eq $e80 && $p40 eq $p80}] \
+    "flow/extract.tcl, $cell with 40 and with 80 more environment variables: .ext $e40 / $e80, .pex.spice $p40 / $p80"
