@@ -5,7 +5,8 @@
 # 0.09594f or 0.09595f on one node. Here:
 #   ext_sort_unit       two orders of the same cap lines sort to one text, other lines in place
 #   ext_sort_damaged    the same with the sort replaced by the identity must differ
-#   extract_env         sub4_1 extracted by flow/extract.tcl under both environments: byte-equal
+#   extract_env_unsorted without the sort, Magic's .ext differs between some of five environments
+#   extract_env         sub4_1 extracted by flow/extract.tcl under the five: one .ext, one netlist
 # usage: tclsh tests/extract_env.tcl -> one "<name> ok|FAIL detail" line each
 set repo [file dirname [file dirname [file normalize [info script]]]]
 cd $repo
@@ -63,11 +64,13 @@ proc extract_with {script n} {
     }
 }
 
-lassign [extract_with [unsorted_script] 40] ue40 -
-lassign [extract_with [unsorted_script] 80] ue80 -
-report extract_env_unsorted [expr {$ue40 ne "none" && $ue80 ne "none" && $ue40 ne $ue80}] \
-    "without the sort, Magic's $cell.ext with 40 and with 80 more environment variables: $ue40 / $ue80 (must differ)"
-lassign [extract_with flow/extract.tcl 40] e40 p40
-lassign [extract_with flow/extract.tcl 80] e80 p80
-report extract_env [expr {$p40 ne "none" && $e40 eq $e80 && $p40 eq $p80}] \
-    "flow/extract.tcl, $cell with 40 and with 80 more environment variables: .ext $e40 / $e80, .pex.spice $p40 / $p80"
+set sizes {0 40 80 160 320}
+set unsorted [lmap n $sizes {lindex [extract_with [unsorted_script] $n] 0}]
+set orders [lsort -unique $unsorted]
+report extract_env_unsorted [expr {"none" ni $unsorted && [llength $orders] > 1}] \
+    "without the sort, Magic's $cell.ext with $sizes more environment variables: [llength $orders] different files (more than one needed)"
+set sorted [lmap n $sizes {extract_with flow/extract.tcl $n}]
+set exts [lsort -unique [lmap r $sorted {lindex $r 0}]]
+set pexs [lsort -unique [lmap r $sorted {lindex $r 1}]]
+report extract_env [expr {"none" ni [concat $exts $pexs] && [llength $exts] == 1 && [llength $pexs] == 1}] \
+    "flow/extract.tcl, $cell with $sizes more environment variables: .ext [join $exts {, }]; .pex.spice [join $pexs {, }] (one of each needed)"
