@@ -152,6 +152,13 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   labs+robust+xor 139 s, libchecks+block 218 s, 673 s in all, 378 passed, 0 failed. Simulating
   the tt Liberty of every cell afresh adds about 950 CPU-s (docs/char_speed.md). Before the
   thread fix the same check took over an hour here (checks 626 s, faults 520 s, labs 1458 s).
+- Extraction is made independent of the environment: Magic writes the coupling capacitors of a
+  .ext in an order that follows the run's memory layout, and extresist sums them in that order,
+  so one capacitor of sub4_1 read 0.09594f or 0.09595f depending on how many environment
+  variables the run had, enough to move a Liberty value in its last digit and to make the
+  committed records replay in a developer's shell but not in CI. flow/extract.tcl sorts the .ext's
+  cap lines before anything reads them (tests/extract_env.tcl shows Magic's order changing over
+  five environments and the sorted flow giving one netlist); edff_1/edff_2 were re-characterized.
 - Characterization tables: delay/transition 5 x 5 (slew x load). Constraints (issue 12) are
   indexed by clock slew 0.01/0.5/1.5 ns (the kit's) and data slew 0.01/0.1/0.5/1.5 ns (0.1 added
   where the requirement bends most: the SSASPL's setup rises by 0.36 ns between data slews 0.01

@@ -73,6 +73,17 @@ canonical order (flow/netlist.tcl: R and C lines sorted, their nodes sorted, ren
 other line in place), and the two extractions of each cell in make check must be byte-equal
 (tests/run.tcl `extraction_repeatable`).
 
+That order fixed the netlist's text, not the sums behind it. Magic writes the coupling capacitors
+of the .ext file in an order that follows the run's memory layout (with address randomization off,
+five environments of 0 to 320 extra variables gave four different .ext files of sub4_1), and
+extresist adds them in that order; on sub4_1 one node came out 0.09594f in some environments and
+0.09595f in others, which moved one Liberty value at tt and one at ss and made its records replay
+in one environment and not in another (a clean clone under .ci/run against a developer's shell;
+the CI of stop 24 failed on it). flow/extract.tcl now sorts the cap lines of the .ext before
+extresist and ext2spice read it (flow/netlist.tcl `sort_ext_caps`; tests/extract_env.tcl). Nine
+cells extract exactly as before; edff_1 and edff_2 changed in a last digit and were
+re-characterized at all three corners.
+
 Before one thread per session was set, ngspice ran OpenMP on every CPU it could use, and
 sessions run side by side slowed each other about 30 times (pgen_1 tt 880 s instead of 27 s).
 
