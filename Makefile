@@ -87,7 +87,7 @@ $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 # --- Liberty from our own ngspice runs (flow/char), one session per cell and corner ---
 # the characterization extracts into its own folder so it never races the checks
 define char_rules
-build/char/$(1)/ext/$(1).pex.spice: cells/$(1)/$(1).mag flow/extract.tcl
+build/char/$(1)/ext/$(1).pex.spice: cells/$(1)/$(1).mag flow/extract.tcl flow/netlist.tcl
 	@mkdir -p build/char/$(1)/ext
 	@MAG=$$< MAGPATH="tech cells/$(1)" OUTDIR=build/char/$(1)/ext magic -dnull -noconsole \
 	  -rcfile $$$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc flow/extract.tcl > build/char/$(1)/ext/log 2>&1

@@ -69,11 +69,12 @@ proc canonical_netlist_file {path} {
 # extresist and ext2spice sum them in that order, so a node's capacitance could differ in its
 # last printed digit from one run to the next (sub4_1: 0.09594f or 0.09595f on one node, which
 # moved one Liberty value at tt and one at ss). Sorting the cap lines in place, before anything
-# reads the file, makes the order, and so the sums, the same in every run.
+# reads the file, makes the order, and so the sums, the same in every run: by value, smallest
+# first (the order that adds small terms before large ones), equal values by their text.
 proc ext_caps_sorted_text {text} {
     set lines [split $text \n]
     set slots [lsearch -all -regexp $lines {^cap }]
-    set caps [lsort [lmap i $slots {lindex $lines $i}]]
+    set caps [lsort -real -index end [lsort [lmap i $slots {lindex $lines $i}]]]
     foreach i $slots c $caps { lset lines $i $c }
     return [join $lines \n]
 }

@@ -15,16 +15,17 @@ source flow/guard.tcl
 
 proc report {name ok detail} { puts "$name [expr {$ok ? "ok" : "FAIL"}] $detail" }
 
-set a "timestamp 0\nnode \"A\" 1 2 0 0\ncap \"B\" \"A\" 2.5\ncap \"A\" \"C\" 1.5\nnode \"B\" 1 2 0 0\ncap \"C\" \"B\" 0.5\n"
-set b "timestamp 0\nnode \"A\" 1 2 0 0\ncap \"C\" \"B\" 0.5\ncap \"B\" \"A\" 2.5\nnode \"B\" 1 2 0 0\ncap \"A\" \"C\" 1.5\n"
+set a "timestamp 0\nnode \"A\" 1 2 0 0\ncap \"B\" \"A\" 2.5\ncap \"A\" \"C\" 1.5\nnode \"B\" 1 2 0 0\ncap \"C\" \"B\" 0.5\ncap \"D\" \"A\" 1.5\n"
+set b "timestamp 0\nnode \"A\" 1 2 0 0\ncap \"D\" \"A\" 1.5\ncap \"C\" \"B\" 0.5\nnode \"B\" 1 2 0 0\ncap \"B\" \"A\" 2.5\ncap \"A\" \"C\" 1.5\n"
 set sa [ext_caps_sorted_text $a]
 set sb [ext_caps_sorted_text $b]
 set kept 1
 foreach la [split $a \n] ls [split $sa \n] {
     if {![string match "cap *" $la] && $la ne $ls} { set kept 0 }
 }
-report ext_sort_unit [expr {$sa eq $sb && $kept && [lsort [split $sa \n]] eq [lsort [split $a \n]]}] \
-    "two orders of three cap lines sort to one text; node lines in their places"
+set values [lmap l [split $sa \n] {expr {[string match "cap *" $l] ? [lindex $l end] : [continue]}}]
+report ext_sort_unit [expr {$sa eq $sb && $kept && [lsort [split $sa \n]] eq [lsort [split $a \n]] && $values eq {0.5 1.5 1.5 2.5}}] \
+    "two orders of four cap lines (two of equal value) sort to one text, smallest value first; node lines in their places"
 rename ext_caps_sorted_text ext_caps_sorted_text_real
 proc ext_caps_sorted_text {text} { return $text }
 report ext_sort_damaged [expr {[ext_caps_sorted_text $a] ne [ext_caps_sorted_text $b]}] \

@@ -157,8 +157,12 @@ with 0.6 ns pulses at ss (0.5 ns does not write their 5 fF table loads at ss).
   so one capacitor of sub4_1 read 0.09594f or 0.09595f depending on how many environment
   variables the run had, enough to move a Liberty value in its last digit and to make the
   committed records replay in a developer's shell but not in CI. flow/extract.tcl sorts the .ext's
-  cap lines before anything reads them (tests/extract_env.tcl shows Magic's order changing over
-  five environments and the sorted flow giving one netlist); edff_1/edff_2 were re-characterized.
+  cap lines before anything reads them, smallest value first (ties by text): of the orders tried
+  (text ascending and descending, dictionary, value ascending and descending) only the two by value
+  reproduced the committed netlist of all eleven cells (text order moved a last digit of edff_1 and
+  edff_2, descending text of sdff_1), so no Liberty had to be re-simulated; adding small terms
+  first is also the numerically sound order. tests/extract_env.tcl shows Magic's order changing
+  over five environments and the sorted flow giving one netlist.
 - Characterization tables: delay/transition 5 x 5 (slew x load). Constraints (issue 12) are
   indexed by clock slew 0.01/0.5/1.5 ns (the kit's) and data slew 0.01/0.1/0.5/1.5 ns (0.1 added
   where the requirement bends most: the SSASPL's setup rises by 0.36 ns between data slews 0.01

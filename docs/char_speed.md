@@ -80,9 +80,11 @@ extresist adds them in that order; on sub4_1 one node came out 0.09594f in some 
 0.09595f in others, which moved one Liberty value at tt and one at ss and made its records replay
 in one environment and not in another (a clean clone under .ci/run against a developer's shell;
 the CI of stop 24 failed on it). flow/extract.tcl now sorts the cap lines of the .ext before
-extresist and ext2spice read it (flow/netlist.tcl `sort_ext_caps`; tests/extract_env.tcl). Nine
-cells extract exactly as before; edff_1 and edff_2 changed in a last digit and were
-re-characterized at all three corners.
+extresist and ext2spice read it (flow/netlist.tcl `sort_ext_caps`; tests/extract_env.tcl),
+smallest value first, equal values by their text. With that order all eleven cells extract to the
+netlists their committed records were made with (in three environments each), and all 33 Liberty
+files replay byte-equal; sorting by text instead moved one capacitor of edff_1 and of edff_2 in
+its last digit.
 
 Before one thread per session was set, ngspice ran OpenMP on every CPU it could use, and
 sessions run side by side slowed each other about 30 times (pgen_1 tt 880 s instead of 27 s).
