@@ -10,7 +10,7 @@
 #         and, mirrored, in a flipped one
 # A tap that must go between two cells repeats the cell before it after the tap, so no pair is
 # lost; the arrays are checked to hold every pair they must.
-# usage: see the end; writes build/pairs/<which>.txt
+# usage: see the end; works in build/pairs/<which>/, writes build/pairs/<which>.txt
 source [file join [file dirname [file normalize [info script]]] checks.tcl]
 
 set ::pair_run_limit 5400   ;# 27 um in Magic units
@@ -163,7 +163,8 @@ proc required_kit {} {
 }
 
 proc run_pairs {which {tag ""}} {
-    set dir [file join $::repo build pairs$tag]
+    # one folder per array: ours and kit run side by side under make -j
+    set dir [file join $::repo build pairs$tag $which]
     file mkdir $dir
     set tap inpulse__tap_1
     set rows [lmap r [rows_$which] {tapped_row $r $tap}]
@@ -186,7 +187,7 @@ proc run_pairs {which {tag ""}} {
     set t0 [clock milliseconds]
     lassign [check_klayout_drc $mag $dir pairs] st detail
     lappend lines "pairs_${which}_klayout $st $detail; $size ([format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s)"
-    set f [open [file join $dir $which.txt] w]; puts $f [join $lines \n]; close $f
+    set f [open [file join [file dirname $dir] $which.txt] w]; puts $f [join $lines \n]; close $f
     puts [join $lines \n]
 }
 
