@@ -40,8 +40,8 @@ Corners: tt: sky130_fd_sc_hd__tt_025C_1v80 with RC nom; ss: sky130_fd_sc_hd__ss_
 | sta_tt | OpenSTA tt (sky130_fd_sc_hd__tt_025C_1v80, RC nom): worst setup slack 2.76 ns, worst hold slack 0.409 ns, unconstrained endpoints 0, limit violations 0 |
 | sta_ss | OpenSTA ss (sky130_fd_sc_hd__ss_100C_1v60, RC max): worst setup slack 2.912 ns, worst hold slack 0.503 ns, unconstrained endpoints 0, limit violations 0 |
 | sta_ff | OpenSTA ff (sky130_fd_sc_hd__ff_n40C_1v95, RC min): worst setup slack 1.678 ns, worst hold slack 0.237 ns, unconstrained endpoints 0, limit violations 0 |
-| ORFS wall time (synthesis to 6_final.gds) | 112 s |
-| whole block/run.tcl wall time | 164 s |
+| ORFS wall time (synthesis to 6_final.gds) | 88 s |
+| whole block/run.tcl wall time | 139 s |
 
 Pulsed clocks at tt (edges = arrival of clk at the pgen + the pgen's delays):
 
@@ -70,4 +70,4 @@ Pulsed clocks at ff (edges = arrival of clk at the pgen + the pgen's delays):
     ck1 u_pg5/CK1 clk at u_pg5/CLK 0.182 + rise 2.037 fall 2.327 ns (Liberty ff_n40C_1v95)
     ckp u_pg/CKP clk at u_pg/CLK 0.179 + rise 0.079 fall 0.402 ns (Liberty ff_n40C_1v95)
 
-Step times (s): gds 9, orfs 112, powered 0, magic 24, klayout 13, lvs 1, rcx 1, sta_tt 2, sta_ss 1, sta_ff 1
+Step times (s): gds 10, orfs 88, powered 0, magic 25, klayout 13, lvs 1, rcx 1, sta_tt 1, sta_ss 1, sta_ff 1

@@ -41,11 +41,15 @@ behave as stated: a case past a limit fails the gate, a case at or inside it pas
 | template bands | template_before_sspl_1 | yes | the layout committed before must fail: template FAIL nsdm: 1 shape(s) outside x 0.000..5.980, y -0.190..1.015, first at (1.405, 1.015)-(5.765, 1.025) |
 | rebuild from place.tcl | rebuild_copy | yes | the unchanged copy: rebuild ok cells/inpulse__c2latch_1/inpulse__c2latch_1.mag equals what /work/main/build/rebuild_damage/place_copy.tcl writes (timestamp aside) |
 | rebuild from place.tcl | rebuild_damage_caught | yes | one rectangle 5 nm taller (y1 0.655): rebuild FAIL cells/inpulse__c2latch_1/inpulse__c2latch_1.mag differs from what /work/main/build/rebuild_damage/place_damaged.tcl writes: line 10 (timestamp aside) is '<< scnmos >>', rebuilt '<< nmos >>' |
+| extraction independent of the environment | ext_sort_unit | yes | two orders of four cap lines (two of equal value) sort to one text, smallest value first; node lines in their places |
+| extraction independent of the environment | ext_sort_damaged | yes | with the sort replaced by the identity the two orders stay different |
+| extraction independent of the environment | extract_env_unsorted | yes | without the sort, Magic's inpulse__sub4_1.ext with 0 40 80 160 320 more environment variables: 5 different files (more than one needed) |
+| extraction independent of the environment | extract_env | yes | flow/extract.tcl, inpulse__sub4_1 with 0 40 80 160 320 more environment variables: .ext 2ab849586c031cbfcd963f4f7f5ec8a3; .pex.spice 158cf001582f26e73e34c5d0e758b0ac (one of each needed) |
 | pin grid, tap LEF class | pingrid_inside | yes | committed c2latch_1 LEF must pass: 3 signal pins in 1 LEF files, each with an mcon position on a horizontal met1 track |
 | pin grid, tap LEF class | pingrid_past | yes | D 5 nm higher must fail: past.lef D: no mcon position on a horizontal met1 track (y = 0.17 + 0.34k) inside its li1 |
 | pin grid, tap LEF class | pingrid_before | yes | the LEF committed before must fail: inpulse__c2latch_1.lef D: no mcon position on a horizontal met1 track (y = 0.17 + 0.34k) inside its li1 |
 | pin grid, tap LEF class | tapclass_core | yes | a tap LEF of CLASS CORE must fail: LEF: SIZE 0.460 BY 2.720 (1.00 sites), SITE unithd, CLASS CORE (expected CORE WELLTAP) |
-| pair arrays with the earlier sub4_1/sspl_1 | pairs_before_caught | yes | pairs_ours_klayout FAIL KLayout sky130A_mr.drc, pairs: 8 errors (nsdm.1 8); 4 rows, 858 cells, 1677.6 x 10.88 um (22.8 s) |
+| pair arrays with the earlier sub4_1/sspl_1 | pairs_before_caught | yes | pairs_ours_klayout FAIL KLayout sky130A_mr.drc, pairs: 8 errors (nsdm.1 8); 4 rows, 858 cells, 1677.6 x 10.88 um (17.4 s) |
 | a broken tool is not a pass | stub_klayout_spacing.klayout | yes | klayout a stub that exits 1: inpulse__ssaspl_1 spacing klayout MISSED KLayout DRC (taps): no GDS written (expected: [(,] (?:li\.3/m1\.2) [0-9]+[,)]/\((?:li\.3/m1\.2) [0-9]+[,)]) |
 | a broken tool is not a pass | stub_netgen_contact.lvs | yes | netgen a stub that exits 1: inpulse__ssaspl_1 contact lvs MISSED LVS against inpulse__ssaspl_1.cdl: no report (expected: circuits do not match/property errors) |
 | a broken tool is not a pass | stub_ngspice_swap.func | yes | ngspice a stub that exits 1: inpulse__ssaspl_1 swap func MISSED function tt: ngspice did not complete the transient: no measurements (see /work/main/build/stubtest/ngspice/repo/build/faults/inpulse__ssaspl_1/swap.func/func/func_tt.log) (expected: [0-9]+ mismatches, first: step) |
