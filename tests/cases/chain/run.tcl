@@ -115,7 +115,7 @@ proc magic_script {script mag outdir} {
     set ::env(OUTDIR) $outdir
     set ::env(OUT) $outdir
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    catch {exec timeout 1800 magic -dnull -noconsole -rcfile $rc $script < /dev/null >& $outdir.log}
+    catch {exec timeout $::hang_guard magic -dnull -noconsole -rcfile $rc $script < /dev/null >& $outdir.log}
 }
 set reuse [expr {[dict get $opt -reuse] && [file exists [file join $work ext_chain16 chain16.pex.spice]] && [file exists [file join $work ext_dff16 dff16.pex.spice]]}]
 if {$reuse} { say "reusing the extractions in $work (no DRC, extraction or LVS in this run)" }
@@ -345,7 +345,7 @@ foreach corner $clist {
     set f [open $deckf w]; puts -nonewline $f [deck $corner]; close $f
     say "ngspice $corner: [file tail $deckf] (one session; the corners run side by side)"
     set cwd [pwd]; cd $dir
-    dict set pids $corner [exec timeout 21600 ngspice -b [file tail $deckf] > chain_$corner.log 2>@1 &]
+    dict set pids $corner [exec timeout $::hang_guard ngspice -b [file tail $deckf] > chain_$corner.log 2>@1 &]
     cd $cwd
 }
 # a finished session stays a zombie (Tcl does not reap a background child while it only waits):
@@ -475,7 +475,7 @@ proc write_doc {path verdict} {
             if {![dict exists $::results $c secs]} continue
             format "%s %.0f min" $c [expr {[dict get $::results $c secs]/60.0}]
         }]
-        puts $f "The simulations come from `timeout 28800 tclsh tests/cases/chain/run.tcl [string trim [slurp $sa]]`"
+        puts $f "The simulations come from `tclsh tests/cases/chain/run.tcl [string trim [slurp $sa]]`"
         puts $f "(DRC, extraction and LVS of both chains, then one ngspice session per corner, side by side; wall"
         puts $f "time of the sessions from their common start: [join $secs {, }], on a shared 8-core machine)."
         puts $f "This proof is not part of `make check` (it does not fit the CI budget); run it by hand."
