@@ -103,7 +103,7 @@ proc run_orfs {} {
     set lefs [lmap c [concat [our_cells] inpulse__tap_1] {file normalize [file join lib lef $c.lef]}]
     set libs [flow_libs]
     set ::env(INPULSE) $::repo
-    set code [orfs_make $::work [file join $::repo block config.mk] [file join $::work flow.log] $::hang_guard \
+    set code [orfs_make $::work [file join $::repo block config.mk] [file join $::work flow.log] \
         NUM_CORES=2 TAP_CELL_NAME=inpulse__tap_1 "ADDITIONAL_LEFS=$lefs" "ADDITIONAL_LIBS=$libs"]
     return [expr {$code == 0 && [file exists [file join $::results 6_final.gds]]}]
 }

@@ -11,15 +11,14 @@ source [file join $::flowdir klayout_drc.tcl]
 source [file join $::flowdir lvs.tcl]
 
 # run one of the Magic batch scripts in flow/ with env settings (flow/guard.tcl: hang guard)
-proc magic_run {script mag out {timeout ""}} {
-    if {$timeout eq ""} { set timeout $::hang_guard }
+proc magic_run {script mag out} {
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set ::env(MAG) [file normalize $mag]
     set ::env(MAGPATH) [list [file join $::repo tech] [file dirname [file normalize $mag]]]
     set ::env(OUT) [file normalize $out]
     set ::env(OUTDIR) [file normalize $out]
     set log [file normalize $out].log
-    if {[catch {exec timeout $timeout magic -dnull -noconsole -rcfile $rc \
+    if {[catch {exec timeout $::hang_guard magic -dnull -noconsole -rcfile $rc \
                     [file join $::flowdir $script] < /dev/null >& $log} msg]} {
         return "magic $script: $msg"
     }

@@ -3,12 +3,13 @@
 # are side products without a rule of their own, so a -j run (the jobserver and -k that
 # `make -k -j2 check` exports in MAKEFLAGS) stops with "No rule to make target ...sdc". The parent
 # make's variables are therefore removed from the environment of the ORFS make.
-proc orfs_make {work config log timeout args} {
+source [file join [file dirname [file normalize [info script]]] guard.tcl]
+proc orfs_make {work config log args} {
     set saved {}
     foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES GNUMAKEFLAGS} {
         if {[info exists ::env($v)]} { lappend saved $v $::env($v); unset ::env($v) }
     }
-    set code [catch {exec timeout $timeout make -j1 -C $work -f [file join $::env(FLOW_HOME) Makefile] \
+    set code [catch {exec timeout $::hang_guard make -j1 -C $work -f [file join $::env(FLOW_HOME) Makefile] \
         WORK_HOME=$work DESIGN_CONFIG=$config {*}$args > $log 2>@1}]
     foreach {v x} $saved { set ::env($v) $x }
     return $code

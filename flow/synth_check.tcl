@@ -28,7 +28,7 @@ proc netlist_path {work} { file join $work results sky130hd synth_counter base 1
 proc orfs_synth {work libs} {
     file delete -force $work
     file mkdir $work
-    orfs_make $work [file join $::case config.mk] [file join $work synth.log] $::hang_guard NUM_CORES=1 \
+    orfs_make $work [file join $::case config.mk] [file join $work synth.log] NUM_CORES=1 \
         SYNTH_CASE=$::case "SYNTH_LIBS=$libs" [netlist_path $work]
 }
 
